@@ -1,0 +1,1 @@
+"""RESUB: sizing of a time-sharing background-subtraction pixel."""

@@ -1,0 +1,23 @@
+"""Cell schematics from templates"""
+
+from pathlib import Path
+
+import jinja2
+
+from resub import design, kits
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def subtractor(kit_name, sizes_path):
+    kit = kits.get(kit_name)
+    sizes = design.load_subtractor(sizes_path)
+    if sizes.kit != kit.name:
+        raise design.DesignError(f"{sizes_path}: sized for {sizes.kit}, not {kit.name}")
+    template = environment().get_template(f"{kit.name}/resub_subtractor.spice.j2")
+    return template.render(kit=kit.name, nmos=kit.nmos, m1=sizes.m1, m2=sizes.m2, m3=sizes.m3)

@@ -1,0 +1,69 @@
+"""Batch ngspice runs"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from resub import netlist
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+ERRORS = re.compile(r"^(Error|ERROR)\b|\berror\b.*:|no such vector|could not find|simulation\(s\) aborted|"
+                    r"singular matrix|Timestep too small|unknown subckt|unable to find definition", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def render(template, **values):
+    return netlist.environment().get_template(template).render(**values)
+
+
+def run(deck, folder, kit, wanted=()):
+    """Run one deck in batch ngspice with one thread and return its name = value lines."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=_environment(folder, kit))
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited with {done.returncode}")
+    found = ERRORS.search(log)
+    if found:
+        line = log[found.start():log.find("\n", found.start())]
+        raise SimulationError(f"{folder}: ngspice reported '{line.strip()}'")
+    return values(log, wanted, source=folder)
+
+
+def values(log, wanted=(), source="ngspice"):
+    """Read name = value lines; any wanted name missing or unparsed fails."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        name, text = match[1], match[2]
+        if NUMBER.match(text):
+            found[name] = float(text)
+        elif name in wanted:
+            raise SimulationError(f"{source}: {name} = {text} is not a number")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SimulationError(f"{source}: no value for {', '.join(missing)}")
+    return found
+
+
+def _environment(folder, kit):
+    environment = dict(os.environ)
+    environment["SPICE_USERINIT_DIR"] = str(folder)
+    environment["PDK"] = kit.name
+    environment["OMP_NUM_THREADS"] = "1"
+    return environment

@@ -1,0 +1,16 @@
+* resub_subtractor {{ kit }}
+.subckt resub_subtractor OUT G1 G2 P VSS
+
+* cascode M1, one instance a finger
+{% for finger in range(m1.fingers) -%}
+XM1_{{ finger }} OUT G1 X VSS {{ nmos }} w={{ m1.w }} l={{ m1.l }}
+{% endfor %}
+* current source M2
+{% for finger in range(m2.fingers) -%}
+XM2_{{ finger }} X G2 Y VSS {{ nmos }} w={{ m2.w }} l={{ m2.l }}
+{% endfor %}
+* switch M3
+{% for finger in range(m3.fingers) -%}
+XM3_{{ finger }} Y P VSS VSS {{ nmos }} w={{ m3.w }} l={{ m3.l }}
+{% endfor %}
+.ends resub_subtractor
