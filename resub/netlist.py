@@ -19,5 +19,9 @@ def subtractor(kit_name, sizes_path):
     sizes = design.load_subtractor(sizes_path)
     if sizes.kit != kit.name:
         raise design.DesignError(f"{sizes_path}: sized for {sizes.kit}, not {kit.name}")
+    return render_subtractor(kit, sizes)
+
+
+def render_subtractor(kit, sizes):
     template = environment().get_template(f"{kit.name}/resub_subtractor.spice.j2")
     return template.render(kit=kit.name, nmos=kit.nmos, m1=sizes.m1, m2=sizes.m2, m3=sizes.m3)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from resub import netlist
 
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_@][\w.()\[\]#:]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 ERRORS = re.compile(r"^(Error|ERROR)\b|\berror\b.*:|no such vector|could not find|simulation\(s\) aborted|"
                     r"singular matrix|Timestep too small|unknown subckt|unable to find definition", re.I | re.M)

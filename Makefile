@@ -1,0 +1,46 @@
+# RESUB build
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KITS := sky130A
+CELLS := resub_subtractor
+
+schematics := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/spice/$(cell).spice))
+layouts := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/gds/$(cell).gds))
+biases := $(foreach kit,$(KITS),build/$(kit)/bias.toml)
+sources := $(wildcard resub/*.py resub/layout/*.py resub/templates/*.j2 resub/templates/*/*.j2)
+
+.PHONY: all schematics layouts bias size test check-guard-ring signoff clean
+
+all: schematics layouts bias
+
+schematics: $(schematics)
+layouts: $(layouts)
+bias: $(biases)
+
+build/%/spice/resub_subtractor.spice: design/%/subtractor.toml $(sources)
+	$(PYTHON) -m resub netlist --kit $* --sizes $< --out $@
+
+build/%/gds/resub_subtractor.gds: design/%/subtractor.toml $(sources)
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m resub.layout --kit $* --cell resub_subtractor --sizes $< --out $@
+
+build/%/bias.toml: design/%/subtractor.toml specs/default.toml $(sources)
+	$(PYTHON) -m resub bias --kit $* --sizes $< --out $@ --work build/$*/bias_runs
+
+# sizing is slow and its result is committed
+size:
+	$(PYTHON) -m resub size --kit sky130A --spec specs/default.toml --work build/sky130A/size_runs
+
+check-guard-ring: $(layouts)
+	@for kit in $(KITS); do \
+		$(KLAYOUT_PYTHON) checks/guard_ring.py --kit $$kit --cell resub_subtractor build/$$kit/gds/resub_subtractor.gds || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff: all
+	signoff run signoff/pixel_sky130.toml
+
+clean:
+	rm -rf build

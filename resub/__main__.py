@@ -1,0 +1,7 @@
+"""resub entry point"""
+
+import sys
+
+from resub.cli import main
+
+sys.exit(main())

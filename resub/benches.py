@@ -1,0 +1,105 @@
+"""Subtractor benches run by signoff"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+from resub import design, kits, sizing, spice
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+# the replica is simulated alike here and in the bias step, so VB must agree closely
+VB_TOLERANCE = 1e-3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_value(text):
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk]?)\s*", text or "", re.I)
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE value")
+    return float(match[1]) * SUFFIX[match[2].lower()]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set; run the bench through signoff")
+    return value
+
+
+def load_bias(path, sizes_path, corner):
+    """The bias step's entry for one corner; a bias file older than the sizes fails."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no bias file; run make") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.get("sizes_digest") != sizing.digest(sizes_path):
+        raise BenchError(f"{path} was written for other sizes than {sizes_path}; rerun the bias step")
+    try:
+        entry = table["corner"][corner]
+        return float(table["iref"]), float(entry["vb"]), float(entry["vt2"])
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"{path}: no complete entry for corner {corner}") from None
+
+
+def run_deck(text, folder):
+    """Run ngspice with the start-up file that signoff set up, in the bench's folder."""
+    folder = Path(folder)
+    (folder / "bench.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "bench_ngspice.txt").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder}/bench_ngspice.txt")
+    found = spice.ERRORS.search(log)
+    if found:
+        raise BenchError(f"ngspice reported '{log[found.start():log.find(chr(10), found.start())].strip()}'")
+    return spice.values(log)
+
+
+def subtractor(kind, kit_name, root="."):
+    """Run the gate-source or V_INT bench on the netlist that signoff gives, and return its figures."""
+    kit = kits.get(kit_name)
+    root = Path(root)
+    sizes_path = root / "design" / kit.name / "subtractor.toml"
+    sizes = design.load_subtractor(sizes_path)
+    corner_name = environment("SIGNOFF_CORNER")
+    iref, vb_expected, vt2 = load_bias(root / "build" / kit.name / "bias.toml", sizes_path, corner_name)
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner = kits.Corner(corner_name, environment("SIGNOFF_PROCESS"), parse_value(environment("SIGNOFF_VDD")),
+                         parse_value(environment("SIGNOFF_TEMP")))
+
+    # one sign of the gate step per run, as the row's points give it
+    dv = parse_value(os.environ.get("SIGNOFF_DVGATE", "10m"))
+    if dv == 0:
+        raise BenchError("a gate step of zero measures nothing")
+    steps = [("p", f"{dv:.6g}")]
+
+    header = [f".include {environment('SIGNOFF_HEADER')}"]
+    text = sizing.deck(kit, corner, sizes, iref, steps, includes=[environment("SIGNOFF_NETLIST")], extracted=True,
+                       header=header, with_fault=False)
+    values = run_deck(text, folder)
+    try:
+        result = sizing.figures(values, "design", steps, vt2=vt2)
+    except KeyError as error:
+        raise BenchError(f"ngspice printed no {error}") from None
+    if abs(result["vb"] - vb_expected) > VB_TOLERANCE:
+        raise BenchError(f"the replica gives VB {result['vb']:.4f} V, the bias file {vb_expected:.4f} V; "
+                         "rerun the bias step")
+
+    if kind == "gate":
+        return {"m2_error_pct": result["m2_error_pct"], "m1_error_pct": result["m1_error_pct"],
+                "m2_prediction_error_pct": result["prediction_pct"], "vb": result["vb"],
+                "overdrive": result["overdrive"], "isub_ua": result["isub"] * 1e6}
+    if kind == "vint":
+        return {"change_pct": result["vint_row_change_pct"], "change_below_vr_pct": result["vint_change_pct"],
+                "isub_ua": result["isub"] * 1e6}
+    raise BenchError(f"unknown subtractor bench {kind!r}")

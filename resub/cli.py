@@ -1,0 +1,79 @@
+"""resub command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from resub import design, kits, netlist, sizing, spec
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="resub")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size the subtractor by simulation at every corner")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--spec", default="specs/default.toml")
+    size.add_argument("--out", help="sizes file (default design/KIT/subtractor.toml)")
+    size.add_argument("--work", default="runs/size")
+    size.add_argument("--jobs", type=int, default=7)
+
+    bias = commands.add_parser("bias", help="replica bias and figures of the sized subtractor per corner")
+    bias.add_argument("--kit", required=True)
+    bias.add_argument("--spec", default="specs/default.toml")
+    bias.add_argument("--sizes", required=True)
+    bias.add_argument("--out", required=True)
+    bias.add_argument("--work", default="runs/bias")
+    bias.add_argument("--jobs", type=int, default=7)
+
+    schematic = commands.add_parser("netlist", help="write a cell's schematic netlist")
+    schematic.add_argument("--kit", required=True)
+    schematic.add_argument("--sizes", required=True)
+    schematic.add_argument("--out", required=True)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return COMMANDS[arguments.command](arguments)
+    except (kits.UnknownKit, spec.SpecError, design.DesignError, sizing.SizingError) as error:
+        print(f"resub: {error}", file=sys.stderr)
+        return 2
+
+
+def _size(arguments):
+    kits.get(arguments.kit)
+    pixel = spec.load(arguments.spec)
+    out = arguments.out or f"design/{arguments.kit}/subtractor.toml"
+    sizes, results, _ = sizing.size(arguments.kit, arguments.work, sizing.design_isub(pixel), pixel.gate_source,
+                                    arguments.jobs)
+    command = f"resub size --kit {arguments.kit} --spec {arguments.spec}"
+    sizing.write_sizes(out, sizes, results, sizing.design_isub(pixel), command)
+    print(f"wrote {out}")
+    return 0
+
+
+def _bias(arguments):
+    kits.get(arguments.kit)
+    pixel = spec.load(arguments.spec)
+    sizes = design.load_subtractor(arguments.sizes)
+    table = sizing.bias(arguments.kit, sizes, sizing.design_isub(pixel), pixel.gate_source, arguments.work,
+                        arguments.jobs)
+    sizing.write_bias(arguments.out, arguments.kit, arguments.sizes, table, sizing.design_isub(pixel),
+                      pixel.gate_source)
+    for name, result in table.items():
+        print(f"{name}: VB {result.vb:.4f} V, V_T2 {result.vt2:.4f} V, M2 error {result.m2_error_pct:.2f} %")
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+def _netlist(arguments):
+    text = netlist.subtractor(arguments.kit, arguments.sizes)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(text)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+COMMANDS = {"size": _size, "bias": _bias, "netlist": _netlist}
+
+if __name__ == "__main__":
+    sys.exit(main())

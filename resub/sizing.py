@@ -1,0 +1,230 @@
+"""Subtractor sizer and bias step"""
+
+import concurrent.futures
+import dataclasses
+import math
+from pathlib import Path
+
+from resub import design, kits, netlist, spice
+
+# sizer's own acceptance bars, tighter than the specification's rows
+M2_ERROR_MAX_PCT = 3.6
+PREDICTION_MAX_PCT = 15.0
+VINT_CHANGE_MAX_PCT = 0.8
+FAULT_M2_ERROR_MIN_PCT = 4.5
+RATIO_MIN = 64.0
+MISMATCH_SIGMAS = 3.0
+MISMATCH_ISUB_PCT = 2.0
+
+# the ripple budget puts the sawtooth at most 50 mV below V_R
+RIPPLE_BELOW_VR = 0.05
+V_R = 0.7
+VINT_TOP = 2.0
+VINT_MID = 1.35
+
+# estimated row length per M1 finger beyond its gate, and at the row ends (um)
+ROW_PITCH_EXTRA = 0.6
+ROW_ENDS = 4.0
+
+# kit data that the characteriser will supply later
+MIN_LENGTH = {"sky130A": 0.5, "ihp-sg13g2": 0.45}
+AVT_MV_UM = {"sky130A": 8.2}
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class CornerResult:
+    corner: str
+    vb: float
+    isub: float
+    vt2: float
+    overdrive: float
+    m2_error_pct: float
+    m1_error_pct: float
+    prediction_pct: float
+    vint_change_pct: float
+    vint_row_change_pct: float
+    fault_m2_error_pct: float
+
+    def misses(self):
+        found = []
+        if self.m2_error_pct > M2_ERROR_MAX_PCT:
+            found.append(f"M2 error {self.m2_error_pct:.2f} % over {M2_ERROR_MAX_PCT} %")
+        if abs(self.prediction_pct) > PREDICTION_MAX_PCT:
+            found.append(f"prediction {self.prediction_pct:+.1f} % outside {PREDICTION_MAX_PCT} %")
+        if self.vint_change_pct > VINT_CHANGE_MAX_PCT:
+            found.append(f"I_sub change {self.vint_change_pct:.2f} % over {VINT_CHANGE_MAX_PCT} %")
+        if self.fault_m2_error_pct < FAULT_M2_ERROR_MIN_PCT:
+            found.append(f"fourfold M2 gives only {self.fault_m2_error_pct:.2f} %")
+        return found
+
+
+def design_isub(pixel):
+    """The published pulse current, which the timing's charge per pulse is built on."""
+    return 3.28e-6
+
+
+def check_rules(sizes, kit_name):
+    """Refuse a size that breaks the self-cascode rules before any simulation."""
+    m1, m2 = sizes.m1, sizes.m2
+    if m1.l < MIN_LENGTH[kit_name] - 1e-9 or m2.l < MIN_LENGTH[kit_name] - 1e-9:
+        raise SizingError(f"a length is below the kit's minimum of {MIN_LENGTH[kit_name]} um")
+    ratio = m1.ratio / m2.ratio
+    if ratio < RATIO_MIN:
+        raise SizingError(f"W1/L1 is {ratio:.1f} times W2/L2, below {RATIO_MIN:g}")
+    if abs(m1.w - m2.w) > 1e-9:
+        raise SizingError("M1 and M2 share one diffusion row, so their finger widths must be equal")
+
+
+def mismatch_area(kit_name, overdrive):
+    """Least M2 gate area (um2) for 3 sigma of I_sub within 2 % at this overdrive."""
+    sigma_vt = MISMATCH_ISUB_PCT / 100 * overdrive / (2 * MISMATCH_SIGMAS)
+    return (AVT_MV_UM[kit_name] * 1e-3 / sigma_vt) ** 2
+
+
+def fourfold(sizes):
+    return dataclasses.replace(sizes, m2=dataclasses.replace(sizes.m2, w=sizes.m2.w * 4))
+
+
+def _variant(name, kit, sizes, cell):
+    text = netlist.render_subtractor(kit, sizes).replace("resub_subtractor", cell)
+    probe = f"@m.xdut_{name}.xm2_0.{kit.nmos_probe}"
+    return {"name": name, "schematic": text, "cell": cell, "m1": sizes.m1, "m2": sizes.m2, "m3": sizes.m3,
+            "probe": probe}
+
+
+def both_signs(dv):
+    return [("p", f"{abs(dv):.6g}"), ("n", f"{-abs(dv):.6g}")]
+
+
+def deck(kit, corner, sizes, iref, steps, includes=(), extracted=False, header=None, with_fault=True):
+    """Render the operating-point deck: the design and, for the sizer, its fourfold-M2 twin."""
+    variants = []
+    design_variant = _variant("design", kit, sizes, "resub_subtractor_design")
+    if extracted:
+        design_variant.update(schematic="", cell="resub_subtractor", probe="")
+    variants.append(design_variant)
+    if with_fault:
+        variants.append(_variant("fourfold", kit, fourfold(sizes), "resub_subtractor_fourfold"))
+    sweep = [(0, VINT_TOP), (1, V_R - RIPPLE_BELOW_VR), (2, V_R)]
+    return spice.render("subtractor_op.sp.j2", title=corner.name, nmos=kit.nmos, variants=variants,
+                        header=header if header is not None else [*kit.model_lines(corner), f".temp {corner.temp}"],
+                        includes=list(includes), iref=f"{iref:.6g}", vdd=f"{corner.vdd:g}", vint=f"{VINT_MID:g}",
+                        steps=steps, sweep=sweep)
+
+
+def figures(values, name, steps, vt2=None):
+    """The subtractor's figures from one deck's printed values; the error is the worse of the signs run."""
+    isub = values[f"isub_{name}"]
+    vb = values[f"v(b_{name})"]
+    if vt2 is None:
+        vt2 = values[f"{_probe_key(values, name)}[vth]"]
+    overdrive = vb - vt2
+    if overdrive <= 0:
+        raise SizingError(f"{name}: VB {vb:.3f} V is not above V_T2 {vt2:.3f} V")
+    m2 = max(abs(values[f"m2{sign}_{name}"] / isub - 1) for sign, _ in steps) * 100
+    m1 = max(abs(values[f"m1{sign}_{name}"] / isub - 1) for sign, _ in steps) * 100
+    dv = max(abs(float(step)) for _, step in steps)
+    prediction = 2 * dv / overdrive * 100
+    top, low, reset = (values[f"vint{index}_{name}"] for index in range(3))
+    return {"vb": vb, "isub": isub, "vt2": vt2, "overdrive": overdrive, "m2_error_pct": m2, "m1_error_pct": m1,
+            "prediction_pct": (prediction / m2 - 1) * 100, "vint_change_pct": abs(top / low - 1) * 100,
+            "vint_row_change_pct": abs(top / reset - 1) * 100}
+
+
+def _probe_key(values, name):
+    for key in values:
+        if key.startswith(f"@m.xdut_{name}.") and key.endswith("[vth]"):
+            return key[:-5]
+    raise spice.SimulationError(f"no threshold printed for {name}")
+
+
+def simulate(kit, corner, sizes, iref, dv, folder):
+    steps = both_signs(dv)
+    values = spice.run(deck(kit, corner, sizes, iref, steps), folder, kit)
+    result = figures(values, "design", steps)
+    fault = figures(values, "fourfold", steps)
+    return CornerResult(corner.name, fault_m2_error_pct=fault["m2_error_pct"], **result)
+
+
+def evaluate(kit, sizes, iref, dv, folder, jobs=4):
+    corners = kit.design_corners()
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        runs = [pool.submit(simulate, kit, corner, sizes, iref, dv, Path(folder) / corner.name) for corner in corners]
+        return [run.result() for run in runs]
+
+
+def candidates(kit_name, lowest_overdrive=0.5, ratio2=0.2, lengths1=(0.5, 0.6, 0.7, 0.8, 0.9, 1.0),
+               ratios=(100, 150, 200, 250, 300, 350), row_limit=44.0):
+    """Sizes in the order the sizer tries them: shortest M1 first, then the least M1/M2 ratio."""
+    area = mismatch_area(kit_name, lowest_overdrive)
+    width = math.ceil(math.sqrt(area * ratio2) * 10) / 10
+    m2 = design.Device(width, round(width / ratio2, 2), 1)
+    m3 = design.Device(width, MIN_LENGTH[kit_name], 1)
+    found = []
+    for l1 in lengths1:
+        for ratio in ratios:
+            fingers1 = math.ceil(ratio * m2.ratio * l1 / width)
+            if fingers1 * (l1 + ROW_PITCH_EXTRA) + m2.l + ROW_ENDS > row_limit:
+                continue
+            found.append(design.Subtractor(kit_name, design.Device(width, l1, fingers1), m2, m3))
+    return found
+
+
+def size(kit_name, folder, iref, dv, jobs=7, report=print):
+    """Try the candidates in order and return the first that every corner accepts, with its results."""
+    kit = kits.get(kit_name)
+    tried = []
+    for index, sizes in enumerate(candidates(kit_name)):
+        check_rules(sizes, kit_name)
+        results = evaluate(kit, sizes, iref, dv, Path(folder) / f"candidate{index}", jobs)
+        misses = [f"{result.corner}: {miss}" for result in results for miss in result.misses()]
+        report(f"candidate {index}: M1 {describe(sizes.m1)}, M2 {describe(sizes.m2)}: "
+               + ("accepted" if not misses else f"{len(misses)} misses, first {misses[0]}"))
+        tried.append((sizes, misses))
+        if not misses:
+            return sizes, results, tried
+    raise SizingError(f"no candidate passed at every corner; the last missed {tried[-1][1][0]}")
+
+
+def describe(device):
+    return f"{device.fingers} x {device.w:g}/{device.l:g} um"
+
+
+def bias(kit_name, sizes, iref, dv, folder, jobs=7):
+    """Run the replica bias at every design corner and return its table."""
+    kit = kits.get(kit_name)
+    results = evaluate(kit, sizes, iref, dv, folder, jobs)
+    return {result.corner: result for result in results}
+
+
+def digest(path):
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def write_sizes(path, sizes, results, iref, command):
+    lines = [f"# Generated by `{command}`; rerun it rather than editing.", f'kit = "{sizes.kit}"',
+             f"# design I_sub {iref * 1e6:g} uA from the replica bias at every corner", ""]
+    for name in ("m1", "m2", "m3"):
+        device = getattr(sizes, name)
+        lines += [f"[{name}]", f"w = {device.w:g}", f"l = {device.l:g}", f"fingers = {device.fingers}", ""]
+    lines.append("# corner  M2 error %  M1 error %  prediction %  I_sub change %  fourfold M2 %")
+    for result in results:
+        lines.append(f"# {result.corner:8s} {result.m2_error_pct:6.2f} {result.m1_error_pct:6.3f} "
+                     f"{result.prediction_pct:+6.1f} {result.vint_change_pct:6.2f} {result.fault_m2_error_pct:6.2f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_bias(path, kit_name, sizes_path, table, iref, dv):
+    lines = [f"# Generated by `resub bias --kit {kit_name}` from {sizes_path}", f'kit = "{kit_name}"',
+             f'sizes_digest = "{digest(sizes_path)}"', f"iref = {iref:.6g}", f"dv_gate = {dv:.6g}", ""]
+    for name, result in table.items():
+        lines += [f"[corner.{name}]", f"vb = {result.vb:.6f}", f"vt2 = {result.vt2:.6f}",
+                  f"overdrive = {result.overdrive:.6f}", f"isub = {result.isub:.6g}",
+                  f"m2_error_pct = {result.m2_error_pct:.4f}", f"vint_row_change_pct = {result.vint_row_change_pct:.4f}", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))

@@ -1,0 +1,34 @@
+"""ngspice runner"""
+
+import pytest
+
+from resub import kits, spice
+
+KIT = kits.get("sky130A")
+
+
+def test_values_are_read():
+    found = spice.values("i0 = 3.28e-06\nnoise line\nvb = 1.5\n", wanted=["i0", "vb"])
+    assert found == {"i0": 3.28e-6, "vb": 1.5}
+
+
+def test_missing_value_fails():
+    with pytest.raises(spice.SimulationError, match="no value for vb"):
+        spice.values("i0 = 3.28e-06\n", wanted=["i0", "vb"])
+
+
+def test_garbled_value_fails():
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        spice.values("i0 = 3.28e-06\nvb = 1.5.2\n", wanted=["i0", "vb"])
+
+
+def test_simple_deck_runs(tmp_path):
+    deck = "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    print("running a resistor divider in ngspice")
+    assert spice.run(deck, tmp_path / "run", KIT, wanted=["v(b)"])["v(b)"] == pytest.approx(1.0)
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "broken\nv1 a 0 2\nx1 a 0 no_such_cell\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path / "run", KIT, wanted=["v(a)"])
