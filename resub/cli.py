@@ -31,6 +31,12 @@ def main(argv=None):
     schematic.add_argument("--sizes", required=True)
     schematic.add_argument("--out", required=True)
 
+    fixed = commands.add_parser("fixed-bias", help="M2 error with VB held at its typical replica value")
+    fixed.add_argument("--kit", required=True)
+    fixed.add_argument("--spec", default="specs/default.toml")
+    fixed.add_argument("--sizes", help="sizes file (default design/KIT/subtractor.toml)")
+    fixed.add_argument("--work", default="runs/fixed_bias")
+
     arguments = parser.parse_args(argv)
     try:
         return COMMANDS[arguments.command](arguments)
@@ -73,7 +79,20 @@ def _netlist(arguments):
     return 0
 
 
-COMMANDS = {"size": _size, "bias": _bias, "netlist": _netlist}
+def _fixed_bias(arguments):
+    kit = kits.get(arguments.kit)
+    pixel = spec.load(arguments.spec)
+    sizes_path = arguments.sizes or f"design/{kit.name}/subtractor.toml"
+    sizes = design.load_subtractor(sizes_path)
+    typical = sizing.simulate(kit, kit.typical(), sizes, sizing.design_isub(pixel), pixel.gate_source,
+                              Path(arguments.work) / "replica")
+    print(f"typical replica VB {typical.vb:.4f} V")
+    for corner, isub, vt2, error in sizing.fixed_bias(kit.name, sizes, typical.vb, pixel.gate_source, arguments.work):
+        print(f"{corner}: I_sub {isub * 1e6:.3f} uA, V_T2 {vt2:.4f} V, M2 error {error:.2f} %")
+    return 0
+
+
+COMMANDS = {"size": _size, "bias": _bias, "netlist": _netlist, "fixed-bias": _fixed_bias}
 
 if __name__ == "__main__":
     sys.exit(main())

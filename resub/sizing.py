@@ -228,3 +228,18 @@ def write_bias(path, kit_name, sizes_path, table, iref, dv):
                   f"m2_error_pct = {result.m2_error_pct:.4f}", f"vint_row_change_pct = {result.vint_row_change_pct:.4f}", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
+
+
+def fixed_bias(kit_name, sizes, vb, dv, folder):
+    """M2 error at every design corner with VB held at one value, for comparison with the replica."""
+    kit = kits.get(kit_name)
+    rows = []
+    for corner in kit.design_corners():
+        text = spice.render("fixed_bias.sp.j2", title=corner.name, header=[*kit.model_lines(corner), f".temp {corner.temp}"],
+                            schematic=netlist.render_subtractor(kit, sizes), vb=f"{vb:.6g}", vdd=f"{corner.vdd:g}",
+                            vint=f"{VINT_MID:g}", dv=f"{dv:.6g}", probe=f"@m.xdut.xm2_0.{kit.nmos_probe}")
+        values = spice.run(text, Path(folder) / corner.name, kit)
+        isub = values["isub"]
+        error = max(abs(values["m2p"] / isub - 1), abs(values["m2n"] / isub - 1)) * 100
+        rows.append((corner.name, isub, values[f"@m.xdut.xm2_0.{kit.nmos_probe}[vth]"], error))
+    return rows

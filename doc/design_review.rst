@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who read only the
+requirements and the plan, and a second review added three cases later. Each
+finding below gives the failing case, its severity, the fix, and the test or
+run that covers it. Where the covering bench is not built yet, the finding
+says so and its item stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With W1/L1 only a few times W2/L2, body effect on M1 holds M2 in
+       triode, the prediction 2 dV / (V_B - V_T2) reads 39 % to 98 % high,
+       and a fourfold M2 stays under 4 %.
+     - high
+     - W1/L1 at least 64 times W2/L2, and a size is accepted only by
+       simulation at seven corners (M2 error at most 3.6 %, prediction within
+       15 %, I_sub change at most 0.8 %, rebiased fourfold M2 at least 4.5 %).
+     - ``isub_gate`` and ``isub_vint`` on the extracted subtractor at six
+       corners in ``signoff run``; fault ``m2_width_x4``; the test that
+       refuses a ratio of 8 in ``tests/test_sizing.py``.
+   * - DR2
+     - The BDI amplifier's offset moves DET, and 1 MOhm turns each mV into
+       1 nA, a 3 sigma error of 12 % to 24 % at 50 nA.
+     - high
+     - The 4 % is split into 2 % for the subtractor and 3.46 % for the
+       amplifier, with the amplifier auto-zeroed on SKY130.
+     - Not run yet. The ``bsnu`` bench and the amplifier are not built.
+   * - DR3
+     - t1 rounded to the 10 ns clock leaves up to 1 fC a period, which moves
+       V_INT by 300 mV over a frame or makes t3 negative.
+     - high
+     - Q is fixed at design time and t1 is dithered with error feedback.
+     - Not run yet. The timing is not built.
+   * - DR4
+     - Timing calibrated on the schematic misses 0.4 fC to 0.6 fC a pulse of
+       wiring capacitance, and calibration inside each bench would hide
+       mismatch.
+     - high
+     - Calibrate on the extracted netlist after ``signoff extract``, record
+       its digest, and never calibrate in ``bsnu``.
+     - Not run yet. The calibration is not built. The bias file already
+       records a digest of the sizes, and the subtractor benches fail on a
+       stale one (``tests/test_benches.py``).
+   * - DR5
+     - At ss -40 C on SKY130 VREF is at most about 2.0 V, so the 1 nA point
+       leaves M_INT in triode for the last 0.3 ms.
+     - high
+     - Headroom computed per corner by the sizer, input pair deep in weak
+       inversion, ripple straddling the ramp.
+     - Not run yet. The BDI stage is not built.
+   * - DR6
+     - About 170 CPU-minutes of benches for two kits do not fit 60 minutes on
+       two cores.
+     - high
+     - Measure the frame time first and keep a table of CPU-minutes per bench
+       in the README.
+     - The README records the timed ``signoff run`` of the subtractor. The
+       whole-frame benches are not built.
+   * - DR7
+     - M1 at the minimum length of 0.5 um has too little gain. The sizer's
+       first six candidates (W1/L1 from 115 to 368 times W2/L2) changed I_sub
+       by 0.92 % to 1.28 % as V_INT moved from 0.65 V to 2.0 V at tt 27 C
+       (``make size``), against the sizer's 0.8 %.
+     - high
+     - The sizer starts at the minimum length and lengthens M1 in 0.1 um
+       steps. It accepted M1 at 16 x 2.3/0.7 um over M2 at 2.3/11.5 um
+       (``make size``, recorded in ``design/sky130A/subtractor.toml``).
+     - ``isub_vint`` at six corners in ``signoff run``.
+   * - R2-1
+     - An offset stored once a frame on 0.3 pF freezes 0.12 mV rms, which
+       R_det = 1 MOhm turns into 0.12 nA and 158 mV rms over 2.7 ms on 2 pF,
+       against 13.5 mV for the smallest signal. No bench has transient noise.
+     - high
+     - The auto-zero correction must be stored at an auxiliary input whose
+       transconductance is at least 20 times below the main pair's, and the
+       sampled noise times T_INT / (R_det C_INT) enters the sizer's budget
+       and report. The rule stands in the amplifier's pending item.
+     - Not run yet. The amplifier is not built. The figures above were
+       worked by hand and hold for the plan.
+   * - R2-2
+     - VB set to each corner's model threshold plus a fixed overdrive cannot
+       be generated on a chip.
+     - high
+     - VB comes from a diode-connected replica of M1, M2 and M3 with the
+       cell's sizes, fed by a 3.28 uA reference. Every bench and the bias
+       step use it. With VB held at its typical value instead
+       (``resub fixed-bias --kit sky130A``), ss -40 C gave an M2 error of
+       3.41 % because V_T2 rose by 110 mV, not 150 mV, and mobility rose
+       too. The estimated 4.5 % did not occur, and the replica gives 3.38 %
+       there.
+     - ``isub_gate`` at six corners in ``signoff run``; ``make bias``.
+   * - R2-3
+     - BSNU is sampled at the two typical corners only, although the row
+       binds at all six.
+     - medium
+     - The 40 samples at three currents are also run at the four ss and ff
+       corners, outside CI if time requires, and a miss there blocks the
+       release. The rule stands in the ``bsnu`` pending item.
+     - Not run yet. The pixel and its ``bsnu`` bench are not built.

@@ -1,0 +1,131 @@
+"""Subtractor sizer"""
+
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from resub import design, kits, sizing
+
+ROOT = Path(__file__).parents[1]
+SIZES = design.load_subtractor(ROOT / "design" / "sky130A" / "subtractor.toml")
+
+
+def with_m1_fingers(sizes, fingers):
+    return dataclasses.replace(sizes, m1=dataclasses.replace(sizes.m1, fingers=fingers))
+
+
+def test_committed_sizes_keep_the_rules():
+    sizing.check_rules(SIZES, "sky130A")
+    assert SIZES.m1.ratio / SIZES.m2.ratio >= 64
+
+
+def test_ratio_of_eight_is_refused():
+    # W1/L1 of only 8 times W2/L2
+    width = 8 * SIZES.m2.ratio * SIZES.m1.l
+    weak = dataclasses.replace(SIZES, m1=design.Device(width, SIZES.m1.l, 1))
+    assert 7 < weak.m1.ratio / weak.m2.ratio < 9
+    with pytest.raises(sizing.SizingError, match="below 64"):
+        sizing.check_rules(weak, "sky130A")
+
+
+def test_ratio_just_under_the_rule_is_refused():
+    fingers = int(64 * SIZES.m2.ratio * SIZES.m1.l / SIZES.m1.w)
+    short = with_m1_fingers(SIZES, fingers)
+    assert short.m1.ratio / short.m2.ratio < 64
+    with pytest.raises(sizing.SizingError):
+        sizing.check_rules(short, "sky130A")
+    sizing.check_rules(with_m1_fingers(SIZES, fingers + 1), "sky130A")
+
+
+def test_length_below_minimum_is_refused():
+    short = dataclasses.replace(SIZES, m1=dataclasses.replace(SIZES.m1, l=0.49, fingers=400))
+    with pytest.raises(sizing.SizingError, match="minimum"):
+        sizing.check_rules(short, "sky130A")
+
+
+def test_mismatch_area_by_hand():
+    # 3 sigma of 2 % at 0.55 V needs sigma(V_T) of 1.83 mV, so (8.2 / 1.83)^2 = 20 um2
+    assert sizing.mismatch_area("sky130A", 0.55) == pytest.approx(20.0, rel=0.01)
+    assert sizing.mismatch_area("sky130A", 0.5) > sizing.mismatch_area("sky130A", 0.6)
+
+
+def test_candidates_start_at_minimum_length():
+    found = sizing.candidates("sky130A")
+    assert found[0].m1.l == 0.5
+    lengths = [sizes.m1.l for sizes in found]
+    assert lengths == sorted(lengths)
+    for sizes in found:
+        sizing.check_rules(sizes, "sky130A")
+
+
+def result(**changes):
+    values = dict(corner="tt_27", vb=1.42, isub=3.28e-6, vt2=0.8, overdrive=0.62, m2_error_pct=2.8,
+                  m1_error_pct=0.2, prediction_pct=12.0, vint_change_pct=0.6, vint_row_change_pct=0.5,
+                  fault_m2_error_pct=5.4)
+    values.update(changes)
+    return sizing.CornerResult(**values)
+
+
+@pytest.mark.parametrize("changes, word", [
+    ({"m2_error_pct": 3.61}, "M2 error"),
+    ({"prediction_pct": 15.1}, "prediction"),
+    ({"prediction_pct": -15.1}, "prediction"),
+    ({"vint_change_pct": 0.81}, "I_sub change"),
+    ({"fault_m2_error_pct": 4.49}, "fourfold"),
+])
+def test_bars_just_past_each_limit(changes, word):
+    misses = result(**changes).misses()
+    assert len(misses) == 1 and word in misses[0]
+
+
+def test_bars_just_inside():
+    assert result(m2_error_pct=3.59, prediction_pct=14.9, vint_change_pct=0.79, fault_m2_error_pct=4.51).misses() == []
+
+
+def values(p2, n2, p1=3.281e-6, n1=3.279e-6):
+    return {"isub_design": 3.28e-6, "v(b_design)": 1.42, "m2p_design": p2, "m2n_design": n2,
+            "m1p_design": p1, "m1n_design": n1, "vint0_design": 3.30e-6, "vint1_design": 3.28e-6,
+            "vint2_design": 3.29e-6}
+
+
+def test_worse_sign_is_taken_in_either_order():
+    steps = sizing.both_signs(0.01)
+    first = sizing.figures(values(3.38e-6, 3.20e-6), "design", steps, vt2=0.8)
+    second = sizing.figures(values(3.36e-6, 3.18e-6), "design", steps, vt2=0.8)
+    assert first["m2_error_pct"] == pytest.approx(100 * 0.10 / 3.28)
+    assert second["m2_error_pct"] == pytest.approx(100 * 0.10 / 3.28)
+
+
+def test_figures_by_hand():
+    steps = sizing.both_signs(0.01)
+    found = sizing.figures(values(3.38e-6, 3.18e-6), "design", steps, vt2=0.8)
+    assert found["overdrive"] == pytest.approx(0.62)
+    predicted = 2 * 0.01 / 0.62 * 100
+    assert found["prediction_pct"] == pytest.approx((predicted / found["m2_error_pct"] - 1) * 100)
+    assert found["vint_change_pct"] == pytest.approx(100 * 0.02 / 3.28)
+    assert found["vint_row_change_pct"] == pytest.approx(100 * 0.01 / 3.29)
+
+
+def test_missing_value_fails():
+    broken = values(3.38e-6, 3.18e-6)
+    del broken["m1n_design"]
+    with pytest.raises(KeyError):
+        sizing.figures(broken, "design", sizing.both_signs(0.01), vt2=0.8)
+
+
+def test_bias_below_threshold_fails():
+    with pytest.raises(sizing.SizingError, match="not above"):
+        sizing.figures(values(3.38e-6, 3.18e-6), "design", sizing.both_signs(0.01), vt2=1.5)
+
+
+def test_typical_corner_against_the_square_law(tmp_path):
+    # one simulated point, held against 2 dV / (V_B - V_T2) and against the replica's own current
+    kit = kits.get("sky130A")
+    print("simulating the sized subtractor at tt 27 C")
+    found = sizing.simulate(kit, kit.typical(), SIZES, 3.28e-6, 0.01, tmp_path / "tt")
+    assert found.isub == pytest.approx(3.28e-6, rel=0.01)
+    square_law = 2 * 0.01 / found.overdrive * 100
+    assert found.m2_error_pct == pytest.approx(square_law, rel=0.2)
+    assert found.fault_m2_error_pct > 1.5 * found.m2_error_pct
+    assert 0.3 < found.overdrive < 1.0

@@ -1,0 +1,53 @@
+# RESUB
+
+RESUB sizes the pixel of a readout IC for cooled long-wave infrared focal planes, where the background current is far larger than the signal and every pixel subtracts it in short pulses. The subtractor is a self-cascode pair with a switch. M1 (drain on the integration node V_INT) is wide and works as the cascode, M2 below it is long and sets the pulse current I_sub in strong inversion, and M3 below M2 switches the current on for t2 in every period. You give RESUB a specification and a kit name (`sky130A` or `ihp-sg13g2`), and it returns device sizes, a schematic netlist written from a Jinja2 template, and a layout drawn with gdstk by `make`.
+
+The subtractor is biased from a diode-connected replica of M1, M2 and M3 with the cell's own sizes, fed by a reference current of 3.28 uA (the published pulse current). Every bench and the bias step generate VB this way, so I_sub stays at the reference at every corner and the overdrive follows the corner.
+
+## Set-up
+
+You need the machine's tools on PATH (ngspice 45, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and `signoff`) and the kits under `$PDK_ROOT`. From a fresh clone:
+
+| what | command |
+|---|---|
+| main job: build every schematic, layout and bias file, then sign off | `python3 -m pip install -e ".[test]" && make signoff` |
+| tests | `python3 -m pip install -e ".[test]" && make test` |
+
+`.ci/run` does both and prints `signoff/pending`. The packages are the ones the requirements name: numpy, scipy, sympy, jinja2, gdstk and pytest, all served by PyPI.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command, which is installed on the machine and is a tool the project needs. `signoff run signoff/pixel_sky130.toml` runs the kit's DRC and LVS on every drawn cell, extracts it with Magic, runs the project's benches on the extracted netlist at the six locked corners, and holds each figure against the specification's table. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Flow
+
+| step | command | output |
+|---|---|---|
+| size the subtractor (slow, result committed) | `make size` | `design/sky130A/subtractor.toml` |
+| schematic | `make schematics` | `build/sky130A/spice/resub_subtractor.spice` |
+| layout | `make layouts` | `build/sky130A/gds/resub_subtractor.gds` |
+| replica bias per corner | `make bias` | `build/sky130A/bias.toml` |
+| guard-ring check | `make check-guard-ring` | pass or fail |
+
+The sizer tries sizes in order, shortest M1 first, and accepts the first one that meets its bars at the typical corner (tt, 27 C) and the six locked corners:
+
+| bar | value |
+|---|---|
+| W1/L1 against W2/L2 | at least 64 |
+| M2 gate area | 3 sigma of I_sub within 2 % at 0.5 V overdrive (sigma(V_T) = 8.2 mV um / sqrt(WL)) |
+| M2 error for 10 mV in series with its gate | at most 3.6 % |
+| prediction 2 dV / (V_B - V_T2) against that error | within 15 % |
+| I_sub change from 0.65 V to 2.0 V on V_INT | at most 0.8 % |
+| the same cell with a fourfold M2, rebiased | at least 4.5 % |
+
+M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file.
+
+The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtractor_bench.py`). They read the bias for the corner from `build/sky130A/bias.toml`, fail when that file was written for other sizes, and include the netlist that signoff extracted.
+
+## Layout check
+
+`checks/guard_ring.py` confirms with KLayout that a closed, contacted p+ guard ring surrounds every device of the subtractor. `signoff` does not judge guard rings, so this check is the project's own.
+
+## Status
+
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 kit, the characteriser, the timing, the BDI stage and the whole pixel are not built yet.
