@@ -41,3 +41,14 @@ def test_mismatch_section():
 def test_unknown_corner_fails():
     with pytest.raises(ValueError, match="no corner"):
         kits.find_corner(kits.get("sky130A"), "slow_hot")
+
+
+def test_sg13g2_models_name_the_corner_sections():
+    kit = kits.get("ihp-sg13g2")
+    slow = kits.find_corner(kit, "ss_cold")
+    lines = kit.model_lines(slow)
+    assert any(line.endswith("cornerMOShv.lib mos_ss") for line in lines)
+    assert any(line.endswith("cornerRES.lib res_wcs") for line in lines)
+    assert any(line.endswith("cornerDIO.lib dio_ss") for line in lines)
+    typical = kit.model_lines(kit.typical())
+    assert any(line.endswith("cornerCAP.lib cap_typ") for line in typical)
