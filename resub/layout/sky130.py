@@ -1,0 +1,382 @@
+"""SKY130 layout primitives"""
+
+from collections import defaultdict
+from dataclasses import dataclass
+
+import gdstk
+
+# GDS layer and datatype of each drawn layer
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVI = (75, 20)
+HVNTM = (125, 20)
+LABEL_TYPE = 5
+
+GRID = 0.005
+
+# diffusion and tap inside the thick-oxide area
+CHANNEL_WIDTH = 0.42              # difftap.2
+DIFFTAP_SPACE = 0.27              # difftap.3
+NDIFF_TO_PTAP_HV = 0.37           # hvdifftap.15b
+HVI_ENCLOSURE = 0.18              # hvdifftap.22
+TAP_WIDTH = 0.41                  # licon.7 on both sides of a licon
+
+# implants and tip implant
+IMPLANT_ENCLOSURE = 0.125         # nsd.5a, psd.5b
+IMPLANT_SPACE = 0.38              # nsd.2, psd.2
+IMPLANT_TO_OPPOSITE = 0.13        # nsd.7, psd.7
+HVNTM_SPACE = 0.70                # hvntm.2
+HVNTM_ENCLOSURE = 0.185           # hvntm.3
+HVNTM_TO_PTAP = 0.185             # hvntm.6a
+
+# poly
+GATE_LENGTH_HV = 0.50             # hvpoly.13, and poly.X.1a for a dummy
+POLY_TO_DIFF = 0.075              # poly.4
+POLY_TO_TAP = 0.055               # poly.5
+DIFF_EXTENSION = 0.25             # poly.7
+POLY_ENDCAP = 0.13                # poly.8
+
+# licon and nitride poly cut
+LICON_SIZE = 0.17                 # licon.1
+LICON_SPACE = 0.17                # licon.2
+LICON_DIFF_ENCLOSURE_END = 0.06   # licon.5c
+LICON_TAP_ENCLOSURE = 0.12        # licon.7
+LICON_POLY_ENCLOSURE = 0.05       # licon.8
+LICON_POLY_ENCLOSURE_END = 0.08   # licon.8a
+LICON_TO_GATE = 0.055             # licon.11
+NPC_TO_DIFF_LICON = 0.09          # licon.13
+POLY_LICON_TO_DIFF = 0.19         # licon.14
+NPC_ENCLOSURE = 0.10              # licon.15
+NPC_TO_GATE = 0.09                # npc.4
+
+# local interconnect
+LI_WIDTH = 0.17                   # li.1
+LI_SPACE = 0.17                   # li.3
+LI_ENCLOSURE_END = 0.08           # li.5
+
+# mcon and metal 1
+MCON_SIZE = 0.17                  # ct.1
+MCON_SPACE = 0.19                 # ct.2
+MET1_SPACE = 0.14                 # m1.2
+MET1_MCON_ENCLOSURE = 0.03        # m1.4
+MET1_MCON_ENCLOSURE_END = 0.06    # m1.5
+MET1_AREA = 0.083                 # m1.6
+
+# via1 and metal 2
+VIA1_SIZE = 0.15                  # via.1a
+MET1_VIA1_ENCLOSURE = 0.055       # via.4a
+MET1_VIA1_ENCLOSURE_END = 0.085   # via.5a
+MET2_VIA1_ENCLOSURE = 0.055       # m2.4
+MET2_VIA1_ENCLOSURE_END = 0.085   # m2.5
+
+# latch-up
+TAP_REACH = 15.0                  # LU.2
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def nm(value):
+    """Length in um as whole nanometres on the manufacturing grid"""
+    length = round(value * 1000)
+    if abs(length - value * 1000) > 1e-6 or length % round(GRID * 1000):
+        raise LayoutError(f"{value} um is off the {GRID} um grid")
+    return length
+
+
+def up(length):
+    """Round nanometres up to the grid"""
+    step = round(GRID * 1000)
+    return -(-length // step) * step
+
+
+def down(length):
+    step = round(GRID * 1000)
+    return length // step * step
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise LayoutError(f"empty box {self}")
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) // 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) // 2
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def overlaps(self, other):
+        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
+
+
+def centred(cx, cy, width, height):
+    """Box of a size around a centre, its corners kept on the grid"""
+    x0, y0 = down(cx - width // 2), down(cy - height // 2)
+    return Box(x0, y0, x0 + width, y0 + height)
+
+
+class Canvas:
+    """One cell being drawn, with its rectangles kept by layer"""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.boxes = defaultdict(list)
+
+    def rect(self, layer, box):
+        step = round(GRID * 1000)
+        if any(value % step for value in (box.x0, box.y0, box.x1, box.y1)):
+            raise LayoutError(f"{box} is off the grid")
+        self.cell.add(gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+        self.boxes[layer].append(box)
+        return box
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=LABEL_TYPE))
+
+    def extent(self, *layers):
+        boxes = [box for layer in layers for box in self.boxes[layer]]
+        if not boxes:
+            raise LayoutError(f"nothing drawn on {layers}")
+        found = boxes[0]
+        for box in boxes[1:]:
+            found = found.union(box)
+        return found
+
+
+def positions(low, high, size, space):
+    """Lower edges of the most cuts of one size that fit between low and high, centred"""
+    count = (high - low + space) // (size + space)
+    if count < 1:
+        raise LayoutError(f"no room for a {size / 1000} um cut in {(high - low) / 1000} um")
+    span = count * size + (count - 1) * space
+    start = low + down((high - low - span) // 2)
+    return [start + index * (size + space) for index in range(count)]
+
+
+def cuts(canvas, layer, box, size, space):
+    """Fill a box with an array of square cuts"""
+    drawn = []
+    for x in positions(box.x0, box.x1, size, space):
+        for y in positions(box.y0, box.y1, size, space):
+            drawn.append(canvas.rect(layer, Box(x, y, x + size, y + size)))
+    return drawn
+
+
+def extent_of(boxes):
+    found = boxes[0]
+    for box in boxes[1:]:
+        found = found.union(box)
+    return found
+
+
+@dataclass(frozen=True)
+class Stack:
+    li: Box
+    met1: Box
+
+
+def li_to_met1(canvas, li, met1_width):
+    """Column of mcons down a li strip, covered by a metal 1 strip"""
+    size, space = nm(MCON_SIZE), nm(MCON_SPACE)
+    column = cuts(canvas, MCON, Box(li.cx - size // 2, li.y0, li.cx - size // 2 + size, li.y1), size, space)
+    end = nm(MET1_MCON_ENCLOSURE_END)
+    met1 = Box(li.cx - met1_width // 2, column[0].y0 - end, li.cx - met1_width // 2 + met1_width, column[-1].y1 + end)
+    return canvas.rect(MET1, met1)
+
+
+def diffusion_contacts(canvas, cx, y0, y1, met1_width):
+    """Contacts of one source or drain strip, from diffusion up to metal 1"""
+    size, end = nm(LICON_SIZE), nm(LICON_DIFF_ENCLOSURE_END)
+    column = cuts(canvas, LICON, Box(cx - size // 2, y0 + end, cx - size // 2 + size, y1 - end), size, nm(LICON_SPACE))
+    over, li_width = nm(LI_ENCLOSURE_END), max(nm(LI_WIDTH), size)
+    li = canvas.rect(LI, Box(cx - li_width // 2, column[0].y0 - over, cx - li_width // 2 + li_width, column[-1].y1 + over))
+    return Stack(li, li_to_met1(canvas, li, met1_width))
+
+
+def poly_contact(canvas, cx, y0, met1_width=None):
+    """Poly to li contact with its poly pad, nitride cut and li pad, and a mcon up to metal 1 if asked"""
+    size = nm(LICON_SIZE)
+    licon = canvas.rect(LICON, Box(cx - size // 2, y0, cx - size // 2 + size, y0 + size))
+    canvas.rect(POLY, licon.grow(nm(LICON_POLY_ENCLOSURE), nm(LICON_POLY_ENCLOSURE_END)))
+    canvas.rect(NPC, licon.grow(nm(NPC_ENCLOSURE)))
+    li = canvas.rect(LI, licon.grow(nm(LI_ENCLOSURE_END)))
+    if met1_width is None:
+        return Stack(li, None)
+    mcon = canvas.rect(MCON, licon)
+
+    # Grow a lone pad upwards until it meets the metal 1 area rule.
+    end = nm(MET1_MCON_ENCLOSURE_END)
+    height = max(size + 2 * end, up(-(-round(MET1_AREA * 1e6) // met1_width)))
+    met1 = canvas.rect(MET1, Box(cx - met1_width // 2, mcon.y0 - end, cx - met1_width // 2 + met1_width, mcon.y0 - end + height))
+    return Stack(li, met1)
+
+
+def via1(canvas, cx, cy):
+    """Via from metal 1 to metal 2 with the landing pads that both metals need"""
+    size = nm(VIA1_SIZE)
+    via = canvas.rect(VIA1, centred(cx, cy, size, size))
+    canvas.rect(MET1, via.grow(nm(MET1_VIA1_ENCLOSURE), nm(MET1_VIA1_ENCLOSURE_END)))
+    canvas.rect(MET2, via.grow(nm(MET2_VIA1_ENCLOSURE_END), nm(MET2_VIA1_ENCLOSURE)))
+    return via
+
+
+def thick_oxide(canvas, box):
+    """Thick-oxide marker over a diffusion or tap"""
+    return canvas.rect(HVI, box.grow(nm(HVI_ENCLOSURE)))
+
+
+@dataclass(frozen=True)
+class Gate:
+    length: int
+    net: str
+
+
+@dataclass(frozen=True)
+class Strip:
+    box: Box
+    net: str
+    contacts: Stack
+
+
+@dataclass(frozen=True)
+class Row:
+    diffusion: Box
+    gates: list
+    poly: list
+    strips: list
+
+
+def strip_widths(count):
+    """Widths of the strips of a row of count gates: contacted outer strips, then contacted strips between gates"""
+    inner = 2 * nm(LICON_TO_GATE) + nm(LICON_SIZE)
+    outer = max(nm(DIFF_EXTENSION), nm(LICON_TO_GATE) + nm(LICON_SIZE) + nm(LICON_DIFF_ENCLOSURE_END))
+    return [outer] + [inner] * (count - 1) + [outer]
+
+
+def row_length(gates):
+    return sum(strip_widths(len(gates))) + sum(gate.length for gate in gates)
+
+
+def nmos_row(canvas, x0, y0, width, gates, strip_nets, met1_width):
+    """Thick-oxide NMOS fingers in one diffusion, each strip between gates contacted up to metal 1.
+
+    gates and strip_nets run left to right; there is one more strip than gates.
+    """
+    if len(strip_nets) != len(gates) + 1:
+        raise LayoutError("a row needs one more strip than gates")
+    if width < nm(CHANNEL_WIDTH):
+        raise LayoutError(f"finger width {width / 1000} um is under {CHANNEL_WIDTH} um (difftap.2)")
+    for gate in gates:
+        if gate.length < nm(GATE_LENGTH_HV):
+            raise LayoutError(f"gate length {gate.length / 1000} um is under {GATE_LENGTH_HV} um (hvpoly.13)")
+
+    widths = strip_widths(len(gates))
+
+    # lay strips and gates
+    strips, poly, x = [], [], x0
+    endcap = nm(POLY_ENDCAP)
+    for index, net in enumerate(strip_nets):
+        box = Box(x, y0, x + widths[index], y0 + width)
+        if index == 0:
+            cx = box.x1 - nm(LICON_TO_GATE) - nm(LICON_SIZE) // 2
+        else:
+            cx = box.x0 + nm(LICON_TO_GATE) + nm(LICON_SIZE) // 2
+        strips.append(Strip(box, net, diffusion_contacts(canvas, cx, y0, y0 + width, met1_width)))
+        x = box.x1
+        if index < len(gates):
+            poly.append(canvas.rect(POLY, Box(x, y0 - endcap, x + gates[index].length, y0 + width + endcap)))
+            x += gates[index].length
+
+    # draw diffusion, implant and markers
+    diffusion = canvas.rect(DIFF, Box(x0, y0, x, y0 + width))
+    canvas.rect(NSDM, diffusion.grow(nm(IMPLANT_ENCLOSURE)))
+    canvas.rect(HVNTM, diffusion.grow(nm(HVNTM_ENCLOSURE)))
+    thick_oxide(canvas, diffusion)
+    return Row(diffusion, list(gates), poly, strips)
+
+
+def substrate_tap(canvas, box):
+    """Contacted p+ substrate tap in the thick-oxide area, joined up to metal 1"""
+    if min(box.width, box.height) < nm(TAP_WIDTH):
+        raise LayoutError(f"a tap needs {TAP_WIDTH} um on each side")
+    tap = canvas.rect(TAP, box)
+    canvas.rect(PSDM, tap.grow(nm(IMPLANT_ENCLOSURE)))
+    thick_oxide(canvas, tap)
+    licons = cuts(canvas, LICON, tap.grow(-nm(LICON_TAP_ENCLOSURE)), nm(LICON_SIZE), nm(LICON_SPACE))
+    li = canvas.rect(LI, extent_of(licons).grow(nm(LI_ENCLOSURE_END)))
+    mcons = cuts(canvas, MCON, li, nm(MCON_SIZE), nm(MCON_SPACE))
+    met1 = canvas.rect(MET1, extent_of(mcons).grow(nm(MET1_MCON_ENCLOSURE_END)))
+    return Stack(li, met1)
+
+
+def guard_ring(canvas, outer, width):
+    """Closed p+ substrate ring, contacted all round through li and metal 1"""
+    if width < nm(TAP_WIDTH):
+        raise LayoutError(f"a guard ring needs {TAP_WIDTH} um of tap")
+    sides = [Box(outer.x0, outer.y0, outer.x1, outer.y0 + width), Box(outer.x0, outer.y1 - width, outer.x1, outer.y1),
+             Box(outer.x0, outer.y0 + width, outer.x0 + width, outer.y1 - width),
+             Box(outer.x1 - width, outer.y0 + width, outer.x1, outer.y1 - width)]
+    licon_inset, li_inset = nm(LICON_TAP_ENCLOSURE), nm(LICON_TAP_ENCLOSURE) - nm(LI_ENCLOSURE_END)
+    met1_inset = nm(LICON_TAP_ENCLOSURE) - nm(MET1_MCON_ENCLOSURE_END)
+    for index, side in enumerate(sides):
+        canvas.rect(TAP, side)
+
+        # follow the tap with implant, marker and metals
+        implant, marker = nm(IMPLANT_ENCLOSURE), nm(HVI_ENCLOSURE)
+        if index < 2:
+            canvas.rect(PSDM, side.grow(implant))
+            canvas.rect(HVI, side.grow(marker))
+            canvas.rect(LI, side.grow(-li_inset))
+            met1 = canvas.rect(MET1, side.grow(-met1_inset))
+        else:
+            canvas.rect(PSDM, side.grow(implant, 0))
+            canvas.rect(HVI, side.grow(marker, 0))
+            canvas.rect(LI, side.grow(-li_inset, li_inset))
+            met1 = canvas.rect(MET1, side.grow(-met1_inset, met1_inset))
+
+        # The long sides own the corners, so the short sides' contacts stop short of them.
+        if index < 2:
+            cut_box = side.grow(-licon_inset)
+            mcon_box = met1.grow(-nm(MET1_MCON_ENCLOSURE_END))
+        else:
+            cut_box = side.grow(-licon_inset, -licon_inset)
+            mcon_box = met1.grow(-nm(MET1_MCON_ENCLOSURE_END), -nm(MCON_SPACE))
+        cuts(canvas, LICON, cut_box, nm(LICON_SIZE), nm(LICON_SPACE))
+        cuts(canvas, MCON, mcon_box, nm(MCON_SIZE), nm(MCON_SPACE))
+    return sides
