@@ -140,9 +140,6 @@ class Box:
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
-    def overlaps(self, other):
-        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
-
 
 def centred(cx, cy, width, height):
     """Box of a size around a centre, its corners kept on the grid"""
@@ -173,10 +170,7 @@ class Canvas:
         boxes = [box for layer in layers for box in self.boxes[layer]]
         if not boxes:
             raise LayoutError(f"nothing drawn on {layers}")
-        found = boxes[0]
-        for box in boxes[1:]:
-            found = found.union(box)
-        return found
+        return extent_of(boxes)
 
 
 def positions(low, high, size, space):
@@ -289,10 +283,6 @@ def strip_widths(count):
     return [outer] + [inner] * (count - 1) + [outer]
 
 
-def row_length(gates):
-    return sum(strip_widths(len(gates))) + sum(gate.length for gate in gates)
-
-
 def nmos_row(canvas, x0, y0, width, gates, strip_nets, met1_width):
     """Thick-oxide NMOS fingers in one diffusion, each strip between gates contacted up to metal 1.
 
@@ -370,7 +360,7 @@ def guard_ring(canvas, outer, width):
             canvas.rect(LI, side.grow(-li_inset, li_inset))
             met1 = canvas.rect(MET1, side.grow(-met1_inset, met1_inset))
 
-        # The long sides own the corners, so the short sides' contacts stop short of them.
+        # The top and bottom sides own the corners, so the contacts of the other two stop short of them.
         if index < 2:
             cut_box = side.grow(-licon_inset)
             mcon_box = met1.grow(-nm(MET1_MCON_ENCLOSURE_END))
