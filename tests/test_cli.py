@@ -40,3 +40,10 @@ def test_garbled_sizes_file_fails(tmp_path, capsys):
     garbled.write_text(SIZES.read_text().replace("fingers = 16", "fingers = \"many\""))
     assert cli.main(["netlist", "--kit", "sky130A", "--sizes", str(garbled), "--out", str(tmp_path / "x.spice")]) == 2
     assert "m1" in capsys.readouterr().err
+
+
+def test_kit_without_template_fails_cleanly(tmp_path, capsys):
+    other = tmp_path / "subtractor.toml"
+    other.write_text(SIZES.read_text().replace('kit = "sky130A"', 'kit = "ihp-sg13g2"'))
+    assert cli.main(["netlist", "--kit", "ihp-sg13g2", "--sizes", str(other), "--out", str(tmp_path / "x.spice")]) == 2
+    assert "no schematic template" in capsys.readouterr().err

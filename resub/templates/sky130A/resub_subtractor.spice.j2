@@ -13,4 +13,8 @@ XM2_{{ finger }} X G2 Y VSS {{ nmos }} w={{ m2.w }} l={{ m2.l }}
 {% for finger in range(m3.fingers) -%}
 XM3_{{ finger }} Y P VSS VSS {{ nmos }} w={{ m3.w }} l={{ m3.l }}
 {% endfor %}
+* row-end dummies, held off
+{% for net in dummies -%}
+XD_{{ loop.index0 }} {{ net }} VSS {{ net }} VSS {{ nmos }} w={{ m1.w }} l={{ dummy_length }}
+{% endfor %}
 .ends resub_subtractor
