@@ -44,9 +44,24 @@ M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V
 
 The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtractor_bench.py`). They read the bias for the corner from `build/sky130A/bias.toml`, fail when that file was written for other sizes, and include the netlist that signoff extracted.
 
+## Layout
+
+`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1's 16 fingers and M2 share one diffusion row with a dummy gate at each end, held off on VSS. M2 is a single finger, so M1 sits beside it rather than on both sides. M3 has a diffusion of its own at the row's right end. X, G1 and G2 run on metal 2 above the row, OUT and Y below it, and a closed p+ guard ring tied to VSS surrounds the cell. The cell measures 34.1 um x 8.4 um, or 285.6 um2 in the LVS figure of `signoff run`.
+
 ## Layout check
 
 `checks/guard_ring.py` confirms with KLayout that a closed, contacted p+ guard ring surrounds every device of the subtractor. `signoff` does not judge guard rings, so this check is the project's own.
+
+## Run time
+
+A clean clone of the commit that added this table, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took 23 s in all, of which `signoff run signoff/pixel_sky130.toml` took 10 s. This is the start of the CI time budget. The whole-frame benches of the pixel are not built yet and will dominate it.
+
+| step | time on 8 cores |
+|---|---|
+| build of schematic, layout and bias | 3 s |
+| tests | 5 s |
+| `signoff run` (DRC, LVS, extraction, benches at six corners, three faults) | 10 s |
+| `.ci/run` in all | 23 s |
 
 ## Status
 
