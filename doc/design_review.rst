@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the
-requirements and the plan, and a second review added three cases later. Each
-finding below gives the failing case, its severity, the fix, and the test or
-run that covers it. Where the covering bench is not built yet, the finding
-says so and its item stays in ``signoff/pending``.
+The architecture was reviewed before design work by reviewers who read only
+the requirements and the architecture, and a second review added three cases
+later. Each finding below gives the failing case, its severity, the fix, and
+the test or run that covers it. Where the covering bench is not built yet,
+the finding says so and its item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

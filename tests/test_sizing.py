@@ -129,3 +129,18 @@ def test_typical_corner_against_the_square_law(tmp_path):
     assert found.m2_error_pct == pytest.approx(square_law, rel=0.2)
     assert found.fault_m2_error_pct > 1.5 * found.m2_error_pct
     assert 0.3 < found.overdrive < 1.0
+
+
+def test_threshold_against_a_lone_device(tmp_path):
+    # the bias step's V_T2 must be M2's own: a lone device of M2's size near the same bias reads alike
+    from resub import spice
+
+    kit = kits.get("sky130A")
+    found = sizing.simulate(kit, kit.typical(), SIZES, 3.28e-6, 0.01, tmp_path / "cell")
+    deck = "\n".join(["* lone M2", *kit.model_lines(kit.typical()), ".temp 27",
+                      f"xm2 d g 0 0 {kit.nmos} w={SIZES.m2.w} l={SIZES.m2.l}",
+                      f"vd d 0 0.5", f"vg g 0 {found.vb}", ".control", "op",
+                      f"print @m.xm2.{kit.nmos_probe}[vth]", ".endc", ".end", ""])
+    print("simulating a lone M2 at the cell's gate voltage")
+    lone = spice.run(deck, tmp_path / "lone", kit)[f"@m.xm2.{kit.nmos_probe}[vth]"]
+    assert found.vt2 == pytest.approx(lone, abs=0.03)
