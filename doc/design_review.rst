@@ -85,7 +85,7 @@ the finding says so and its item stays in ``signoff/pending``.
        sampled noise times T_INT / (R_det C_INT) enters the sizer's budget
        and report. The rule stands in the amplifier's pending item.
      - Not run yet. The amplifier is not built. The figures above were
-       worked by hand and hold for the plan.
+       worked by hand and hold for the architecture as first written.
    * - R2-2
      - VB set to each corner's model threshold plus a fixed overdrive cannot
        be generated on a chip.

@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 from resub import design, kits, sizing, spice
@@ -34,13 +33,7 @@ def environment(name):
 
 def load_bias(path, sizes_path, corner):
     """The bias step's entry for one corner; a bias file older than the sizes fails."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no bias file; run make") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: {error}") from None
+    table = design.read_toml(path, BenchError, "no bias file; run make")
     if table.get("sizes_digest") != sizing.digest(sizes_path):
         raise BenchError(f"{path} was written for other sizes than {sizes_path}; rerun the bias step")
     try:

@@ -47,14 +47,19 @@ def _device(table, name, source):
     return device
 
 
-def load_subtractor(path):
+def read_toml(path, error, missing):
+    """Read a TOML file, raising the caller's error for a missing or garbled one."""
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise DesignError(f"{path}: no such sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
+        raise error(f"{path}: {missing}") from None
+    except tomllib.TOMLDecodeError as garbled:
+        raise error(f"{path}: not TOML ({garbled})") from None
+
+
+def load_subtractor(path):
+    table = read_toml(path, DesignError, "no such sizes file")
     if "kit" not in table:
         raise DesignError(f"{path}: no kit named")
     return Subtractor(table["kit"], *(_device(table, name, path) for name in ("m1", "m2", "m3")))

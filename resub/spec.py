@@ -1,9 +1,9 @@
 """Pixel specification"""
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
+
+from resub import design
 
 
 class SpecError(ValueError):
@@ -48,15 +48,7 @@ FIELDS = [
 
 
 def load(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such specification") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not TOML ({error})") from None
+    table = design.read_toml(path, SpecError, "no such specification")
     return from_table(table, source=str(path))
 
 
