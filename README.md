@@ -54,13 +54,16 @@ The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtra
 
 ## Run time
 
-A clean clone of the commit that added this table, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took 23 s in all, of which `signoff run signoff/pixel_sky130.toml` took 10 s. This is the start of the CI time budget. The whole-frame benches of the pixel are not built yet and will dominate it.
+A clean clone of commit 50081f5, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them. This is the start of the CI time budget. The whole-frame benches of the pixel are not built yet and will dominate it.
 
 | step | time on 8 cores |
 |---|---|
-| build of schematic, layout and bias | 3 s |
+| install | 5 s |
+| build of schematic, layout and bias | 1 s |
+| guard-ring check | 1 s |
 | tests | 5 s |
-| `signoff run` (DRC, LVS, extraction, benches at six corners, three faults) | 10 s |
+| `signoff lock` | 1 s |
+| `signoff run` (DRC, LVS, extraction, two benches at six corners, three faults) | 10 s |
 | `.ci/run` in all | 23 s |
 
 ## Status
