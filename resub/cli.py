@@ -49,10 +49,10 @@ def _size(arguments):
     kits.get(arguments.kit)
     pixel = spec.load(arguments.spec)
     out = arguments.out or f"design/{arguments.kit}/subtractor.toml"
-    sizes, results, _ = sizing.size(arguments.kit, arguments.work, sizing.design_isub(pixel), pixel.gate_source,
+    sizes, results, _ = sizing.size(arguments.kit, arguments.work, sizing.DESIGN_ISUB, pixel.gate_source,
                                     arguments.jobs)
     command = f"resub size --kit {arguments.kit} --spec {arguments.spec}"
-    sizing.write_sizes(out, sizes, results, sizing.design_isub(pixel), command)
+    sizing.write_sizes(out, sizes, results, sizing.DESIGN_ISUB, command)
     print(f"wrote {out}")
     return 0
 
@@ -61,9 +61,9 @@ def _bias(arguments):
     kits.get(arguments.kit)
     pixel = spec.load(arguments.spec)
     sizes = design.load_subtractor(arguments.sizes)
-    table = sizing.bias(arguments.kit, sizes, sizing.design_isub(pixel), pixel.gate_source, arguments.work,
+    table = sizing.bias(arguments.kit, sizes, sizing.DESIGN_ISUB, pixel.gate_source, arguments.work,
                         arguments.jobs)
-    sizing.write_bias(arguments.out, arguments.kit, arguments.sizes, table, sizing.design_isub(pixel),
+    sizing.write_bias(arguments.out, arguments.kit, arguments.sizes, table, sizing.DESIGN_ISUB,
                       pixel.gate_source)
     for name, result in table.items():
         print(f"{name}: VB {result.vb:.4f} V, V_T2 {result.vt2:.4f} V, M2 error {result.m2_error_pct:.2f} %")
@@ -84,7 +84,7 @@ def _fixed_bias(arguments):
     pixel = spec.load(arguments.spec)
     sizes_path = arguments.sizes or f"design/{kit.name}/subtractor.toml"
     sizes = design.load_subtractor(sizes_path)
-    typical = sizing.simulate(kit, kit.typical(), sizes, sizing.design_isub(pixel), pixel.gate_source,
+    typical = sizing.simulate(kit, kit.typical(), sizes, sizing.DESIGN_ISUB, pixel.gate_source,
                               Path(arguments.work) / "replica")
     print(f"typical replica VB {typical.vb:.4f} V")
     for corner, isub, vt2, error in sizing.fixed_bias(kit.name, sizes, typical.vb, pixel.gate_source, arguments.work):

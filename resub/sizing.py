@@ -16,6 +16,9 @@ RATIO_MIN = 64.0
 MISMATCH_SIGMAS = 3.0
 MISMATCH_ISUB_PCT = 2.0
 
+# the published pulse current, kept as the design I_sub and fed to the replica
+DESIGN_ISUB = 3.28e-6
+
 # the ripple budget puts the sawtooth at most 50 mV below V_R
 RIPPLE_BELOW_VR = 0.05
 V_R = 0.7
@@ -60,11 +63,6 @@ class CornerResult:
         if self.fault_m2_error_pct < FAULT_M2_ERROR_MIN_PCT:
             found.append(f"fourfold M2 gives only {self.fault_m2_error_pct:.2f} %")
         return found
-
-
-def design_isub(pixel):
-    """The published pulse current, which the timing's charge per pulse is built on."""
-    return 3.28e-6
 
 
 def check_rules(sizes, kit_name):
