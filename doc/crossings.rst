@@ -25,16 +25,16 @@ moves M3's on-resistance and nothing else.
      - I_sub change over V_INT
    * - ff_hot
      - 2.97 V
-     - 2.51 %
-     - 0.16 %
-     - +13.2 %
+     - 2.48 %
+     - 0.15 %
+     - +12.8 %
      - 0.53 %
    * - ss_cold
      - 2.97 V
-     - 3.38 %
-     - 0.38 %
-     - +15.2 %
-     - 0.66 %
+     - 3.35 %
+     - 0.36 %
+     - +14.6 %
+     - 0.63 %
 
 Every figure meets its row. Against the same corner at 3.3 V in ``signoff
 run``, the errors and the I_sub change moved by less than 0.01 % and the

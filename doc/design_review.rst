@@ -66,13 +66,14 @@ the finding says so and its item stays in ``signoff/pending``.
      - The README records the timed ``signoff run`` of the subtractor. The
        whole-frame benches are not built.
    * - DR7
-     - M1 at the minimum length of 0.5 um has too little gain. The sizer's
-       first six candidates (W1/L1 from 115 to 368 times W2/L2) changed I_sub
-       by 0.92 % to 1.28 % as V_INT moved from 0.65 V to 2.0 V at tt 27 C
-       (``make size``), against the sizer's 0.8 %.
+     - M1 at the minimum length of 0.5 um has too little gain. All 85 sizes
+       with M1 at that length that fit the row (W1/L1 from 100 times W2/L2
+       upward, four shapes of M2) changed I_sub by 0.82 % to 1.28 % at
+       tt 27 C as V_INT moved from 0.65 V to 2.0 V (``make size``), against
+       the sizer's 0.8 %.
      - high
      - The sizer starts at the minimum length and lengthens M1 in 0.1 um
-       steps. It accepted M1 at 16 x 2.3/0.7 um over M2 at 2.3/11.5 um
+       steps. It accepted M1 at 19 x 2.2/0.7 um over M2 at 2.2/11.28 um
        (``make size``, recorded in ``design/sky130A/subtractor.toml``).
      - ``isub_vint`` at six corners in ``signoff run``.
    * - R2-1
@@ -94,9 +95,9 @@ the finding says so and its item stays in ``signoff/pending``.
        cell's sizes, fed by a 3.28 uA reference. Every bench and the bias
        step use it. With VB held at its typical value instead
        (``resub fixed-bias --kit sky130A``), ss -40 C gave an M2 error of
-       3.41 % because V_T2 rose by 110 mV, not 150 mV, and mobility rose
-       too. The estimated 4.5 % did not occur, and the replica gives 3.38 %
-       there.
+       3.37 % because V_T2 rose by 110 mV, not 150 mV, and mobility rose
+       too. The estimated 4.5 % did not occur, and the replica gives 3.35 %
+       there (``make bias``).
      - ``isub_gate`` at six corners in ``signoff run``; ``make bias``.
    * - R2-3
      - BSNU is sampled at the two typical corners only, although the row

@@ -123,14 +123,17 @@ def figures(values, name, steps, vt2=None):
     overdrive = vb - vt2
     if overdrive <= 0:
         raise SizingError(f"{name}: VB {vb:.3f} V is not above V_T2 {vt2:.3f} V")
-    m2 = max(abs(values[f"m2{sign}_{name}"] / isub - 1) for sign, _ in steps) * 100
-    m1 = max(abs(values[f"m1{sign}_{name}"] / isub - 1) for sign, _ in steps) * 100
-    dv = max(abs(float(step)) for _, step in steps)
-    prediction = 2 * dv / overdrive * 100
+    m2_errors = [abs(values[f"m2{sign}_{name}"] / isub - 1) * 100 for sign, _ in steps]
+    m1_errors = [abs(values[f"m1{sign}_{name}"] / isub - 1) * 100 for sign, _ in steps]
+
+    # hold the prediction against each sign on its own, as the row does, and keep the farthest
+    predictions = [(2 * abs(float(step)) / overdrive * 100 / error - 1) * 100
+                   for (_, step), error in zip(steps, m2_errors)]
+    prediction = max(predictions, key=abs)
     top, low, reset = (values[f"vint{index}_{name}"] for index in range(3))
-    return {"vb": vb, "isub": isub, "vt2": vt2, "overdrive": overdrive, "m2_error_pct": m2, "m1_error_pct": m1,
-            "prediction_pct": (prediction / m2 - 1) * 100, "vint_change_pct": abs(top / low - 1) * 100,
-            "vint_row_change_pct": abs(top / reset - 1) * 100}
+    return {"vb": vb, "isub": isub, "vt2": vt2, "overdrive": overdrive, "m2_error_pct": max(m2_errors),
+            "m1_error_pct": max(m1_errors), "prediction_pct": prediction,
+            "vint_change_pct": abs(top / low - 1) * 100, "vint_row_change_pct": abs(top / reset - 1) * 100}
 
 
 def _probe_key(values, name):
@@ -155,20 +158,20 @@ def evaluate(kit, sizes, iref, dv, folder, jobs=4):
         return [run.result() for run in runs]
 
 
-def candidates(kit_name, lowest_overdrive=0.5, ratio2=0.2, lengths1=(0.5, 0.6, 0.7, 0.8, 0.9, 1.0),
-               ratios=(100, 150, 200, 250, 300, 350), row_limit=44.0):
-    """Sizes in the order the sizer tries them: shortest M1 first, then the least M1/M2 ratio."""
+def candidates(kit_name, lowest_overdrive=0.5, lengths1=(0.5, 0.6, 0.7, 0.8, 0.9, 1.0),
+               ratios2=(0.2, 0.195, 0.19, 0.18), least_ratio=100, row_limit=44.0):
+    """Sizes in the order the sizer tries them: shortest M1, then the widest M2, then the fewest M1 fingers."""
     area = mismatch_area(kit_name, lowest_overdrive)
-    width = math.ceil(math.sqrt(area * ratio2) * 10) / 10
-    m2 = design.Device(width, round(width / ratio2, 2), 1)
-    m3 = design.Device(width, MIN_LENGTH[kit_name], 1)
     found = []
     for l1 in lengths1:
-        for ratio in ratios:
-            fingers1 = math.ceil(ratio * m2.ratio * l1 / width)
-            if fingers1 * (l1 + ROW_PITCH_EXTRA) + m2.l + ROW_ENDS > row_limit:
-                continue
-            found.append(design.Subtractor(kit_name, design.Device(width, l1, fingers1), m2, m3))
+        for ratio2 in ratios2:
+            width = math.ceil(math.sqrt(area * ratio2) * 10) / 10
+            m2 = design.Device(width, round(width / ratio2, 2), 1)
+            m3 = design.Device(width, MIN_LENGTH[kit_name], 1)
+            fingers1 = math.ceil(least_ratio * m2.ratio * l1 / width)
+            while fingers1 * (l1 + ROW_PITCH_EXTRA) + m2.l + ROW_ENDS <= row_limit:
+                found.append(design.Subtractor(kit_name, design.Device(width, l1, fingers1), m2, m3))
+                fingers1 += 1
     return found
 
 

@@ -1,8 +1,9 @@
 """Command line"""
 
+import re
 from pathlib import Path
 
-from resub import cli
+from resub import cli, design
 
 ROOT = Path(__file__).parents[1]
 SIZES = ROOT / "design" / "sky130A" / "subtractor.toml"
@@ -13,7 +14,9 @@ def test_schematic_is_written(tmp_path):
     assert cli.main(["netlist", "--kit", "sky130A", "--sizes", str(SIZES), "--out", str(out)]) == 0
     text = out.read_text()
     assert ".subckt resub_subtractor OUT G1 G2 P VSS" in text
-    assert text.count("XM1_") == 16 and text.count("XM2_") == 1 and text.count("XM3_") == 1
+    sizes = design.load_subtractor(SIZES)
+    assert text.count("XM1_") == sizes.m1.fingers and text.count("XM2_") == sizes.m2.fingers
+    assert text.count("XM3_") == sizes.m3.fingers
     assert " m=" not in text.lower()
 
 
@@ -37,7 +40,7 @@ def test_missing_sizes_file_fails(tmp_path, capsys):
 
 def test_garbled_sizes_file_fails(tmp_path, capsys):
     garbled = tmp_path / "subtractor.toml"
-    garbled.write_text(SIZES.read_text().replace("fingers = 16", "fingers = \"many\""))
+    garbled.write_text(re.sub(r"fingers = \d+", 'fingers = "many"', SIZES.read_text(), count=1))
     assert cli.main(["netlist", "--kit", "sky130A", "--sizes", str(garbled), "--out", str(tmp_path / "x.spice")]) == 2
     assert "m1" in capsys.readouterr().err
 

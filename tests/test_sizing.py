@@ -102,9 +102,20 @@ def test_figures_by_hand():
     found = sizing.figures(values(3.38e-6, 3.18e-6), "design", steps, vt2=0.8)
     assert found["overdrive"] == pytest.approx(0.62)
     predicted = 2 * 0.01 / 0.62 * 100
-    assert found["prediction_pct"] == pytest.approx((predicted / found["m2_error_pct"] - 1) * 100)
+    assert found["prediction_pct"] == pytest.approx((predicted / (100 * 0.10 / 3.28) - 1) * 100)
     assert found["vint_change_pct"] == pytest.approx(100 * 0.02 / 3.28)
     assert found["vint_row_change_pct"] == pytest.approx(100 * 0.01 / 3.29)
+
+
+def test_farthest_prediction_is_taken_in_either_order():
+    # the smaller error of the two signs lies farther from the prediction, whichever sign it is
+    steps = sizing.both_signs(0.01)
+    predicted = 2 * 0.01 / 0.62 * 100
+    farthest = (predicted / (100 * 0.09 / 3.28) - 1) * 100
+    first = sizing.figures(values(3.38e-6, 3.19e-6), "design", steps, vt2=0.8)
+    second = sizing.figures(values(3.37e-6, 3.18e-6), "design", steps, vt2=0.8)
+    assert first["prediction_pct"] == pytest.approx(farthest)
+    assert second["prediction_pct"] == pytest.approx(farthest)
 
 
 def test_missing_value_fails():

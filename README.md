@@ -34,9 +34,9 @@ The sizer tries sizes in order, shortest M1 first, and accepts the first one tha
 | bar | value |
 |---|---|
 | W1/L1 against W2/L2 | at least 64 |
-| M2 gate area | 3 sigma of I_sub within 2 % at 0.5 V overdrive (sigma(V_T) = 8.2 mV um / sqrt(WL)) |
+| M2 gate area | 3 sigma of I_sub within 2 % at 0.5 V overdrive (sigma(V_T) = 8.2 mV um / sqrt(WL), so 24.2 um2) |
 | M2 error for 10 mV in series with its gate | at most 3.6 % |
-| prediction 2 dV / (V_B - V_T2) against that error | within 15 % |
+| prediction 2 dV / (V_B - V_T2) against that error, each sign on its own | within 15 % |
 | I_sub change from 0.65 V to 2.0 V on V_INT | at most 0.8 % |
 | the same cell with a fourfold M2, rebiased | at least 4.5 % |
 
@@ -46,7 +46,7 @@ The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtra
 
 ## Layout
 
-`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1's 16 fingers and M2 share one diffusion row with a dummy gate at each end, held off on VSS. M2 is a single finger, so M1 sits beside it rather than on both sides. M3 has a diffusion of its own at the row's right end. X, G1 and G2 run on metal 2 above the row, OUT and Y below it, and a closed p+ guard ring tied to VSS surrounds the cell. The cell measures 34.1 um x 8.4 um, or 285.6 um2 in the LVS figure of `signoff run`.
+`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1's 19 fingers and M2 share one diffusion row with a dummy gate at each end, held off on VSS. M2 is a single finger, so M1 sits beside it rather than on both sides. M3 has a diffusion of its own at the row's right end. X, G1 and G2 run on metal 2 above the row, OUT and Y below it, and a closed p+ guard ring tied to VSS surrounds the cell. The cell measures 36.8 um x 8.3 um, or 304.7 um2 in the LVS figure of `signoff run`.
 
 ## Layout check
 
