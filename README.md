@@ -54,17 +54,17 @@ The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtra
 
 ## Run time
 
-A clean clone of commit 50081f5, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them. This is the start of the CI time budget. The whole-frame benches of the pixel are not built yet and will dominate it.
+A clean clone of commit bfcf699, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them. This is the start of the CI time budget. The whole-frame benches of the pixel are not built yet and will dominate it.
 
 | step | time on 8 cores |
 |---|---|
-| install | 5 s |
-| build of schematic, layout and bias | 1 s |
-| guard-ring check | 1 s |
-| tests | 5 s |
+| install | 6 s |
+| build of schematic, layout and bias | 2 s |
+| guard-ring check | under 1 s |
+| tests | 7 s |
 | `signoff lock` | 1 s |
-| `signoff run` (DRC, LVS, extraction, two benches at six corners, three faults) | 10 s |
-| `.ci/run` in all | 23 s |
+| `signoff run` (DRC, LVS, extraction, two benches at six corners, three faults) | 13 s |
+| `.ci/run` in all | 29 s |
 
 ## Status
 
