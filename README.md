@@ -46,7 +46,7 @@ The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtra
 
 ## Layout
 
-`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1's 19 fingers and M2 share one diffusion row with a dummy gate at each end, held off on VSS. M2 is a single finger, so M1 sits beside it rather than on both sides. M3 has a diffusion of its own at the row's right end. X, G1 and G2 run on metal 2 above the row, OUT and Y below it, and a closed p+ guard ring tied to VSS surrounds the cell. The cell measures 36.8 um x 8.3 um, or 304.7 um2 in the LVS figure of `signoff run`.
+`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1's 19 fingers and M2 share one diffusion row with a dummy gate at each end, held off on VSS. M2 is a single finger, so M1 sits beside it rather than on both sides. M3 has a diffusion of its own at the row's right end. X, G1 and G2 run on metal 2 above the row, OUT and Y below it, and a closed p+ guard ring tied to VSS surrounds the cell. The bounding box of the cell that `make layouts` writes is 36.8 um x 8.3 um, and `signoff run` gives 304.7 um2 as its LVS area figure.
 
 ## Layout check
 
