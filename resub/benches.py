@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from resub import design, kits, sizing, spice
@@ -43,21 +42,6 @@ def load_bias(path, sizes_path, corner):
         raise BenchError(f"{path}: no complete entry for corner {corner}") from None
 
 
-def run_deck(text, folder):
-    """Run ngspice with the start-up file that signoff set up, in the bench's folder."""
-    folder = Path(folder)
-    (folder / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "bench_ngspice.txt").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {folder}/bench_ngspice.txt")
-    found = spice.ERRORS.search(log)
-    if found:
-        raise BenchError(f"ngspice reported '{log[found.start():log.find(chr(10), found.start())].strip()}'")
-    return spice.values(log)
-
-
 def subtractor(kind, kit_name, root="."):
     """Run the gate-source or V_INT bench on the netlist that signoff gives, and return its figures."""
     kit = kits.get(kit_name)
@@ -79,7 +63,7 @@ def subtractor(kind, kit_name, root="."):
     header = [f".include {environment('SIGNOFF_HEADER')}"]
     text = sizing.deck(kit, corner, sizes, iref, steps, includes=[environment("SIGNOFF_NETLIST")], extracted=True,
                        header=header, with_fault=False)
-    values = run_deck(text, folder)
+    values = spice.run(text, folder, kit, own_startup=False)
     try:
         result = sizing.figures(values, "design", steps, vt2=vt2)
     except KeyError as error:

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import hashlib
 import math
 from pathlib import Path
 
@@ -203,7 +204,6 @@ def bias(kit_name, sizes, iref, dv, folder, jobs=7):
 
 
 def digest(path):
-    import hashlib
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 

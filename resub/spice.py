@@ -22,16 +22,22 @@ def render(template, **values):
     return netlist.environment().get_template(template).render(**values)
 
 
-def run(deck, folder, kit, wanted=()):
-    """Run one deck in batch ngspice with one thread and return its name = value lines."""
+def run(deck, folder, kit, wanted=(), own_startup=True):
+    """Run one deck in batch ngspice with one thread and return its name = value lines.
+
+    Without own_startup the caller's start-up file and environment are kept, as signoff sets them for a bench.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
+    environment = None
+    if own_startup:
+        (folder / ".spiceinit").write_text(kit.spiceinit())
+        environment = _environment(folder, kit)
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=_environment(folder, kit))
+                          env=environment)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     if done.returncode != 0:
