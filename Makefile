@@ -8,8 +8,9 @@ schematics := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/spice/$
 layouts := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/gds/$(cell).gds))
 biases := $(foreach kit,$(KITS),build/$(kit)/bias.toml)
 sources := $(wildcard resub/*.py resub/layout/*.py resub/templates/*.j2 resub/templates/*/*.j2)
+table_files := $(wildcard tables/*/*.csv)
 
-.PHONY: all schematics layouts bias size test check-guard-ring signoff clean
+.PHONY: all schematics layouts bias size tables test check-guard-ring signoff clean
 
 all: schematics layouts bias
 
@@ -24,10 +25,14 @@ build/%/gds/resub_subtractor.gds: design/%/subtractor.toml $(sources)
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m resub.layout --kit $* --cell resub_subtractor --sizes $< --out $@
 
-build/%/bias.toml: design/%/subtractor.toml specs/default.toml $(sources)
+build/%/bias.toml: design/%/subtractor.toml specs/default.toml $(sources) $(table_files)
 	$(PYTHON) -m resub bias --kit $* --sizes $< --out $@ --work build/$*/bias_runs
 
-# sizing is slow and its result is committed
+# the tables and the sizes are committed; a test rebuilds one table
+tables:
+	$(PYTHON) -m resub characterise --kit sky130A --out tables --work build/characterise
+	$(PYTHON) -m resub characterise --kit ihp-sg13g2 --out tables --work build/characterise
+
 size:
 	$(PYTHON) -m resub size --kit sky130A --spec specs/default.toml --work build/sky130A/size_runs
 

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from resub import design, kits, netlist, sizing, spec
+from resub import characterise, design, kits, netlist, sizing, spec, spice
 
 
 def main(argv=None):
@@ -37,10 +37,18 @@ def main(argv=None):
     fixed.add_argument("--sizes", help="sizes file (default design/KIT/subtractor.toml)")
     fixed.add_argument("--work", default="runs/fixed_bias")
 
+    tables = commands.add_parser("characterise", help="sweep the kit's devices into gm/ID and threshold tables")
+    tables.add_argument("--kit", required=True)
+    tables.add_argument("--out", default="tables", help="folder that holds a folder per kit")
+    tables.add_argument("--work", default="runs/characterise")
+    tables.add_argument("--jobs", type=int, default=4)
+    tables.add_argument("--only", nargs=2, metavar=("DEVICE", "CORNER"), help="one table alone")
+
     arguments = parser.parse_args(argv)
     try:
         return COMMANDS[arguments.command](arguments)
-    except (kits.UnknownKit, spec.SpecError, design.DesignError, sizing.SizingError) as error:
+    except (kits.UnknownKit, spec.SpecError, design.DesignError, sizing.SizingError, characterise.TableError,
+            spice.SimulationError) as error:
         print(f"resub: {error}", file=sys.stderr)
         return 2
 
@@ -92,7 +100,15 @@ def _fixed_bias(arguments):
     return 0
 
 
-COMMANDS = {"size": _size, "bias": _bias, "netlist": _netlist, "fixed-bias": _fixed_bias}
+def _characterise(arguments):
+    kits.get(arguments.kit)
+    only = tuple(arguments.only) if arguments.only else None
+    characterise.characterise(arguments.kit, arguments.work, arguments.out, arguments.jobs, only)
+    return 0
+
+
+COMMANDS = {"characterise": _characterise, "size": _size, "bias": _bias, "netlist": _netlist,
+            "fixed-bias": _fixed_bias}
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -6,7 +6,7 @@ import hashlib
 import math
 from pathlib import Path
 
-from resub import design, kits, netlist, spice
+from resub import characterise, design, kits, netlist, spice
 
 # sizer's own acceptance bars, tighter than the specification's rows
 M2_ERROR_MAX_PCT = 3.6
@@ -30,9 +30,13 @@ VINT_MID = 1.35
 ROW_PITCH_EXTRA = 0.6
 ROW_ENDS = 4.0
 
-# kit data that the characteriser will supply later
-MIN_LENGTH = {"sky130A": 0.5, "ihp-sg13g2": 0.45}
-AVT_MV_UM = {"sky130A": 8.2}
+# first guess of M2: the least overdrive over the design corners, and the shapes tried around it
+LOWEST_OVERDRIVE = 0.5
+RATIO_STEPS = (1.1, 1.05, 1.0, 0.95)
+
+# M2 sits near the edge of saturation, where the low-V_DS table gives its threshold
+THRESHOLD_VDS = characterise.VDS_V[0]
+SATURATION_VDS = characterise.VDS_V[-1]
 
 
 class SizingError(ValueError):
@@ -66,11 +70,16 @@ class CornerResult:
         return found
 
 
+def min_length(kit_name):
+    return characterise.min_length(kit_name, kits.get(kit_name).nmos)
+
+
 def check_rules(sizes, kit_name):
     """Refuse a size that breaks the self-cascode rules before any simulation."""
     m1, m2 = sizes.m1, sizes.m2
-    if m1.l < MIN_LENGTH[kit_name] - 1e-9 or m2.l < MIN_LENGTH[kit_name] - 1e-9:
-        raise SizingError(f"a length is below the kit's minimum of {MIN_LENGTH[kit_name]} um")
+    shortest = min_length(kit_name)
+    if m1.l < shortest - 1e-9 or m2.l < shortest - 1e-9:
+        raise SizingError(f"a length is below the kit's minimum of {shortest:g} um")
     ratio = m1.ratio / m2.ratio
     if ratio < RATIO_MIN:
         raise SizingError(f"W1/L1 is {ratio:.1f} times W2/L2, below {RATIO_MIN:g}")
@@ -81,7 +90,45 @@ def check_rules(sizes, kit_name):
 def mismatch_area(kit_name, overdrive):
     """Least M2 gate area (um2) for 3 sigma of I_sub within 2 % at this overdrive."""
     sigma_vt = MISMATCH_ISUB_PCT / 100 * overdrive / (2 * MISMATCH_SIGMAS)
-    return (AVT_MV_UM[kit_name] * 1e-3 / sigma_vt) ** 2
+    return (characterise.mismatch(kit_name, kits.get(kit_name).nmos) / sigma_vt) ** 2
+
+
+def threshold(kit, corner, device, isub):
+    """V_T of M2 at its current density, from the corner's table."""
+    table = characterise.table(kit.name, kit.nmos, corner.name)
+    return table.point(device.l, THRESHOLD_VDS, density=isub / device.total_width * 1e6)["vth"]
+
+
+def overdrive_guess(kit, device, isub):
+    """Least V_GS - V_T over the design corners of M2 alone in saturation at I_sub, from the tables."""
+    least = math.inf
+    for corner in kit.design_corners():
+        table = characterise.table(kit.name, kit.nmos, corner.name)
+        point = table.point(device.l, SATURATION_VDS, density=isub / device.total_width * 1e6)
+        least = min(least, point["vgs"] - threshold(kit, corner, device, isub))
+    return least
+
+
+def first_guess(kit_name, isub, lowest_overdrive=LOWEST_OVERDRIVE):
+    """The widest M2 of the mismatch bar's gate area whose least overdrive is lowest_overdrive, by bisection."""
+    kit = kits.get(kit_name)
+    area = mismatch_area(kit_name, lowest_overdrive)
+
+    def shape(ratio):
+        return design.Device(math.sqrt(area * ratio), math.sqrt(area / ratio), 1)
+
+    # from M2 at the longest tabulated channel to M2 at 1 um
+    lengths = characterise.table(kit_name, kit.nmos, kit.typical().name).lengths
+    narrow, wide = area / lengths[-1] ** 2 * 1.001, area
+    if overdrive_guess(kit, shape(narrow), isub) < lowest_overdrive:
+        raise SizingError(f"no M2 of {area:.1f} um2 reaches {lowest_overdrive} V of overdrive")
+    for _ in range(40):
+        middle = math.sqrt(narrow * wide)
+        if overdrive_guess(kit, shape(middle), isub) >= lowest_overdrive:
+            narrow = middle
+        else:
+            wide = middle
+    return narrow, area
 
 
 def fourfold(sizes):
@@ -115,12 +162,10 @@ def deck(kit, corner, sizes, iref, steps, includes=(), extracted=False, header=N
                         steps=steps, sweep=sweep)
 
 
-def figures(values, name, steps, vt2=None):
+def figures(values, name, steps, vt2):
     """The subtractor's figures from one deck's printed values; the error is the worse of the signs run."""
     isub = values[f"isub_{name}"]
     vb = values[f"v(b_{name})"]
-    if vt2 is None:
-        vt2 = values[f"{_probe_key(values, name)}[vth]"]
     overdrive = vb - vt2
     if overdrive <= 0:
         raise SizingError(f"{name}: VB {vb:.3f} V is not above V_T2 {vt2:.3f} V")
@@ -137,18 +182,12 @@ def figures(values, name, steps, vt2=None):
             "vint_change_pct": abs(top / low - 1) * 100, "vint_row_change_pct": abs(top / reset - 1) * 100}
 
 
-def _probe_key(values, name):
-    for key in values:
-        if key.startswith(f"@m.xdut_{name}.") and key.endswith("[vth]"):
-            return key[:-5]
-    raise spice.SimulationError(f"no threshold printed for {name}")
-
-
 def simulate(kit, corner, sizes, iref, dv, folder):
     steps = both_signs(dv)
     values = spice.run(deck(kit, corner, sizes, iref, steps), folder, kit)
-    result = figures(values, "design", steps)
-    fault = figures(values, "fourfold", steps)
+    result = figures(values, "design", steps, vt2=threshold(kit, corner, sizes.m2, values["isub_design"]))
+    twin = fourfold(sizes).m2
+    fault = figures(values, "fourfold", steps, vt2=threshold(kit, corner, twin, values["isub_fourfold"]))
     return CornerResult(corner.name, fault_m2_error_pct=fault["m2_error_pct"], **result)
 
 
@@ -159,16 +198,16 @@ def evaluate(kit, sizes, iref, dv, folder, jobs=4):
         return [run.result() for run in runs]
 
 
-def candidates(kit_name, lowest_overdrive=0.5, lengths1=(0.5, 0.6, 0.7, 0.8, 0.9, 1.0),
-               ratios2=(0.2, 0.195, 0.19, 0.18), least_ratio=100, row_limit=44.0):
+def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, row_limit=44.0):
     """Sizes in the order the sizer tries them: shortest M1, then the widest M2, then the fewest M1 fingers."""
-    area = mismatch_area(kit_name, lowest_overdrive)
+    guess, area = first_guess(kit_name, isub)
+    shortest = min_length(kit_name)
     found = []
-    for l1 in lengths1:
-        for ratio2 in ratios2:
+    for l1 in (round(shortest + 0.1 * step, 2) for step in range(length_steps)):
+        for ratio2 in (guess * step for step in RATIO_STEPS):
             width = math.ceil(math.sqrt(area * ratio2) * 10) / 10
             m2 = design.Device(width, round(width / ratio2, 2), 1)
-            m3 = design.Device(width, MIN_LENGTH[kit_name], 1)
+            m3 = design.Device(width, shortest, 1)
             fingers1 = math.ceil(least_ratio * m2.ratio * l1 / width)
             while fingers1 * (l1 + ROW_PITCH_EXTRA) + m2.l + ROW_ENDS <= row_limit:
                 found.append(design.Subtractor(kit_name, design.Device(width, l1, fingers1), m2, m3))
@@ -179,16 +218,31 @@ def candidates(kit_name, lowest_overdrive=0.5, lengths1=(0.5, 0.6, 0.7, 0.8, 0.9
 def size(kit_name, folder, iref, dv, jobs=7, report=print):
     """Try the candidates in order and return the first that every corner accepts, with its results."""
     kit = kits.get(kit_name)
-    tried = []
-    for index, sizes in enumerate(candidates(kit_name)):
+    found = candidates(kit_name, iref)
+    for sizes in found:
         check_rules(sizes, kit_name)
-        results = evaluate(kit, sizes, iref, dv, Path(folder) / f"candidate{index}", jobs)
-        misses = [f"{result.corner}: {miss}" for result in results for miss in result.misses()]
-        report(f"candidate {index}: M1 {describe(sizes.m1)}, M2 {describe(sizes.m2)}: "
-               + ("accepted" if not misses else f"{len(misses)} misses, first {misses[0]}"))
-        tried.append((sizes, misses))
-        if not misses:
-            return sizes, results, tried
+    tried = []
+    typical = kit.typical()
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        # screen a batch at the typical corner in parallel, then take the first that passes to every corner
+        for start in range(0, len(found), jobs):
+            batch = list(enumerate(found[start:start + jobs], start))
+            screens = [pool.submit(simulate, kit, typical, sizes, iref, dv, Path(folder) / f"candidate{index}" / typical.name)
+                       for index, sizes in batch]
+            for (index, sizes), screen in zip(batch, screens):
+                results = [screen.result()]
+                misses = [f"{typical.name}: {miss}" for miss in results[0].misses()]
+                if not misses:
+                    corners = kit.corners()
+                    runs = [pool.submit(simulate, kit, corner, sizes, iref, dv, Path(folder) / f"candidate{index}" / corner.name)
+                            for corner in corners]
+                    results += [run.result() for run in runs]
+                    misses = [f"{result.corner}: {miss}" for result in results for miss in result.misses()]
+                report(f"candidate {index}: M1 {describe(sizes.m1)}, M2 {describe(sizes.m2)}: "
+                       + ("accepted" if not misses else f"{len(misses)} misses, first {misses[0]}"))
+                tried.append((sizes, misses))
+                if not misses:
+                    return sizes, results, tried
     raise SizingError(f"no candidate passed at every corner; the last missed {tried[-1][1][0]}")
 
 

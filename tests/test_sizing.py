@@ -155,3 +155,53 @@ def test_threshold_against_a_lone_device(tmp_path):
     print("simulating a lone M2 at the cell's gate voltage")
     lone = spice.run(deck, tmp_path / "lone", kit)[f"@m.xm2.{kit.nmos_probe}[vth]"]
     assert found.vt2 == pytest.approx(lone, abs=0.03)
+
+
+def test_first_guess_meets_its_overdrive():
+    kit = kits.get("sky130A")
+    ratio, area = sizing.first_guess("sky130A", 3.28e-6)
+    guess = design.Device((area * ratio) ** 0.5, (area / ratio) ** 0.5, 1)
+    assert sizing.overdrive_guess(kit, guess, 3.28e-6) == pytest.approx(sizing.LOWEST_OVERDRIVE, abs=1e-3)
+    wider = design.Device(guess.w * 1.1, guess.l / 1.1, 1)
+    assert sizing.overdrive_guess(kit, wider, 3.28e-6) < sizing.LOWEST_OVERDRIVE
+    higher, _ = sizing.first_guess("sky130A", 3.28e-6, lowest_overdrive=0.6)
+    assert higher < ratio
+
+
+class ReorderedKit:
+    """A kit whose design corners come in a given order"""
+
+    def __init__(self, kit, corners):
+        self.name, self.nmos, self._corners = kit.name, kit.nmos, corners
+
+    def design_corners(self):
+        return self._corners
+
+
+def test_least_overdrive_in_either_order():
+    kit = kits.get("sky130A")
+    cold, hot = kits.find_corner(kit, "ff_cold"), kits.find_corner(kit, "ss_hot")
+    each = [sizing.overdrive_guess(ReorderedKit(kit, [corner]), SIZES.m2, 3.28e-6) for corner in (cold, hot)]
+    assert each[0] < each[1] - 0.1
+    for order in ([cold, hot], [hot, cold]):
+        assert sizing.overdrive_guess(ReorderedKit(kit, order), SIZES.m2, 3.28e-6) == min(each)
+
+
+def test_threshold_comes_from_the_corner_table():
+    from resub import characterise
+
+    kit = kits.get("sky130A")
+    cold, hot = kits.find_corner(kit, "tt_cold"), kits.find_corner(kit, "tt_hot")
+    device = design.Device(5.0, 8.0, 1)
+    table = characterise.table("sky130A", kit.nmos, "tt_cold")
+    expected = table.point(8.0, sizing.THRESHOLD_VDS, density=1.0)["vth"]
+    assert sizing.threshold(kit, cold, device, 5e-6) == pytest.approx(expected)
+    assert sizing.threshold(kit, hot, device, 5e-6) < expected - 0.1
+
+
+def test_threshold_outside_the_table_fails():
+    from resub import characterise
+
+    kit = kits.get("sky130A")
+    with pytest.raises(characterise.TableError):
+        sizing.threshold(kit, kit.typical(), design.Device(2.2, 16.5, 1), 3.28e-6)

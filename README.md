@@ -23,24 +23,41 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 
 | step | command | output |
 |---|---|---|
-| size the subtractor (slow, result committed) | `make size` | `design/sky130A/subtractor.toml` |
+| characterise the four devices (result committed) | `make tables` | `tables/KIT/DEVICE_CORNER.csv`, `tables/KIT/mismatch.csv` |
+| size the subtractor (result committed) | `make size` | `design/sky130A/subtractor.toml` |
 | schematic | `make schematics` | `build/sky130A/spice/resub_subtractor.spice` |
 | layout | `make layouts` | `build/sky130A/gds/resub_subtractor.gds` |
 | replica bias per corner | `make bias` | `build/sky130A/bias.toml` |
 | guard-ring check | `make check-guard-ring` | pass or fail |
 
-The sizer tries sizes in order, shortest M1 first, and accepts the first one that meets its bars at the typical corner (tt, 27 C) and the six locked corners:
+The sizer reads the devices from the characterisation tables. Its first guess of M2 is the widest shape whose overdrive, V_GS of M2 alone in saturation at I_sub minus its threshold, is at least 0.5 V at every corner, with the gate area that the mismatch bar needs at that overdrive. It then tries M2 at 1.1, 1.05, 1.0 and 0.95 times that W/L, and M1 from the kit's minimum length up in 0.1 um steps, and accepts the first size, in that order, that meets its bars in simulation at the typical corner (tt, 27 C) and the six locked corners:
 
 | bar | value |
 |---|---|
 | W1/L1 against W2/L2 | at least 64 |
-| M2 gate area | 3 sigma of I_sub within 2 % at 0.5 V overdrive (sigma(V_T) = 8.2 mV um / sqrt(WL), so 24.2 um2) |
+| M2 gate area | 3 sigma of I_sub within 2 % at 0.5 V overdrive (A_VT of 8.19 mV um from the tables, so 24.1 um2) |
 | M2 error for 10 mV in series with its gate | at most 3.6 % |
 | prediction 2 dV / (V_B - V_T2) against that error, each sign on its own | within 15 % |
 | I_sub change from 0.65 V to 2.0 V on V_INT | at most 0.8 % |
 | the same cell with a fourfold M2, rebiased | at least 4.5 % |
 
-M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file.
+V_T2 in the prediction and in the bias file is the model's threshold of M2 at its current density and V_DS = 0.3 V, read from the table of the corner. M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file. `make size` took 36 s on 8 cores and accepted the 187th candidate, M1 at 19 x 2.2/0.7 um over M2 at 2.2/11.31 um.
+
+## Characterisation
+
+`make tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 on SKY130 and sg13_hv_nmos and sg13_hv_pmos on SG13G2 at tt 27 C and the six locked corners, with the model sections that signoff loads (the combined library on SKY130, the corner libraries with their OSDI models on SG13G2). Each table holds one device at one corner, W = 5 um and V_SB = 0, for L at the kit's minimum, 1, 2, 4, 8 and 16 um, V_DS of 0.3 V and 1.65 V, and V_GS from 0.05 V to 3.3 V in 50 mV steps. PMOS voltages and currents are given as magnitudes. Rows below 1 pA/um are left out, because junction leakage there swamps the channel current.
+
+| column | meaning |
+|---|---|
+| `id_ua_per_um` | drain current per um of width |
+| `gm_id_per_v` | gm / I_D |
+| `vth_v` | the model's threshold at the operating point |
+| `vt_cc_v` | constant-current threshold, V_GS at 100 nA x W/L |
+| `gds_id_per_v` | gds / I_D |
+
+`tables/KIT/mismatch.csv` gives A_VT of each device from 800 fixed-seed samples of a 2 um x 2 um device in the kit's mismatch section at tt 27 C. The sizer takes the minimum length and A_VT from these files.
+
+`resub.characterise.Table.point` interpolates one curve in gm/ID or in current density, and between lengths in log(L). It refuses a point outside the table, a V_DS that was not swept, and a gm/ID that one curve reaches more than once. The last happens on the long SKY130 devices, whose gm/ID dips and rises again in moderate inversion, so look those up by current density. The tests hold the tables against the physics at one point per device: the weak-inversion gm/ID against 1/(n U_T) with n from the subthreshold swing, and the tabulated thresholds against a separate fine sweep that ngspice's measure reads at 100 nA x W/L. A_VT is held against the kit's own mismatch parameters, and one table (nfet_g5v0d10v5 at ss_cold) is rebuilt and compared with the committed one.
 
 The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtractor_bench.py`). They read the bias for the corner from `build/sky130A/bias.toml`, fail when that file was written for other sizes, and include the netlist that signoff extracted.
 
@@ -68,4 +85,4 @@ A clean clone of commit bfcf699, run as `HOME=$(mktemp -d) bash .ci/run` on the 
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 kit, the characteriser, the timing, the BDI stage and the whole pixel are not built yet.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor, the timing, the BDI stage and the whole pixel are not built yet.
