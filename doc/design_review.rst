@@ -2,8 +2,9 @@ Design review
 =============
 
 The architecture was reviewed before design work by reviewers who read only
-the requirements and the architecture, and a second review added three cases
-later. Each finding below gives the failing case, its severity, the fix, and
+the requirements and the architecture. A second review added three cases
+later, and a third (RA1 to RA5) reviewed the replica bias, the longer M1 and
+the auto-zero input. Each finding below gives the failing case, its severity, the fix, and
 the test or run that covers it. Where the covering bench is not built yet,
 the finding says so and its item stays in ``signoff/pending``.
 
@@ -23,7 +24,9 @@ the finding says so and its item stays in ``signoff/pending``.
      - high
      - W1/L1 at least 64 times W2/L2, and a size is accepted only by
        simulation at seven corners (M2 error at most 3.6 %, prediction within
-       15 %, I_sub change at most 0.8 %, rebiased fourfold M2 at least 4.5 %).
+       15 %, I_sub change at most 0.8 %). The sizer no longer asks a
+       rebiased fourfold M2 for 4.5 %, because that bar shaped the design
+       for the planted fault alone. It prints that figure in the sizes file.
      - ``isub_gate`` and ``isub_vint`` on the extracted subtractor at six
        corners in ``signoff run``; fault ``m2_width_x4``; the test that
        refuses a ratio of 8 in ``tests/test_sizing.py``.
@@ -107,3 +110,52 @@ the finding says so and its item stays in ``signoff/pending``.
        corners, outside CI if time requires, and a miss there blocks the
        release. The rule stands in the ``bsnu`` pending item.
      - Not run yet. The pixel and its ``bsnu`` bench are not built.
+   * - RA1
+     - A calibration that trims from the end residual of a whole frame
+       cannot recover once a 4 % error per pulse has pushed the sawtooth
+       into the subtractor's knee, where the residual sits near -0.2 V
+       whatever the error is.
+     - high
+     - Measure the pulse charge first on a short bench that holds V_INT
+       with a source, then trim with at most four whole frames, and fail
+       when the last is still outside its tolerance.
+     - Not built yet. The calibration is not built.
+   * - RA2
+     - 2 % and 3.46 % add to exactly 4.00 %, and a bench that builds VB
+       from its own replica samples a second M2 as spread, giving 4.3 % to
+       4.5 % at 50 nA.
+     - high
+     - Hold VB in the ``bsnu`` bench at the corner's nominal replica
+       voltage, and design for 3.3 % by hand (2.0 % subtractor, 2.6 %
+       amplifier, sigma(V_os) at most 0.43 mV).
+     - Not built yet. The pixel and its ``bsnu`` bench are not built.
+   * - RA3
+     - The calibration adds at least three frames per corner, and the
+       fourfold-M2 fault would repeat them if its build reran the
+       calibration.
+     - high
+     - The subtractor benches read only the bias and its digest, so the
+       fault ``m2_width_x4`` rebuilds the bias alone (``make -B bias``).
+       The replica and the bias then carry the fourfold M2 while the drawn
+       cell keeps its own.
+     - Fault ``m2_width_x4`` in ``signoff run``, caught by
+       ``isub_gate_m2`` at all 12 points. The CPU-minute table waits for
+       the calibration, which is not built.
+   * - RA4
+     - At a fixed I_sub the overdrive of M2 grows to 0.74 V at ss 85 C, so
+       a sawtooth that reaches 0.62 V sags.
+     - medium
+     - The ripple budget keeps the sawtooth at or above 0.65 V at every
+       corner, and the frame benches print the least V_INT.
+     - The sizer holds I_sub within 0.8 % from 0.65 V to 2.0 V at seven
+       corners, and ``isub_vint`` prints that change as
+       ``change_below_vr_pct``. The timing's ripple check is not built
+       yet.
+   * - RA5
+     - signoff samples mismatch at the typical corners only, so a BSNU of
+       4.2 % at ss -40 C would pass CI.
+     - medium
+     - Run the 40 samples at three currents at the four ss and ff corners
+       in CI as the project's own check, and record that signoff does not
+       sample there in a 'tool:' pending row.
+     - Not built yet. The pixel and its ``bsnu`` bench are not built.

@@ -12,7 +12,6 @@ from resub import characterise, design, kits, netlist, spice
 M2_ERROR_MAX_PCT = 3.6
 PREDICTION_MAX_PCT = 15.0
 VINT_CHANGE_MAX_PCT = 0.8
-FAULT_M2_ERROR_MIN_PCT = 4.5
 RATIO_MIN = 64.0
 MISMATCH_SIGMAS = 3.0
 MISMATCH_ISUB_PCT = 2.0
@@ -26,9 +25,9 @@ V_R = 0.7
 VINT_TOP = 2.0
 VINT_MID = 1.35
 
-# estimated row length per M1 finger beyond its gate, and at the row ends (um)
-ROW_PITCH_EXTRA = 0.6
-ROW_ENDS = 4.0
+# the drawn cell's longer side, which leaves the pixel room in its 50 um pitch
+CELL_LIMIT = 45.0
+M2_FINGERS = (2,)
 
 # first guess of M2: the least overdrive over the design corners, and the shapes tried around it
 LOWEST_OVERDRIVE = 0.5
@@ -65,8 +64,6 @@ class CornerResult:
             found.append(f"prediction {self.prediction_pct:+.1f} % outside {PREDICTION_MAX_PCT} %")
         if self.vint_change_pct > VINT_CHANGE_MAX_PCT:
             found.append(f"I_sub change {self.vint_change_pct:.2f} % over {VINT_CHANGE_MAX_PCT} %")
-        if self.fault_m2_error_pct < FAULT_M2_ERROR_MIN_PCT:
-            found.append(f"fourfold M2 gives only {self.fault_m2_error_pct:.2f} %")
         return found
 
 
@@ -198,20 +195,38 @@ def evaluate(kit, sizes, iref, dv, folder, jobs=4):
         return [run.result() for run in runs]
 
 
-def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, row_limit=44.0):
-    """Sizes in the order the sizer tries them: shortest M1, then the widest M2, then the fewest M1 fingers."""
+def cell_length(sizes):
+    """Longer side of the drawn cell in um, or None where the generator cannot draw it."""
+    from resub.layout import sky130, subtractor as layout
+
+    try:
+        canvas = layout.build(sizes)
+    except sky130.LayoutError:
+        return None
+    box = canvas.extent(*canvas.boxes)
+    return max(box.x1 - box.x0, box.y1 - box.y0) / 1000
+
+
+def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, cell_limit=CELL_LIMIT):
+    """Sizes in the order the sizer tries them: shortest M1, the widest M2, the fewest M2 fingers, then the
+    fewest M1 fingers, each drawn within the cell limit."""
     guess, area = first_guess(kit_name, isub)
     shortest = min_length(kit_name)
     found = []
     for l1 in (round(shortest + 0.1 * step, 2) for step in range(length_steps)):
         for ratio2 in (guess * step for step in RATIO_STEPS):
-            width = math.ceil(math.sqrt(area * ratio2) * 10) / 10
-            m2 = design.Device(width, round(width / ratio2, 2), 1)
-            m3 = design.Device(width, shortest, 1)
-            fingers1 = math.ceil(least_ratio * m2.ratio * l1 / width)
-            while fingers1 * (l1 + ROW_PITCH_EXTRA) + m2.l + ROW_ENDS <= row_limit:
-                found.append(design.Subtractor(kit_name, design.Device(width, l1, fingers1), m2, m3))
-                fingers1 += 1
+            for fingers2 in M2_FINGERS:
+                width = math.ceil(math.sqrt(area * ratio2) / fingers2 * 20) / 20
+                m2 = design.Device(width, round(fingers2 * width / ratio2, 2), fingers2)
+                m3 = design.Device(width, shortest, 1)
+                fingers1 = math.ceil(least_ratio * m2.ratio * l1 / width)
+                while True:
+                    sizes = design.Subtractor(kit_name, design.Device(width, l1, fingers1), m2, m3)
+                    length = cell_length(sizes)
+                    if length is None or length > cell_limit:
+                        break
+                    found.append(sizes)
+                    fingers1 += 1
     return found
 
 

@@ -59,6 +59,14 @@ def test_candidates_start_at_minimum_length():
         sizing.check_rules(sizes, "sky130A")
 
 
+def test_candidates_carry_two_m2_fingers_within_the_cell():
+    found = sizing.candidates("sky130A")
+    assert found and all(sizes.m2.fingers >= 2 for sizes in found)
+    first = sizing.cell_length(found[0])
+    assert first <= sizing.CELL_LIMIT
+    assert found[0] not in sizing.candidates("sky130A", cell_limit=first - 0.001)
+
+
 def result(**changes):
     values = dict(corner="tt_27", vb=1.42, isub=3.28e-6, vt2=0.8, overdrive=0.62, m2_error_pct=2.8,
                   m1_error_pct=0.2, prediction_pct=12.0, vint_change_pct=0.6, vint_row_change_pct=0.5,
@@ -72,7 +80,6 @@ def result(**changes):
     ({"prediction_pct": 15.1}, "prediction"),
     ({"prediction_pct": -15.1}, "prediction"),
     ({"vint_change_pct": 0.81}, "I_sub change"),
-    ({"fault_m2_error_pct": 4.49}, "fourfold"),
 ])
 def test_bars_just_past_each_limit(changes, word):
     misses = result(**changes).misses()
@@ -80,7 +87,12 @@ def test_bars_just_past_each_limit(changes, word):
 
 
 def test_bars_just_inside():
-    assert result(m2_error_pct=3.59, prediction_pct=14.9, vint_change_pct=0.79, fault_m2_error_pct=4.51).misses() == []
+    assert result(m2_error_pct=3.59, prediction_pct=14.9, vint_change_pct=0.79).misses() == []
+
+
+def test_fourfold_figure_is_no_bar():
+    # the fourfold M2 is printed for information only, because no size is shaped for the planted fault
+    assert result(fault_m2_error_pct=3.0).misses() == []
 
 
 def values(p2, n2, p1=3.281e-6, n1=3.279e-6):
