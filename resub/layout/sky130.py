@@ -45,6 +45,7 @@ POLY_TO_DIFF = 0.075              # poly.4
 POLY_TO_TAP = 0.055               # poly.5
 DIFF_EXTENSION = 0.25             # poly.7
 POLY_ENDCAP = 0.13                # poly.8
+POLY_SPACE = 0.21                 # poly.2
 
 # licon and nitride poly cut
 LICON_SIZE = 0.17                 # licon.1
@@ -57,6 +58,7 @@ LICON_TO_GATE = 0.055             # licon.11
 NPC_TO_DIFF_LICON = 0.09          # licon.13
 POLY_LICON_TO_DIFF = 0.19         # licon.14
 NPC_ENCLOSURE = 0.10              # licon.15
+NPC_SPACE = 0.27                  # npc.2
 NPC_TO_GATE = 0.09                # npc.4
 
 # local interconnect
@@ -171,6 +173,30 @@ class Canvas:
         if not boxes:
             raise LayoutError(f"nothing drawn on {layers}")
         return extent_of(boxes)
+
+    def real(self, box):
+        return box
+
+
+class Mirror:
+    """A canvas seen upside down, so that one drawing of a row and its wiring serves a row below as well
+
+    A point at height y in the mirror lands at axis - y on the canvas. Boxes handed back stay in the mirror's
+    own coordinates; real() turns one into the canvas's.
+    """
+
+    def __init__(self, canvas, axis):
+        self.canvas, self.axis = canvas, axis
+
+    def real(self, box):
+        return Box(box.x0, self.axis - box.y1, box.x1, self.axis - box.y0)
+
+    def rect(self, layer, box):
+        self.canvas.rect(layer, self.real(box))
+        return box
+
+    def label(self, layer, text, x, y):
+        self.canvas.label(layer, text, x, self.axis - y)
 
 
 def positions(low, high, size, space):
