@@ -5,7 +5,7 @@
 {% for finger in range(m1.fingers) -%}
 XM1_{{ finger }} OUT G1 X VSS {{ nmos }} w={{ m1.w }} l={{ m1.l }}
 {% endfor %}
-* current source M2
+* current source M2, one finger in each row
 {% for finger in range(m2.fingers) -%}
 XM2_{{ finger }} X G2 Y VSS {{ nmos }} w={{ m2.w }} l={{ m2.l }}
 {% endfor %}
@@ -13,8 +13,8 @@ XM2_{{ finger }} X G2 Y VSS {{ nmos }} w={{ m2.w }} l={{ m2.l }}
 {% for finger in range(m3.fingers) -%}
 XM3_{{ finger }} Y P VSS VSS {{ nmos }} w={{ m3.w }} l={{ m3.l }}
 {% endfor %}
-* row-end dummies, held off
-{% for net in dummies -%}
-XD_{{ loop.index0 }} {{ net }} VSS {{ net }} VSS {{ nmos }} w={{ m1.w }} l={{ dummy_length }}
+* row-end dummies of rows A and B and of M3's row, held off
+{% for dummy in dummies -%}
+XD_{{ loop.index0 }} {{ dummy.drain }} VSS {{ dummy.source }} VSS {{ nmos }} w={{ dummy.width }} l={{ dummy_length }}
 {% endfor %}
 .ends resub_subtractor
