@@ -63,7 +63,7 @@ The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtra
 
 ## Layout
 
-`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1's 19 fingers and M2 share one diffusion row with a dummy gate at each end, held off on VSS. M2 is a single finger, so M1 sits beside it rather than on both sides. M3 has a diffusion of its own at the row's right end. X, G1 and G2 run on metal 2 above the row, OUT and Y below it, and a closed p+ guard ring tied to VSS surrounds the cell. The bounding box of the cell that `make layouts` writes is 36.8 um x 8.3 um, and `signoff run` gives 304.7 um2 as its LVS area figure.
+`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1 and M2 share two stacked diffusion rows, so their finger widths are equal. Row A holds half of M1's fingers (the larger half for an odd count) and one finger of M2 at its right end; row B below it holds M2's other finger at its left end and the rest of M1, so the two M2 fingers sit on a diagonal with M1 between them. The generator draws M2 only as these two fingers. M3 has a diffusion of its own under row B's M2 finger, its Y strips continuing row B's. Every diffusion, M3's included, has a dummy gate at each end held off on VSS, and the schematic carries the same dummies. G1 and G2 run on metal 2 above row A and below row B and are joined past the rows' right ends. OUT, X and Y run on metal 2 in the channel between the rows, where row B's wiring mirrors row A's about the Y bus. The VSS line with its substrate taps runs along the bottom, and a closed p+ guard ring tied to VSS surrounds the cell. The generator refuses a cell over 45 um on its longer side. For the development sizes now in `design/sky130A/subtractor.toml` (M1 30 x 1.1/0.8 um, M2 2 x 1.1/11.31 um, M3 1.1/0.5 um), the bounding box of the cell is 33.25 um x 12.775 um, and `signoff run` gives 424.8 um2 as its LVS area figure.
 
 ## Layout check
 
@@ -85,4 +85,4 @@ A clean clone of commit bfcf699, run as `HOME=$(mktemp -d) bash .ci/run` on the 
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor, the timing, the BDI stage and the whole pixel are not built yet.
+What is not met or not built yet is listed in `signoff/pending`. The sizer still proposes M2 as a single finger, which the layout and the schematic now refuse, so `make size` stops at its first candidate until it proposes two fingers as wide as M1's. Until then `design/sky130A/subtractor.toml` holds hand-written development sizes. The SG13G2 subtractor, the timing, the BDI stage and the whole pixel are not built yet.
