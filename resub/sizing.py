@@ -282,7 +282,7 @@ def write_sizes(path, sizes, results, iref, command):
     for name in ("m1", "m2", "m3"):
         device = getattr(sizes, name)
         lines += [f"[{name}]", f"w = {device.w:g}", f"l = {device.l:g}", f"fingers = {device.fingers}", ""]
-    lines.append("# corner  M2 error %  M1 error %  prediction %  I_sub change %  fourfold M2 %")
+    lines.append("# corner  M2 error %  M1 error %  prediction %  I_sub change %  fourfold M2 % (information)")
     for result in results:
         lines.append(f"# {result.corner:8s} {result.m2_error_pct:6.2f} {result.m1_error_pct:6.3f} "
                      f"{result.prediction_pct:+6.1f} {result.vint_change_pct:6.2f} {result.fault_m2_error_pct:6.2f}")

@@ -60,11 +60,11 @@ def test_candidates_start_at_minimum_length():
 
 
 def test_candidates_carry_two_m2_fingers_within_the_cell():
-    found = sizing.candidates("sky130A")
+    found = sizing.candidates("sky130A", length_steps=1)
     assert found and all(sizes.m2.fingers >= 2 for sizes in found)
     first = sizing.cell_length(found[0])
     assert first <= sizing.CELL_LIMIT
-    assert found[0] not in sizing.candidates("sky130A", cell_limit=first - 0.001)
+    assert found[0] not in sizing.candidates("sky130A", length_steps=1, cell_limit=first - 0.001)
 
 
 def result(**changes):

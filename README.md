@@ -19,6 +19,18 @@ You need the machine's tools on PATH (ngspice 45, Magic, Netgen, KLayout with it
 
 The project's sign-off is the `signoff` command, which is installed on the machine and is a tool the project needs. `signoff run signoff/pixel_sky130.toml` runs the kit's DRC and LVS on every drawn cell, extracts it with Magic, runs the project's benches on the extracted netlist at the six locked corners, and holds each figure against the specification's table. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
+The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtractor_bench.py`). They read the bias for the corner from `build/sky130A/bias.toml`, fail when that file was written for other sizes, and include the netlist that signoff extracted with Magic, wire resistance included (`parasitics = "rc"`).
+
+| row | limit | worst of the six corners |
+|---|---|---|
+| isub_gate_m2 | at most 4.0 % | 3.50 % at ff_cold |
+| isub_gate_m1 | at most 4.0 % | 0.32 % at ss_cold |
+| isub_prediction | within 25 % | +12.9 % at ss_cold |
+| isub_vint | at most 1.0 % | 0.60 % at ss_cold |
+| isub_replica (project row) | 3.2 uA to 3.36 uA | 3.270 uA at ss_cold |
+
+These figures come from `signoff run signoff/pixel_sky130.toml` on the sizes of the last `make size`, with 46.8 fF and 1,284 resistors of extracted wiring. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The M2 fault's build remakes the bias alone (`make -B bias`), because the subtractor benches read nothing else that the sizes set. The replica and the bias file then carry the fourfold M2, while the drawn and extracted cell keeps its sized M2.
+
 ## Flow
 
 | step | command | output |
@@ -30,7 +42,7 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 | replica bias per corner | `make bias` | `build/sky130A/bias.toml` |
 | guard-ring check | `make check-guard-ring` | pass or fail |
 
-The sizer reads the devices from the characterisation tables. Its first guess of M2 is the widest shape whose overdrive, V_GS of M2 alone in saturation at I_sub minus its threshold, is at least 0.5 V at every corner, with the gate area that the mismatch bar needs at that overdrive. It then tries M2 at 1.1, 1.05, 1.0 and 0.95 times that W/L, and M1 from the kit's minimum length up in 0.1 um steps, and accepts the first size, in that order, that meets its bars in simulation at the typical corner (tt, 27 C) and the six locked corners:
+The sizer reads the devices from the characterisation tables. Its first guess of M2 is the widest shape whose overdrive, V_GS of M2 alone in saturation at I_sub minus its threshold, is at least 0.5 V at every corner, with the gate area that the mismatch bar needs at that overdrive. It then tries M2 at 1.1, 1.05, 1.0 and 0.95 times that W/L as two parallel fingers, and M1 from the kit's minimum length up in 0.1 um steps with more fingers each time, keeping only sizes whose drawn cell is at most 45 um on its longer side. It accepts the first size, in that order, that meets its bars in simulation at the typical corner (tt, 27 C) and the six locked corners:
 
 | bar | value |
 |---|---|
@@ -39,9 +51,8 @@ The sizer reads the devices from the characterisation tables. Its first guess of
 | M2 error for 10 mV in series with its gate | at most 3.6 % |
 | prediction 2 dV / (V_B - V_T2) against that error, each sign on its own | within 15 % |
 | I_sub change from 0.65 V to 2.0 V on V_INT | at most 0.8 % |
-| the same cell with a fourfold M2, rebiased | at least 4.5 % |
 
-V_T2 in the prediction and in the bias file is the model's threshold of M2 at its current density and V_DS = 0.3 V, read from the table of the corner. M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file. `make size` took 36 s on 8 cores and accepted the 187th candidate, M1 at 19 x 2.2/0.7 um over M2 at 2.2/11.31 um.
+V_T2 in the prediction and in the bias file is the model's threshold of M2 at its current density and V_DS = 0.3 V, read from the table of the corner. M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file, together with the M2 error of the same cell with a fourfold M2, rebiased by its own replica. That figure is printed for information and is no bar, because no size is chosen so that the planted fault gets caught. `make size` took 4.5 minutes on 8 cores and accepted the 478th candidate, M1 at 34 x 1.15/0.7 um over M2 at 2 x 1.15/11.29 um, with M3 at 1.15/0.5 um.
 
 ## Characterisation
 
@@ -59,11 +70,9 @@ V_T2 in the prediction and in the bias file is the model's threshold of M2 at it
 
 `resub.characterise.Table.point` interpolates one curve in gm/ID or in current density, and between lengths in log(L). It refuses a point outside the table, a V_DS that was not swept, and a gm/ID that one curve reaches more than once. The last happens on the long SKY130 devices, whose gm/ID dips and rises again in moderate inversion, so look those up by current density. The tests hold the tables against the physics at one point per device: the weak-inversion gm/ID against 1/(n U_T) with n from the subthreshold swing, and the tabulated thresholds against a separate fine sweep that ngspice's measure reads at 100 nA x W/L. A_VT is held against the kit's own mismatch parameters, and one table (nfet_g5v0d10v5 at ss_cold) is rebuilt and compared with the committed one.
 
-The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtractor_bench.py`). They read the bias for the corner from `build/sky130A/bias.toml`, fail when that file was written for other sizes, and include the netlist that signoff extracted.
-
 ## Layout
 
-`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1 and M2 share two stacked diffusion rows, so their finger widths are equal. Row A holds half of M1's fingers (the larger half for an odd count) and one finger of M2 at its right end; row B below it holds M2's other finger at its left end and the rest of M1, so the two M2 fingers sit on a diagonal with M1 between them. The generator draws M2 only as these two fingers. M3 has a diffusion of its own under row B's M2 finger, its Y strips continuing row B's. Every diffusion, M3's included, has a dummy gate at each end held off on VSS, and the schematic carries the same dummies. G1 and G2 run on metal 2 above row A and below row B and are joined past the rows' right ends. OUT, X and Y run on metal 2 in the channel between the rows, where row B's wiring mirrors row A's about the Y bus. The VSS line with its substrate taps runs along the bottom, and a closed p+ guard ring tied to VSS surrounds the cell. The generator refuses a cell over 45 um on its longer side. For the development sizes now in `design/sky130A/subtractor.toml` (M1 30 x 1.1/0.8 um, M2 2 x 1.1/11.31 um, M3 1.1/0.5 um), the bounding box of the cell is 33.25 um x 12.775 um, and `signoff run` gives 424.8 um2 as its LVS area figure.
+`make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1 and M2 share two stacked diffusion rows, so their finger widths are equal. Row A holds half of M1's fingers (the larger half for an odd count) and one finger of M2 at its right end; row B below it holds M2's other finger at its left end and the rest of M1, so the two M2 fingers sit on a diagonal with M1 between them. The generator draws M2 only as these two fingers. M3 has a diffusion of its own under row B's M2 finger, its Y strips continuing row B's. Every diffusion, M3's included, has a dummy gate at each end held off on VSS, and the schematic carries the same dummies. G1 and G2 run on metal 2 above row A and below row B and are joined past the rows' right ends. OUT, X and Y run on metal 2 in the channel between the rows, where row B's wiring mirrors row A's about the Y bus. The VSS line with its substrate taps runs along the bottom, and a closed p+ guard ring tied to VSS surrounds the cell. The generator refuses a cell over 45 um on its longer side. For the sizes in `design/sky130A/subtractor.toml` the bounding box of the cell is 33.69 um x 12.84 um, and `signoff run` gives 432.4 um2 as its LVS area figure.
 
 ## Layout check
 
@@ -85,4 +94,4 @@ A clean clone of commit bfcf699, run as `HOME=$(mktemp -d) bash .ci/run` on the 
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The sizer still proposes M2 as a single finger, which the layout and the schematic now refuse, so `make size` stops at its first candidate until it proposes two fingers as wide as M1's. Until then `design/sky130A/subtractor.toml` holds hand-written development sizes. The SG13G2 subtractor, the timing, the BDI stage and the whole pixel are not built yet.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor, the timing, the BDI stage and the whole pixel are not built yet.
