@@ -51,7 +51,7 @@ def test_mismatch_area_by_hand():
 
 
 def test_candidates_start_at_minimum_length():
-    found = sizing.candidates("sky130A")
+    found = sizing.candidates("sky130A", length_steps=2)
     assert found[0].m1.l == 0.5
     lengths = [sizes.m1.l for sizes in found]
     assert lengths == sorted(lengths)
