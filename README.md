@@ -80,17 +80,19 @@ V_T2 in the prediction and in the bias file is the model's threshold of M2 at it
 
 ## Run time
 
-A clean clone of commit bfcf699, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them. This is the start of the CI time budget. The whole-frame benches of the pixel are not built yet and will dominate it.
+A clean clone of commit e1598f9, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them. The whole-frame benches of the pixel are not built yet and will dominate the CI time budget.
 
 | step | time on 8 cores |
 |---|---|
-| install | 6 s |
+| install | 5 s |
 | build of schematic, layout and bias | 2 s |
 | guard-ring check | under 1 s |
-| tests | 7 s |
-| `signoff lock` | 1 s |
-| `signoff run` (DRC, LVS, extraction, two benches at six corners, three faults) | 13 s |
-| `.ci/run` in all | 29 s |
+| tests, with the rebuild of one characterisation table (under 1 s) | 17 s |
+| `signoff lock` | under 1 s |
+| `signoff run` (DRC, LVS, R/C extraction, two benches at six corners, three faults) | 13 s |
+| `.ci/run` in all | 37 s |
+
+Wire resistance costs little on this cell. On the clean clone of the commit before, the whole `signoff run` took 14.3 s with `parasitics = "rc"` and 12.0 s with `"c"`, each run once by hand.
 
 ## Status
 
