@@ -1,0 +1,187 @@
+"""Subtractor pulse timing"""
+
+import dataclasses
+import math
+from fractions import Fraction
+from pathlib import Path
+
+# timing clock and the least V_INT that the sawtooth may reach
+TICK = 10e-9
+VINT_FLOOR = 0.65
+
+# Part of the ripple budget is held back for the charge that the switching itself moves (M3's channel and the
+# inner nodes), which only the calibration measures.
+SWITCHING_ALLOWANCE = 0.005
+
+# edges of the switch pulse, centred on the grid instants
+EDGE = 2e-9
+
+
+class TimingError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Schedule:
+    """One frame of pulses for one I_back, in whole clock ticks from the reset release"""
+    iback: float
+    isub: float
+    charge: float
+    t2_ticks: int
+    starts: tuple
+    frame_ticks: int
+    t_int: float
+    c_int: float
+    v_r: float
+    tick: float = TICK
+
+    @property
+    def n(self):
+        return len(self.starts)
+
+    @property
+    def t2(self):
+        return self.t2_ticks * self.tick
+
+    @property
+    def t1(self):
+        """Integration before each pulse; the first is the phase, about half the others"""
+        ends = [0] + [start + self.t2_ticks for start in self.starts[:-1]]
+        return tuple((start - end) * self.tick for start, end in zip(self.starts, ends))
+
+    @property
+    def t3(self):
+        return (self.frame_ticks - self.starts[-1] - self.t2_ticks) * self.tick
+
+    @property
+    def frame(self):
+        return self.frame_ticks * self.tick
+
+    @property
+    def period(self):
+        return self.charge / self.iback
+
+    def charge_errors(self):
+        """Charge integrated minus charge removed after each pulse, less the ideal sawtooth's, in C."""
+        errors = []
+        for index, start in enumerate(self.starts):
+            ideal = index * self.period + (self.period - self.t2) / 2
+            errors.append(self.iback * (start * self.tick - ideal))
+        return errors
+
+    def extremes(self, signal=0.0):
+        """Least and greatest V_INT of the frame, with the pulses as square charge steps."""
+        low, high = self.v_r, self.v_r
+        for index, start in enumerate(self.starts):
+            time = start * self.tick
+            before = (self.iback + signal) * time - index * self.charge
+            after = (self.iback + signal) * (time + self.t2) - (index + 1) * self.charge
+            high = max(high, self.v_r + before / self.c_int)
+            low = min(low, self.v_r + after / self.c_int)
+        return low, max(high, self.end_voltage(signal))
+
+    def end_voltage(self, signal=0.0):
+        return self.v_r + ((self.iback + signal) * self.frame - self.n * self.charge) / self.c_int
+
+    def residual_charge(self):
+        """Left-over of the summed balance [N (t1 + t2) + t3] I_back - N Q."""
+        return self.iback * self.frame - self.n * self.charge
+
+
+def ripple(isub, iback, t2, c_int):
+    return (isub - iback) * t2 / c_int
+
+
+def choose_t2(spec, currents, floor=VINT_FLOOR, tick=TICK, allowance=SWITCHING_ALLOWANCE):
+    """Longest pulse on the clock whose sawtooth keeps above the floor at the least I_back, for every I_sub."""
+    if not currents:
+        raise TimingError("no pulse current given")
+    largest = max(currents)
+    budget = 2 * (spec.v_r - floor - allowance)
+    if budget <= 0:
+        raise TimingError(f"V_R of {spec.v_r:g} V leaves no room above the {floor:g} V floor")
+    ticks = math.floor(budget * spec.c_int / ((largest - spec.iback_min) * tick) + 1e-9)
+    if ticks < 1:
+        raise TimingError(f"even one {tick * 1e9:g} ns pulse takes the sawtooth below {floor:g} V")
+    return ticks
+
+
+def check_ripple(spec, charge, t2, floor=VINT_FLOOR):
+    """Bottom of the sawtooth at the least I_back for a pulse that removes the given charge."""
+    bottom = spec.v_r - (charge - spec.iback_min * t2) / spec.c_int / 2
+    if bottom < floor - 1e-12:
+        raise TimingError(f"a {t2 * 1e9:g} ns pulse of {charge * 1e15:.2f} fC takes the sawtooth to {bottom:.4f} V, "
+                          f"below {floor:g} V")
+    return bottom
+
+
+def schedule(spec, iback, isub, t2_ticks, charge=None, tick=TICK):
+    """Dither t1 on the clock so that every pulse starts within half a tick of the balanced sawtooth."""
+    if not spec.iback_min * (1 - 1e-9) <= iback <= spec.iback_max * (1 + 1e-9):
+        raise TimingError(f"I_back {iback * 1e9:g} nA lies outside {spec.iback_min * 1e9:g} to "
+                          f"{spec.iback_max * 1e9:g} nA")
+    if isinstance(t2_ticks, bool) or not isinstance(t2_ticks, int) or t2_ticks < 1:
+        raise TimingError(f"t2 of {t2_ticks!r} ticks is not a whole positive number")
+    charge = isub * t2_ticks * tick if charge is None else charge
+    if not charge > 0 or not isub > iback:
+        raise TimingError("the pulse must remove more charge than the background brings in during it")
+    period = Fraction(charge / iback).limit_denominator(10 ** 15) / Fraction(tick).limit_denominator(10 ** 15)
+    t1 = period - t2_ticks
+    if t1 < 1:
+        raise TimingError(f"t1 of {float(t1) * tick * 1e9:.3g} ns is shorter than one clock tick")
+    count = round(spec.t_int / (float(period) * tick))
+    if count < 1:
+        raise TimingError("T_INT holds no whole period")
+
+    # round every ideal start, so the error never builds up from period to period
+    starts = tuple(_round(index * period + t1 / 2) for index in range(count))
+    frame = _round(count * period)
+    found = Schedule(iback, isub, charge, t2_ticks, starts, frame, spec.t_int, spec.c_int, spec.v_r, tick)
+    if found.t3 < 0:
+        raise TimingError(f"t3 would be {found.t3 * 1e9:g} ns, which is negative")
+    if min(found.t1) < tick:
+        raise TimingError("a dithered t1 is shorter than one clock tick")
+    return found
+
+
+def _round(value):
+    return int(math.floor(value + Fraction(1, 2)))
+
+
+def pwl(found, vdd, name="vp", node="p", delay=0.0):
+    """The switch gate as a PWL source, one pulse a line."""
+    half = EDGE / 2
+    points = [(0.0, 0.0)]
+    for start in found.starts:
+        on = delay + start * found.tick
+        off = on + found.t2
+        points += [(on - half, 0.0), (on + half, vdd), (off - half, vdd), (off + half, 0.0)]
+    lines = [f"{name} {node} 0 pwl("]
+    lines += [f"+ {time:.12g} {value:g}" for time, value in points]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def describe(found):
+    t1 = found.t1
+    low, high = found.extremes()
+    return {"iback_na": found.iback * 1e9, "isub_ua": found.isub * 1e6, "t2_ns": found.t2 * 1e9,
+            "n": found.n, "t1_first_ns": t1[0] * 1e9, "t1_least_ns": min(t1[1:], default=t1[0]) * 1e9,
+            "t1_greatest_ns": max(t1[1:], default=t1[0]) * 1e9, "t3_ns": found.t3 * 1e9,
+            "frame_us": found.frame * 1e6, "t_int_us": found.t_int * 1e6,
+            "worst_charge_error_fc": max(abs(error) for error in found.charge_errors()) * 1e15,
+            "vint_least_v": low, "vint_greatest_v": high, "vint_end_v": found.end_voltage()}
+
+
+def write_toml(path, kit_name, spec_path, t2_ticks, isub, schedules, command):
+    lines = [f"# Generated by `{command}`; rerun it rather than editing.", f'kit = "{kit_name}"',
+             f'spec = "{spec_path}"', f"tick = {TICK:g}", f"t2 = {t2_ticks * TICK:.6g}", f"t2_ticks = {t2_ticks}",
+             f"isub = {isub:.6g}", f"charge = {isub * t2_ticks * TICK:.6g}", ""]
+    for found in schedules:
+        figures = describe(found)
+        lines.append(f"[iback.{round(found.iback * 1e9)}]")
+        lines += [f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}"
+                  for key, value in figures.items()]
+        lines.append("")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
