@@ -4,7 +4,7 @@ import os
 import re
 from pathlib import Path
 
-from resub import design, kits, sizing, spice
+from resub import calibrate, design, kits, sizing, spec, spice, timing
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
@@ -80,3 +80,24 @@ def subtractor(kind, kit_name, root="."):
         return {"change_pct": result["vint_row_change_pct"], "change_below_vr_pct": result["vint_change_pct"],
                 "isub_ua": result["isub"] * 1e6}
     raise BenchError(f"unknown subtractor bench {kind!r}")
+
+
+def frame(kit_name, root="."):
+    """Whole frame at I_s = 0 and the calibration's I_back on the netlist that signoff gives, with the corner's
+    calibrated timing; returns V_INT - V_R at the end and the least and greatest V_INT."""
+    kit = kits.get(kit_name)
+    root = Path(root)
+    corner_name = environment("SIGNOFF_CORNER")
+    netlist = environment("SIGNOFF_NETLIST")
+    timing_path = root / "build" / kit.name / "timing.toml"
+    charge, vb = calibrate.load(root / "build" / kit.name / "calibration.toml", netlist, timing_path, corner_name)
+    isub, t2_ticks = calibrate.design_timing(timing_path)
+    pixel = spec.load(root / "specs" / "default.toml")
+    corner = kits.Corner(corner_name, environment("SIGNOFF_PROCESS"), parse_value(environment("SIGNOFF_VDD")),
+                         parse_value(environment("SIGNOFF_TEMP")))
+    schedule = timing.schedule(pixel, calibrate.IBACK, isub, t2_ticks, charge=charge)
+    header = [f".include {environment('SIGNOFF_HEADER')}"]
+    result = calibrate.run_frame(kit, corner, netlist, vb, schedule, calibrate.RELTOL, Path(environment("SIGNOFF_DIR")),
+                                 header=header, own_startup=False)
+    return {"vint_error_mv": (result.end - pixel.v_r) * 1e3, "vint_least_v": result.least,
+            "vint_greatest_v": result.greatest, "pulses": schedule.n}

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from resub import characterise, design, kits, netlist, sizing, spec, spice
+from resub import calibrate, characterise, design, kits, netlist, sizing, spec, spice, timing
 
 
 def main(argv=None):
@@ -44,11 +44,25 @@ def main(argv=None):
     tables.add_argument("--jobs", type=int, default=4)
     tables.add_argument("--only", nargs=2, metavar=("DEVICE", "CORNER"), help="one table alone")
 
+    pulses = commands.add_parser("timing", help="the pulse timing on the clock for the specification's I_back range")
+    pulses.add_argument("--kit", required=True)
+    pulses.add_argument("--spec", default="specs/default.toml")
+    pulses.add_argument("--bias", help="bias file with I_sub per corner (default build/KIT/bias.toml)")
+    pulses.add_argument("--out", help="timing file (default build/KIT/timing.toml)")
+
+    trims = commands.add_parser("calibrate", help="measure the pulse charge and trim it with whole frames per corner")
+    trims.add_argument("--kit", required=True)
+    trims.add_argument("--spec", default="specs/default.toml")
+    trims.add_argument("--netlist", help="extracted subtractor (default build/extracted/resub_subtractor.spice)")
+    trims.add_argument("--out", help="calibration file (default build/KIT/calibration.toml)")
+    trims.add_argument("--work", help="run folders (default build/KIT/calibration_runs)")
+    trims.add_argument("--jobs", type=int, default=6)
+
     arguments = parser.parse_args(argv)
     try:
         return COMMANDS[arguments.command](arguments)
     except (kits.UnknownKit, spec.SpecError, design.DesignError, sizing.SizingError, characterise.TableError,
-            spice.SimulationError) as error:
+            spice.SimulationError, timing.TimingError, calibrate.CalibrationError) as error:
         print(f"resub: {error}", file=sys.stderr)
         return 2
 
@@ -107,7 +121,51 @@ def _characterise(arguments):
     return 0
 
 
-COMMANDS = {"characterise": _characterise, "size": _size, "bias": _bias, "netlist": _netlist,
+def _timing(arguments):
+    kit = kits.get(arguments.kit)
+    pixel = spec.load(arguments.spec)
+    bias_path = arguments.bias or f"build/{kit.name}/bias.toml"
+    table = design.read_toml(bias_path, timing.TimingError, "no bias file; run make bias")
+    try:
+        currents = [float(entry["isub"]) for entry in table["corner"].values()]
+    except (KeyError, TypeError, ValueError, AttributeError):
+        raise timing.TimingError(f"{bias_path}: no I_sub per corner") from None
+    isub = sizing.DESIGN_ISUB
+    t2_ticks = timing.choose_t2(pixel, [isub, *currents])
+    schedules = [timing.schedule(pixel, iback, isub, t2_ticks) for iback in timing.table_currents(pixel)]
+    out = Path(arguments.out or f"build/{kit.name}/timing.toml")
+    command = f"resub timing --kit {kit.name} --spec {arguments.spec}"
+    timing.write_toml(out, kit.name, arguments.spec, t2_ticks, isub, schedules, command)
+    print(f"t2 {t2_ticks * timing.TICK * 1e9:g} ns, I_sub {isub * 1e6:g} uA, Q {isub * t2_ticks * timing.TICK * 1e15:.2f} fC")
+    print(timing.table(schedules))
+    for found in schedules:
+        path = out.parent / f"pulses_{round(found.iback * 1e9)}na.spice"
+        path.write_text(f"* resub pulse train at {found.iback * 1e9:g} nA, written by `{command}`\n"
+                        + timing.pwl(found, kit.corners()[0].vdd))
+        print(f"wrote {path}")
+    print(f"wrote {out}")
+    return 0
+
+
+def _calibrate(arguments):
+    kit = kits.get(arguments.kit)
+    pixel = spec.load(arguments.spec)
+    netlist = arguments.netlist or "build/extracted/resub_subtractor.spice"
+    out = arguments.out or f"build/{kit.name}/calibration.toml"
+    work = arguments.work or f"build/{kit.name}/calibration_runs"
+    timing_path, bias_path = f"build/{kit.name}/timing.toml", f"build/{kit.name}/bias.toml"
+    results = calibrate.calibrate(kit.name, pixel, netlist, timing_path, bias_path,
+                                  f"design/{kit.name}/subtractor.toml", work, arguments.jobs)
+    calibrate.write(out, kit.name, netlist, timing_path, results, f"resub calibrate --kit {kit.name}")
+    for name, result in results.items():
+        print(f"{name}: pulse charge {result.charge * 1e15:.4f} fC after {len(result.residuals)} frames, "
+              f"residual {result.residuals[-1] * 1e3:+.3f} mV, at reltol {calibrate.CHECK_RELTOL:g} "
+              f"{result.check_residual * 1e3:+.3f} mV")
+    print(f"wrote {out}")
+    return 0
+
+
+COMMANDS = {"characterise": _characterise, "timing": _timing, "calibrate": _calibrate, "size": _size, "bias": _bias, "netlist": _netlist,
             "fixed-bias": _fixed_bias}
 
 if __name__ == "__main__":

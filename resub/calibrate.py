@@ -1,0 +1,280 @@
+"""Pulse-charge calibration on the extracted subtractor"""
+
+import concurrent.futures
+import dataclasses
+import hashlib
+import re
+from pathlib import Path
+
+import numpy
+
+from resub import design, kits, spice, timing
+
+# calibration point and its acceptance
+IBACK = 100e-9
+TOLERANCE = 2e-3
+FRAMES = 4
+
+# ngspice tolerances of every frame; the result is checked again at the tighter reltol
+RELTOL = 1e-4
+CHECK_RELTOL = 1e-5
+MAX_STEP = 1e-6
+
+# pulse-charge bench: V_INT held at the bottom, middle and top of the sawtooth for a few periods
+HOLD_PERIODS = 6
+SETTLED_PERIODS = 3
+
+# early peaks of a frame, whose drift measures the charge error before the sawtooth can reach the knee
+DRIFT_PULSES = tuple(range(5, 66, 10))
+
+
+class CalibrationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Frame:
+    end: float
+    least: float
+    greatest: float
+    drift: float = 0.0
+
+    def charge_error(self, c_int):
+        """Charge that each pulse removes beyond the timing's, from the drift of the early peaks."""
+        return -c_int * self.drift
+
+
+def options(reltol):
+    return f"reltol={reltol:g}"
+
+
+def netlist_digest(path):
+    """Digest of a netlist's elements, blind to Magic's numbering of the pieces of a net and of the devices.
+
+    Magic names the pieces of one net anew in every extraction (OUT__label0xt33 against OUT__label0xt34),
+    so each node is mapped to its net and the element lines are sorted before hashing.
+    """
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise CalibrationError(f"{path}: no such netlist") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("."):
+            lines.append(" ".join(words))
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        values = [word for word in words[1:] if "=" in word]
+        lines.append(" ".join([words[0][0].lower(), *(re.sub(r"[tn]\d+$", "", node) for node in nodes), *values]))
+    if not any(line.startswith(".subckt") for line in lines):
+        raise CalibrationError(f"{path}: no subcircuit in the netlist")
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()[:16]
+
+
+def peak_times(schedule):
+    """Instants just before the pulses whose V_INT gives the early drift"""
+    return [schedule.starts[index] * schedule.tick - timing.EDGE for index in DRIFT_PULSES if index < schedule.n]
+
+
+def frame_deck(kit, corner, netlist, vb, schedule, reltol, header=None):
+    stop = schedule.frame
+    return spice.render("subtractor_frame.sp.j2", title=corner.name, netlist=str(Path(netlist).resolve()),
+                        header=header if header is not None else [*kit.model_lines(corner), f".temp {corner.temp:g}"],
+                        options=options(reltol), vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}", hold=None,
+                        c_int=f"{schedule.c_int:.6g}", iback=f"{schedule.iback:.6g}", v_r=f"{schedule.v_r:g}",
+                        pulses=timing.pwl(schedule, corner.vdd), step=f"{MAX_STEP:g}", stop=f"{stop:.9g}",
+                        windows=[], peaks=[f"{time:.9g}" for time in peak_times(schedule)])
+
+
+def run_frame(kit, corner, netlist, vb, schedule, reltol, folder, header=None, own_startup=True):
+    deck = frame_deck(kit, corner, netlist, vb, schedule, reltol, header)
+    times = peak_times(schedule)
+    names = ["vend", "vleast", "vgreatest", *(f"peak{index}" for index in range(len(times)))]
+    values = spice.run(deck, folder, kit, wanted=names, own_startup=own_startup)
+    return Frame(values["vend"], values["vleast"], values["vgreatest"],
+                 drift(times, [values[f"peak{index}"] for index in range(len(times))], schedule.period))
+
+
+def drift(times, peaks, period):
+    """Least-squares slope of the peaks, in volts a period"""
+    if len(times) < 2:
+        raise CalibrationError("a frame needs two early peaks to show its drift")
+    slope = numpy.polyfit(numpy.asarray(times) / period, numpy.asarray(peaks), 1)[0]
+    return float(slope)
+
+
+def pulse_charge(kit, corner, netlist, vb, schedule, folder, reltol=RELTOL):
+    """Charge that one pulse removes, with V_INT held at the bottom, middle and top of the sawtooth."""
+    low, high = schedule.extremes()
+    starts = [start * schedule.tick for start in schedule.starts[:HOLD_PERIODS]]
+    lead = schedule.t1[1] / 2
+    windows = [(starts[index] - lead, starts[index + 1] - lead)
+               for index in range(HOLD_PERIODS - SETTLED_PERIODS - 1, HOLD_PERIODS - 1)]
+    # run past the last window, because a measure that ends on the last time point reads it poorly
+    stop = windows[-1][1] + lead / 2
+    short = dataclasses.replace(schedule, starts=schedule.starts[:HOLD_PERIODS],
+                                frame_ticks=schedule.starts[HOLD_PERIODS - 1] + schedule.t2_ticks)
+    levels = {}
+    for name, level in (("low", low), ("middle", schedule.v_r), ("high", high)):
+        deck = spice.render("subtractor_frame.sp.j2", title=f"{corner.name} pulse charge at {level:.4f} V",
+                            netlist=str(Path(netlist).resolve()),
+                            header=[*kit.model_lines(corner), f".temp {corner.temp:g}"], options=options(reltol),
+                            vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}", hold=f"{level:.6f}",
+                            pulses=timing.pwl(short, corner.vdd), step=f"{MAX_STEP:g}", stop=f"{stop:.9g}",
+                            windows=[(f"{start:.9g}", f"{end:.9g}") for start, end in windows], peaks=[])
+        names = [f"charge{index}" for index in range(len(windows))]
+        values = spice.run(deck, Path(folder) / name, kit, wanted=names)
+        charges = [-values[name] for name in names]
+        if max(charges) - min(charges) > 1e-3 * abs(sum(charges) / len(charges)):
+            raise CalibrationError(f"{corner.name}: the pulse charge at {level:.3f} V has not settled "
+                                   f"({', '.join(f'{charge * 1e15:.3f}' for charge in charges)} fC)")
+        levels[name] = charges[-1]
+    return levels
+
+
+@dataclasses.dataclass
+class CornerCalibration:
+    corner: str
+    vb: float
+    levels: dict
+    charge: float
+    residuals: list
+    check_residual: float
+    frame: Frame
+    n: int
+
+    def entry(self):
+        return {"vb": self.vb, "charge": self.charge, "n": self.n, "frames": len(self.residuals),
+                "residual_mv": self.residuals[-1] * 1e3, "check_residual_mv": self.check_residual * 1e3,
+                "vint_least_v": self.frame.least, "vint_greatest_v": self.frame.greatest,
+                **{f"pulse_charge_{name}_fc": value * 1e15 for name, value in self.levels.items()}}
+
+
+def trim(spec, isub, t2_ticks, start_charge, frame, tolerance=TOLERANCE, frames=FRAMES, report=print, name=""):
+    """Trim the pulse charge with whole frames until the end residual lies within the tolerance.
+
+    frame(schedule) returns the Frame of one simulated frame. Returns the charge, the residuals and the last frame.
+    """
+    charge = start_charge
+    residuals = []
+    for attempt in range(1, frames + 1):
+        schedule = timing.schedule(spec, IBACK, isub, t2_ticks, charge=charge)
+        result = frame(schedule)
+        residual = result.end - spec.v_r
+        residuals.append(residual)
+        report(f"{name} frame {attempt}: pulse charge {charge * 1e15:.4f} fC, residual {residual * 1e3:+.3f} mV")
+        if abs(residual) <= tolerance:
+            return charge, residuals, result, schedule
+
+        # A frame that sagged below the floor has met the knee, where the current balances the excess, so its end
+        # residual no longer measures the charge; the drift of its early peaks still does.
+        if result.least < timing.VINT_FLOOR:
+            charge += result.charge_error(spec.c_int)
+        else:
+            charge -= spec.c_int * residual / schedule.n
+    raise CalibrationError(f"{name}: the residual is still {residuals[-1] * 1e3:+.2f} mV after {frames} frames, "
+                           f"outside {tolerance * 1e3:g} mV")
+
+
+def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, report=print):
+    folder = Path(folder)
+    nominal = timing.schedule(spec, IBACK, isub, t2_ticks)
+    levels = pulse_charge(kit, corner, netlist, vb, nominal, folder / "pulse_charge")
+    start = sum(levels.values()) / len(levels)
+    report(f"{corner.name}: pulse charge {start * 1e15:.4f} fC held ({', '.join(f'{key} {value * 1e15:.4f}' for key, value in levels.items())} fC), "
+           f"nominal {isub * t2_ticks * timing.TICK * 1e15:.4f} fC")
+    timing.check_ripple(spec, start, t2_ticks * timing.TICK)
+
+    counter = iter(range(1, FRAMES + 1))
+
+    def frame(schedule):
+        return run_frame(kit, corner, netlist, vb, schedule, RELTOL, folder / f"frame{next(counter)}")
+
+    charge, residuals, result, schedule = trim(spec, isub, t2_ticks, start, frame, report=report, name=corner.name)
+
+    # the same frame at the tighter reltol must agree
+    check = run_frame(kit, corner, netlist, vb, schedule, CHECK_RELTOL, folder / "check")
+    check_residual = check.end - spec.v_r
+    report(f"{corner.name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.3f} mV")
+    if abs(check_residual) > TOLERANCE:
+        raise CalibrationError(f"{corner.name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.2f} mV, "
+                               f"outside {TOLERANCE * 1e3:g} mV, so the frame depends on the simulator's tolerance")
+    timing.check_ripple(spec, charge, t2_ticks * timing.TICK)
+    return CornerCalibration(corner.name, vb, levels, charge, residuals, check_residual, result, schedule.n)
+
+
+def load_toml(path, what):
+    return design.read_toml(path, CalibrationError, f"no {what}; run make")
+
+
+def design_timing(timing_path):
+    table = load_toml(timing_path, "timing file")
+    try:
+        return float(table["isub"]), int(table["t2_ticks"])
+    except (KeyError, TypeError, ValueError):
+        raise CalibrationError(f"{timing_path}: no isub or t2_ticks") from None
+
+
+def bias_voltages(bias_path, sizes_path):
+    from resub import sizing
+
+    table = load_toml(bias_path, "bias file")
+    if table.get("sizes_digest") != sizing.digest(sizes_path):
+        raise CalibrationError(f"{bias_path} was written for other sizes than {sizes_path}; rerun the bias step")
+    try:
+        return {name: float(entry["vb"]) for name, entry in table["corner"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError):
+        raise CalibrationError(f"{bias_path}: no VB per corner") from None
+
+
+def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folder, jobs=6, report=print):
+    kit = kits.get(kit_name)
+    isub, t2_ticks = design_timing(timing_path)
+    voltages = bias_voltages(bias_path, sizes_path)
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        runs = {}
+        for corner in kit.corners():
+            if corner.name not in voltages:
+                raise CalibrationError(f"{bias_path}: no entry for corner {corner.name}")
+            runs[corner.name] = pool.submit(calibrate_corner, kit, spec, corner, netlist, voltages[corner.name], isub,
+                                            t2_ticks, Path(folder) / corner.name, report)
+        return {name: run.result() for name, run in runs.items()}
+
+
+def write(path, kit_name, netlist, timing_path, results, command):
+    lines = [f"# Generated by `{command}`; rerun it rather than editing.", f'kit = "{kit_name}"',
+             f'netlist = "{netlist}"', f'netlist_digest = "{netlist_digest(netlist)}"',
+             f'timing_digest = "{file_digest(timing_path)}"', f"iback = {IBACK:g}", f"tolerance = {TOLERANCE:g}",
+             f"reltol = {RELTOL:g}", f"check_reltol = {CHECK_RELTOL:g}", ""]
+    for name, result in results.items():
+        lines.append(f"[corner.{name}]")
+        lines += [f"{key} = {value:.9g}" if isinstance(value, float) else f"{key} = {value}"
+                  for key, value in result.entry().items()]
+        lines.append("")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+
+
+def file_digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+    except FileNotFoundError:
+        raise CalibrationError(f"{path}: no such file") from None
+
+
+def load(path, netlist, timing_path, corner):
+    """The calibrated pulse charge and VB of one corner; a file made for another netlist or timing fails as stale."""
+    table = load_toml(path, "calibration file")
+    if table.get("netlist_digest") != netlist_digest(netlist):
+        raise CalibrationError(f"{path} is stale: it was calibrated on another netlist than {netlist}; "
+                               "rerun resub calibrate after signoff extract")
+    if table.get("timing_digest") != file_digest(timing_path):
+        raise CalibrationError(f"{path} is stale: it was calibrated for another timing than {timing_path}")
+    try:
+        entry = table["corner"][corner]
+        return float(entry["charge"]), float(entry["vb"])
+    except (KeyError, TypeError, ValueError):
+        raise CalibrationError(f"{path}: no complete entry for corner {corner}") from None
