@@ -97,6 +97,9 @@ def choose_t2(spec, currents, floor=VINT_FLOOR, tick=TICK, allowance=SWITCHING_A
     if not currents:
         raise TimingError("no pulse current given")
     largest = max(currents)
+    if not largest > spec.iback_min:
+        raise TimingError(f"I_sub of {largest * 1e9:g} nA does not exceed the least I_back of "
+                          f"{spec.iback_min * 1e9:g} nA")
     budget = 2 * (spec.v_r - floor - allowance)
     if budget <= 0:
         raise TimingError(f"V_R of {spec.v_r:g} V leaves no room above the {floor:g} V floor")
@@ -123,7 +126,7 @@ def schedule(spec, iback, isub, t2_ticks, charge=None, tick=TICK):
     if isinstance(t2_ticks, bool) or not isinstance(t2_ticks, int) or t2_ticks < 1:
         raise TimingError(f"t2 of {t2_ticks!r} ticks is not a whole positive number")
     charge = isub * t2_ticks * tick if charge is None else charge
-    if not charge > 0 or not isub > iback:
+    if not charge > iback * t2_ticks * tick or not isub > iback:
         raise TimingError("the pulse must remove more charge than the background brings in during it")
     period = Fraction(charge / iback).limit_denominator(10 ** 15) / Fraction(tick).limit_denominator(10 ** 15)
     t1 = period - t2_ticks
@@ -150,6 +153,8 @@ def _round(value):
 
 def pwl(found, vdd, name="vp", node="p", delay=0.0):
     """The switch gate as a PWL source, one pulse a line."""
+    if not found.starts:
+        raise TimingError("the schedule holds no pulse")
     half = EDGE / 2
     points = [(0.0, 0.0)]
     for start in found.starts:
