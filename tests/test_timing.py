@@ -1,0 +1,251 @@
+"""Pulse timing"""
+
+import dataclasses
+from pathlib import Path
+
+import pytest
+import sympy
+
+from resub import spec, timing
+
+DEFAULT = Path(__file__).parents[1] / "specs" / "default.toml"
+SPEC = spec.load(DEFAULT)
+ISUB = 3.28e-6
+T2_TICKS = timing.choose_t2(SPEC, [ISUB])
+CHARGE = ISUB * T2_TICKS * timing.TICK
+EXACT_TICK = sympy.Rational(1, 10 ** 8)
+CURRENTS = [50e-9, 100e-9, 150e-9]
+
+
+def edge_current(ticks):
+    """I_back whose ideal t1 is the given number of ticks."""
+    return CHARGE / ((ticks + T2_TICKS) * timing.TICK)
+
+
+# t1 just above and just below a clock edge; an odd count also puts the pulse phase t1/2 by a half tick
+EDGE_CASES = [edge_current(ticks + step) for ticks in (200, 201) for step in (1e-4, -1e-4)]
+
+
+def exact(value):
+    return sympy.Rational(repr(value))
+
+
+def shifted(shifts, iback=100e-9, period_ticks=205):
+    """Three pulses on a whole-tick period, each start moved off its ideal instant by the given ticks."""
+    charge = iback * period_ticks * timing.TICK
+    phase = (period_ticks - T2_TICKS) // 2
+    starts = tuple(phase + index * period_ticks + shift for index, shift in enumerate(shifts))
+    return timing.Schedule(iback, charge / (T2_TICKS * timing.TICK), charge, T2_TICKS, starts,
+                           len(shifts) * period_ticks, SPEC.t_int, SPEC.c_int, SPEC.v_r)
+
+
+def test_default_design_point():
+    assert T2_TICKS == 5
+    assert all(SPEC.iback_min < iback < SPEC.iback_max for iback in EDGE_CASES)
+
+
+@pytest.mark.parametrize("iback", CURRENTS + EDGE_CASES)
+def test_t3_against_the_solved_balance(iback):
+    found = timing.schedule(SPEC, iback, ISUB, T2_TICKS)
+
+    # solve the summed balance for t3
+    t3, i_back, charge, t2 = sympy.symbols("t3 I_back Q t2")
+    n = found.n
+    sum_t1 = sum(exact(value) for value in found.t1)
+    balance = sympy.Eq((sum_t1 + n * t2 + t3) * i_back, n * charge)
+    solutions = sympy.solve(balance, t3)
+    assert len(solutions) == 1
+    values = {i_back: exact(iback), charge: exact(found.charge), t2: T2_TICKS * EXACT_TICK}
+    solved = solutions[0].subs(values)
+    assert solved.is_Rational
+
+    # compare with the tool's t3, kept on the clock
+    tool = exact(found.t3)
+    print(f"I_back {iback * 1e9:.6f} nA: N {n}, t3 {float(tool) * 1e9:.1f} ns, solved {float(solved) * 1e9:.4f} ns")
+    assert abs(tool - solved) <= EXACT_TICK / 2
+
+    # check the charge left over with the tool's t3
+    residual = balance.lhs.subs(values | {t3: tool}) - balance.rhs.subs(values)
+    assert abs(residual) <= exact(iback) * EXACT_TICK / 2
+    assert float(residual) == pytest.approx(found.residual_charge(), abs=1e-21)
+
+
+def test_only_t1_t3_and_n_follow_the_background():
+    found = [timing.schedule(SPEC, iback, ISUB, T2_TICKS) for iback in CURRENTS]
+    assert {item.isub for item in found} == {ISUB}
+    assert {item.t2_ticks for item in found} == {T2_TICKS}
+    assert {item.charge for item in found} == {CHARGE}
+
+    counts = [item.n for item in found]
+    mean_t1 = [sum(item.t1[1:]) / (item.n - 1) for item in found]
+    assert counts == sorted(counts) and len(set(counts)) == 3
+    assert mean_t1 == sorted(mean_t1, reverse=True) and len(set(mean_t1)) == 3
+    assert len({item.t3 for item in found}) == 3
+
+
+@pytest.mark.parametrize("iback", CURRENTS + EDGE_CASES)
+def test_charge_error_stays_within_a_tick(iback):
+    found = timing.schedule(SPEC, iback, ISUB, T2_TICKS)
+    errors = found.charge_errors()
+    assert len(errors) == found.n
+    worst = max(abs(error) for error in errors)
+    print(f"I_back {iback * 1e9:.6f} nA: worst charge error {worst / (iback * timing.TICK):.5f} tick")
+    assert worst <= iback * timing.TICK
+
+
+@pytest.mark.parametrize("iback", [50e-9, 150e-9])
+def test_background_range_edges_pass(iback):
+    timing.schedule(SPEC, iback, ISUB, T2_TICKS)
+
+
+@pytest.mark.parametrize("iback", [50e-9 * (1 - 1e-6), 150e-9 * (1 + 1e-6)])
+def test_background_outside_the_range_is_refused(iback):
+    with pytest.raises(timing.TimingError, match="outside 50 to 150 nA"):
+        timing.schedule(SPEC, iback, ISUB, T2_TICKS)
+
+
+@pytest.mark.parametrize("ticks", [0, -1, 2.5, True])
+def test_t2_off_the_clock_is_refused(ticks):
+    with pytest.raises(timing.TimingError, match="not a whole positive number"):
+        timing.schedule(SPEC, 100e-9, ISUB, ticks)
+
+
+@pytest.mark.parametrize("isub, charge", [(40e-9, None), (ISUB, 0.9 * 100e-9 * T2_TICKS * timing.TICK)])
+def test_pulse_below_the_background_is_refused(isub, charge):
+    with pytest.raises(timing.TimingError, match="remove more charge than the background"):
+        timing.schedule(SPEC, 100e-9, isub, T2_TICKS, charge=charge)
+
+
+def test_t1_below_one_tick_is_refused():
+    charge = 100e-9 * (T2_TICKS + 0.5) * timing.TICK
+    with pytest.raises(timing.TimingError, match="shorter than one clock tick"):
+        timing.schedule(SPEC, 100e-9, ISUB, T2_TICKS, charge=charge)
+
+
+def test_shortest_t1_keeps_t3_on_the_clock():
+    charge = 100e-9 * (T2_TICKS + 1.0001) * timing.TICK
+    found = timing.schedule(dataclasses.replace(SPEC, t_int=50e-6), 100e-9, ISUB, T2_TICKS, charge=charge)
+    assert min(found.t1) >= timing.TICK
+    assert found.t3 >= 0
+
+
+def test_negative_t3_is_refused(monkeypatch):
+    # Cut the frame by hand. Rounding alone keeps t3 above t1/2 - 1 tick, so schedule() never ends a frame
+    # before its last pulse, and this is the one way to reach the check.
+    build = timing.Schedule
+
+    def short_frame(*fields):
+        found = build(*fields)
+        return dataclasses.replace(found, frame_ticks=found.starts[-1] + found.t2_ticks - 1)
+
+    monkeypatch.setattr(timing, "Schedule", short_frame)
+    with pytest.raises(timing.TimingError, match="t3 would be -10 ns"):
+        timing.schedule(SPEC, 100e-9, ISUB, T2_TICKS)
+
+
+def test_ripple_limit_on_both_sides():
+    t2 = T2_TICKS * timing.TICK
+    limit = 2 * SPEC.c_int * (SPEC.v_r - timing.VINT_FLOOR) + SPEC.iback_min * t2
+    margin = 2 * SPEC.c_int * 1e-6
+    assert timing.check_ripple(SPEC, limit - margin, t2) == pytest.approx(timing.VINT_FLOOR + 1e-6, abs=1e-9)
+    with pytest.raises(timing.TimingError, match="below 0.65 V"):
+        timing.check_ripple(SPEC, limit + margin, t2)
+
+
+def test_chosen_t2_is_the_longest_that_keeps_the_floor():
+    def bottom(ticks):
+        return SPEC.v_r - (ISUB - SPEC.iback_min) * ticks * timing.TICK / SPEC.c_int / 2
+
+    floor = timing.VINT_FLOOR + timing.SWITCHING_ALLOWANCE
+    assert bottom(T2_TICKS) >= floor
+    assert bottom(T2_TICKS + 1) < floor
+
+
+def test_largest_pulse_current_sets_t2_in_either_order():
+    assert timing.choose_t2(SPEC, [4e-6]) == 4
+    assert timing.choose_t2(SPEC, [ISUB, 4e-6]) == 4
+    assert timing.choose_t2(SPEC, [4e-6, ISUB]) == 4
+
+
+def test_t2_without_currents_is_refused():
+    with pytest.raises(timing.TimingError, match="no pulse current"):
+        timing.choose_t2(SPEC, [])
+
+
+@pytest.mark.parametrize("current", [SPEC.iback_min, 40e-9])
+def test_t2_for_a_current_at_the_background_is_refused(current):
+    with pytest.raises(timing.TimingError, match="does not exceed"):
+        timing.choose_t2(SPEC, [current])
+
+
+@pytest.mark.parametrize("v_r, message", [(0.65, "leaves no room"), (0.656, "even one 10 ns pulse")])
+def test_t2_with_a_low_reset_level_is_refused(v_r, message):
+    with pytest.raises(timing.TimingError, match=message):
+        timing.choose_t2(dataclasses.replace(SPEC, v_r=v_r), [ISUB])
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="no such specification"):
+        spec.load(tmp_path / "absent.toml")
+
+
+def test_garbled_specification_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[integration\nt_int_ms = 2.7")
+    with pytest.raises(spec.SpecError, match="not TOML"):
+        spec.load(path)
+
+
+@pytest.mark.parametrize("shifts", [(2, -1, 0), (-1, 2, 0), (-2, 1, 0), (1, -2, 0)])
+def test_extremes_and_worst_error_in_either_order(shifts):
+    found = shifted(shifts)
+    top = found.iback * (found.period - found.t2) / 2 / found.c_int
+    step = found.iback * timing.TICK / found.c_int
+    low, high = found.extremes()
+    assert low == pytest.approx(SPEC.v_r - top + min(shifts) * step, abs=1e-9)
+    assert high == pytest.approx(SPEC.v_r + top + max(shifts) * step, abs=1e-9)
+    assert timing.describe(found)["worst_charge_error_fc"] == pytest.approx(2 * found.iback * timing.TICK * 1e15)
+
+
+def test_extremes_by_hand():
+    found = timing.schedule(SPEC, 100e-9, ISUB, T2_TICKS)
+    dither = found.iback * timing.TICK / SPEC.c_int
+
+    # sawtooth about V_R: (164 fC - 5 fC) / 4 pF = 39.75 mV either side
+    swing = (CHARGE - 100e-9 * T2_TICKS * timing.TICK) / (2 * SPEC.c_int)
+    assert swing == pytest.approx(39.75e-3)
+    low, high = found.extremes()
+    assert low == pytest.approx(SPEC.v_r - swing, abs=dither)
+    assert high == pytest.approx(SPEC.v_r + swing, abs=dither)
+
+    # Take the signal ramp only up to the last pulse, whose top stands above the frame's end.
+    signal = SPEC.is_max
+    ramp = signal * (found.frame - found.t3 - found.t2) / SPEC.c_int
+    assert found.extremes(signal)[1] == pytest.approx(SPEC.v_r + swing + ramp, abs=dither)
+    assert found.end_voltage(signal) == pytest.approx(SPEC.v_r + signal * found.frame / SPEC.c_int, abs=dither)
+
+
+def test_pwl_source():
+    found = timing.schedule(SPEC, 150e-9, ISUB, T2_TICKS)
+    lines = timing.pwl(found, SPEC.vdd).splitlines()
+    assert lines[0] == "vp p 0 pwl(" and lines[-1] == "+ )"
+    points = [tuple(float(field) for field in line.split()[1:]) for line in lines[1:-1]]
+    assert len(points) == 1 + 4 * found.n
+    assert points[0] == (0.0, 0.0)
+
+    # check each pulse: on the clock, centred edges, high at VDD
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    for index, start in enumerate(found.starts):
+        rise, high, fall, low = points[1 + 4 * index:5 + 4 * index]
+        assert [rise[1], high[1], fall[1], low[1]] == [0.0, SPEC.vdd, SPEC.vdd, 0.0]
+        assert high[0] - rise[0] == pytest.approx(timing.EDGE, abs=1e-15)
+        assert low[0] - fall[0] == pytest.approx(timing.EDGE, abs=1e-15)
+        assert (rise[0] + high[0]) / 2 == pytest.approx(start * timing.TICK, abs=1e-15)
+        assert (fall[0] + low[0]) / 2 == pytest.approx((start + T2_TICKS) * timing.TICK, abs=1e-15)
+
+
+def test_pwl_without_pulses_is_refused():
+    empty = dataclasses.replace(shifted((0,)), starts=())
+    with pytest.raises(timing.TimingError, match="no pulse"):
+        timing.pwl(empty, SPEC.vdd)
