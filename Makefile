@@ -7,16 +7,22 @@ CELLS := resub_subtractor
 schematics := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/spice/$(cell).spice))
 layouts := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/gds/$(cell).gds))
 biases := $(foreach kit,$(KITS),build/$(kit)/bias.toml)
+timings := $(foreach kit,$(KITS),build/$(kit)/timing.toml)
+extracted := build/extracted/resub_subtractor.spice
+calibrations := $(foreach kit,$(KITS),build/$(kit)/calibration.toml)
 sources := $(wildcard resub/*.py resub/layout/*.py resub/templates/*.j2 resub/templates/*/*.j2)
 table_files := $(wildcard tables/*/*.csv)
 
-.PHONY: all schematics layouts bias size tables test check-guard-ring signoff clean
+.PHONY: all schematics layouts bias timing extract calibrate size tables test check-guard-ring signoff clean
 
-all: schematics layouts bias
+all: schematics layouts bias timing
 
 schematics: $(schematics)
 layouts: $(layouts)
 bias: $(biases)
+timing: $(timings)
+extract: $(extracted)
+calibrate: $(calibrations)
 
 build/%/spice/resub_subtractor.spice: design/%/subtractor.toml $(sources)
 	$(PYTHON) -m resub netlist --kit $* --sizes $< --out $@
@@ -27,6 +33,16 @@ build/%/gds/resub_subtractor.gds: design/%/subtractor.toml $(sources)
 
 build/%/bias.toml: design/%/subtractor.toml specs/default.toml $(sources) $(table_files)
 	$(PYTHON) -m resub bias --kit $* --sizes $< --out $@ --work build/$*/bias_runs
+
+build/%/timing.toml: build/%/bias.toml specs/default.toml $(sources)
+	$(PYTHON) -m resub timing --kit $* --spec specs/default.toml --bias $< --out $@
+
+# signoff extracts the cell that the calibration and the benches simulate
+$(extracted): $(schematics) $(layouts)
+	signoff extract signoff/pixel_sky130.toml resub_subtractor
+
+build/%/calibration.toml: $(extracted) build/%/timing.toml build/%/bias.toml $(sources)
+	$(PYTHON) -m resub calibrate --kit $* --netlist $< --out $@ --work build/$*/calibration_runs
 
 # the tables and the sizes are committed; a test rebuilds one table
 tables:
@@ -41,10 +57,10 @@ check-guard-ring: $(layouts)
 		$(KLAYOUT_PYTHON) checks/guard_ring.py --kit $$kit --cell resub_subtractor build/$$kit/gds/resub_subtractor.gds || exit 1; \
 	done
 
-test:
+test: all extract
 	$(PYTHON) -m pytest -v tests
 
-signoff: all
+signoff: all extract calibrate
 	signoff run signoff/pixel_sky130.toml
 
 clean:

@@ -42,7 +42,11 @@ the finding says so and its item stays in ``signoff/pending``.
        V_INT by 300 mV over a frame or makes t3 negative.
      - high
      - Q is fixed at design time and t1 is dithered with error feedback.
-     - Not run yet. The timing is not built.
+     - ``tests/test_timing.py``: the sympy solve of the summed balance at
+       50, 100 and 150 nA and with t1 just above and just below a clock
+       edge, the running charge error within one tick, and the refusal of a
+       negative t3. The ``subtractor_frame`` bench prints the least and
+       greatest V_INT of every frame in ``signoff run``.
    * - DR4
      - Timing calibrated on the schematic misses 0.4 fC to 0.6 fC a pulse of
        wiring capacitance, and calibration inside each bench would hide
@@ -50,9 +54,13 @@ the finding says so and its item stays in ``signoff/pending``.
      - high
      - Calibrate on the extracted netlist after ``signoff extract``, record
        its digest, and never calibrate in ``bsnu``.
-     - Not run yet. The calibration is not built. The bias file already
-       records a digest of the sizes, and the subtractor benches fail on a
-       stale one (``tests/test_benches.py``).
+     - ``make extract`` and ``make calibrate`` run before ``signoff run``
+       in CI. ``tests/test_calibrate.py`` adds 1 fF to the inner node and
+       expects the calibration to be refused as stale, and refuses a timing
+       file made for another design. ``subtractor_residual`` holds the
+       frame at six corners on the extracted subtractor with a bench
+       capacitor. The pixel, and so the ``residual`` row itself, is not
+       built yet.
    * - DR5
      - At ss -40 C on SKY130 VREF is at most about 2.0 V, so the 1 nA point
        leaves M_INT in triode for the last 0.3 ms.
@@ -66,8 +74,10 @@ the finding says so and its item stays in ``signoff/pending``.
      - high
      - Measure the frame time first and keep a table of CPU-minutes per bench
        in the README.
-     - The README records the timed ``signoff run`` of the subtractor. The
-       whole-frame benches are not built.
+     - The README's table of CPU-minutes, from the timed CI run with the
+       calibration and the ``subtractor_frame`` bench at six corners. The
+       pixel's frame benches are not built; their cost is estimated there
+       from the subtractor's frame.
    * - DR7
      - M1 at the minimum length of 0.5 um has too little gain. All 85 sizes
        with M1 at that length that fit the row (W1/L1 from 100 times W2/L2
@@ -119,7 +129,11 @@ the finding says so and its item stays in ``signoff/pending``.
      - Measure the pulse charge first on a short bench that holds V_INT
        with a source, then trim with at most four whole frames, and fail
        when the last is still outside its tolerance.
-     - Not built yet. The calibration is not built.
+     - ``resub calibrate`` holds V_INT at three levels, refines the charge
+       from 100 free-running periods, then trims with at most four whole
+       frames, using the early drift where a frame sagged into the knee.
+       ``tests/test_calibrate.py`` converges from 4 % off in both
+       directions and fails at the frame limit.
    * - RA2
      - 2 % and 3.46 % add to exactly 4.00 %, and a bench that builds VB
        from its own replica samples a second M2 as spread, giving 4.3 % to
@@ -139,8 +153,8 @@ the finding says so and its item stays in ``signoff/pending``.
        The replica and the bias then carry the fourfold M2 while the drawn
        cell keeps its own.
      - Fault ``m2_width_x4`` in ``signoff run``, caught by
-       ``isub_gate_m2`` at all 12 points. The CPU-minute table waits for
-       the calibration, which is not built.
+       ``isub_gate_m2`` at all 12 points, and the README's table of
+       CPU-minutes, which counts the calibration.
    * - RA4
      - At a fixed I_sub the overdrive of M2 grows to 0.74 V at ss 85 C, so
        a sawtooth that reaches 0.62 V sags.
@@ -149,8 +163,10 @@ the finding says so and its item stays in ``signoff/pending``.
        corner, and the frame benches print the least V_INT.
      - The sizer holds I_sub within 0.8 % from 0.65 V to 2.0 V at seven
        corners, and ``isub_vint`` prints that change as
-       ``change_below_vr_pct``. The timing's ripple check is not built
-       yet.
+       ``change_below_vr_pct``. ``tests/test_timing.py`` refuses a pulse
+       charge whose sawtooth reaches 1 uV below 0.65 V, ``resub
+       calibrate`` applies the same check to the measured charge of every
+       corner, and ``subtractor_frame`` prints the least V_INT.
    * - RA5
      - signoff samples mismatch at the typical corners only, so a BSNU of
        4.2 % at ss -40 C would pass CI.

@@ -49,7 +49,7 @@ netlist.
 
    make all
    signoff extract signoff/pixel_sky130.toml resub_subtractor
-   PYTHONPATH=. python3 -m resub.published --kit sky130A
+   resub published --kit sky130A
 
 The runner refuses a missing or stale extracted netlist, a netlist without
 ``resub_subtractor``, and a bias file written for other sizes.

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from resub import calibrate, characterise, design, kits, netlist, sizing, spec, spice, timing
+from resub import benches, calibrate, characterise, design, kits, netlist, published, sizing, spec, spice, timing
 
 
 def main(argv=None):
@@ -58,11 +58,17 @@ def main(argv=None):
     trims.add_argument("--work", help="run folders (default build/KIT/calibration_runs)")
     trims.add_argument("--jobs", type=int, default=6)
 
+    paper = commands.add_parser("published", help="simulate the suppression paper's operating point as a comparison")
+    paper.add_argument("--kit", required=True)
+    paper.add_argument("--netlist", help="extracted subtractor (default build/extracted/resub_subtractor.spice)")
+    paper.add_argument("--work", help="run folders (default build/KIT/published_runs)")
+
     arguments = parser.parse_args(argv)
     try:
         return COMMANDS[arguments.command](arguments)
     except (kits.UnknownKit, spec.SpecError, design.DesignError, sizing.SizingError, characterise.TableError,
-            spice.SimulationError, timing.TimingError, calibrate.CalibrationError) as error:
+            spice.SimulationError, timing.TimingError, calibrate.CalibrationError, published.PublishedError,
+            benches.BenchError) as error:
         print(f"resub: {error}", file=sys.stderr)
         return 2
 
@@ -165,7 +171,14 @@ def _calibrate(arguments):
     return 0
 
 
-COMMANDS = {"characterise": _characterise, "timing": _timing, "calibrate": _calibrate, "size": _size, "bias": _bias, "netlist": _netlist,
+def _published(arguments):
+    kit = kits.get(arguments.kit)
+    work = arguments.work or f"build/{kit.name}/published_runs"
+    published.run(kit.name, work, arguments.netlist or published.NETLIST)
+    return 0
+
+
+COMMANDS = {"characterise": _characterise, "timing": _timing, "calibrate": _calibrate, "published": _published, "size": _size, "bias": _bias, "netlist": _netlist,
             "fixed-bias": _fixed_bias}
 
 if __name__ == "__main__":

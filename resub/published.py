@@ -1,9 +1,7 @@
 """Published operating point"""
 
-import argparse
 import dataclasses
 import math
-import sys
 import time
 from fractions import Fraction
 from pathlib import Path
@@ -224,16 +222,3 @@ def run(kit_name, work, netlist=NETLIST, root=ROOT, out=print):
         report(name, found, simulated, out)
         results[name] = (found, simulated)
     return results
-
-
-if __name__ == "__main__":
-    parser = argparse.ArgumentParser(prog="python3 -m resub.published")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--work", help="run folder (default build/KIT/published_runs)")
-    arguments = parser.parse_args()
-    try:
-        run(arguments.kit, arguments.work or ROOT / "build" / arguments.kit / "published_runs", arguments.netlist)
-    except (PublishedError, benches.BenchError, kits.UnknownKit, spice.SimulationError) as error:
-        print(f"published: {error}", file=sys.stderr)
-        sys.exit(1)

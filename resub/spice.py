@@ -36,17 +36,28 @@ def run(deck, folder, kit, wanted=(), own_startup=True):
         (folder / ".spiceinit").write_text(kit.spiceinit())
         environment = _environment(folder, kit)
     (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=environment)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {done.returncode}")
+    with open(folder / "ngspice.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+    log = (folder / "ngspice.log").read_text()
+    if process.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited with {process.returncode}")
     found = ERRORS.search(log)
     if found:
         line = log[found.start():log.find("\n", found.start())]
         raise SimulationError(f"{folder}: ngspice reported '{line.strip()}'")
     return values(log, wanted, source=folder)
+
+
+def cpu_seconds(folder):
+    """CPU time of the last ngspice run in a folder"""
+    try:
+        return float((Path(folder) / "cpu_seconds").read_text())
+    except (FileNotFoundError, ValueError):
+        raise SimulationError(f"{folder}: no CPU time recorded") from None
 
 
 def values(log, wanted=(), source="ngspice"):

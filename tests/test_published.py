@@ -93,10 +93,10 @@ def test_missing_bias_fails(tmp_path):
 
 
 def test_runner_refuses_a_wrong_kit(tmp_path):
-    print("python3 -m resub.published --kit nokit")
-    done = subprocess.run([sys.executable, "-m", "resub.published", "--kit", "nokit", "--work", str(tmp_path)],
+    print("resub published --kit nokit")
+    done = subprocess.run([sys.executable, "-m", "resub", "published", "--kit", "nokit", "--work", str(tmp_path)],
                           capture_output=True, text=True, cwd=published.ROOT)
-    assert done.returncode == 1
+    assert done.returncode == 2
     assert "unknown kit 'nokit'" in done.stderr
 
 
@@ -104,12 +104,9 @@ def test_runner_refuses_a_wrong_kit(tmp_path):
 def section_5(tmp_path_factory):
     netlist = published.NETLIST
 
-    # extract the cell when CI has only run make all
+    # make test extracts the cell first
     if not netlist.is_file() or (LAYOUT.is_file() and LAYOUT.stat().st_mtime > netlist.stat().st_mtime):
-        print(f"running {published.EXTRACT}")
-        done = subprocess.run(published.EXTRACT.split(), capture_output=True, text=True, cwd=published.ROOT)
-        if done.returncode != 0:
-            pytest.fail(f"{published.EXTRACT} failed:\n{done.stdout}{done.stderr}")
+        pytest.fail(f"{netlist} is missing or older than the layout; run make extract")
 
     found = published.balance(published.VARIANTS["section_5"])
     print(f"simulating 81 pulses on {netlist}")

@@ -10,8 +10,12 @@ xdut vint b b p 0 resub_subtractor
 vdd vdd 0 {{ vdd }}
 
 {% if hold -%}
-* V_INT held by a source, whose current is the charge the pulses remove
+* V_INT held by a source, whose current a unit mirror integrates on 1 pF, so v(q) counts the charge in pC
 vhold vint 0 {{ hold }}
+fcount q 0 vhold 1
+ccount q 0 1p
+rcount q 0 1e18
+.ic v(q)=0
 {%- else -%}
 * integration capacitor and background current, V_INT released from V_R
 cint vint 0 {{ c_int }}
@@ -22,10 +26,12 @@ iback 0 vint {{ iback }}
 {{ pulses }}
 .control
 {% if hold -%}
-save i(vhold)
+save v(q)
 tran {{ step }} {{ stop }}
 {% for start, end in windows -%}
-meas tran charge{{ loop.index0 }} integ i(vhold) from={{ start }} to={{ end }}
+meas tran begin{{ loop.index0 }} find v(q) at={{ start }}
+meas tran end{{ loop.index0 }} find v(q) at={{ end }}
+let charge{{ loop.index0 }} = (end{{ loop.index0 }} - begin{{ loop.index0 }}) * 1e-12
 {% endfor -%}
 print {% for _ in windows %}charge{{ loop.index0 }} {% endfor %}
 {%- else -%}

@@ -1,0 +1,249 @@
+"""Pulse-charge calibration"""
+
+from pathlib import Path
+
+import pytest
+
+from resub import calibrate, kits, spec, spice, timing
+
+SPEC = spec.load(Path(__file__).parents[1] / "specs" / "default.toml")
+ISUB = 3.28e-6
+T2_TICKS = 5
+
+NETLIST = """* resub_subtractor, extracted by Magic
+.subckt resub_subtractor OUT G1 G2 P VSS
+X0 x__a_686_1871t8 G1__label1xt27 OUT__label0xt24 VSS__label4xt20 sky130_fd_pr__nfet_g5v0d10v5 w=1.15 l=0.7
+X1 OUT__label0xt33 G1__label1xt2 x__a_686_1871t33 VSS__label4xt45 sky130_fd_pr__nfet_g5v0d10v5 w=1.15 l=0.7
+Rw42 OUT__label0xn14 OUT__label0xt33 310.265
+C0 x__a_686_1871t8 VSS__label4xt20 2.1f
+.ends
+"""
+
+
+class Knee:
+    """A frame of a subtractor whose pulses take a fixed charge, and whose current sags below the floor.
+
+    Once the sawtooth drifts down into the knee, the sagging current balances the excess and the end residual
+    stays near the clip, whatever the error, while the early peaks still drift at the true rate.
+    """
+
+    def __init__(self, charge, clip=-0.02, offset=0.0):
+        self.charge, self.clip, self.offset, self.frames = charge, clip, offset, 0
+
+    def __call__(self, schedule):
+        self.frames += 1
+        error = schedule.charge - self.charge
+        linear = schedule.n * error / schedule.c_int
+        bottom = schedule.v_r - (schedule.charge - schedule.iback * schedule.t2) / schedule.c_int / 2
+        least = bottom + min(0.0, linear)
+        return calibrate.Frame(schedule.v_r + max(self.clip, linear) + self.offset, least, schedule.v_r + 0.05,
+                               error / schedule.c_int)
+
+
+@pytest.mark.parametrize("start", [1.04, 0.96])
+def test_start_four_percent_off_converges(start):
+    true = 190e-15
+    model = Knee(true)
+    charge, residuals, result, _ = calibrate.trim(SPEC, ISUB, T2_TICKS, start * true, model, report=print)
+    assert abs(residuals[-1]) <= calibrate.TOLERANCE
+    assert model.frames <= calibrate.FRAMES
+    assert charge == pytest.approx(true, rel=1e-5)
+
+
+def test_clipped_frame_is_trimmed_from_its_drift():
+    # 0.05 % too little charge sags into the knee, where the end residual alone would barely move
+    true = 190e-15
+    model = Knee(true)
+    charge, residuals, _, _ = calibrate.trim(SPEC, ISUB, T2_TICKS, true * (1 - 5e-4), model, report=print)
+    assert residuals[0] == pytest.approx(-0.02)
+    assert len(residuals) == 2 and charge == pytest.approx(true, rel=1e-6)
+
+
+class Stuck:
+    """A bench whose frame ends at one residual whatever the timing"""
+
+    def __init__(self, residual):
+        self.residual, self.frames = residual, 0
+
+    def __call__(self, schedule):
+        self.frames += 1
+        return calibrate.Frame(schedule.v_r + self.residual, 0.66, 0.74, 0.0)
+
+
+def test_run_that_cannot_converge_fails_at_the_limit():
+    model = Stuck(0.005)
+    with pytest.raises(calibrate.CalibrationError, match=f"after {calibrate.FRAMES} frames"):
+        calibrate.trim(SPEC, ISUB, T2_TICKS, 190e-15, model, report=print)
+    assert model.frames == calibrate.FRAMES
+
+
+@pytest.mark.parametrize("residual, frames", [(calibrate.TOLERANCE * 0.999, 1), (calibrate.TOLERANCE * 1.001, 4),
+                                              (-calibrate.TOLERANCE * 0.999, 1), (-calibrate.TOLERANCE * 1.001, 4)])
+def test_tolerance_edge(residual, frames):
+    model = Stuck(residual)
+    if frames == 1:
+        calibrate.trim(SPEC, ISUB, T2_TICKS, 190e-15, model, report=print)
+    else:
+        with pytest.raises(calibrate.CalibrationError):
+            calibrate.trim(SPEC, ISUB, T2_TICKS, 190e-15, model, report=print)
+    assert model.frames == frames
+
+
+def test_drift_by_hand():
+    times = [0.0, 1e-6, 2e-6, 3e-6]
+    peaks = [0.74, 0.7399, 0.7398, 0.7397]
+    assert calibrate.drift(times, peaks, 1e-6) == pytest.approx(-1e-4)
+    assert calibrate.drift(times[::-1], peaks[::-1], 1e-6) == pytest.approx(-1e-4)
+    assert calibrate.Frame(0.7, 0.66, 0.74, -1e-4).charge_error(2e-12) == pytest.approx(2e-16)
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.drift([1e-6], [0.74], 1e-6)
+    assert calibrate.drift([], [], 1e-6) == 0.0
+
+
+def write_netlist(path, text=NETLIST):
+    path.write_text(text)
+    return path
+
+
+def test_digest_is_blind_to_the_numbering_of_net_pieces(tmp_path):
+    first = write_netlist(tmp_path / "a.spice")
+    renumbered = NETLIST.replace("OUT__label0xt33", "OUT__label0xt34").replace("X0 ", "X7 ").replace("Rw42", "Rw9")
+    second = write_netlist(tmp_path / "b.spice", renumbered)
+    assert calibrate.netlist_digest(first) == calibrate.netlist_digest(second)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".ends", "C9 x__a_686_1871t33 VSS__label4xt20 1f\n.ends"),
+    lambda text: text.replace("w=1.15 l=0.7\nX1", "w=4.6 l=0.7\nX1"),
+    lambda text: text.replace("310.265", "310.266"),
+])
+def test_digest_sees_a_changed_netlist(tmp_path, change):
+    first = write_netlist(tmp_path / "a.spice")
+    second = write_netlist(tmp_path / "b.spice", change(NETLIST))
+    assert calibrate.netlist_digest(first) != calibrate.netlist_digest(second)
+
+
+def test_missing_or_empty_netlist_fails(tmp_path):
+    with pytest.raises(calibrate.CalibrationError, match="no such netlist"):
+        calibrate.netlist_digest(tmp_path / "absent.spice")
+    with pytest.raises(calibrate.CalibrationError, match="no subcircuit"):
+        calibrate.netlist_digest(write_netlist(tmp_path / "empty.spice", "* nothing\n"))
+
+
+def calibration_file(folder, netlist, timing_path, corner="tt_cold"):
+    path = folder / "calibration.toml"
+    path.write_text(f'netlist_digest = "{calibrate.netlist_digest(netlist)}"\n'
+                    f'timing_digest = "{calibrate.file_digest(timing_path)}"\n'
+                    f"[corner.{corner}]\ncharge = 1.9e-13\nvb = 1.45\n")
+    return path
+
+
+@pytest.fixture
+def files(tmp_path):
+    netlist = write_netlist(tmp_path / "resub_subtractor.spice")
+    timing_path = tmp_path / "timing.toml"
+    timing_path.write_text("isub = 3.28e-06\nt2_ticks = 5\n")
+    return netlist, timing_path, calibration_file(tmp_path, netlist, timing_path)
+
+
+def test_calibration_is_read(files):
+    netlist, timing_path, path = files
+    assert calibrate.load(path, netlist, timing_path, "tt_cold") == (1.9e-13, 1.45)
+
+
+def test_inner_node_capacitor_makes_the_calibration_stale(files):
+    # 1 fF more on the inner node moves every pulse's charge, so the calibrated timing must not be used
+    netlist, timing_path, path = files
+    netlist.write_text(NETLIST.replace(".ends", "Cextra x__a_686_1871t8 VSS__label4xt20 1f\n.ends"))
+    with pytest.raises(calibrate.CalibrationError, match="stale.*another netlist"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+def test_timing_for_another_design_is_stale(files):
+    netlist, timing_path, path = files
+    timing_path.write_text("isub = 3.28e-06\nt2_ticks = 6\n")
+    with pytest.raises(calibrate.CalibrationError, match="stale.*another timing"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+def test_missing_corner_or_file_fails(files, tmp_path):
+    netlist, timing_path, path = files
+    with pytest.raises(calibrate.CalibrationError, match="ss_hot"):
+        calibrate.load(path, netlist, timing_path, "ss_hot")
+    with pytest.raises(calibrate.CalibrationError, match="no calibration file"):
+        calibrate.load(tmp_path / "absent.toml", netlist, timing_path, "tt_cold")
+    path.write_text("netlist_digest = \n")
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+def test_design_timing_is_read_and_checked(tmp_path):
+    path = tmp_path / "timing.toml"
+    path.write_text("isub = 3.28e-06\nt2_ticks = 5\n")
+    assert calibrate.design_timing(path) == (3.28e-6, 5)
+    path.write_text("isub = 3.28e-06\n")
+    with pytest.raises(calibrate.CalibrationError, match="t2_ticks"):
+        calibrate.design_timing(path)
+
+
+@pytest.mark.parametrize("spread, settled", [(0.0009, True), (0.0011, False)])
+def test_pulse_charge_must_settle(monkeypatch, tmp_path, spread, settled):
+    # three windows whose charges differ by just under and just over 0.1 %
+    charges = [190e-15, 190e-15 * (1 + spread / 2), 190e-15 * (1 + spread)]
+
+    def fake_run(deck, folder, kit, wanted=(), own_startup=True):
+        return {name: value for name, value in zip(wanted, charges)}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    kit = kits.get("sky130A")
+    schedule = timing.schedule(SPEC, calibrate.IBACK, ISUB, T2_TICKS)
+    if settled:
+        levels = calibrate.pulse_charge(kit, kit.typical(), tmp_path / "n.spice", 1.45, schedule, tmp_path)
+        assert levels == {"low": charges[-1], "middle": charges[-1], "high": charges[-1]}
+    else:
+        with pytest.raises(calibrate.CalibrationError, match="not settled"):
+            calibrate.pulse_charge(kit, kit.typical(), tmp_path / "n.spice", 1.45, schedule, tmp_path)
+
+
+def test_frame_deck_holds_the_schedule(tmp_path):
+    kit = kits.get("sky130A")
+    schedule = timing.schedule(SPEC, calibrate.IBACK, ISUB, T2_TICKS, charge=190e-15)
+    deck = calibrate.frame_deck(kit, kit.typical(), tmp_path / "n.spice", 1.45, schedule, calibrate.RELTOL)
+    assert f"reltol={calibrate.RELTOL:g}" in deck
+    highs = [line for line in deck.splitlines() if line.startswith("+ ") and line.endswith(" 3.3")]
+    assert len(highs) == 2 * schedule.n
+    assert f"tran {calibrate.MAX_STEP:g} {schedule.frame:.9g}" in deck
+    assert "vb b 0 1.450000" in deck
+
+
+class Regulated:
+    """A frame whose pulse charge rises with V_INT, so the sawtooth settles where the two charges agree"""
+
+    def __init__(self, charge, slope):
+        self.charge, self.slope, self.frames = charge, slope, 0
+
+    def __call__(self, schedule):
+        self.frames += 1
+        residual = (schedule.charge - self.charge) * calibrate.sensitivity_model(schedule, self.slope)
+        return calibrate.Frame(schedule.v_r + residual, 0.66, 0.74, 0.0)
+
+
+def test_regulated_frame_converges_with_the_held_slope():
+    # 34 fC/V, as the hot corners hold it, settles an error within a tenth of a frame
+    model = Regulated(197e-15, 34e-15)
+    charge, residuals, _, _ = calibrate.trim(SPEC, ISUB, T2_TICKS, 196.7e-15, model, slope=34e-15, report=print)
+    assert len(residuals) == 2 and charge == pytest.approx(197e-15, rel=1e-6)
+
+
+def test_regulated_frame_converges_by_secant_without_the_slope():
+    model = Regulated(197e-15, 34e-15)
+    charge, residuals, _, _ = calibrate.trim(SPEC, ISUB, T2_TICKS, 196.7e-15, model, report=print)
+    assert len(residuals) <= calibrate.FRAMES and abs(residuals[-1]) <= calibrate.TOLERANCE
+
+
+def test_sensitivity_by_hand():
+    schedule = timing.schedule(SPEC, calibrate.IBACK, ISUB, T2_TICKS, charge=190e-15)
+    assert calibrate.sensitivity_model(schedule, 0.0) == pytest.approx(schedule.n / 2e-12)
+    assert calibrate.sensitivity_model(schedule, 1e-12) == pytest.approx(1e12, rel=1e-6)
+    small = calibrate.sensitivity_model(schedule, 1e-20)
+    assert small == pytest.approx(schedule.n / 2e-12, rel=1e-3)

@@ -1,6 +1,6 @@
 # RESUB
 
-RESUB sizes the pixel of a readout IC for cooled long-wave infrared focal planes, where the background current is far larger than the signal and every pixel subtracts it in short pulses. The subtractor is a self-cascode pair with a switch. M1 (drain on the integration node V_INT) is wide and works as the cascode, M2 below it is long and sets the pulse current I_sub in strong inversion, and M3 below M2 switches the current on for t2 in every period. You give RESUB a specification and a kit name (`sky130A` or `ihp-sg13g2`), and it returns device sizes, a schematic netlist written from a Jinja2 template, and a layout drawn with gdstk by `make`.
+RESUB sizes the pixel of a readout IC for cooled long-wave infrared focal planes, where the background current is far larger than the signal and every pixel subtracts it in short pulses. The subtractor is a self-cascode pair with a switch. M1 (drain on the integration node V_INT) is wide and works as the cascode, M2 below it is long and sets the pulse current I_sub in strong inversion, and M3 below M2 switches the current on for t2 in every period. You give RESUB a specification and a kit name (`sky130A` or `ihp-sg13g2`), and it returns device sizes, the pulse timing, a schematic netlist written from a Jinja2 template, and a layout drawn with gdstk by `make`.
 
 The subtractor is biased from a diode-connected replica of M1, M2 and M3 with the cell's own sizes, fed by a reference current of 3.28 uA (the published pulse current). Every bench and the bias step generate VB this way, so I_sub stays at the reference at every corner and the overdrive follows the corner.
 
@@ -10,7 +10,7 @@ You need the machine's tools on PATH (ngspice 45, Magic, Netgen, KLayout with it
 
 | what | command |
 |---|---|
-| main job: build every schematic, layout and bias file, then sign off | `python3 -m pip install -e ".[test]" && make signoff` |
+| main job: build every schematic, layout, bias and timing file, extract and calibrate, then sign off | `python3 -m pip install -e ".[test]" && make signoff` |
 | tests | `python3 -m pip install -e ".[test]" && make test` |
 
 `.ci/run` does both and prints `signoff/pending`. The packages are the ones the requirements name: numpy, scipy, sympy, jinja2, gdstk and pytest, all served by PyPI.
@@ -40,6 +40,10 @@ These figures come from `signoff run signoff/pixel_sky130.toml` on the sizes of 
 | schematic | `make schematics` | `build/sky130A/spice/resub_subtractor.spice` |
 | layout | `make layouts` | `build/sky130A/gds/resub_subtractor.gds` |
 | replica bias per corner | `make bias` | `build/sky130A/bias.toml` |
+| pulse timing | `make timing` | `build/sky130A/timing.toml`, `build/sky130A/pulses_NNna.spice` |
+| extraction by signoff | `make extract` | `build/extracted/resub_subtractor.spice` |
+| pulse-charge calibration per corner | `make calibrate` | `build/sky130A/calibration.toml` |
+| published operating point (a comparison) | `resub published --kit sky130A` | printed |
 | guard-ring check | `make check-guard-ring` | pass or fail |
 
 The sizer reads the devices from the characterisation tables. Its first guess of M2 is the widest shape whose overdrive, V_GS of M2 alone in saturation at I_sub minus its threshold, is at least 0.5 V at every corner, with the gate area that the mismatch bar needs at that overdrive. It then tries M2 at 1.1, 1.05, 1.0 and 0.95 times that W/L as two parallel fingers, and M1 from the kit's minimum length up in 0.1 um steps with more fingers each time, keeping only sizes whose drawn cell is at most 45 um on its longer side. It accepts the first size, in that order, that meets its bars in simulation at the typical corner (tt, 27 C) and the six locked corners:
@@ -69,6 +73,33 @@ V_T2 in the prediction and in the bias file is the model's threshold of M2 at it
 `tables/KIT/mismatch.csv` gives A_VT of each device from 800 fixed-seed samples of a 2 um x 2 um device in the kit's mismatch section at tt 27 C. The sizer takes the minimum length and A_VT from these files.
 
 `resub.characterise.Table.point` interpolates one curve in gm/ID or in current density, and between lengths in log(L). It refuses a point outside the table, a V_DS that was not swept, and a gm/ID that one curve reaches more than once. The last happens on the long SKY130 devices, whose gm/ID dips and rises again in moderate inversion, so look those up by current density. The tests hold the tables against the physics at one point per device: the weak-inversion gm/ID against 1/(n U_T) with n from the subthreshold swing, and the tabulated thresholds against a separate fine sweep that ngspice's measure reads at 100 nA x W/L. A_VT is held against the kit's own mismatch parameters, and one table (nfet_g5v0d10v5 at ss_cold) is rebuilt and compared with the committed one.
+
+## Timing
+
+In every period the subtractor is off for t1 and on for t2, N periods follow each other, and a last integration of t3 ends the frame. The charge balance is [N (t1 + t2) + t3] I_back = N Q, where Q is the charge that one pulse removes. I_sub and t2 are chosen once per design and are the same for every I_back, so only t1, t3 and N follow the background. `resub timing` (run by `make timing`) chooses t2 as the longest pulse on the 10 ns clock whose sawtooth keeps its bottom at or above 0.65 V at the least I_back, with I_sub of every corner from the bias file and 5 mV of the budget held back for the charge that the switching itself moves. For the default specification that is t2 = 50 ns and Q = I_sub t2 = 164 fC.
+
+Every pulse start is the ideal start of a balanced sawtooth, k T + t1 / 2 with T = Q / I_back, rounded to the clock. This dithers t1 with error feedback, so the charge error never exceeds half a clock tick (0.75 fC at 150 nA) after any period, and the first integration of about t1 / 2 makes the sawtooth straddle V_R. The frame T_INT' holds N whole periods and differs from T_INT by less than half a period. `resub timing` prints the table below, writes it to `build/sky130A/timing.toml`, and writes each pulse train as a PWL source for the benches (`build/sky130A/pulses_NNna.spice`). It refuses an I_back outside the specification's range, a t1 shorter than one tick, a negative t3, a ripple that takes the sawtooth below 0.65 V, and a missing or garbled input.
+
+| I_back | N | first t1 | t1 | t3 | T_INT' | least V_INT | greatest V_INT |
+|---|---|---|---|---|---|---|---|
+| 50 nA | 823 | 1610 ns | 3230 ns | 1620 ns | 2699.44 us | 0.6595 V | 0.7403 V |
+| 100 nA | 1646 | 790 ns | 1590 ns | 800 ns | 2699.44 us | 0.6600 V | 0.7395 V |
+| 150 nA | 2470 | 520 ns | 1040 ns to 1050 ns | 520 ns | 2700.53 us | 0.6605 V | 0.7393 V |
+
+These are the nominal figures of `resub timing --kit sky130A`, with Q = I_sub t2. `tests/test_timing.py` solves the summed balance with sympy, with the dithered t1 of every period as exact rationals, and holds the tool's t3 to that solution within half a tick at 50, 100 and 150 nA and with t1 just above and just below a clock edge.
+
+## Calibration
+
+The charge that a pulse really removes is larger than I_sub t2, because the inner nodes X and Y float up while M3 is off and recharge from V_INT after every pulse. No hand model reaches the 74 ppm of the background charge that the residual row allows, so `resub calibrate` measures the pulse charge at each locked corner on the netlist that signoff extracts, with the corner's nominal models and its res and cap sections. VB is held by a source at the corner's replica voltage from the bias file, as the decoupled bias line of the array gives it. The build runs `make`, then `make extract` (`signoff extract`), then `make calibrate`, and only then `signoff run`.
+
+At each corner the calibration takes these steps:
+
+1. It holds V_INT with a source at the bottom, middle and top of the sawtooth for six periods, and integrates the source's current over the last three. The three settled charges must agree within 0.1 %, and their mean is the first estimate.
+2. It runs 100 periods of the free-running sawtooth with that charge and corrects it by the drift of the peaks, because V_INT swings by the whole ripple in every pulse of a frame.
+3. It trims with whole frames at I_s = 0 and I_back = 100 nA, at most four, until V_INT - V_R at the end lies within 2 mV, and fails when the last is still outside. A frame that sagged below 0.65 V has met the subtractor's knee, where the end residual no longer measures the charge, so the drift of its early peaks is used instead. Otherwise the correction is the residual over its sensitivity to the pulse charge, first from the held charges' rise with V_INT and then from the last two frames.
+4. It runs the last frame again at reltol 1e-5, whose residual must lie within 5 mV.
+
+Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a maximum step of 1 us. In a probe of the first 70 periods of the ff_cold frame, run by hand on the deck that `resub calibrate` writes with only its options changed, ngspice's default chgtol of 10 fC and trtol of 7 drifted as if every pulse took 0.296 fC more than the timing's charge, against 0.250 fC at reltol 1e-6 with chgtol 1e-18. The difference would move the end of a frame by about 30 mV. The chosen settings gave 0.253 fC. `build/sky130A/calibration.toml` records these tolerances, the pulse charge of every corner, and digests of the extracted netlist and of the timing file. The digest maps each of Magic's pieces of a net to its net and sorts the elements, because Magic numbers the pieces anew in every extraction. The frame bench fails as stale when either digest differs.
 
 ## Layout
 
