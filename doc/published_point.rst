@@ -133,7 +133,7 @@ Note that the bench has nothing to hold V_INT at the supply. With t1 = 32.8 us
 the ideal source drives OUT to 4.52 V, and the mean pulse takes 3.324 pC
 against 3.315 pC in the run that stays inside the supply. In the pixel the
 integration node cannot go above the supply, so the figures after 1114 us
-describe the bench only. The paper ran on a 5 V supply, where the same
+describe the bench only. The paper ran on a 5 V supply (Section 4), where the same
 sawtooth would stay inside the rails for longer.
 
 Tests
@@ -141,8 +141,8 @@ Tests
 
 ``tests/test_published.py`` checks the hand figures exactly, in rational
 arithmetic, for both values of t1 and against ``timing.Schedule``. It runs
-t1 = 32.28 us on the extracted cell (about 14 s) and extracts the cell first
-where only ``make all`` has run. The simulated residual must equal the hand
+t1 = 32.28 us on the extracted cell (about 14 s), which ``make test`` extracts
+first, and it fails when that netlist is missing or older than the layout. The simulated residual must equal the hand
 residual with the mean simulated pulse charge to 0.1 pC, the integration error
 at ``reltol=1e-4`` on the 270 pC that the pulses move. With the first pulse's
 charge standing for every pulse it must agree to 0.5 pC, because the later

@@ -28,6 +28,10 @@ SOLVER = "chgtol=1e-16 trtol=1 klu"
 # the residual at the tighter reltol may lie this far from V_R, 2 mV inside the row
 CHECK_TOLERANCE = 8e-3
 
+# the trimmed pulse charge must agree this well with the held one, a second and separate bench
+AGREEMENT = 0.01
+
+
 # pulse-charge bench: V_INT held at the bottom, middle and top of the sawtooth for a few periods
 HOLD_PERIODS = 6
 SETTLED_PERIODS = 3
@@ -256,9 +260,17 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
         raise CalibrationError(f"{corner.name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.2f} mV, "
                                f"outside {CHECK_TOLERANCE * 1e3:g} mV, so the frame depends on the simulator's tolerance")
     timing.check_ripple(spec, charge, t2_ticks * timing.TICK)
+    agree(held, charge, corner.name)
     cpu = sum(spice.cpu_seconds(path.parent) for path in folder.rglob("cpu_seconds"))
     return CornerCalibration(corner.name, vb, levels, start, charge, residuals, check_residual, result, schedule.n,
                              cpu)
+
+
+def agree(held, trimmed, name=""):
+    """Refuse a trimmed pulse charge that strays from the held bench's by more than the agreement."""
+    if not held > 0 or abs(trimmed / held - 1) > AGREEMENT:
+        raise CalibrationError(f"{name}: the frames trimmed the pulse charge to {trimmed * 1e15:.3f} fC, "
+                               f"more than {AGREEMENT:.0%} from the held {held * 1e15:.3f} fC")
 
 
 def load_toml(path, what):

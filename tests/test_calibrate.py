@@ -247,3 +247,13 @@ def test_sensitivity_by_hand():
     assert calibrate.sensitivity_model(schedule, 1e-12) == pytest.approx(1e12, rel=1e-6)
     small = calibrate.sensitivity_model(schedule, 1e-20)
     assert small == pytest.approx(schedule.n / 2e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("trimmed, fails", [(190e-15 * 1.0099, False), (190e-15 * 1.0101, True),
+                                            (190e-15 * 0.9901, False), (190e-15 * 0.9899, True)])
+def test_trimmed_charge_must_agree_with_the_held_one(trimmed, fails):
+    if fails:
+        with pytest.raises(calibrate.CalibrationError, match="from the held"):
+            calibrate.agree(190e-15, trimmed)
+    else:
+        calibrate.agree(190e-15, trimmed)

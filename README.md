@@ -28,8 +28,9 @@ The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtra
 | isub_prediction | within 25 % | +12.9 % at ss_cold |
 | isub_vint | at most 1.0 % | 0.60 % at ss_cold |
 | isub_replica (project row) | 3.2 uA to 3.36 uA | 3.270 uA at ss_cold |
+| subtractor_residual (project row) | within 10 mV | -1.88 mV at ff_cold |
 
-These figures come from `signoff run signoff/pixel_sky130.toml` on the sizes of the last `make size`, with 46.8 fF and 1,284 resistors of extracted wiring. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The M2 fault's build remakes the bias alone (`make -B bias`), because the subtractor benches read nothing else that the sizes set. The replica and the bias file then carry the fourfold M2, while the drawn and extracted cell keeps its sized M2.
+These figures come from `signoff run signoff/pixel_sky130.toml` in the clean CI run of commit de1a30f, on the sizes of the last `make size`, with 46.8 fF and 1,284 resistors of extracted wiring. `subtractor_frame` runs a whole frame at I_s = 0 and I_back = 100 nA with the corner's calibrated timing on the extracted subtractor, a 2 pF bench capacitor and an ideal current source, and prints V_INT - V_R at its end and the least and greatest V_INT. Over the six corners the least V_INT was 0.662 V to 0.665 V and the greatest 0.746 V to 0.749 V. The specification's own `residual` row waits for the pixel. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The M2 fault's build remakes the bias alone (`make -B bias`), because the subtractor benches read nothing else that the sizes set. The replica and the bias file then carry the fourfold M2, while the drawn and extracted cell keeps its sized M2.
 
 ## Flow
 
@@ -101,6 +102,19 @@ At each corner the calibration takes these steps:
 
 Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a maximum step of 1 us. In a probe of the first 70 periods of the ff_cold frame, run by hand on the deck that `resub calibrate` writes with only its options changed, ngspice's default chgtol of 10 fC and trtol of 7 drifted as if every pulse took 0.296 fC more than the timing's charge, against 0.250 fC at reltol 1e-6 with chgtol 1e-18. The difference would move the end of a frame by about 30 mV. The chosen settings gave 0.253 fC. `build/sky130A/calibration.toml` records these tolerances, the pulse charge of every corner, and digests of the extracted netlist and of the timing file. The digest maps each of Magic's pieces of a net to its net and sorts the elements, because Magic numbers the pieces anew in every extraction. The frame bench fails as stale when either digest differs.
 
+The clean CI run of commit de1a30f calibrated the six corners as below. The held charge is the mean of the three levels, the refined one comes from the 100 free-running periods, and the residuals are V_INT - V_R at the end of the last frame.
+
+| corner | I_sub t2 | held | refined | calibrated | frames | residual at reltol 1e-4 | at reltol 1e-5 |
+|---|---|---|---|---|---|---|---|
+| tt_cold | 164.0 fC | 189.743 fC | 190.032 fC | 190.041 fC | 2 | +0.17 mV | +5.41 mV |
+| tt_hot | 164.0 fC | 196.765 fC | 197.244 fC | 197.687 fC | 3 | +0.92 mV | +1.17 mV |
+| ss_cold | 164.0 fC | 190.066 fC | 190.373 fC | 190.383 fC | 2 | +0.37 mV | +5.55 mV |
+| ss_hot | 164.0 fC | 196.814 fC | 197.294 fC | 197.849 fC | 3 | +1.30 mV | +1.43 mV |
+| ff_cold | 164.0 fC | 189.446 fC | 189.726 fC | 189.726 fC | 1 | -1.88 mV | +3.39 mV |
+| ff_hot | 164.0 fC | 196.699 fC | 197.174 fC | 197.540 fC | 3 | +0.84 mV | +1.04 mV |
+
+A pulse removes 16 % to 21 % more than I_sub t2, so each corner's timing differs while I_sub and t2 stay the same. At the cold corners the residual moves by about 5 mV between reltol 1e-4 and 1e-5, which is why the check allows 8 mV. The held and the calibrated charges come from separate benches and must agree within 1 %. In this run they agreed within 0.6 %.
+
 ## Layout
 
 `make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1 and M2 share two stacked diffusion rows, so their finger widths are equal. Row A holds half of M1's fingers (the larger half for an odd count) and one finger of M2 at its right end; row B below it holds M2's other finger at its left end and the rest of M1, so the two M2 fingers sit on a diagonal with M1 between them. The generator draws M2 only as these two fingers. M3 has a diffusion of its own under row B's M2 finger, its Y strips continuing row B's. Every diffusion, M3's included, has a dummy gate at each end held off on VSS, and the schematic carries the same dummies. G1 and G2 run on metal 2 above row A and below row B and are joined past the rows' right ends. OUT, X and Y run on metal 2 in the channel between the rows, where row B's wiring mirrors row A's about the Y bus. The VSS line with its substrate taps runs along the bottom, and a closed p+ guard ring tied to VSS surrounds the cell. The generator refuses a cell over 45 um on its longer side. For the sizes in `design/sky130A/subtractor.toml` the bounding box of the cell is 33.69 um x 12.84 um, and `signoff run` gives 432.4 um2 as its LVS area figure.
@@ -111,20 +125,36 @@ Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a maximum 
 
 ## Run time
 
-A clean clone of commit e1598f9, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them. The whole-frame benches of the pixel are not built yet and will dominate the CI time budget.
+A clean clone of commit de1a30f, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them.
 
 | step | time on 8 cores |
 |---|---|
-| install | 5 s |
-| build of schematic, layout and bias | 2 s |
+| install | 7 s |
+| build of schematic, layout, bias and timing | 2 s |
+| `make extract` | 2 s |
+| `make calibrate` (six corners in parallel) | 894 s |
 | guard-ring check | under 1 s |
-| tests, with the rebuild of one characterisation table (under 1 s) | 17 s |
-| `signoff lock` | under 1 s |
-| `signoff run` (DRC, LVS, R/C extraction, two benches at six corners, three faults) | 13 s |
-| `.ci/run` in all | 37 s |
+| tests, with the rebuild of one characterisation table and the published point's 81 pulses | 34 s |
+| `signoff lock` | 1 s |
+| `signoff run` (DRC, LVS, R/C extraction, three benches at six corners, three faults) | 225 s |
+| `.ci/run` in all | 1165 s |
 
-Wire resistance costs little on this cell. On the clean clone of the commit before, the whole `signoff run` took 14.3 s with `parasitics = "rc"` and 12.0 s with `"c"`, each run once by hand.
+The frames set the cost, and every one is counted below in CPU-minutes of ngspice, from the CPU time that each run records in its folder in that CI run.
+
+| item | CPU-minutes |
+|---|---|
+| one subtractor frame of 1,421 to 1,450 pulses at reltol 1e-4 | 2.8 to 3.5 |
+| the same frame at reltol 1e-5 | 5.7 to 6.7 |
+| calibration of one corner (three held runs, 100 free periods, 1 to 3 frames, the check) | 10.2 to 14.9 |
+| calibration of six corners | 81.6 |
+| `subtractor_frame` at six corners in `signoff run` | 19.8 |
+| everything else in `signoff run` | 0.3 |
+| SKY130 in all | about 102 |
+
+Wire resistance costs little in the operating-point benches. On the clean clone of commit e1598f9, the whole `signoff run` took 14.3 s with `parasitics = "rc"` and 12.0 s with `"c"`, each run once by hand.
+
+The pixel's frames are not built yet. Its netlist adds the BDI stage, the switches and C_INT to the 43 devices of the subtractor, so one pixel frame is estimated at 1.5 to 2 times a subtractor frame, 4.5 to 7 CPU-minutes. The pixel's calibration, its residual bench and the linearity bench's ten currents at six corners would then take about 420 to 630 CPU-minutes a kit, far over the 120 CPU-minutes that both kits may take on two cores and over the 60 minutes on 8 cores. The frame benches of the pixel therefore need a cheaper frame before they are built, and no row, corner or current is to be cut for it.
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor, the timing, the BDI stage and the whole pixel are not built yet.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor, the BDI stage and the whole pixel are not built yet.
