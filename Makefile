@@ -13,7 +13,7 @@ calibrations := $(foreach kit,$(KITS),build/$(kit)/calibration.toml)
 sources := $(wildcard resub/*.py resub/layout/*.py resub/templates/*.j2 resub/templates/*/*.j2)
 table_files := $(wildcard tables/*/*.csv)
 
-.PHONY: all schematics layouts bias timing extract calibrate size tables test check-guard-ring signoff clean
+.PHONY: all schematics layouts bias timing extract calibrate size bdi tables test check-guard-ring signoff clean
 
 all: schematics layouts bias timing
 
@@ -48,6 +48,9 @@ build/%/calibration.toml: $(extracted) build/%/timing.toml build/%/bias.toml $(s
 tables:
 	$(PYTHON) -m resub characterise --kit sky130A --out tables --work build/characterise
 	$(PYTHON) -m resub characterise --kit ihp-sg13g2 --out tables --work build/characterise
+
+bdi:
+	$(PYTHON) -m resub bdi --kit sky130A --spec specs/default.toml
 
 size:
 	$(PYTHON) -m resub size --kit sky130A --spec specs/default.toml --work build/sky130A/size_runs

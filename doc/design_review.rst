@@ -67,7 +67,11 @@ the finding says so and its item stays in ``signoff/pending``.
      - high
      - Headroom computed per corner by the sizer, input pair deep in weak
        inversion, ripple straddling the ramp.
-     - Not run yet. The BDI stage is not built.
+     - ``resub bdi --kit sky130A`` computes the headroom from the tables at
+       seven corners and fails on a window under 30 mV. It found 68 mV at
+       ss -40 C with an input pair of W/L 100 (``design/sky130A/bdi.toml``,
+       ``tests/test_bdi.py``). The BDI stage is not drawn and the
+       linearity bench is not built.
    * - DR6
      - About 170 CPU-minutes of benches for two kits do not fit 60 minutes on
        two cores.
@@ -98,8 +102,13 @@ the finding says so and its item stays in ``signoff/pending``.
        transconductance is at least 20 times below the main pair's, and the
        sampled noise times T_INT / (R_det C_INT) enters the sizer's budget
        and report. The rule stands in the amplifier's pending item.
-     - Not run yet. The amplifier is not built. The figures above were
-       worked by hand and hold for the architecture as first written.
+     - ``resub bdi --kit sky130A`` puts the auto-zero correction on an
+       auxiliary pair 42 times below the main pair's gm, sizes the storage
+       capacitor (208 fF) so that its sampled noise times T_INT / (R_det
+       C_INT) is 4.5 mV rms at V_INT, and prints it (``tests/test_bdi.py``
+       checks the figure by hand). The amplifier is not drawn or simulated
+       yet. The figures in the failing case were worked by hand and hold for
+       the architecture as first written.
    * - R2-2
      - VB set to each corner's model threshold plus a fixed overdrive cannot
        be generated on a chip.

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from resub import benches, calibrate, characterise, design, kits, netlist, published, sizing, spec, spice, timing
+from resub import bdi, benches, calibrate, characterise, design, kits, netlist, published, sizing, spec, spice, timing
 
 
 def main(argv=None):
@@ -63,12 +63,17 @@ def main(argv=None):
     paper.add_argument("--netlist", help="extracted subtractor (default build/extracted/resub_subtractor.spice)")
     paper.add_argument("--work", help="run folders (default build/KIT/published_runs)")
 
+    stage = commands.add_parser("bdi", help="size the BDI stage from the characterisation tables")
+    stage.add_argument("--kit", required=True)
+    stage.add_argument("--spec", default="specs/default.toml")
+    stage.add_argument("--out", help="sizes file (default design/KIT/bdi.toml)")
+
     arguments = parser.parse_args(argv)
     try:
         return COMMANDS[arguments.command](arguments)
     except (kits.UnknownKit, spec.SpecError, design.DesignError, sizing.SizingError, characterise.TableError,
             spice.SimulationError, timing.TimingError, calibrate.CalibrationError, published.PublishedError,
-            benches.BenchError) as error:
+            benches.BenchError, bdi.SizingError) as error:
         print(f"resub: {error}", file=sys.stderr)
         return 2
 
@@ -178,7 +183,21 @@ def _published(arguments):
     return 0
 
 
-COMMANDS = {"characterise": _characterise, "timing": _timing, "calibrate": _calibrate, "published": _published, "size": _size, "bias": _bias, "netlist": _netlist,
+def _bdi(arguments):
+    kit = kits.get(arguments.kit)
+    pixel = spec.load(arguments.spec)
+    result = bdi.size(kit.name, pixel)
+    out = arguments.out or f"design/{kit.name}/bdi.toml"
+    bdi.write(out, kit.name, result, f"resub bdi --kit {kit.name} --spec {arguments.spec}")
+    print(f"VREF {result['vref']:.3f} V in a window of {result['window'] * 1e3:.0f} mV, input pair W/L "
+          f"{result['pair_ratio']}, M_INT {result['int_w']:g}/{bdi.INT_LENGTH:g} um")
+    print(f"compensation {result['c_comp'] * 1e15:.0f} fF, storage {result['c_store'] * 1e15:.0f} fF, "
+          f"sampled noise {result['noise'] * 1e3:.2f} mV rms at V_INT")
+    print(f"wrote {out}")
+    return 0
+
+
+COMMANDS = {"characterise": _characterise, "bdi": _bdi, "timing": _timing, "calibrate": _calibrate, "published": _published, "size": _size, "bias": _bias, "netlist": _netlist,
             "fixed-bias": _fixed_bias}
 
 if __name__ == "__main__":

@@ -1,0 +1,231 @@
+"""BDI stage sizing from the characterisation tables"""
+
+import dataclasses
+import math
+from pathlib import Path
+
+from resub import characterise, kits
+
+BOLTZMANN = 1.380649e-23
+
+# the sawtooth straddles the signal ramp within the ripple budget of the timing
+RIPPLE_HALF = 0.05
+
+# M_INT stays in weak inversion up to the greatest I_back: gm/ID at least this share of its peak
+WEAK_SHARE = 0.8
+INT_LENGTH = 2.0
+
+# input pair deep in weak inversion over a weak-inversion tail, with its n-well on its own source
+PAIR_LENGTH = 1.0
+PAIR_RATIOS = (100, 150, 200, 300)
+PAIR_CURRENT = 50e-9
+TAIL_LENGTH = 2.0
+
+# NMOS cascode loads in strong inversion
+LOAD_LENGTH = 4.0
+LOAD_GM_ID = 8.0
+
+# auxiliary auto-zero pair in strong inversion, biased at a tenth of the main pair
+AUX_CURRENT = 5e-9
+AUX_GM_ID = 5.0
+AUX_LENGTH = 4.0
+GM_RATIO_MIN = 20.0
+
+# least headroom left at every corner, and the phase margin aimed at
+MARGIN_MIN = 0.03
+PHASE_MARGIN = 60.0
+
+# storage capacitor: its sampled noise, times T_INT / (R_det C_INT), stays under a third of the smallest signal
+NOISE_SHARE = 1 / 3
+MIM_DENSITY = 2e-15
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Headroom:
+    corner: str
+    pair_vsg: float
+    tail_vsd: float
+    int_vsd: float
+    int_vsg_low: float
+    int_vsg_high: float
+    vref_low: float
+    vref_high: float
+    output_low: float
+    output_high: float
+
+    @property
+    def margin(self):
+        return self.vref_high - self.vref_low
+
+
+def saturation(point):
+    """V_DS,sat estimated as 2 / (gm/ID), which holds from weak to strong inversion"""
+    return 2 / point["gm_id"]
+
+
+def vint_top(spec):
+    return spec.v_r + spec.is_max * spec.t_int / spec.c_int + RIPPLE_HALF
+
+
+def int_width(kit, spec):
+    """Narrowest M_INT whose gm/ID at the greatest I_back keeps the weak-inversion share at every corner."""
+    widths = []
+    for corner in kit.design_corners():
+        table = characterise.table(kit.name, kit.pmos, corner.name)
+        point = table.point(INT_LENGTH, characterise.VDS_V[0], gm_id=_weak(table, INT_LENGTH))
+        widths.append(spec.iback_max * 1e6 / point["density"])
+    return math.ceil(max(widths) * 10) / 10
+
+
+def headroom(kit, spec, pair_ratio, int_w):
+    rows = []
+    top = vint_top(spec)
+    for corner in kit.design_corners():
+        pmos = characterise.table(kit.name, kit.pmos, corner.name)
+        nmos = characterise.table(kit.name, kit.nmos, corner.name)
+        pair = pmos.point(PAIR_LENGTH, characterise.VDS_V[-1],
+                          density=PAIR_CURRENT * 1e6 / (pair_ratio * PAIR_LENGTH))
+        tail = pmos.point(TAIL_LENGTH, characterise.VDS_V[0], gm_id=_weak(pmos, TAIL_LENGTH))
+        high = pmos.point(INT_LENGTH, characterise.VDS_V[0], density=spec.iback_max * 1e6 / int_w)
+        low = pmos.point(INT_LENGTH, characterise.VDS_V[0], density=spec.iback_min * 1e6 / int_w)
+        load = nmos.point(LOAD_LENGTH, characterise.VDS_V[0], gm_id=LOAD_GM_ID)
+        vref_high = spec.vdd - saturation(tail) - pair["vgs"]
+        vref_low = top + saturation(high)
+        rows.append(Headroom(corner.name, pair["vgs"], saturation(tail), saturation(high), low["vgs"], high["vgs"],
+                             vref_low, vref_high, 2 * saturation(load),
+                             spec.vdd - saturation(tail) - saturation(pair)))
+    return rows
+
+
+def _weak(table, length):
+    """gm/ID at the weak-inversion share of the curve's peak"""
+    try:
+        curve = table.curves[(length, characterise.VDS_V[0])]
+    except KeyError:
+        raise SizingError(f"{table.path} has no curve at L = {length:g} um") from None
+    return WEAK_SHARE * max(curve.gm_id)
+
+
+def choose_vref(rows):
+    """Middle of the window that every corner leaves; an empty window fails."""
+    low = max(row.vref_low for row in rows)
+    high = min(row.vref_high for row in rows)
+    if high - low < MARGIN_MIN:
+        worst = min(rows, key=lambda row: row.margin)
+        raise SizingError(f"VREF has a window of {(high - low) * 1e3:.0f} mV over the corners, under "
+                          f"{MARGIN_MIN * 1e3:.0f} mV; {worst.corner} leaves {worst.margin * 1e3:.0f} mV")
+    return (low + high) / 2, high - low
+
+
+def check_output(rows, vref):
+    """The gate of M_INT, VREF - V_SG, must lie inside the amplifier's output range at every corner."""
+    for row in rows:
+        lowest, highest = vref - row.int_vsg_high, vref - row.int_vsg_low
+        if lowest < row.output_low or highest > row.output_high:
+            raise SizingError(f"{row.corner}: M_INT's gate spans {lowest:.3f} V to {highest:.3f} V, outside the "
+                              f"amplifier's {row.output_low:.3f} V to {row.output_high:.3f} V")
+
+
+def compensation(kit, spec, pair_ratio, int_w):
+    """Capacitance at the amplifier output for the phase margin at every corner and I_back, two-pole estimate.
+
+    The loop gain crosses at gm_pair / C_c times gm_INT / (gm_INT + 1 / R_det), and the pole at DET sits at
+    (gm_INT + 1 / R_det) / C_det.
+    """
+    needed = 0.0
+    for corner in kit.design_corners():
+        pmos = characterise.table(kit.name, kit.pmos, corner.name)
+        pair = pmos.point(PAIR_LENGTH, characterise.VDS_V[-1],
+                          density=PAIR_CURRENT * 1e6 / (pair_ratio * PAIR_LENGTH))
+        gm_pair = pair["gm_id"] * PAIR_CURRENT
+        for iback in (spec.iback_min, spec.iback_max):
+            point = pmos.point(INT_LENGTH, characterise.VDS_V[0], density=iback * 1e6 / int_w)
+            gm_int = point["gm_id"] * iback
+            conductance = gm_int + 1 / spec.r_det
+            pole = conductance / spec.c_det
+            crossing = pole / math.tan(math.radians(PHASE_MARGIN))
+            needed = max(needed, gm_pair * gm_int / conductance / crossing)
+    return needed
+
+
+def phase_margin(gm_pair, gm_int, r_det, c_det, c_comp):
+    conductance = gm_int + 1 / r_det
+    crossing = gm_pair / c_comp * gm_int / conductance
+    return 90.0 - math.degrees(math.atan(crossing / (conductance / c_det)))
+
+
+def storage(kit, spec, temperature=300.15):
+    """Storage capacitance whose kT/C, divided by the gm ratio and times T_INT / (R_det C_INT), keeps under the
+    noise share of the smallest signal's swing."""
+    smallest = spec.is_min * spec.t_int / spec.c_int
+    gain = spec.t_int / (spec.r_det * spec.c_int)
+    ratio = gm_ratio(kit)
+    allowed = NOISE_SHARE * smallest / gain * ratio
+    return BOLTZMANN * temperature / allowed ** 2
+
+
+def gm_ratio(kit):
+    corner = kit.typical()
+    pmos = characterise.table(kit.name, kit.pmos, corner.name)
+    main = pmos.point(PAIR_LENGTH, characterise.VDS_V[-1], density=PAIR_CURRENT * 1e6 / (100 * PAIR_LENGTH))
+    return main["gm_id"] * PAIR_CURRENT / (AUX_GM_ID * AUX_CURRENT)
+
+
+def sampled_noise(spec, c_store, ratio, temperature=300.15):
+    """RMS swing at V_INT over a frame from the kT/C frozen on the storage capacitor."""
+    at_input = math.sqrt(BOLTZMANN * temperature / c_store) / ratio
+    return at_input * spec.t_int / (spec.r_det * spec.c_int)
+
+
+def offset_before_zeroing(kit, pair_ratio):
+    """Pelgrom sigma of the input pair alone, for comparison with the auto-zeroed residual"""
+    avt = characterise.mismatch(kit.name, kit.pmos)
+    area = pair_ratio * PAIR_LENGTH ** 2
+    return avt / math.sqrt(area) * math.sqrt(2)
+
+
+def size(kit_name, spec, report=print):
+    kit = kits.get(kit_name)
+    int_w = int_width(kit, spec)
+    last = None
+    for ratio in PAIR_RATIOS:
+        rows = headroom(kit, spec, ratio, int_w)
+        try:
+            vref, window = choose_vref(rows)
+            check_output(rows, vref)
+        except SizingError as error:
+            report(f"input pair W/L {ratio}: {error}")
+            last = error
+            continue
+        ratio_aux = gm_ratio(kit)
+        if ratio_aux < GM_RATIO_MIN:
+            raise SizingError(f"the auxiliary pair has only {ratio_aux:.1f} times less gm than the main pair")
+        c_comp = compensation(kit, spec, ratio, int_w)
+        c_store = storage(kit, spec)
+        return {"pair_ratio": ratio, "int_w": int_w, "vref": vref, "window": window, "rows": rows,
+                "c_comp": c_comp, "c_store": c_store, "gm_ratio": ratio_aux,
+                "noise": sampled_noise(spec, c_store, ratio_aux), "offset": offset_before_zeroing(kit, ratio)}
+    raise SizingError(f"no input pair up to W/L {PAIR_RATIOS[-1]} leaves headroom; the last: {last}")
+
+
+def write(path, kit_name, result, command):
+    lines = [f"# Generated by `{command}`; rerun it rather than editing.", f'kit = "{kit_name}"',
+             f"vref = {result['vref']:.4f}", f"vref_window = {result['window']:.4f}", "",
+             "[m_int]", f"w = {result['int_w']:g}", f"l = {INT_LENGTH:g}", "",
+             "[pair]", f"w = {result['pair_ratio'] * PAIR_LENGTH:g}", f"l = {PAIR_LENGTH:g}",
+             f"current = {PAIR_CURRENT:g}", "",
+             "[capacitors]", f"compensation = {result['c_comp']:.4g}", f"storage = {result['c_store']:.4g}",
+             f"mim_area_um2 = {(result['c_comp'] + result['c_store']) / MIM_DENSITY:.0f}", "",
+             f"# gm of the main pair over the auxiliary pair: {result['gm_ratio']:.1f}",
+             f"# sampled noise at V_INT over a frame: {result['noise'] * 1e3:.2f} mV rms",
+             f"# input pair offset before auto-zero: {result['offset'] * 1e3:.2f} mV sigma", "",
+             "# corner   V_SG pair  V_SD tail  V_SD M_INT  VREF from  VREF to  margin"]
+    for row in result["rows"]:
+        lines.append(f"# {row.corner:8s} {row.pair_vsg:8.3f} {row.tail_vsd:9.3f} {row.int_vsd:10.3f} "
+                     f"{row.vref_low:9.3f} {row.vref_high:8.3f} {row.margin:+7.3f}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -1,0 +1,105 @@
+"""BDI stage sizing"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from resub import bdi, characterise, kits, spec
+
+SPEC = spec.load(Path(__file__).parents[1] / "specs" / "default.toml")
+KIT = kits.get("sky130A")
+
+
+def row(name, low, high):
+    return bdi.Headroom(name, 1.0, 0.08, 0.08, 1.1, 1.2, low, high, 0.5, 3.1)
+
+
+@pytest.mark.parametrize("window, fails", [(bdi.MARGIN_MIN * 1.01, False), (bdi.MARGIN_MIN * 0.99, True)])
+def test_vref_window_just_past_its_limit(window, fails):
+    rows = [row("tt_cold", 2.2, 2.2 + window), row("ss_cold", 2.19, 2.5)]
+    if fails:
+        with pytest.raises(bdi.SizingError, match="window"):
+            bdi.choose_vref(rows)
+    else:
+        vref, found = bdi.choose_vref(rows)
+        assert found == pytest.approx(window) and vref == pytest.approx(2.2 + window / 2)
+
+
+def test_vref_window_is_the_narrowest_overlap_in_either_order():
+    rows = [row("ss_cold", 2.18, 2.25), row("ff_hot", 2.21, 2.63)]
+    for order in (rows, rows[::-1]):
+        vref, window = bdi.choose_vref(order)
+        assert window == pytest.approx(0.04) and vref == pytest.approx(2.23)
+
+
+def test_worst_corner_is_named_in_either_order():
+    rows = [row("ss_cold", 2.2, 2.21), row("ff_hot", 2.21, 2.6)]
+    for order in (rows, rows[::-1]):
+        with pytest.raises(bdi.SizingError, match="ss_cold leaves 10 mV"):
+            bdi.choose_vref(order)
+
+
+def test_gate_outside_the_output_range_fails():
+    rows = [bdi.Headroom("ss_cold", 1.0, 0.08, 0.08, 1.1, 1.2, 2.18, 2.25, 1.05, 3.1)]
+    bdi.check_output(rows, 2.3)
+    with pytest.raises(bdi.SizingError, match="outside"):
+        bdi.check_output(rows, 2.24)
+
+
+def test_phase_margin_by_hand():
+    # crossing at 10 uS / 1 pF x 1/2 = 5e6 rad/s against a pole of 2 uS / 1 pF = 2e6 rad/s
+    found = bdi.phase_margin(10e-6, 1e-6, 1e6, 1e-12, 1e-12)
+    assert found == pytest.approx(90 - math.degrees(math.atan(2.5)))
+
+
+def test_compensation_meets_the_phase_margin_everywhere():
+    result = bdi.size("sky130A", SPEC, report=print)
+    for corner in KIT.design_corners():
+        pmos = characterise.table("sky130A", KIT.pmos, corner.name)
+        pair = pmos.point(bdi.PAIR_LENGTH, characterise.VDS_V[-1],
+                          density=bdi.PAIR_CURRENT * 1e6 / (result["pair_ratio"] * bdi.PAIR_LENGTH))
+        for iback in (SPEC.iback_min, SPEC.iback_max):
+            point = pmos.point(bdi.INT_LENGTH, characterise.VDS_V[0], density=iback * 1e6 / result["int_w"])
+            margin = bdi.phase_margin(pair["gm_id"] * bdi.PAIR_CURRENT, point["gm_id"] * iback, SPEC.r_det,
+                                      SPEC.c_det, result["c_comp"])
+            assert margin >= bdi.PHASE_MARGIN - 1e-6, corner.name
+
+
+def test_m_int_stays_in_weak_inversion():
+    width = bdi.int_width(KIT, SPEC)
+    for corner in KIT.design_corners():
+        table = characterise.table("sky130A", KIT.pmos, corner.name)
+        peak = max(table.curves[(bdi.INT_LENGTH, characterise.VDS_V[0])].gm_id)
+        point = table.point(bdi.INT_LENGTH, characterise.VDS_V[0], density=SPEC.iback_max * 1e6 / width)
+        assert point["gm_id"] >= bdi.WEAK_SHARE * peak * 0.999, corner.name
+
+
+def test_sampled_noise_by_hand():
+    # kT/C of 0.2 pF at 300 K is 144 uV; over 40 and times 1350 that is 4.86 mV
+    found = bdi.sampled_noise(SPEC, 0.2e-12, 40.0)
+    assert found == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 0.2e-12) / 40 * 1350, rel=1e-6)
+    assert found == pytest.approx(4.86e-3, rel=0.01)
+    assert bdi.sampled_noise(SPEC, bdi.storage(KIT, SPEC), bdi.gm_ratio(KIT)) == pytest.approx(
+        bdi.NOISE_SHARE * SPEC.is_min * SPEC.t_int / SPEC.c_int)
+
+
+def test_offset_before_zeroing_by_hand():
+    # 12.12 mV um over 10 um, times the square root of two for the pair
+    avt = characterise.mismatch("sky130A", KIT.pmos) * 1e3
+    assert bdi.offset_before_zeroing(KIT, 100) * 1e3 == pytest.approx(avt / 10 * math.sqrt(2))
+
+
+def test_sized_stage_keeps_its_rules():
+    result = bdi.size("sky130A", SPEC, report=print)
+    assert result["gm_ratio"] >= bdi.GM_RATIO_MIN
+    assert result["window"] >= bdi.MARGIN_MIN
+    assert all(row.margin > 0 for row in result["rows"])
+    assert result["rows"][0].vref_low == pytest.approx(bdi.vint_top(SPEC) + result["rows"][0].int_vsd)
+
+
+def test_missing_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "TABLES", tmp_path)
+    monkeypatch.setattr(characterise, "_CACHE", {})
+    with pytest.raises(characterise.TableError, match="no such table"):
+        bdi.size("sky130A", SPEC)

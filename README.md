@@ -38,6 +38,7 @@ These figures come from `signoff run signoff/pixel_sky130.toml` in the clean CI 
 |---|---|---|
 | characterise the four devices (result committed) | `make tables` | `tables/KIT/DEVICE_CORNER.csv`, `tables/KIT/mismatch.csv` |
 | size the subtractor (result committed) | `make size` | `design/sky130A/subtractor.toml` |
+| size the BDI stage (result committed) | `make bdi` | `design/sky130A/bdi.toml` |
 | schematic | `make schematics` | `build/sky130A/spice/resub_subtractor.spice` |
 | layout | `make layouts` | `build/sky130A/gds/resub_subtractor.gds` |
 | replica bias per corner | `make bias` | `build/sky130A/bias.toml` |
@@ -114,6 +115,36 @@ The clean CI run of commit de1a30f calibrated the six corners as below. The held
 | ff_hot | 164.0 fC | 196.699 fC | 197.174 fC | 197.540 fC | 3 | +0.84 mV | +1.04 mV |
 
 A pulse removes 16 % to 21 % more than I_sub t2, so each corner's timing differs while I_sub and t2 stay the same. At the cold corners the residual moves by about 5 mV between reltol 1e-4 and 1e-5, which is why the check allows 8 mV. The held and the calibrated charges come from separate benches and must agree within 1 %. In this run they agreed within 0.6 %.
+
+## BDI stage
+
+The BDI stage holds DET at VREF and passes the detector current through the injection device M_INT into V_INT. `resub bdi --kit sky130A` sizes it from the characterisation tables into `design/sky130A/bdi.toml`. It is not drawn, simulated or signed off yet.
+
+| part | choice |
+|---|---|
+| M_INT | pfet_g5v0d10v5 at L = 2 um, the narrowest width whose gm/ID at 150 nA stays at 80 % of its weak-inversion peak at every corner (53.5 um) |
+| input pair | pfet_g5v0d10v5 at L = 1 um and 50 nA a side, W/L from 100 upward until every corner leaves headroom (100), each in an n-well on its own source |
+| tail | pfet_g5v0d10v5 at L = 2 um in weak inversion, at 80 % of its peak gm/ID |
+| loads | nfet_g5v0d10v5 cascode mirror at L = 4 um and gm/ID = 8 /V |
+| auto-zero input | an auxiliary PMOS pair at 5 nA in strong inversion (gm/ID = 5 /V), 42 times below the main pair's gm |
+| compensation | 575 fF at the amplifier output, for 60 degrees of phase margin by the two-pole estimate at every corner, at 50 nA and 150 nA |
+| storage | 208 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms) |
+
+The headroom below takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_INT plus half the 100 mV ripple budget, 2.10 V. VREF must lie above that top plus V_SD,sat of M_INT at 150 nA, and below VDD less V_SD,sat of the tail and V_SG of the pair. The sizer takes the middle of the window that all seven corners leave, 2.229 V in a window of 38 mV, and fails when that window is under 30 mV. The slow cold corner leaves the least, 68 mV.
+
+| corner | V_SG of the pair | VREF from | VREF to | margin |
+|---|---|---|---|---|
+| tt_27 | 0.748 V | 2.195 V | 2.449 V | 253 mV |
+| tt_cold | 0.926 V | 2.181 V | 2.294 V | 113 mV |
+| tt_hot | 0.594 V | 2.210 V | 2.584 V | 374 mV |
+| ss_cold | 0.971 V | 2.181 V | 2.248 V | 68 mV |
+| ss_hot | 0.640 V | 2.210 V | 2.537 V | 327 mV |
+| ff_cold | 0.880 V | 2.180 V | 2.339 V | 159 mV |
+| ff_hot | 0.547 V | 2.210 V | 2.631 V | 421 mV |
+
+The input pair alone would have a sigma(V_os) of 1.71 mV from the kit's 12.12 mV um, four times the 0.43 mV that the BSNU budget allows, so the amplifier must be auto-zeroed. The residual after auto-zero waits for the `bdi_offset` bench.
+
+The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 391 um2 more. Both lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, M_INT's and the input pair's gates 307 um2 before their diffusion, dummies and wells, and the switches and the routing share the rest.
 
 ## Layout
 
