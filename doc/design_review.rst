@@ -103,8 +103,8 @@ the finding says so and its item stays in ``signoff/pending``.
        sampled noise times T_INT / (R_det C_INT) enters the sizer's budget
        and report. The rule stands in the amplifier's pending item.
      - ``resub bdi --kit sky130A`` puts the auto-zero correction on an
-       auxiliary pair 42 times below the main pair's gm, sizes the storage
-       capacitor (208 fF) so that its sampled noise times T_INT / (R_det
+       auxiliary pair 31.5 times below the main pair's gm, sizes the storage
+       capacitor (375 fF) so that its sampled noise times T_INT / (R_det
        C_INT) is 4.5 mV rms at V_INT, and prints it (``tests/test_bdi.py``
        checks the figure by hand). The amplifier is not drawn or simulated
        yet. The figures in the failing case were worked by hand and hold for

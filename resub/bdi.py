@@ -21,15 +21,17 @@ PAIR_RATIOS = (100, 150, 200, 300)
 PAIR_CURRENT = 50e-9
 TAIL_LENGTH = 2.0
 
-# NMOS cascode loads in strong inversion
-LOAD_LENGTH = 4.0
-LOAD_GM_ID = 8.0
+# NMOS cascode loads: the narrowest and longest the tables hold, since 50 nA cannot reach strong inversion
+# in any shorter device
+LOAD_LENGTH = 16.0
 
-# auxiliary auto-zero pair in strong inversion, biased at a tenth of the main pair
-AUX_CURRENT = 5e-9
-AUX_GM_ID = 5.0
-AUX_LENGTH = 4.0
+# auxiliary auto-zero pair, the narrowest and longest device at a small current
+AUX_CURRENT = 2e-9
+AUX_LENGTH = 16.0
 GM_RATIO_MIN = 20.0
+
+# least drawn channel width, difftap.2
+MIN_WIDTH = 0.42
 
 # least headroom left at every corner, and the phase margin aimed at
 MARGIN_MIN = 0.03
@@ -92,7 +94,7 @@ def headroom(kit, spec, pair_ratio, int_w):
         tail = pmos.point(TAIL_LENGTH, characterise.VDS_V[0], gm_id=_weak(pmos, TAIL_LENGTH))
         high = pmos.point(INT_LENGTH, characterise.VDS_V[0], density=spec.iback_max * 1e6 / int_w)
         low = pmos.point(INT_LENGTH, characterise.VDS_V[0], density=spec.iback_min * 1e6 / int_w)
-        load = nmos.point(LOAD_LENGTH, characterise.VDS_V[0], gm_id=LOAD_GM_ID)
+        load = nmos.point(LOAD_LENGTH, characterise.VDS_V[0], density=PAIR_CURRENT * 1e6 / MIN_WIDTH)
         vref_high = spec.vdd - saturation(tail) - pair["vgs"]
         vref_low = top + saturation(high)
         rows.append(Headroom(corner.name, pair["vgs"], saturation(tail), saturation(high), low["vgs"], high["vgs"],
@@ -158,21 +160,43 @@ def phase_margin(gm_pair, gm_int, r_det, c_det, c_comp):
     return 90.0 - math.degrees(math.atan(crossing / (conductance / c_det)))
 
 
-def storage(kit, spec, temperature=300.15):
+def storage(kit, spec, ratio, temperature=300.15):
     """Storage capacitance whose kT/C, divided by the gm ratio and times T_INT / (R_det C_INT), keeps under the
     noise share of the smallest signal's swing."""
     smallest = spec.is_min * spec.t_int / spec.c_int
     gain = spec.t_int / (spec.r_det * spec.c_int)
-    ratio = gm_ratio(kit)
     allowed = NOISE_SHARE * smallest / gain * ratio
     return BOLTZMANN * temperature / allowed ** 2
 
 
-def gm_ratio(kit):
-    corner = kit.typical()
-    pmos = characterise.table(kit.name, kit.pmos, corner.name)
-    main = pmos.point(PAIR_LENGTH, characterise.VDS_V[-1], density=PAIR_CURRENT * 1e6 / (100 * PAIR_LENGTH))
-    return main["gm_id"] * PAIR_CURRENT / (AUX_GM_ID * AUX_CURRENT)
+def gm_ratio(kit, pair_ratio=PAIR_RATIOS[0]):
+    """gm of the main pair over the auxiliary pair's at the typical corner"""
+    pmos = characterise.table(kit.name, kit.pmos, kit.typical().name)
+    main = pmos.point(PAIR_LENGTH, characterise.VDS_V[-1], density=PAIR_CURRENT * 1e6 / (pair_ratio * PAIR_LENGTH))
+    aux = pmos.point(AUX_LENGTH, characterise.VDS_V[-1], density=AUX_CURRENT * 1e6 / MIN_WIDTH)
+    return main["gm_id"] * PAIR_CURRENT / (aux["gm_id"] * AUX_CURRENT)
+
+
+def devices(kit, pair_ratio, int_w):
+    """Every device of the stage at the typical corner: (W, L, drain current, gm/ID)"""
+    pmos = characterise.table(kit.name, kit.pmos, kit.typical().name)
+    nmos = characterise.table(kit.name, kit.nmos, kit.typical().name)
+    tail = pmos.point(TAIL_LENGTH, characterise.VDS_V[0], gm_id=_weak(pmos, TAIL_LENGTH))
+    tail_w = math.ceil(2 * PAIR_CURRENT * 1e6 / tail["density"] * 100) / 100
+
+    # the auxiliary tail mirrors the main one, so its W/L scales with the current
+    aux_tail_l = math.ceil(MIN_WIDTH * TAIL_LENGTH / tail_w * PAIR_CURRENT / AUX_CURRENT * 100) / 100
+    found = {"m_int": (int_w, INT_LENGTH, None, None),
+             "pair": (pair_ratio * PAIR_LENGTH, PAIR_LENGTH, PAIR_CURRENT,
+                      pmos.point(PAIR_LENGTH, characterise.VDS_V[-1],
+                                 density=PAIR_CURRENT * 1e6 / (pair_ratio * PAIR_LENGTH))["gm_id"]),
+             "tail": (tail_w, TAIL_LENGTH, 2 * PAIR_CURRENT, tail["gm_id"]),
+             "load": (MIN_WIDTH, LOAD_LENGTH, PAIR_CURRENT,
+                      nmos.point(LOAD_LENGTH, characterise.VDS_V[0], density=PAIR_CURRENT * 1e6 / MIN_WIDTH)["gm_id"]),
+             "aux": (MIN_WIDTH, AUX_LENGTH, AUX_CURRENT,
+                     pmos.point(AUX_LENGTH, characterise.VDS_V[-1], density=AUX_CURRENT * 1e6 / MIN_WIDTH)["gm_id"]),
+             "aux_tail": (MIN_WIDTH, aux_tail_l, 2 * AUX_CURRENT, None)}
+    return found
 
 
 def sampled_noise(spec, c_store, ratio, temperature=300.15):
@@ -201,24 +225,34 @@ def size(kit_name, spec, report=print):
             report(f"input pair W/L {ratio}: {error}")
             last = error
             continue
-        ratio_aux = gm_ratio(kit)
+        ratio_aux = gm_ratio(kit, ratio)
         if ratio_aux < GM_RATIO_MIN:
             raise SizingError(f"the auxiliary pair has only {ratio_aux:.1f} times less gm than the main pair")
         c_comp = compensation(kit, spec, ratio, int_w)
-        c_store = storage(kit, spec)
+        c_store = storage(kit, spec, ratio_aux)
         return {"pair_ratio": ratio, "int_w": int_w, "vref": vref, "window": window, "rows": rows,
                 "c_comp": c_comp, "c_store": c_store, "gm_ratio": ratio_aux,
-                "noise": sampled_noise(spec, c_store, ratio_aux), "offset": offset_before_zeroing(kit, ratio)}
+                "noise": sampled_noise(spec, c_store, ratio_aux), "offset": offset_before_zeroing(kit, ratio),
+                "devices": devices(kit, ratio, int_w)}
     raise SizingError(f"no input pair up to W/L {PAIR_RATIOS[-1]} leaves headroom; the last: {last}")
+
+
+def _device_lines(found):
+    lines = []
+    for name, (width, length, current, gm_id) in found.items():
+        lines += [f"[{name}]", f"w = {width:g}", f"l = {length:g}"]
+        if current is not None:
+            lines.append(f"current = {current:g}")
+        if gm_id is not None:
+            lines.append(f"# gm/ID at tt 27 C: {gm_id:.1f} /V")
+        lines.append("")
+    return lines
 
 
 def write(path, kit_name, result, command):
     lines = [f"# Generated by `{command}`; rerun it rather than editing.", f'kit = "{kit_name}"',
              f"vref = {result['vref']:.4f}", f"vref_window = {result['window']:.4f}", "",
-             "[m_int]", f"w = {result['int_w']:g}", f"l = {INT_LENGTH:g}", "",
-             "[pair]", f"w = {result['pair_ratio'] * PAIR_LENGTH:g}", f"l = {PAIR_LENGTH:g}",
-             f"current = {PAIR_CURRENT:g}", "",
-             "[capacitors]", f"compensation = {result['c_comp']:.4g}", f"storage = {result['c_store']:.4g}",
+             *_device_lines(result["devices"]),              "[capacitors]", f"compensation = {result['c_comp']:.4g}", f"storage = {result['c_store']:.4g}",
              f"mim_area_um2 = {(result['c_comp'] + result['c_store']) / MIM_DENSITY:.0f}", "",
              f"# gm of the main pair over the auxiliary pair: {result['gm_ratio']:.1f}",
              f"# sampled noise at V_INT over a frame: {result['noise'] * 1e3:.2f} mV rms",

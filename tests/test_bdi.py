@@ -80,7 +80,8 @@ def test_sampled_noise_by_hand():
     found = bdi.sampled_noise(SPEC, 0.2e-12, 40.0)
     assert found == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 0.2e-12) / 40 * 1350, rel=1e-6)
     assert found == pytest.approx(4.86e-3, rel=0.01)
-    assert bdi.sampled_noise(SPEC, bdi.storage(KIT, SPEC), bdi.gm_ratio(KIT)) == pytest.approx(
+    ratio = bdi.gm_ratio(KIT)
+    assert bdi.sampled_noise(SPEC, bdi.storage(KIT, SPEC, ratio), ratio) == pytest.approx(
         bdi.NOISE_SHARE * SPEC.is_min * SPEC.t_int / SPEC.c_int)
 
 
@@ -103,3 +104,19 @@ def test_missing_table_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "_CACHE", {})
     with pytest.raises(characterise.TableError, match="no such table"):
         bdi.size("sky130A", SPEC)
+
+
+def test_gm_ratio_by_hand():
+    # both pairs' gm/ID read from the table at tt 27 C, times their currents
+    table = characterise.table("sky130A", KIT.pmos, "tt_27")
+    main = table.point(bdi.PAIR_LENGTH, characterise.VDS_V[-1], density=bdi.PAIR_CURRENT * 1e6 / 100)["gm_id"]
+    aux = table.point(bdi.AUX_LENGTH, characterise.VDS_V[-1], density=bdi.AUX_CURRENT * 1e6 / bdi.MIN_WIDTH)["gm_id"]
+    assert bdi.gm_ratio(KIT) == pytest.approx(main * 50 / (aux * 2))
+    assert 20 < bdi.gm_ratio(KIT) < 40
+
+
+def test_auxiliary_tail_mirrors_the_main_one():
+    found = bdi.devices(KIT, 100, 53.5)
+    tail_w, tail_l, tail_i, _ = found["tail"]
+    aux_w, aux_l, aux_i, _ = found["aux_tail"]
+    assert (aux_w / aux_l) / (tail_w / tail_l) == pytest.approx(aux_i / tail_i, rel=0.01)

@@ -124,11 +124,11 @@ The BDI stage holds DET at VREF and passes the detector current through the inje
 |---|---|
 | M_INT | pfet_g5v0d10v5 at L = 2 um, the narrowest width whose gm/ID at 150 nA stays at 80 % of its weak-inversion peak at every corner (53.5 um) |
 | input pair | pfet_g5v0d10v5 at L = 1 um and 50 nA a side, W/L from 100 upward until every corner leaves headroom (100), each in an n-well on its own source |
-| tail | pfet_g5v0d10v5 at L = 2 um in weak inversion, at 80 % of its peak gm/ID |
-| loads | nfet_g5v0d10v5 cascode mirror at L = 4 um and gm/ID = 8 /V |
-| auto-zero input | an auxiliary PMOS pair at 5 nA in strong inversion (gm/ID = 5 /V), 42 times below the main pair's gm |
+| tail | pfet_g5v0d10v5 at 8.95/2 um and 100 nA, in weak inversion at 80 % of its peak gm/ID |
+| loads | nfet_g5v0d10v5 cascode mirror at 0.42/16 um, the narrowest and longest device in the tables, which still leaves gm/ID at 9 /V at 50 nA |
+| auto-zero input | an auxiliary PMOS pair at 0.42/16 um and 2 nA a side over a tail of 0.42/2.35 um, 31.5 times below the main pair's gm |
 | compensation | 575 fF at the amplifier output, for 60 degrees of phase margin by the two-pole estimate at every corner, at 50 nA and 150 nA |
-| storage | 208 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms) |
+| storage | 375 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms) |
 
 The headroom below takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_INT plus half the 100 mV ripple budget, 2.10 V. VREF must lie above that top plus V_SD,sat of M_INT at 150 nA, and below VDD less V_SD,sat of the tail and V_SG of the pair. The sizer takes the middle of the window that all seven corners leave, 2.229 V in a window of 38 mV, and fails when that window is under 30 mV. The slow cold corner leaves the least, 68 mV.
 
@@ -144,7 +144,7 @@ The headroom below takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT
 
 The input pair alone would have a sigma(V_os) of 1.71 mV from the kit's 12.12 mV um, four times the 0.43 mV that the BSNU budget allows, so the amplifier must be auto-zeroed. The residual after auto-zero waits for the `bdi_offset` bench.
 
-The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 391 um2 more. Both lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, M_INT's and the input pair's gates 307 um2 before their diffusion, dummies and wells, and the switches and the routing share the rest.
+The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 475 um2 more. Both lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, M_INT's and the input pair's gates 307 um2 before their diffusion, dummies and wells, and the switches and the routing share the rest.
 
 ## Layout
 
