@@ -1,11 +1,13 @@
 """SKY130 layout primitives"""
 
+import math
 from collections import defaultdict
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import gdstk
 
 # GDS layer and datatype of each drawn layer
+NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -16,6 +18,11 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 HVI = (75, 20)
@@ -30,6 +37,10 @@ DIFFTAP_SPACE = 0.27              # difftap.3
 NDIFF_TO_PTAP_HV = 0.37           # hvdifftap.15b
 HVI_ENCLOSURE = 0.18              # hvdifftap.22
 TAP_WIDTH = 0.41                  # licon.7 on both sides of a licon
+
+# n-well of the thick-oxide PMOS
+PDIFF_NWELL_ENCLOSURE_HV = 0.33   # hvdifftap.17
+NTAP_NWELL_ENCLOSURE_HV = 0.33    # hvdifftap.19
 
 # implants and tip implant
 IMPLANT_ENCLOSURE = 0.125         # nsd.5a, psd.5b
@@ -80,6 +91,34 @@ MET1_VIA1_ENCLOSURE = 0.055       # via.4a
 MET1_VIA1_ENCLOSURE_END = 0.085   # via.5a
 MET2_VIA1_ENCLOSURE = 0.055       # m2.4
 MET2_VIA1_ENCLOSURE_END = 0.085   # m2.5
+MET2_AREA = 0.0676                # m2.6
+
+# via2 and metal 3
+VIA2_SIZE = 0.20                  # via2.1a
+MET2_VIA2_ENCLOSURE = 0.04        # via2.4
+MET2_VIA2_ENCLOSURE_END = 0.085   # via2.5
+MET3_VIA2_ENCLOSURE = 0.065       # m3.4
+MET3_AREA = 0.240                 # m3.6
+
+# via3 and metal 4
+VIA3_SIZE = 0.20                  # via3.1
+VIA3_SPACE = 0.20                 # via3.2
+MET3_VIA3_ENCLOSURE = 0.06        # via3.4
+MET3_VIA3_ENCLOSURE_END = 0.09    # via3.5
+MET4_VIA3_ENCLOSURE = 0.065       # m4.3
+MET4_AREA = 0.240                 # m4.4a
+
+# MIM capacitor, capm over metal 3
+MET3_CAPM_ENCLOSURE = 0.14        # capm.3
+CAPM_VIA3_ENCLOSURE = 0.14        # capm.4
+CAPM_TO_VIA2 = 0.14               # capm.8
+BOTTOM_PLATE_SPACE = 1.2          # capm.2b
+MIM_SIDE_MIN = 2.0                # wmin and lmin of the kit's cap_mim_m3_1 generator, above capm.1
+MIM_SIDE_MAX = 30.0               # wmax and lmax of the same generator
+
+# cap_mim_m3_1 in the kit's combined library at the nominal corner, which widens w and l by the same step
+MIM_AREA_CAPACITANCE = 2e-15      # F/um2, sw_cap_mim_ca
+MIM_EDGE_GROWTH = 0.15            # um, sw_cap_mim_dw
 
 # latch-up
 TAP_REACH = 15.0                  # LU.2
@@ -94,6 +133,15 @@ def nm(value):
     length = round(value * 1000)
     if abs(length - value * 1000) > 1e-6 or length % round(GRID * 1000):
         raise LayoutError(f"{value} um is off the {GRID} um grid")
+    return length
+
+
+def whole(length, what):
+    """A length handed to a primitive, which must be whole nanometres on the grid"""
+    if isinstance(length, bool) or not isinstance(length, int):
+        raise LayoutError(f"{what} must be whole nanometres, not {length!r}")
+    if length % round(GRID * 1000):
+        raise LayoutError(f"{what} of {length} nm is off the {GRID} um grid")
     return length
 
 
@@ -276,9 +324,47 @@ def via1(canvas, cx, cy):
     return via
 
 
+def area_side(area):
+    """Side of the smallest square on the grid that meets an area rule in um2"""
+    return up(math.isqrt(round(area * 1e6) - 1) + 1)
+
+
+def landing(canvas, layer, via, enclosure, end, area):
+    """Metal pad over a via, with the end enclosure left and right, grown to a square if the area rule asks"""
+    pad = via.grow(end, enclosure)
+    if pad.width * pad.height < round(area * 1e6):
+        side = area_side(area)
+        pad = centred(via.cx, via.cy, max(side, pad.width), max(side, pad.height))
+    return canvas.rect(layer, pad)
+
+
+def via2(canvas, cx, cy):
+    """Via from metal 2 to metal 3 with the landing pads that both metals need"""
+    size = nm(VIA2_SIZE)
+    via = canvas.rect(VIA2, centred(cx, cy, size, size))
+    landing(canvas, MET2, via, nm(MET2_VIA2_ENCLOSURE), nm(MET2_VIA2_ENCLOSURE_END), MET2_AREA)
+    landing(canvas, MET3, via, nm(MET3_VIA2_ENCLOSURE), nm(MET3_VIA2_ENCLOSURE), MET3_AREA)
+    return via
+
+
+def via3(canvas, cx, cy):
+    """Via from metal 3 to metal 4 with the landing pads that both metals need"""
+    size = nm(VIA3_SIZE)
+    via = canvas.rect(VIA3, centred(cx, cy, size, size))
+    landing(canvas, MET3, via, nm(MET3_VIA3_ENCLOSURE), nm(MET3_VIA3_ENCLOSURE_END), MET3_AREA)
+    landing(canvas, MET4, via, nm(MET4_VIA3_ENCLOSURE), nm(MET4_VIA3_ENCLOSURE), MET4_AREA)
+    return via
+
+
 def thick_oxide(canvas, box):
     """Thick-oxide marker over a diffusion or tap"""
     return canvas.rect(HVI, box.grow(nm(HVI_ENCLOSURE)))
+
+
+def nwell(canvas, box):
+    """HV n-well with the thick-oxide marker over exactly its area, which hvnwell.9 asks for"""
+    canvas.rect(HVI, box)
+    return canvas.rect(NWELL, box)
 
 
 @dataclass(frozen=True)
@@ -300,6 +386,7 @@ class Row:
     gates: list
     poly: list
     strips: list
+    well: Box = None
 
 
 def strip_widths(count):
@@ -309,16 +396,18 @@ def strip_widths(count):
     return [outer] + [inner] * (count - 1) + [outer]
 
 
-def nmos_row(canvas, x0, y0, width, gates, strip_nets, met1_width):
-    """Thick-oxide NMOS fingers in one diffusion, each strip between gates contacted up to metal 1.
+def finger_row(canvas, x0, y0, width, gates, strip_nets, met1_width):
+    """Gates over one diffusion, each strip between them contacted up to metal 1, with no implant or marker yet.
 
     gates and strip_nets run left to right; there is one more strip than gates.
     """
     if len(strip_nets) != len(gates) + 1:
         raise LayoutError("a row needs one more strip than gates")
+    whole(width, "a finger width")
     if width < nm(CHANNEL_WIDTH):
         raise LayoutError(f"finger width {width / 1000} um is under {CHANNEL_WIDTH} um (difftap.2)")
     for gate in gates:
+        whole(gate.length, "a gate length")
         if gate.length < nm(GATE_LENGTH_HV):
             raise LayoutError(f"gate length {gate.length / 1000} um is under {GATE_LENGTH_HV} um (hvpoly.13)")
 
@@ -339,12 +428,42 @@ def nmos_row(canvas, x0, y0, width, gates, strip_nets, met1_width):
             poly.append(canvas.rect(POLY, Box(x, y0 - endcap, x + gates[index].length, y0 + width + endcap)))
             x += gates[index].length
 
-    # draw diffusion, implant and markers
+    # draw the diffusion under them
     diffusion = canvas.rect(DIFF, Box(x0, y0, x, y0 + width))
-    canvas.rect(NSDM, diffusion.grow(nm(IMPLANT_ENCLOSURE)))
-    canvas.rect(HVNTM, diffusion.grow(nm(HVNTM_ENCLOSURE)))
-    thick_oxide(canvas, diffusion)
     return Row(diffusion, list(gates), poly, strips)
+
+
+def nmos_row(canvas, x0, y0, width, gates, strip_nets, met1_width):
+    """Thick-oxide NMOS fingers in one diffusion, each strip between gates contacted up to metal 1"""
+    row = finger_row(canvas, x0, y0, width, gates, strip_nets, met1_width)
+
+    # draw implant and markers
+    canvas.rect(NSDM, row.diffusion.grow(nm(IMPLANT_ENCLOSURE)))
+    canvas.rect(HVNTM, row.diffusion.grow(nm(HVNTM_ENCLOSURE)))
+    thick_oxide(canvas, row.diffusion)
+    return row
+
+
+def pmos_row(canvas, x0, y0, width, gates, strip_nets, met1_width):
+    """Thick-oxide PMOS fingers in one diffusion inside their own n-well, each strip contacted up to metal 1.
+
+    The well has no tap of its own; draw one with nwell_tap or nwell_ring so that the wells merge.
+    """
+    row = finger_row(canvas, x0, y0, width, gates, strip_nets, met1_width)
+
+    # draw implant and well
+    canvas.rect(PSDM, row.diffusion.grow(nm(IMPLANT_ENCLOSURE)))
+    well = nwell(canvas, row.diffusion.grow(nm(PDIFF_NWELL_ENCLOSURE_HV)))
+    return replace(row, well=well)
+
+
+def tap_contacts(canvas, tap):
+    """Licons over a tap, joined by li and mcons up to metal 1"""
+    licons = cuts(canvas, LICON, tap.grow(-nm(LICON_TAP_ENCLOSURE)), nm(LICON_SIZE), nm(LICON_SPACE))
+    li = canvas.rect(LI, extent_of(licons).grow(nm(LI_ENCLOSURE_END)))
+    mcons = cuts(canvas, MCON, li, nm(MCON_SIZE), nm(MCON_SPACE))
+    met1 = canvas.rect(MET1, extent_of(mcons).grow(nm(MET1_MCON_ENCLOSURE_END)))
+    return Stack(li, met1)
 
 
 def substrate_tap(canvas, box):
@@ -354,17 +473,35 @@ def substrate_tap(canvas, box):
     tap = canvas.rect(TAP, box)
     canvas.rect(PSDM, tap.grow(nm(IMPLANT_ENCLOSURE)))
     thick_oxide(canvas, tap)
-    licons = cuts(canvas, LICON, tap.grow(-nm(LICON_TAP_ENCLOSURE)), nm(LICON_SIZE), nm(LICON_SPACE))
-    li = canvas.rect(LI, extent_of(licons).grow(nm(LI_ENCLOSURE_END)))
-    mcons = cuts(canvas, MCON, li, nm(MCON_SIZE), nm(MCON_SPACE))
-    met1 = canvas.rect(MET1, extent_of(mcons).grow(nm(MET1_MCON_ENCLOSURE_END)))
-    return Stack(li, met1)
+    return tap_contacts(canvas, tap)
+
+
+def nwell_tap(canvas, box):
+    """Contacted n+ tap in its own HV n-well, joined up to metal 1; a long box makes a tap row"""
+    if min(box.width, box.height) < nm(TAP_WIDTH):
+        raise LayoutError(f"a tap needs {TAP_WIDTH} um on each side")
+    tap = canvas.rect(TAP, box)
+    canvas.rect(NSDM, tap.grow(nm(IMPLANT_ENCLOSURE)))
+    nwell(canvas, tap.grow(nm(NTAP_NWELL_ENCLOSURE_HV)))
+    return tap_contacts(canvas, tap)
 
 
 def guard_ring(canvas, outer, width):
     """Closed p+ substrate ring, contacted all round through li and metal 1"""
+    return ring(canvas, outer, width, PSDM, "a guard ring")
+
+
+def nwell_ring(canvas, outer, width):
+    """Closed n+ ring, contacted all round, in one HV n-well that covers the ring and all it encloses"""
+    sides = ring(canvas, outer, width, NSDM, "an n-well ring")
+    nwell(canvas, outer.grow(nm(NTAP_NWELL_ENCLOSURE_HV)))
+    return sides
+
+
+def ring(canvas, outer, width, implant, name):
+    """Closed tap ring under one implant, contacted all round through li and metal 1"""
     if width < nm(TAP_WIDTH):
-        raise LayoutError(f"a guard ring needs {TAP_WIDTH} um of tap")
+        raise LayoutError(f"{name} needs {TAP_WIDTH} um of tap")
     sides = [Box(outer.x0, outer.y0, outer.x1, outer.y0 + width), Box(outer.x0, outer.y1 - width, outer.x1, outer.y1),
              Box(outer.x0, outer.y0 + width, outer.x0 + width, outer.y1 - width),
              Box(outer.x1 - width, outer.y0 + width, outer.x1, outer.y1 - width)]
@@ -374,14 +511,14 @@ def guard_ring(canvas, outer, width):
         canvas.rect(TAP, side)
 
         # follow the tap with implant, marker and metals
-        implant, marker = nm(IMPLANT_ENCLOSURE), nm(HVI_ENCLOSURE)
+        reach, marker = nm(IMPLANT_ENCLOSURE), nm(HVI_ENCLOSURE)
         if index < 2:
-            canvas.rect(PSDM, side.grow(implant))
+            canvas.rect(implant, side.grow(reach))
             canvas.rect(HVI, side.grow(marker))
             canvas.rect(LI, side.grow(-li_inset))
             met1 = canvas.rect(MET1, side.grow(-met1_inset))
         else:
-            canvas.rect(PSDM, side.grow(implant, 0))
+            canvas.rect(implant, side.grow(reach, 0))
             canvas.rect(HVI, side.grow(marker, 0))
             canvas.rect(LI, side.grow(-li_inset, li_inset))
             met1 = canvas.rect(MET1, side.grow(-met1_inset, met1_inset))
@@ -396,3 +533,61 @@ def guard_ring(canvas, outer, width):
         cuts(canvas, LICON, cut_box, nm(LICON_SIZE), nm(LICON_SPACE))
         cuts(canvas, MCON, mcon_box, nm(MCON_SIZE), nm(MCON_SPACE))
     return sides
+
+
+@dataclass(frozen=True)
+class Mim:
+    capm: Box
+    bottom: Box
+    top: Box
+
+
+def mim_capacitance(w, l):
+    """Nominal capacitance in farads of one cap_mim_m3_1 of w by l nanometres"""
+    return MIM_AREA_CAPACITANCE * (w / 1000 + MIM_EDGE_GROWTH) * (l / 1000 + MIM_EDGE_GROWTH)
+
+
+def check_mim(w, l):
+    for side in (w, l):
+        whole(side, "a MIM side")
+        if not MIM_SIDE_MIN * 1000 <= side <= MIM_SIDE_MAX * 1000:
+            raise LayoutError(f"a MIM unit of {w / 1000} um x {l / 1000} um has a side outside the "
+                              f"{MIM_SIDE_MIN} um to {MIM_SIDE_MAX} um of sky130_fd_pr__cap_mim_m3_1")
+
+
+def mim_size(capacitance, aspect=1.0):
+    """Sides w and l in nanometres, with l about aspect times w, of the unit nearest a capacitance in farads"""
+    try:
+        target, ratio = float(capacitance), float(aspect)
+    except (TypeError, ValueError):
+        raise LayoutError(f"a MIM unit needs a capacitance and an aspect ratio as numbers, "
+                          f"not {capacitance!r} and {aspect!r}") from None
+    if not (math.isfinite(target) and target > 0 and math.isfinite(ratio) and ratio > 0):
+        raise LayoutError(f"a MIM unit needs a positive capacitance and aspect ratio, "
+                          f"not {capacitance!r} and {aspect!r}")
+
+    # solve (w + growth)(aspect w + growth) = capacitance / area capacitance for w in um
+    growth = MIM_EDGE_GROWTH
+    w = (math.sqrt(growth ** 2 * (1 - ratio) ** 2 + 4 * ratio * target / MIM_AREA_CAPACITANCE)
+         - growth * (1 + ratio)) / (2 * ratio)
+
+    # snap both sides to the grid
+    step = round(GRID * 1000)
+    sides = [step * round(length * 1000 / step) for length in (w, ratio * w)]
+    try:
+        check_mim(*sides)
+    except LayoutError as error:
+        raise LayoutError(f"{target * 1e15:g} fF: {error}") from None
+    return tuple(sides)
+
+
+def mim_unit(canvas, x0, y0, w, l):
+    """One sky130_fd_pr__cap_mim_m3_1, w wide and l high: a metal 3 bottom plate under a capm top plate that is
+    filled with via3 up to a metal 4 plate of its own size
+    """
+    check_mim(w, l)
+    capm = canvas.rect(CAPM, Box(x0, y0, x0 + w, y0 + l))
+    bottom = canvas.rect(MET3, capm.grow(nm(MET3_CAPM_ENCLOSURE)))
+    cuts(canvas, VIA3, capm.grow(-nm(CAPM_VIA3_ENCLOSURE)), nm(VIA3_SIZE), nm(VIA3_SPACE))
+    top = canvas.rect(MET4, capm)
+    return Mim(capm, bottom, top)

@@ -105,6 +105,12 @@ Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a maximum 
 
 `make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1 and M2 share two stacked diffusion rows, so their finger widths are equal. Row A holds half of M1's fingers (the larger half for an odd count) and one finger of M2 at its right end; row B below it holds M2's other finger at its left end and the rest of M1, so the two M2 fingers sit on a diagonal with M1 between them. The generator draws M2 only as these two fingers. M3 has a diffusion of its own under row B's M2 finger, its Y strips continuing row B's. Every diffusion, M3's included, has a dummy gate at each end held off on VSS, and the schematic carries the same dummies. G1 and G2 run on metal 2 above row A and below row B and are joined past the rows' right ends. OUT, X and Y run on metal 2 in the channel between the rows, where row B's wiring mirrors row A's about the Y bus. The VSS line with its substrate taps runs along the bottom, and a closed p+ guard ring tied to VSS surrounds the cell. The generator refuses a cell over 45 um on its longer side. For the sizes in `design/sky130A/subtractor.toml` the bounding box of the cell is 33.69 um x 12.84 um, and `signoff run` gives 432.4 um2 as its LVS area figure.
 
+The primitives for the BDI stage are drawn but not yet used by a cell. `pmos_row` draws thick-oxide PMOS fingers (pfet_g5v0d10v5) like `nmos_row`, in a p+ diffusion that an n-well encloses by 0.33 um (hvdifftap.17). The thick-oxide marker covers exactly the well, because an HV n-well must lie wholly inside it (hvnwell.9). `nwell_tap` draws a contacted n+ tap or tap row in a well of its own, and `nwell_ring` a closed n+ ring whose well covers everything inside it. A row's well and its tap's well merge when the tap lies within 0.66 um of the diffusion. Give both the same length, or draw one well over both with `nwell`, so that the merged well has no notch. Magic holds every p+ diffusion within 15 um of an n-tap contact in the same well (LU.3). `via2` and `via3` draw a lone via with pads that meet the metal area rules, and `mim_unit` draws one sky130_fd_pr__cap_mim_m3_1 with a metal 3 bottom plate 0.14 um beyond the capm top plate, which is filled with via3 up to a metal 4 plate of the same size.
+
+The MIM's capacitance follows the kit's nominal model in the combined library (`parameters_cap_nom.spice` and `models_capacitors.spice`). The model multiplies 2 fF/um2 (sw_cap_mim_ca) by the capm's w and l, each widened by 0.15 um (sw_cap_mim_dw). That is 0.15 fF per um of perimeter and 0.045 fF per unit on top of the area term, so a 10 um x 10 um unit has 206.0 fF. `mim_size` returns the sides on the 5 nm grid for a capacitance and an aspect ratio. It refuses a side outside 2 um to 30 um, the range of the kit's own generator in Magic, which starts above the 1 um of capm.1. Note that the kit's device table gives 0.19 fF/um as the perimeter capacitance, which the model does not use.
+
+`tests/test_layout_primitives.py` draws three test cells: four PMOS fingers with an n-well tap row, the same fingers in an n-well ring, and a 10 um x 10 um MIM unit whose plates come down to metal 2 through via2 and via3. Each is written with a schematic to a temporary folder and run through `signoff run --only drc,lvs`, which applies the kit's KLayout deck and Magic's full rules and matches the cell with Netgen. All three have no DRC violation and match their schematics.
+
 ## Layout check
 
 `checks/guard_ring.py` confirms with KLayout that a closed, contacted p+ guard ring surrounds every device of the subtractor. `signoff` does not judge guard rings, so this check is the project's own.
