@@ -257,15 +257,29 @@ def test_the_test_cells_are_on_the_grid():
         assert on_grid(case.canvas.cell), case.name
 
 
-@pytest.mark.parametrize("cell", [case.name for case in primitive_cases.cases()])
+@pytest.mark.parametrize("cell", [primitive_cases.PMOS_CELL, primitive_cases.RING_CELL, primitive_cases.MIM_CELL])
 def test_the_kit_drc_finds_nothing(signed, cell):
     item = signed["drc"][cell]
     print(f"{cell}: {item['status']}, {item['text']}")
     assert item["status"] == "pass" and item["text"] == "no violation"
 
 
+def test_magic_finds_pdiff_out_of_the_taps_reach(signed):
+    cell = primitive_cases.FAR_TAP_CELL
+    found = {name: item for name, item in signed["drc"].items() if name.startswith(f"{cell}/")}
+    for name, item in found.items():
+        print(f"{name}: {item['status']}, {item['text']}")
+    assert list(found) == [f"{cell}/LU.3"] and found[f"{cell}/LU.3"]["status"] == "fail"
+
+    # Magic marks from where the reach ends, measured from the tap at the row's left end.
+    places = re.findall(r"\(([-\d.]+), ([-\d.]+)\)", found[f"{cell}/LU.3"]["text"])
+    tap_x = sky130.TAP_WIDTH / 2
+    assert places and all(float(x) - tap_x > sky130.NTAP_REACH for x, _ in places)
+
+
 @pytest.mark.parametrize("cell, devices", [(primitive_cases.PMOS_CELL, 4), (primitive_cases.RING_CELL, 4),
-                                           (primitive_cases.MIM_CELL, 1)])
+                                           (primitive_cases.MIM_CELL, 1),
+                                           (primitive_cases.FAR_TAP_CELL, primitive_cases.FAR_TAP_FINGERS)])
 def test_lvs_matches_the_schematic(signed, cell, devices):
     item = signed["lvs"][cell]
     print(f"{cell}: {item['status']}, {item['text']}")

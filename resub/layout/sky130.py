@@ -122,6 +122,7 @@ MIM_EDGE_GROWTH = 0.15            # um, sw_cap_mim_dw
 
 # latch-up
 TAP_REACH = 15.0                  # LU.2
+NTAP_REACH = 15.0                 # LU.3
 
 
 class LayoutError(ValueError):

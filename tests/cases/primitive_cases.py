@@ -11,10 +11,12 @@ from resub.layout.sky130 import Box, Gate, nm
 
 PMOS_CELL = "resub_pmos_row_check"
 RING_CELL = "resub_pmos_ring_check"
+FAR_TAP_CELL = "resub_pmos_far_tap_check"
 MIM_CELL = "resub_mim_unit_check"
 PMOS_WIDTH = 2.0
 PMOS_LENGTH = 0.5
 PMOS_FINGERS = 4
+FAR_TAP_FINGERS = 40
 MIM_SIDE = 10.0
 BUS_PITCH = 0.5
 
@@ -51,18 +53,18 @@ class Case:
         return "\n".join(lines) + "\n"
 
 
-def pmos_fingers(canvas):
-    """Four PMOS fingers sharing strips S D S D S, their gates contacted above and each net's strips joined on
-    a metal 2 bus across the row
+def pmos_fingers(canvas, count=PMOS_FINGERS):
+    """An even count of PMOS fingers sharing strips S D S ... S, their gates contacted above and each net's
+    strips joined on a metal 2 bus across the row
     """
     width = nm(PMOS_WIDTH)
-    nets = ["S", "D"] * (PMOS_FINGERS // 2) + ["S"]
-    gates = [Gate(nm(PMOS_LENGTH), "G")] * PMOS_FINGERS
+    nets = ["S", "D"] * (count // 2) + ["S"]
+    gates = [Gate(nm(PMOS_LENGTH), "G")] * count
     row = sky130.pmos_row(canvas, 0, 0, width, gates, nets, nm(subtractor.STRIP_MET1))
 
     # contact the gates above the row
     gap = subtractor.contact_gap(width)
-    pads = subtractor.gate_contacts(canvas, row, range(PMOS_FINGERS), width + gap)["G"]
+    pads = subtractor.gate_contacts(canvas, row, range(count), width + gap)["G"]
 
     # join the strips of each net
     buses = {}
@@ -78,7 +80,7 @@ def pmos_fingers(canvas):
     # one instance a finger, each between its own strips
     pmos = kits.get("sky130A").pmos
     devices = [f"XM{index} {nets[index]} G {nets[index + 1]} B {pmos} w={PMOS_WIDTH} l={PMOS_LENGTH}"
-               for index in range(PMOS_FINGERS)]
+               for index in range(count)]
     return row, devices
 
 
@@ -90,6 +92,19 @@ def pmos_row_cell():
     # keep the tap close enough that the two wells merge
     top = row.diffusion.y0 - nm(sky130.DIFFTAP_SPACE)
     tap = sky130.nwell_tap(canvas, Box(row.diffusion.x0, top - nm(sky130.TAP_WIDTH), row.diffusion.x1, top))
+    canvas.label(sky130.MET1, "B", tap.met1.cx, tap.met1.cy)
+    return Case(canvas, ["D", "G", "S", "B"], devices)
+
+
+def far_tap_cell():
+    """A row over 30 um long tapped by one square at its left end, which leaves its right half out of the
+    latch-up reach that LU.3 allows
+    """
+    canvas = sky130.Canvas(FAR_TAP_CELL)
+    row, devices = pmos_fingers(canvas, FAR_TAP_FINGERS)
+    top = row.diffusion.y0 - nm(sky130.DIFFTAP_SPACE)
+    side = nm(sky130.TAP_WIDTH)
+    tap = sky130.nwell_tap(canvas, Box(row.diffusion.x0, top - side, row.diffusion.x0 + side, top))
     canvas.label(sky130.MET1, "B", tap.met1.cx, tap.met1.cy)
     return Case(canvas, ["D", "G", "S", "B"], devices)
 
@@ -143,7 +158,8 @@ def mim_unit_cell():
 
 
 def cases():
-    return [pmos_row_cell(), pmos_ring_cell(), mim_unit_cell()]
+    """The clean test cells, then the one that the kit's DRC must refuse"""
+    return [pmos_row_cell(), pmos_ring_cell(), mim_unit_cell(), far_tap_cell()]
 
 
 def write_case(case, folder):

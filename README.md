@@ -109,7 +109,7 @@ The primitives for the BDI stage are drawn but not yet used by a cell. `pmos_row
 
 The MIM's capacitance follows the kit's nominal model in the combined library (`parameters_cap_nom.spice` and `models_capacitors.spice`). The model multiplies 2 fF/um2 (sw_cap_mim_ca) by the capm's w and l, each widened by 0.15 um (sw_cap_mim_dw). That is 0.15 fF per um of perimeter and 0.045 fF per unit on top of the area term, so a 10 um x 10 um unit has 206.0 fF. `mim_size` returns the sides on the 5 nm grid for a capacitance and an aspect ratio. It refuses a side outside 2 um to 30 um, the range of the kit's own generator in Magic, which starts above the 1 um of capm.1. Note that the kit's device table gives 0.19 fF/um as the perimeter capacitance, which the model does not use.
 
-`tests/test_layout_primitives.py` draws three test cells: four PMOS fingers with an n-well tap row, the same fingers in an n-well ring, and a 10 um x 10 um MIM unit whose plates come down to metal 2 through via2 and via3. Each is written with a schematic to a temporary folder and run through `signoff run --only drc,lvs`, which applies the kit's KLayout deck and Magic's full rules and matches the cell with Netgen. All three have no DRC violation and match their schematics.
+`tests/test_layout_primitives.py` draws three test cells: four PMOS fingers with an n-well tap row, the same fingers in an n-well ring, and a 10 um x 10 um MIM unit whose plates come down to metal 2 through via2 and via3. Each is written with a schematic to a temporary folder and run through `signoff run --only drc,lvs`, which applies the kit's KLayout deck and Magic's full rules and matches the cell with Netgen. All three have no DRC violation and match their schematics. A fourth cell, a row of 40 fingers tapped only at its left end, must fail on LU.3 alone, which shows that the latch-up reach is really checked.
 
 ## Layout check
 
