@@ -13,13 +13,17 @@ RIPPLE_HALF = 0.05
 
 # M_INT stays in weak inversion up to the greatest I_back: gm/ID at least this share of its peak
 WEAK_SHARE = 0.8
-INT_LENGTH = 2.0
+INT_LENGTH = 4.0
 
 # input pair deep in weak inversion over a weak-inversion tail, with its n-well on its own source
 PAIR_LENGTH = 1.0
 PAIR_RATIOS = (100, 150, 200, 300)
 PAIR_CURRENT = 50e-9
 TAIL_LENGTH = 2.0
+
+# PMOS cascodes of the pair, in weak inversion like the pair
+CASCODE_LENGTH = 1.0
+CASCODE_RATIO = 20
 
 # NMOS cascode loads: the narrowest and longest the tables hold, since 50 nA cannot reach strong inversion
 # in any shorter device
@@ -195,7 +199,10 @@ def devices(kit, pair_ratio, int_w):
                       nmos.point(LOAD_LENGTH, characterise.VDS_V[0], density=PAIR_CURRENT * 1e6 / MIN_WIDTH)["gm_id"]),
              "aux": (MIN_WIDTH, AUX_LENGTH, AUX_CURRENT,
                      pmos.point(AUX_LENGTH, characterise.VDS_V[-1], density=AUX_CURRENT * 1e6 / MIN_WIDTH)["gm_id"]),
-             "aux_tail": (MIN_WIDTH, aux_tail_l, 2 * AUX_CURRENT, None)}
+             "aux_tail": (MIN_WIDTH, aux_tail_l, 2 * AUX_CURRENT, None),
+             "cascode": (CASCODE_RATIO * CASCODE_LENGTH, CASCODE_LENGTH, PAIR_CURRENT,
+                         pmos.point(CASCODE_LENGTH, characterise.VDS_V[0],
+                                    density=PAIR_CURRENT * 1e6 / (CASCODE_RATIO * CASCODE_LENGTH))["gm_id"])}
     return found
 
 
@@ -263,3 +270,112 @@ def write(path, kit_name, result, command):
                      f"{row.vref_low:9.3f} {row.vref_high:8.3f} {row.margin:+7.3f}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Auto-zero switches: the output onto CAZ is the least thick-oxide channel, for the least injection. DET to VREF
+# is wide, because it carries the detector current less M_INT's, which the stored correction moves by tens of mV
+# at the output, and its drop would be stored as offset.
+SWITCH = (MIN_WIDTH, 0.5)
+SHORT_SWITCH = (20.0, 0.5)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def load(path):
+    """Device and capacitor sizes of a sizes file, with each MIM drawn square"""
+    from resub import design
+
+    table = design.read_toml(path, SizingError, "no BDI sizes; run make bdi")
+    try:
+        found = {name: {"w": float(table[name]["w"]), "l": float(table[name]["l"])}
+                 for name in ("m_int", "pair", "tail", "load", "aux", "aux_tail", "cascode")}
+        found["tail_current"] = float(table["tail"]["current"])
+        found["vref"] = float(table["vref"])
+        for name in ("compensation", "storage"):
+            side = mim_side(float(table["capacitors"][name]))
+            found[name] = {"w": side, "l": side}
+    except (KeyError, TypeError, ValueError):
+        raise SizingError(f"{path}: a device, VREF or a capacitor is missing or garbled") from None
+    found["switch"] = {"w": SWITCH[0], "l": SWITCH[1]}
+    found["short_switch"] = {"w": SHORT_SWITCH[0], "l": SHORT_SWITCH[1]}
+    return found
+
+
+def mim_side(capacitance, density=MIM_DENSITY, shrink=0.15):
+    """Side of a square cap_mim_m3_1 whose model, density times (w + 0.15 um) (l + 0.15 um), gives the value"""
+    if not capacitance > 0:
+        raise SizingError(f"a capacitance of {capacitance:g} F cannot be drawn")
+    return math.ceil((math.sqrt(capacitance / density) - shrink) * 100) / 100
+
+
+def render(kit, sizes):
+    from resub import netlist
+
+    return netlist.environment().get_template(f"{kit.name}/resub_bdi.spice.j2").render(
+        kit=kit.name, pmos=kit.pmos, nmos=kit.nmos, mim=kit.mim, **sizes)
+
+
+def cascode_bias(kit, corner, sizes):
+    """Cascode gate of the loads: V_GS of a load at its current plus V_DS,sat of the one below, and the margin"""
+    table = characterise.table(kit.name, kit.nmos, corner.name)
+    point = table.point(sizes["load"]["l"], characterise.VDS_V[0],
+                        density=sizes["tail_current"] / 2 * 1e6 / sizes["load"]["w"])
+    return point["vgs"] + saturation(point) + CASCODE_MARGIN
+
+
+def cascode_gate(kit, corner, sizes):
+    """Gate of the pair's cascodes: the pair's common source less V_DS,sat of the pair and V_SG of the cascode"""
+    pmos = characterise.table(kit.name, kit.pmos, corner.name)
+    current = sizes["tail_current"] / 2
+    pair = pmos.point(sizes["pair"]["l"], characterise.VDS_V[-1], density=current * 1e6 / sizes["pair"]["w"])
+    cascode = pmos.point(sizes["cascode"]["l"], characterise.VDS_V[0], density=current * 1e6 / sizes["cascode"]["w"])
+    source = sizes["vref"] + pair["vgs"]
+    return source - saturation(pair) - CASCODE_MARGIN - cascode["vgs"]
+
+
+def output_level(kit, corner, sizes, iback):
+    """Working level of the output, VREF less V_SG of M_INT"""
+    pmos = characterise.table(kit.name, kit.pmos, corner.name)
+    point = pmos.point(sizes["m_int"]["l"], characterise.VDS_V[0], density=iback * 1e6 / sizes["m_int"]["w"])
+    return sizes["vref"] - point["vgs"]
+
+
+# V_DS beyond saturation that the cascode biases leave the devices below them
+CASCODE_MARGIN = 0.15
+
+# auto-zero phase and the settling after it, in the offset bench
+AZ_TIME = 50e-6
+SETTLE_TIME = 200e-6
+
+
+def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), schematic=True):
+    from resub import spice
+
+    edge = 10e-9
+    return spice.render(
+        "bdi_bench.sp.j2", kind=kind, title=f"{corner.name} at {iback * 1e9:g} nA",
+        header=header if header is not None else [*kit.model_lines(corner), f".temp {corner.temp:g}"],
+        includes=list(includes), schematic=render(kit, sizes) if schematic else "", vdd=f"{corner.vdd:g}",
+        vref=f"{sizes['vref']:.4f}", vbnc=f"{cascode_bias(kit, corner, sizes):.4f}",
+        vbpc=f"{cascode_gate(kit, corner, sizes):.4f}",
+        vazr=f"{output_level(kit, corner, sizes, (spec.iback_min + spec.iback_max) / 2):.4f}", pmos=kit.pmos,
+        tail=sizes["tail"], tail_current=f"{sizes['tail_current']:g}", iback=f"{iback:g}", r_det=f"{spec.r_det:g}",
+        c_det=f"{spec.c_det:g}", vint=f"{(spec.v_r + vint_top(spec)) / 2:.4f}",
+        vint_low=f"{spec.v_r - RIPPLE_HALF:.4f}", vint_high=f"{vint_top(spec):.4f}", az_end=f"{AZ_TIME:g}",
+        az_fall=f"{AZ_TIME + edge:g}", step="0.1u", stop=f"{AZ_TIME + SETTLE_TIME:g}",
+        early=f"{AZ_TIME + SETTLE_TIME / 2:g}")
+
+
+FIGURES = {"loop": ("offset_mv", "out_v", "dc_gain_db", "crossing_hz", "phase_margin_deg"),
+           "headroom": ("det_shift_uv", "vsd_int_top_v"), "offset": ("offset_mv", "drift_mv")}
+
+
+def run_bench(kind, kit, spec, corner, sizes, iback, folder, **options):
+    from resub import spice
+
+    own_startup = options.pop("own_startup", True)
+    deck = bench_deck(kind, kit, spec, corner, sizes, iback, **options)
+    values = spice.run(deck, folder, kit, wanted=FIGURES[kind], own_startup=own_startup)
+    return {name: values[name] for name in FIGURES[kind]}
