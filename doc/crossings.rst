@@ -42,3 +42,43 @@ run``, the errors and the I_sub change moved by less than 0.01 % and the
 prediction by less than 0.15 %. The cell holds no passive device, so the
 passive crossing is left to the pixel, whose C_INT and column load are not
 built yet.
+
+BDI stage
+---------
+
+The runs below were made on the schematic of ``resub_bdi`` with the sizes
+in ``design/sky130A/bdi.toml``, by ``resub.bdi.crossings``, which runs the
+loop, headroom and offset benches at 50 nA and 150 nA. The stage is not
+drawn yet, so none of them is on an extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Phase margin
+     - DET shift over V_INT
+     - DET - VREF after auto-zero
+   * - ss -40 C at 2.97 V
+     - none, the loop gain stays below 0 dB
+     - 1.5 uV
+     - 14 mV and 57 mV
+   * - ff 85 C at 2.97 V
+     - 60.3 to 62.7 degrees
+     - 3.7 to 3.9 uV
+     - 0.30 mV and 0.42 mV
+   * - ss -40 C, res and cap low
+     - 55.8 to 56.8 degrees
+     - 3.1 to 3.3 uV
+     - 0.27 mV and 0.37 mV
+   * - ff 85 C, res and cap high
+     - 65.4 to 67.1 degrees
+     - 4.3 to 4.5 uV
+     - 0.24 mV and 0.37 mV
+
+The stage stops working at ss -40 C on a 2.97 V supply. VREF stays at the
+2.246 V that the sizer chose for 3.3 V, while the tail and the input pair
+need 1.04 V above it, so the pair leaves saturation. This case is not
+mended and stays listed: the stage needs a VREF that follows the supply, or
+its own headroom table at the low supply. The MIM's corners against the
+transistors' change nothing that matters.
+

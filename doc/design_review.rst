@@ -36,7 +36,11 @@ the finding says so and its item stays in ``signoff/pending``.
      - high
      - The 4 % is split into 2 % for the subtractor and 3.46 % for the
        amplifier, with the amplifier auto-zeroed on SKY130.
-     - Not run yet. The ``bsnu`` bench and the amplifier are not built.
+     - The amplifier is auto-zeroed at an auxiliary input. ``resub bdi-bench``
+       runs 40 fixed-seed samples at tt -40 C and tt 85 C on the schematic,
+       and DET - VREF after auto-zero came to 0.19 mV to 0.23 mV at 3 sigma
+       against 1.29 mV. The stage is not drawn, and the ``bsnu`` bench is
+       not built.
    * - DR3
      - t1 rounded to the 10 ns clock leaves up to 1 fC a period, which moves
        V_INT by 300 mV over a frame or makes t3 negative.
@@ -68,9 +72,12 @@ the finding says so and its item stays in ``signoff/pending``.
      - Headroom computed per corner by the sizer, input pair deep in weak
        inversion, ripple straddling the ramp.
      - ``resub bdi --kit sky130A`` computes the headroom from the tables at
-       seven corners and fails on a window under 30 mV. It found 68 mV at
-       ss -40 C with an input pair of W/L 100 (``design/sky130A/bdi.toml``,
-       ``tests/test_bdi.py``). The BDI stage is not drawn and the
+       seven corners and fails on a window under 30 mV. It left 72 mV at
+       ss -40 C with an input pair of W/L 150, and a 35 mV window for VREF
+       over all corners (``design/sky130A/bdi.toml``, ``tests/test_bdi.py``).
+       On the schematic, DET moved by at most 4.5 uV as V_INT swept to
+       2.10 V (``resub bdi-bench``). At 2.97 V and ss -40 C the stage stops
+       working (``doc/crossings.rst``). The stage is not drawn and the
        linearity bench is not built.
    * - DR6
      - About 170 CPU-minutes of benches for two kits do not fit 60 minutes on
@@ -82,6 +89,20 @@ the finding says so and its item stays in ``signoff/pending``.
        calibration and the ``subtractor_frame`` bench at six corners. The
        pixel's frame benches are not built; their cost is estimated there
        from the subtractor's frame.
+   * - Loop
+     - The BDI loop has poles at the amplifier output and at DET, where
+       C_det = 1 pF meets about 3 uS of M_INT at 100 nA. Without
+       compensation the phase margin is near 15 degrees. Raised as a design
+       rule, not counted as a fault.
+     - medium
+     - Compensate the amplifier output for at least 45 degrees at every
+       corner and over the I_back range, and count the capacitor in the
+       area.
+     - ``resub bdi --kit sky130A`` sizes 588 fF for 60 degrees by the
+       two-pole estimate. ``resub bdi-bench`` gave 54.8 to 66.9 degrees at
+       seven corners and 50 nA and 150 nA on the schematic, and
+       ``tests/test_bdi.py`` holds the typical point to the estimate. The
+       stage is not drawn.
    * - DR7
      - M1 at the minimum length of 0.5 um has too little gain. All 85 sizes
        with M1 at that length that fit the row (W1/L1 from 100 times W2/L2
@@ -103,8 +124,8 @@ the finding says so and its item stays in ``signoff/pending``.
        sampled noise times T_INT / (R_det C_INT) enters the sizer's budget
        and report. The rule stands in the amplifier's pending item.
      - ``resub bdi --kit sky130A`` puts the auto-zero correction on an
-       auxiliary pair 31.5 times below the main pair's gm, sizes the storage
-       capacitor (375 fF) so that its sampled noise times T_INT / (R_det
+       auxiliary pair 31.7 times below the main pair's gm, sizes the storage
+       capacitor (371 fF) so that its sampled noise times T_INT / (R_det
        C_INT) is 4.5 mV rms at V_INT, and prints it (``tests/test_bdi.py``
        checks the figure by hand). The amplifier is not drawn or simulated
        yet. The figures in the failing case were worked by hand and hold for

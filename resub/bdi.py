@@ -350,7 +350,7 @@ AZ_TIME = 50e-6
 SETTLE_TIME = 200e-6
 
 
-def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), schematic=True):
+def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), schematic=True, probe=""):
     from resub import spice
 
     edge = 10e-9
@@ -365,7 +365,7 @@ def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), 
         c_det=f"{spec.c_det:g}", vint=f"{(spec.v_r + vint_top(spec)) / 2:.4f}",
         vint_low=f"{spec.v_r - RIPPLE_HALF:.4f}", vint_high=f"{vint_top(spec):.4f}", az_end=f"{AZ_TIME:g}",
         az_fall=f"{AZ_TIME + edge:g}", step="0.1u", stop=f"{AZ_TIME + SETTLE_TIME:g}",
-        early=f"{AZ_TIME + SETTLE_TIME / 2:g}")
+        early=f"{AZ_TIME + SETTLE_TIME / 2:g}", probe=probe)
 
 
 FIGURES = {"loop": ("offset_mv", "out_v", "dc_gain_db", "crossing_hz", "phase_margin_deg"),
@@ -378,4 +378,93 @@ def run_bench(kind, kit, spec, corner, sizes, iback, folder, **options):
     own_startup = options.pop("own_startup", True)
     deck = bench_deck(kind, kit, spec, corner, sizes, iback, **options)
     values = spice.run(deck, folder, kit, wanted=FIGURES[kind], own_startup=own_startup)
-    return {name: values[name] for name in FIGURES[kind]}
+    found = {name: values[name] for name in FIGURES[kind]}
+    probe = options.get("probe")
+    if probe:
+        found["int_gm"], found["int_id"] = values[f"{probe}[gm]"], abs(values[f"{probe}[id]"])
+    return found
+
+
+# mismatch samples of the offset bench, each its own seed, at the typical corners
+SAMPLES = 40
+SAMPLE_CORNERS = ("tt_cold", "tt_hot")
+OFFSET_LIMIT = 1.29e-3
+
+
+def three_sigma(values):
+    """Three standard deviations about the mean of the samples; fewer than two samples fail."""
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} samples cannot give a spread")
+    mean = sum(values) / len(values)
+    return 3 * math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def worst(rows, key, greatest=True):
+    """The row with the greatest (or least) figure, with its corner, whatever the order of the rows"""
+    if not rows:
+        raise BenchError("no bench ran")
+    return (max if greatest else min)(rows, key=lambda row: (row[key], row["corner"], row["iback"]))
+
+
+def prelayout(kit_name, spec, sizes_path, folder, jobs=8, report=print):
+    """Loop and headroom at every design corner and both ends of I_back, and the offset samples at the typical
+    corners, all on the schematic."""
+    import concurrent.futures
+
+    kit = kits.get(kit_name)
+    sizes = load(sizes_path)
+    currents = (spec.iback_min, spec.iback_max)
+    work = [(kind, corner, iback, None) for kind in ("loop", "headroom") for corner in kit.design_corners()
+            for iback in currents]
+    work += [("offset", kits.find_corner(kit, name), iback, seed) for name in SAMPLE_CORNERS
+             for iback in (*currents, (spec.iback_min + spec.iback_max) / 2) for seed in range(1, SAMPLES + 1)]
+
+    def run(item):
+        kind, corner, iback, seed = item
+        header = None
+        name = f"{kind}_{corner.name}_{iback * 1e9:g}na"
+        if seed is not None:
+            header = [*kit.model_lines(corner, mismatch=True), f".temp {corner.temp:g}", f".option seed={seed}"]
+            name += f"_seed{seed}"
+        figures = run_bench(kind, kit, spec, corner, sizes, iback, Path(folder) / name, header=header)
+        return {"kind": kind, "corner": corner.name, "iback": iback, "seed": seed, **figures}
+
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        rows = list(pool.map(run, work))
+    report(f"{len(rows)} runs on the schematic of resub_bdi")
+    return rows
+
+
+def crossing_corners(kit):
+    """Slow and cold and fast and hot at a 10 % low supply, and the MIM's corner against the transistors'"""
+    found = []
+    for name, supply, cap in (("ss_cold", 0.9, None), ("ff_hot", 0.9, None), ("ss_cold", 1.0, "low"),
+                              ("ff_hot", 1.0, "high")):
+        corner = kits.find_corner(kit, name)
+        changes = {"vdd": round(corner.vdd * supply, 3)}
+        if cap:
+            changes.update(cap=cap, res=cap)
+        label = f"{name} at {changes['vdd']:g} V" + (f", res and cap {cap}" if cap else "")
+        found.append((label, dataclasses.replace(corner, **changes)))
+    return found
+
+
+def crossings(kit_name, spec, sizes_path, folder, jobs=8):
+    import concurrent.futures
+
+    kit = kits.get(kit_name)
+    sizes = load(sizes_path)
+    work = [(label, corner, kind, iback) for label, corner in crossing_corners(kit)
+            for kind in ("loop", "headroom", "offset") for iback in (spec.iback_min, spec.iback_max)]
+
+    def run(item):
+        label, corner, kind, iback = item
+        name = f"{label.replace(' ', '_').replace(',', '')}_{kind}_{iback * 1e9:g}na"
+        try:
+            figures = run_bench(kind, kit, spec, corner, sizes, iback, Path(folder) / name)
+        except Exception as error:
+            figures = {"error": str(error).splitlines()[0][:160]}
+        return {"case": label, "kind": kind, "iback": iback, **figures}
+
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(run, work))

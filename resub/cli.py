@@ -68,12 +68,19 @@ def main(argv=None):
     stage.add_argument("--spec", default="specs/default.toml")
     stage.add_argument("--out", help="sizes file (default design/KIT/bdi.toml)")
 
+    stage_bench = commands.add_parser("bdi-bench", help="run the BDI stage's benches on its schematic")
+    stage_bench.add_argument("--kit", required=True)
+    stage_bench.add_argument("--spec", default="specs/default.toml")
+    stage_bench.add_argument("--sizes", help="sizes file (default design/KIT/bdi.toml)")
+    stage_bench.add_argument("--work", help="run folders (default build/KIT/bdi_runs)")
+    stage_bench.add_argument("--jobs", type=int, default=8)
+
     arguments = parser.parse_args(argv)
     try:
         return COMMANDS[arguments.command](arguments)
     except (kits.UnknownKit, spec.SpecError, design.DesignError, sizing.SizingError, characterise.TableError,
             spice.SimulationError, timing.TimingError, calibrate.CalibrationError, published.PublishedError,
-            benches.BenchError, bdi.SizingError) as error:
+            benches.BenchError, bdi.SizingError, bdi.BenchError) as error:
         print(f"resub: {error}", file=sys.stderr)
         return 2
 
@@ -197,7 +204,36 @@ def _bdi(arguments):
     return 0
 
 
-COMMANDS = {"characterise": _characterise, "bdi": _bdi, "timing": _timing, "calibrate": _calibrate, "published": _published, "size": _size, "bias": _bias, "netlist": _netlist,
+def _bdi_bench(arguments):
+    kit = kits.get(arguments.kit)
+    pixel = spec.load(arguments.spec)
+    rows = bdi.prelayout(kit.name, pixel, arguments.sizes or f"design/{kit.name}/bdi.toml",
+                         arguments.work or f"build/{kit.name}/bdi_runs", arguments.jobs)
+    print("corner    I_back  DC gain  crossing  phase margin  DET shift  V_SD of M_INT at the top")
+    loops = {(row["corner"], row["iback"]): row for row in rows if row["kind"] == "loop"}
+    for row in rows:
+        if row["kind"] != "headroom":
+            continue
+        loop = loops[(row["corner"], row["iback"])]
+        print(f"{row['corner']:8s} {row['iback'] * 1e9:5.0f} nA {loop['dc_gain_db']:6.1f} dB "
+              f"{loop['crossing_hz'] / 1e3:6.1f} kHz {loop['phase_margin_deg']:8.1f} deg "
+              f"{row['det_shift_uv']:7.2f} uV {row['vsd_int_top_v']:8.3f} V")
+    least = bdi.worst([row for row in rows if row["kind"] == "loop"], "phase_margin_deg", greatest=False)
+    shift = bdi.worst([row for row in rows if row["kind"] == "headroom"], "det_shift_uv")
+    print(f"least phase margin {least['phase_margin_deg']:.1f} deg at {least['corner']} and "
+          f"{least['iback'] * 1e9:g} nA; greatest DET shift {shift['det_shift_uv']:.2f} uV at {shift['corner']} and "
+          f"{shift['iback'] * 1e9:g} nA")
+    for corner in bdi.SAMPLE_CORNERS:
+        for iback in sorted({row["iback"] for row in rows if row["kind"] == "offset"}):
+            values = [row["offset_mv"] * 1e-3 for row in rows
+                      if row["kind"] == "offset" and row["corner"] == corner and row["iback"] == iback]
+            mean = sum(values) / len(values)
+            print(f"offset at {corner}, {iback * 1e9:g} nA: mean {mean * 1e3:+.3f} mV, 3 sigma of {len(values)} "
+                  f"samples {bdi.three_sigma(values) * 1e3:.3f} mV (limit {bdi.OFFSET_LIMIT * 1e3:g} mV)")
+    return 0
+
+
+COMMANDS = {"characterise": _characterise, "bdi": _bdi, "bdi-bench": _bdi_bench, "timing": _timing, "calibrate": _calibrate, "published": _published, "size": _size, "bias": _bias, "netlist": _netlist,
             "fixed-bias": _fixed_bias}
 
 if __name__ == "__main__":

@@ -120,3 +120,62 @@ def test_auxiliary_tail_mirrors_the_main_one():
     tail_w, tail_l, tail_i, _ = found["tail"]
     aux_w, aux_l, aux_i, _ = found["aux_tail"]
     assert (aux_w / aux_l) / (tail_w / tail_l) == pytest.approx(aux_i / tail_i, rel=0.01)
+
+
+def test_three_sigma_by_hand():
+    # samples -1, 0 and +1 have a sample sigma of 1
+    assert bdi.three_sigma([-1.0, 0.0, 1.0]) == pytest.approx(3.0)
+    assert bdi.three_sigma([5.0, 6.0, 7.0]) == pytest.approx(3.0)
+    with pytest.raises(bdi.BenchError):
+        bdi.three_sigma([1.0])
+
+
+def test_worst_in_either_order():
+    rows = [{"corner": "ff_cold", "iback": 5e-8, "margin": 54.8}, {"corner": "ss_hot", "iback": 5e-8, "margin": 66.9}]
+    for order in (rows, rows[::-1]):
+        assert bdi.worst(order, "margin", greatest=False)["corner"] == "ff_cold"
+        assert bdi.worst(order, "margin")["corner"] == "ss_hot"
+    with pytest.raises(bdi.BenchError):
+        bdi.worst([], "margin")
+
+
+@pytest.fixture(scope="module")
+def typical_loop(tmp_path_factory):
+    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    probe = f"@m.xdut.xmint.m{KIT.pmos}"
+    print("running the loop bench on the schematic at tt 27 C and 50 nA")
+    found = bdi.run_bench("loop", KIT, SPEC, KIT.typical(), sizes, SPEC.iback_min,
+                          tmp_path_factory.mktemp("bdi") / "loop", probe=probe)
+    return sizes, found
+
+
+def test_phase_margin_against_the_two_pole_estimate(typical_loop):
+    sizes, found = typical_loop
+    pmos = characterise.table("sky130A", KIT.pmos, "tt_27")
+    pair = pmos.point(sizes["pair"]["l"], characterise.VDS_V[-1],
+                      density=sizes["tail_current"] / 2 * 1e6 / sizes["pair"]["w"])
+    estimate = bdi.phase_margin(pair["gm_id"] * sizes["tail_current"] / 2, found["int_gm"], SPEC.r_det, SPEC.c_det,
+                                _capacitance(sizes["compensation"]))
+    print(f"phase margin: simulated {found['phase_margin_deg']:.1f} deg, two-pole estimate {estimate:.1f} deg")
+    assert found["phase_margin_deg"] == pytest.approx(estimate, abs=8.0)
+    assert found["phase_margin_deg"] >= 45.0
+
+
+def _capacitance(square):
+    """cap_mim_m3_1 of a square side by the kit's model"""
+    return bdi.MIM_DENSITY * (square["w"] + 0.15) ** 2
+
+
+def test_m_int_gm_id_against_the_slope_factor(typical_loop):
+    # n from the weak-inversion peak of gm/ID at M_INT's length, which the characteriser's tests hold against the
+    # subthreshold swing, and U_T at 27 C
+    sizes, found = typical_loop
+    table = characterise.table("sky130A", KIT.pmos, "tt_27")
+    curve = table.curves[(sizes["m_int"]["l"], characterise.VDS_V[0])]
+    peak = max(curve.gm_id)
+    thermal = 8.617333e-5 * 300.15
+    slope_factor = 1 / (peak * thermal)
+    simulated = found["int_gm"] / found["int_id"]
+    print(f"M_INT at 50 nA: gm/ID {simulated:.2f} /V, 1/(n U_T) {1 / (slope_factor * thermal):.2f} /V, n {slope_factor:.2f}")
+    assert found["int_id"] == pytest.approx(SPEC.iback_min, rel=0.05)
+    assert 0.75 < simulated * slope_factor * thermal <= 1.02

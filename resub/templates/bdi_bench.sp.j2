@@ -55,6 +55,8 @@ op
 let offset_mv = (v(det) - v(vref)) * 1000
 let out_v = v(out)
 print offset_mv out_v
+{% if probe %}print {{ probe }}[gm] {{ probe }}[id]
+{% endif -%}
 ac dec 20 1 1e8
 let loop = -v(out) / v(gint)
 let gain_db = db(loop)

@@ -118,33 +118,59 @@ A pulse removes 16 % to 21 % more than I_sub t2, so each corner's timing differs
 
 ## BDI stage
 
-The BDI stage holds DET at VREF and passes the detector current through the injection device M_INT into V_INT. `resub bdi --kit sky130A` sizes it from the characterisation tables into `design/sky130A/bdi.toml`. It is not drawn, simulated or signed off yet.
+The BDI stage holds DET at VREF and passes the detector current through the injection device M_INT into V_INT. Its amplifier has a PMOS input pair over a PMOS tail, PMOS cascodes above the pair's drains, and an NMOS cascode mirror as the load, so the output sits at the drain of the cascode on DET's side and drives M_INT's gate. The offset is auto-zeroed during reset. DET is then shorted to VREF, and the output is tied onto the storage capacitor CAZ at the gate of an auxiliary PMOS pair, whose other gate sits at VAZR, near the output's working level. `resub bdi --kit sky130A` (run by `make bdi`) sizes the stage from the characterisation tables into `design/sky130A/bdi.toml`, and the schematic is written from `resub/templates/sky130A/resub_bdi.spice.j2`. The stage is not drawn or signed off yet.
+
+| port | meaning |
+|---|---|
+| DET | detector node, the amplifier's inverting input and M_INT's source |
+| VINT | M_INT's drain, the integration node |
+| VREF | reference for DET |
+| VAZR | level that the auto-zero stores the correction against |
+| AZ, AZB | auto-zero phase and its complement |
+| VBP, VBPC, VBNC | tail, PMOS cascode and NMOS cascode biases from the periphery |
+| OUT, GINT | amplifier output and M_INT's gate, which the pixel ties together |
+| CAZ | storage capacitor, brought out for the benches |
+| VDD, VSS | supply |
 
 | part | choice |
 |---|---|
-| M_INT | pfet_g5v0d10v5 at L = 2 um, the narrowest width whose gm/ID at 150 nA stays at 80 % of its weak-inversion peak at every corner (53.5 um) |
-| input pair | pfet_g5v0d10v5 at L = 1 um and 50 nA a side, W/L from 100 upward until every corner leaves headroom (100), each in an n-well on its own source |
+| M_INT | pfet_g5v0d10v5 at L = 4 um, the narrowest width whose gm/ID at 150 nA stays at 80 % of its weak-inversion peak at every corner (12.6 um), in an n-well on DET |
+| input pair | pfet_g5v0d10v5 at L = 1 um and 50 nA a side, W/L from 100 upward until every corner leaves headroom (150), in an n-well on its common source |
 | tail | pfet_g5v0d10v5 at 8.95/2 um and 100 nA, in weak inversion at 80 % of its peak gm/ID |
+| cascodes | pfet_g5v0d10v5 at 20/1 um, their gate 0.15 V below the level that saturates the pair |
 | loads | nfet_g5v0d10v5 cascode mirror at 0.42/16 um, the narrowest and longest device in the tables, which still leaves gm/ID at 9 /V at 50 nA |
-| auto-zero input | an auxiliary PMOS pair at 0.42/16 um and 2 nA a side over a tail of 0.42/2.35 um, 31.5 times below the main pair's gm |
-| compensation | 575 fF at the amplifier output, for 60 degrees of phase margin by the two-pole estimate at every corner, at 50 nA and 150 nA |
-| storage | 375 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms) |
+| auto-zero input | an auxiliary PMOS pair at 0.42/16 um and 2 nA a side over a tail of 0.42/2.35 um, 31.7 times below the main pair's gm |
+| switches | DET to VREF by a pfet_g5v0d10v5 of 20/0.5 um, the output onto CAZ by an nfet_g5v0d10v5 of 0.42/0.5 um |
+| compensation | 588 fF at the output, for 60 degrees of phase margin by the two-pole estimate at every corner, at 50 nA and 150 nA |
+| storage | 371 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms) |
 
-The headroom below takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_INT plus half the 100 mV ripple budget, 2.10 V. VREF must lie above that top plus V_SD,sat of M_INT at 150 nA, and below VDD less V_SD,sat of the tail and V_SG of the pair. The sizer takes the middle of the window that all seven corners leave, 2.229 V in a window of 38 mV, and fails when that window is under 30 mV. The slow cold corner leaves the least, 68 mV.
+The switch from DET to VREF is wide on purpose. During auto-zero it carries the detector current less M_INT's, and the stored correction moves the output by tens of millivolts from one sample to the next, so M_INT's current varies widely. With a minimum switch its drop was stored as offset, and the 40 samples at tt -40 C gave 1.98 mV at 3 sigma against the 1.29 mV limit.
+
+The headroom takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_INT plus half the 100 mV ripple budget, 2.10 V. VREF must lie above that top plus V_SD,sat of M_INT at 150 nA, and below VDD less V_SD,sat of the tail and V_SG of the pair. The sizer takes the middle of the window that all seven corners leave, 2.246 V in a window of 35 mV, and fails when that window is under 30 mV. The slow cold corner leaves the least, 72 mV, and with an input pair of W/L 100 the window was 20 mV.
 
 | corner | V_SG of the pair | VREF from | VREF to | margin |
 |---|---|---|---|---|
-| tt_27 | 0.748 V | 2.195 V | 2.449 V | 253 mV |
-| tt_cold | 0.926 V | 2.181 V | 2.294 V | 113 mV |
-| tt_hot | 0.594 V | 2.210 V | 2.584 V | 374 mV |
-| ss_cold | 0.971 V | 2.181 V | 2.248 V | 68 mV |
-| ss_hot | 0.640 V | 2.210 V | 2.537 V | 327 mV |
-| ff_cold | 0.880 V | 2.180 V | 2.339 V | 159 mV |
-| ff_hot | 0.547 V | 2.210 V | 2.631 V | 421 mV |
+| tt_27 | 0.729 V | 2.210 V | 2.468 V | 258 mV |
+| tt_cold | 0.911 V | 2.192 V | 2.309 V | 117 mV |
+| tt_hot | 0.571 V | 2.228 V | 2.606 V | 379 mV |
+| ss_cold | 0.956 V | 2.192 V | 2.263 V | 72 mV |
+| ss_hot | 0.618 V | 2.228 V | 2.560 V | 332 mV |
+| ff_cold | 0.865 V | 2.191 V | 2.354 V | 163 mV |
+| ff_hot | 0.524 V | 2.228 V | 2.654 V | 426 mV |
 
-The input pair alone would have a sigma(V_os) of 1.71 mV from the kit's 12.12 mV um, four times the 0.43 mV that the BSNU budget allows, so the amplifier must be auto-zeroed. The residual after auto-zero waits for the `bdi_offset` bench.
+`resub bdi-bench --kit sky130A` runs the stage's benches on its schematic, 268 runs in 35 s on 8 cores. The loop bench breaks the loop at M_INT's gate and reads the DC loop gain and the phase margin. The headroom bench holds CAZ at its stored value and sweeps V_INT from 0.65 V to 2.10 V, and reads the shift of DET and V_SD of M_INT at the top. The offset bench runs 50 us of auto-zero and 200 us of the loop after it, and reads DET - VREF at the end. A DET shift of 10 uV turns into 10 pA through R_det = 1 MOhm, which is 1 % of the 1 nA signal, so the linearity budget allows 10 uV.
 
-The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 475 um2 more. Both lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, M_INT's and the input pair's gates 307 um2 before their diffusion, dummies and wells, and the switches and the routing share the rest.
+| figure | limit | worst of seven corners, at 50 nA and 150 nA |
+|---|---|---|
+| phase margin | at least 45 degrees | 54.8 degrees at ff_cold, 50 nA |
+| DC loop gain | | 54.1 dB at ff_hot, 50 nA |
+| DET shift over V_INT | at most 10 uV | 4.49 uV at ff_hot, 50 nA |
+| V_SD of M_INT at the top of V_INT | | 0.147 V |
+| 3 sigma of DET - VREF after auto-zero, 40 samples | at most 1.29 mV | 0.233 mV at tt_cold, 150 nA |
+
+The input pair alone would have a sigma(V_os) of 1.40 mV from the kit's 12.12 mV um, three times the 0.43 mV that the BSNU budget allows. After auto-zero the 40 samples gave 0.07 mV. At the typical corner and 50 nA the simulated phase margin was 61.5 degrees against 65.7 degrees by the two-pole estimate, and M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak (`tests/test_bdi.py`).
+
+The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 479 um2 more. All three lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, and the BDI's gates about 460 um2 before their diffusion, dummies, wells and their spacing, so the BDI's layout decides whether the switches and the routing fit.
 
 ## Layout
 
