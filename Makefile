@@ -2,7 +2,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 KITS := sky130A
-CELLS := resub_subtractor
+CELLS := resub_subtractor resub_bdi
 
 schematics := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/spice/$(cell).spice))
 layouts := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/gds/$(cell).gds))
@@ -31,6 +31,13 @@ build/%/gds/resub_subtractor.gds: design/%/subtractor.toml $(sources)
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m resub.layout --kit $* --cell resub_subtractor --sizes $< --out $@
 
+build/%/spice/resub_bdi.spice: design/%/bdi.toml $(sources)
+	$(PYTHON) -m resub netlist --kit $* --cell resub_bdi --sizes $< --out $@
+
+build/%/gds/resub_bdi.gds: design/%/bdi.toml $(sources)
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m resub.layout --kit $* --cell resub_bdi --sizes $< --out $@
+
 build/%/bias.toml: design/%/subtractor.toml specs/default.toml $(sources) $(table_files)
 	$(PYTHON) -m resub bias --kit $* --sizes $< --out $@ --work build/$*/bias_runs
 
@@ -57,7 +64,9 @@ size:
 
 check-guard-ring: $(layouts)
 	@for kit in $(KITS); do \
-		$(KLAYOUT_PYTHON) checks/guard_ring.py --kit $$kit --cell resub_subtractor build/$$kit/gds/resub_subtractor.gds || exit 1; \
+		for cell in $(CELLS); do \
+			$(KLAYOUT_PYTHON) checks/guard_ring.py --kit $$kit --cell $$cell build/$$kit/gds/$$cell.gds || exit 1; \
+		done; \
 	done
 
 test: all extract

@@ -30,6 +30,7 @@ def main(argv=None):
     schematic.add_argument("--kit", required=True)
     schematic.add_argument("--sizes", required=True)
     schematic.add_argument("--out", required=True)
+    schematic.add_argument("--cell", default="resub_subtractor", choices=["resub_subtractor", "resub_bdi"])
 
     fixed = commands.add_parser("fixed-bias", help="M2 error with VB held at its typical replica value")
     fixed.add_argument("--kit", required=True)
@@ -105,7 +106,10 @@ def _bias(arguments):
 
 
 def _netlist(arguments):
-    text = netlist.subtractor(arguments.kit, arguments.sizes)
+    if arguments.cell == "resub_bdi":
+        text = netlist.bdi(arguments.kit, arguments.sizes)
+    else:
+        text = netlist.subtractor(arguments.kit, arguments.sizes)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(text)
     print(f"wrote {arguments.out}")

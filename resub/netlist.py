@@ -36,3 +36,13 @@ def render_subtractor(kit, sizes):
         raise design.DesignError(f"resub_subtractor has no schematic template for {kit.name} yet") from None
     return template.render(kit=kit.name, nmos=kit.nmos, m1=sizes.m1, m2=sizes.m2, m3=sizes.m3,
                            dummies=dummies, dummy_length=sky130.GATE_LENGTH_HV)
+
+
+def bdi(kit_name, sizes_path):
+    from resub import bdi as stage
+
+    kit = kits.get(kit_name)
+    try:
+        return stage.render(kit, stage.load(sizes_path))
+    except stage.SizingError as error:
+        raise design.DesignError(str(error)) from None
