@@ -61,6 +61,12 @@ NMOS_SPACE = 1.6
 RING_WIDTH = sky130.TAP_WIDTH
 MIM_GAP = 1.3
 
+# Magic keeps unrelated metal 3 1.34 um from a capm (capm.11), beyond the deck's 1.2 um to the bottom plate
+MIM_CLEARANCE = 1.45
+
+# Magic keeps a poly contact 0.235 um from p+ diffusion (licon.9 with psdm.5a), over the NMOS contact gap
+PMOS_CONTACT_GAP = 0.24
+
 
 @dataclass(frozen=True)
 class Segment:
@@ -230,7 +236,10 @@ def draw_band(canvas, sizes, band, left):
     gate_pads, strip_pads = {}, {}
     contact_top = 0
     for row_plan, row in rows:
-        licon_y = row.diffusion.y1 + subtractor.contact_gap(row.diffusion.height)
+        gap = subtractor.contact_gap(row.diffusion.height)
+        if row_plan.well:
+            gap = max(gap, nm(PMOS_CONTACT_GAP))
+        licon_y = row.diffusion.y1 + gap
         pads = subtractor.gate_contacts(canvas, row, range(len(row.gates)), licon_y)
         for net, found in pads.items():
             gate_pads.setdefault(net, []).extend(found)
@@ -292,7 +301,8 @@ def build(sizes):
     # Put each vertical near the middle of its landings, but left of the MIMs, which take the right-hand column
     # of metal 3.
     largest = max(nm(sizes["compensation"]["w"]), nm(sizes["storage"]["w"]))
-    zone = right + nm(1.5) - largest - 2 * nm(sky130.MET3_CAPM_ENCLOSURE) - nm(sky130.MET1_SPACE) - nm(VERTICAL_PITCH)
+    mim_x1 = right - nm(sky130.MET3_CAPM_ENCLOSURE)
+    zone = mim_x1 - largest - nm(MIM_CLEARANCE) - nm(VERTICAL_WIDTH) // 2
     slots = list(range(nm(VERTICAL_PITCH), zone, nm(VERTICAL_PITCH)))
     vertical_x = {}
     for net in sorted(verticals, key=lambda net: sorted(landings.get(net, [zone]))[len(landings.get(net, [zone])) // 2]):
@@ -400,9 +410,8 @@ def build(sizes):
     # stack the MIMs at the right over the rows, clear of the verticals
     side_cc, side_caz = nm(sizes["compensation"]["w"]), nm(sizes["storage"]["w"])
     enclosure = nm(sky130.MET3_CAPM_ENCLOSURE)
-    mim_x1 = ring.x1 - nm(RING_WIDTH) - enclosure
-    mim_left = max(mim_x1 - side_cc, mim_x1 - side_caz)
-    if mim_left - enclosure < max(vertical_x.values()) + nm(VERTICAL_WIDTH) // 2 + nm(0.3):
+    mim_left = min(mim_x1 - side_cc, mim_x1 - side_caz)
+    if mim_left - nm(MIM_CLEARANCE) < max(vertical_x.values()) + nm(VERTICAL_WIDTH) // 2:
         raise sky130.LayoutError("the MIMs do not fit beside the vertical lines")
     top_y = ring.y1 - nm(RING_WIDTH) - enclosure
     compensation = sky130.mim_unit(canvas, mim_x1 - side_cc, top_y - side_cc, side_cc, side_cc)
