@@ -92,7 +92,7 @@ def test_the_loads_mirror_about_their_shared_source(canvas, sizes):
     centre = centroids(canvas, sizes, ("XMB1", "XMB2", "XMC1", "XMC2"))
     print(", ".join(f"{name} at {point}" for name, point in centre.items()))
     axis = (centre["XMB1"][0] + centre["XMB2"][0]) / 2
-    assert abs((centre["XMC1"][0] + centre["XMC2"][0]) / 2 - axis) <= nm(sky130.GRID) + nm(drawing.SEGMENT_GAP)
+    assert abs((centre["XMC1"][0] + centre["XMC2"][0]) / 2 - axis) <= nm(sky130.GRID)
     assert centre["XMB1"][1] == centre["XMB2"][1] and centre["XMC1"][1] == centre["XMC2"][1]
 
 
@@ -111,7 +111,7 @@ def test_the_schematic_lists_every_finger_and_dummy(sizes):
     for device, (count, width) in counts.items():
         lines = [line for line in text.splitlines() if line.startswith(f"{device}_")]
         print(f"{device}: {len(lines)} instances of w = {width:g}")
-        assert len(lines) == count and all(f"w={width:g} " in line for line in lines)
+        assert len(lines) == count and all(float(line.split("w=")[1].split()[0]) == width for line in lines)
     assert "m=" not in text
     assert sum(line.startswith("XD_") for line in text.splitlines()) == len(drawing.dummies(sizes))
 

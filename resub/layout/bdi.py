@@ -47,6 +47,9 @@ BANDS = [
     [("XMC1", "DIODE"), ("XMC2", "N2")],
 ]
 
+# bands of the loads and of their cascodes, the first moved right onto the second's axis
+MIRRORED = (4, 5)
+
 # routing pitches and clearances
 STRIP_MET1 = subtractor.STRIP_MET1
 GATE_MET1 = subtractor.GATE_MET1
@@ -266,6 +269,22 @@ def draw_band(canvas, sizes, band, left):
     return rows, gate_pads, strip_pads, top, link
 
 
+def mirror_shift(sizes, bands, left):
+    """How far right the loads' band moves so that its two loads mirror the two cascodes about one axis"""
+    centres = {}
+    for index in MIRRORED:
+        scratch = sky130.Canvas("scratch")
+        for row_plan, row in draw_band(scratch, sizes, bands[index], left)[0]:
+            for device, poly in zip(row_plan.devices, row.poly):
+                centres[device] = poly.cx
+    loads = (centres["XMB1"] + centres["XMB2"]) // 2
+    cascodes = (centres["XMC1"] + centres["XMC2"]) // 2
+    if cascodes < loads:
+        raise sky130.LayoutError("the cascodes' band is narrower than the loads', so the loads cannot move onto "
+                                 "the cascodes' axis")
+    return down(cascodes - loads)
+
+
 def build(sizes):
     """Draw resub_bdi for a set of BDI sizes; returns the canvas"""
     bands = plan(sizes)
@@ -289,10 +308,12 @@ def build(sizes):
     rows_left = nm(VERTICAL_PITCH)
 
     # find where each net lands and how far right the rows reach
+    lefts = [rows_left] * len(bands)
+    lefts[MIRRORED[0]] += mirror_shift(sizes, bands, rows_left)
     landings, right = {}, 0
-    for band in bands:
+    for band, left in zip(bands, lefts):
         scratch = sky130.Canvas("scratch")
-        _, gate_pads, strip_pads, _, _ = draw_band(scratch, sizes, band, rows_left)
+        _, gate_pads, strip_pads, _, _ = draw_band(scratch, sizes, band, left)
         for pads in (gate_pads, strip_pads):
             for net, boxes in pads.items():
                 landings.setdefault(net, []).extend(box.cx for box in boxes)
@@ -318,7 +339,7 @@ def build(sizes):
     well_boxes = []
     for index, band in enumerate(bands):
         scratch = sky130.Canvas("scratch")
-        rows, gate_pads, strip_pads, top, link = draw_band(scratch, sizes, band, rows_left)
+        rows, gate_pads, strip_pads, top, link = draw_band(scratch, sizes, band, lefts[index])
         well = band[0][0].well
 
         # pack the buses of each side
@@ -357,7 +378,7 @@ def build(sizes):
             space = nm(WELL_SPACE) if well and previous_well else nm(NMOS_SPACE)
             shift = min(metal_bottom - nm(0.3) - band_top, device_bottom - space - diffusion_top)
         view = Shift(canvas, shift)
-        rows, gate_pads, strip_pads, top, link = draw_band(view, sizes, band, rows_left)
+        rows, gate_pads, strip_pads, top, link = draw_band(view, sizes, band, lefts[index])
         device_bottom = scratch.extent(sky130.DIFF, sky130.TAP, *([sky130.NWELL] if well else [])).y0 + shift
         previous_bottom = (band_bottom + shift, device_bottom, well)
         if well:
