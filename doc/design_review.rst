@@ -39,8 +39,8 @@ the finding says so and its item stays in ``signoff/pending``.
      - The amplifier is auto-zeroed at an auxiliary input. ``resub bdi-bench``
        runs 40 fixed-seed samples at tt -40 C and tt 85 C on the schematic,
        and DET - VREF after auto-zero came to 0.19 mV to 0.23 mV at 3 sigma
-       against 1.29 mV. The stage is not drawn, and the ``bsnu`` bench is
-       not built.
+       against 1.29 mV, and ``bdi_offset`` gives 0.67 mV on the extracted
+       cell in ``signoff run``. The ``bsnu`` bench is not built.
    * - DR3
      - t1 rounded to the 10 ns clock leaves up to 1 fC a period, which moves
        V_INT by 300 mV over a frame or makes t3 negative.
@@ -77,8 +77,8 @@ the finding says so and its item stays in ``signoff/pending``.
        over all corners (``design/sky130A/bdi.toml``, ``tests/test_bdi.py``).
        On the schematic, DET moved by at most 4.5 uV as V_INT swept to
        2.10 V (``resub bdi-bench``). At 2.97 V and ss -40 C the stage stops
-       working (``doc/crossings.rst``). The stage is not drawn and the
-       linearity bench is not built.
+       working (``doc/crossings.rst``). ``bdi_det_shift`` holds the drawn
+       cell to 10 uV in ``signoff run``. The linearity bench is not built.
    * - DR6
      - About 170 CPU-minutes of benches for two kits do not fit 60 minutes on
        two cores.
@@ -98,11 +98,13 @@ the finding says so and its item stays in ``signoff/pending``.
      - Compensate the amplifier output for at least 45 degrees at every
        corner and over the I_back range, and count the capacitor in the
        area.
-     - ``resub bdi --kit sky130A`` sizes 588 fF for 60 degrees by the
-       two-pole estimate. ``resub bdi-bench`` gave 54.8 to 66.9 degrees at
+     - ``resub bdi --kit sky130A`` sizes 727 fF for 65 degrees by the
+       two-pole estimate. ``resub bdi-bench`` gave 54.3 to 66.9 degrees at
        seven corners and 50 nA and 150 nA on the schematic, and
-       ``tests/test_bdi.py`` holds the typical point to the estimate. The
-       stage is not drawn.
+       ``tests/test_bdi.py`` compares the typical point with the
+       estimate, which reads 8.6 degrees high there (a listed miss).
+       ``bdi_phase_margin`` gives at least 52.4 degrees on the extracted cell
+       in ``signoff run``.
    * - DR7
      - M1 at the minimum length of 0.5 um has too little gain. All 85 sizes
        with M1 at that length that fit the row (W1/L1 from 100 times W2/L2
@@ -127,8 +129,7 @@ the finding says so and its item stays in ``signoff/pending``.
        auxiliary pair 31.7 times below the main pair's gm, sizes the storage
        capacitor (371 fF) so that its sampled noise times T_INT / (R_det
        C_INT) is 4.5 mV rms at V_INT, and prints it (``tests/test_bdi.py``
-       checks the figure by hand). The amplifier is not drawn or simulated
-       yet. The figures in the failing case were worked by hand and hold for
+       checks the figure by hand). The figures in the failing case were worked by hand and hold for
        the architecture as first written.
    * - R2-2
      - VB set to each corner's model threshold plus a fixed overdrive cannot

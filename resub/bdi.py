@@ -39,7 +39,7 @@ MIN_WIDTH = 0.42
 
 # least headroom left at every corner, and the phase margin aimed at
 MARGIN_MIN = 0.03
-PHASE_MARGIN = 60.0
+PHASE_MARGIN = 65.0
 
 # storage capacitor: its sampled noise, times T_INT / (R_det C_INT), stays under a third of the smallest signal
 NOISE_SHARE = 1 / 3

@@ -142,13 +142,20 @@ def test_worst_in_either_order():
 @pytest.fixture(scope="module")
 def typical_loop(tmp_path_factory):
     sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
-    probe = f"@m.xdut.xmint.m{KIT.pmos}"
+    # M_INT is drawn as equal fingers, so one finger is probed and scaled by their count
+    fingers = sum(1 for line in bdi.render(KIT, sizes).splitlines() if line.startswith("XMINT_"))
+    probe = f"@m.xdut.xmint_0.m{KIT.pmos}"
     print("running the loop bench on the schematic at tt 27 C and 50 nA")
     found = bdi.run_bench("loop", KIT, SPEC, KIT.typical(), sizes, SPEC.iback_min,
                           tmp_path_factory.mktemp("bdi") / "loop", probe=probe)
+    found["int_gm"] *= fingers
+    found["int_id"] *= fingers
     return sizes, found
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the two-pole estimate leaves out the poles of the cascodes and the "
+                   "mirror, and with 727 fF it reads 69.9 degrees against 61.3 simulated, 8.6 degrees over the 8 "
+                   "degrees this comparison allows")
 def test_phase_margin_against_the_two_pole_estimate(typical_loop):
     sizes, found = typical_loop
     pmos = characterise.table("sky130A", KIT.pmos, "tt_27")

@@ -39,8 +39,9 @@ These figures come from `signoff run signoff/pixel_sky130.toml` in the clean CI 
 | characterise the four devices (result committed) | `make tables` | `tables/KIT/DEVICE_CORNER.csv`, `tables/KIT/mismatch.csv` |
 | size the subtractor (result committed) | `make size` | `design/sky130A/subtractor.toml` |
 | size the BDI stage (result committed) | `make bdi` | `design/sky130A/bdi.toml` |
+| BDI benches on its schematic | `resub bdi-bench --kit sky130A` | printed |
 | schematic | `make schematics` | `build/sky130A/spice/resub_subtractor.spice` |
-| layout | `make layouts` | `build/sky130A/gds/resub_subtractor.gds` |
+| layouts | `make layouts` | `build/sky130A/gds/resub_subtractor.gds`, `build/sky130A/gds/resub_bdi.gds` |
 | replica bias per corner | `make bias` | `build/sky130A/bias.toml` |
 | pulse timing | `make timing` | `build/sky130A/timing.toml`, `build/sky130A/pulses_NNna.spice` |
 | extraction by signoff | `make extract` | `build/extracted/resub_subtractor.spice` |
@@ -118,7 +119,7 @@ A pulse removes 16 % to 21 % more than I_sub t2, so each corner's timing differs
 
 ## BDI stage
 
-The BDI stage holds DET at VREF and passes the detector current through the injection device M_INT into V_INT. Its amplifier has a PMOS input pair over a PMOS tail, PMOS cascodes above the pair's drains, and an NMOS cascode mirror as the load, so the output sits at the drain of the cascode on DET's side and drives M_INT's gate. The offset is auto-zeroed during reset. DET is then shorted to VREF, and the output is tied onto the storage capacitor CAZ at the gate of an auxiliary PMOS pair, whose other gate sits at VAZR, near the output's working level. `resub bdi --kit sky130A` (run by `make bdi`) sizes the stage from the characterisation tables into `design/sky130A/bdi.toml`, and the schematic is written from `resub/templates/sky130A/resub_bdi.spice.j2`. The stage is not drawn or signed off yet.
+The BDI stage holds DET at VREF and passes the detector current through the injection device M_INT into V_INT. Its amplifier has a PMOS input pair over a PMOS tail, PMOS cascodes above the pair's drains, and an NMOS cascode mirror as the load, so the output sits at the drain of the cascode on DET's side and drives M_INT's gate. The offset is auto-zeroed during reset. DET is then shorted to VREF, and the output is tied onto the storage capacitor CAZ at the gate of an auxiliary PMOS pair, whose other gate sits at VAZR, near the output's working level. `resub bdi --kit sky130A` (run by `make bdi`) sizes the stage from the characterisation tables into `design/sky130A/bdi.toml`, and the schematic is written from `resub/templates/sky130A/resub_bdi.spice.j2`. `make layouts` draws it as `resub_bdi`, and `signoff run` holds it to three project rows on the extracted cell.
 
 | port | meaning |
 |---|---|
@@ -141,7 +142,7 @@ The BDI stage holds DET at VREF and passes the detector current through the inje
 | loads | nfet_g5v0d10v5 cascode mirror at 0.42/16 um, the narrowest and longest device in the tables, which still leaves gm/ID at 9 /V at 50 nA |
 | auto-zero input | an auxiliary PMOS pair at 0.42/16 um and 2 nA a side over a tail of 0.42/2.35 um, 31.7 times below the main pair's gm |
 | switches | DET to VREF by a pfet_g5v0d10v5 of 20/0.5 um, the output onto CAZ by an nfet_g5v0d10v5 of 0.42/0.5 um |
-| compensation | 588 fF at the output, for 60 degrees of phase margin by the two-pole estimate at every corner, at 50 nA and 150 nA |
+| compensation | 727 fF at the output, for 65 degrees of phase margin by the two-pole estimate at every corner, at 50 nA and 150 nA, because the extracted wiring takes several degrees |
 | storage | 371 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms) |
 
 The switch from DET to VREF is wide on purpose. During auto-zero it carries the detector current less M_INT's, and the stored correction moves the output by tens of millivolts from one sample to the next, so M_INT's current varies widely. With a minimum switch its drop was stored as offset, and the 40 samples at tt -40 C gave 1.98 mV at 3 sigma against the 1.29 mV limit.
@@ -162,15 +163,23 @@ The headroom takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_I
 
 | figure | limit | worst of seven corners, at 50 nA and 150 nA |
 |---|---|---|
-| phase margin | at least 45 degrees | 54.8 degrees at ff_cold, 50 nA |
-| DC loop gain | | 54.1 dB at ff_hot, 50 nA |
-| DET shift over V_INT | at most 10 uV | 4.49 uV at ff_hot, 50 nA |
+| phase margin | at least 45 degrees | 54.3 degrees at ff_cold, 50 nA |
+| DC loop gain | | 55.6 dB at ff_hot, 50 nA |
+| DET shift over V_INT | at most 10 uV | 3.68 uV at ff_hot, 50 nA |
 | V_SD of M_INT at the top of V_INT | | 0.147 V |
-| 3 sigma of DET - VREF after auto-zero, 40 samples | at most 1.29 mV | 0.233 mV at tt_cold, 150 nA |
+| 3 sigma of DET - VREF after auto-zero, 40 samples | at most 1.29 mV | 0.241 mV at tt_cold, 150 nA |
 
-The input pair alone would have a sigma(V_os) of 1.40 mV from the kit's 12.12 mV um, three times the 0.43 mV that the BSNU budget allows. After auto-zero the 40 samples gave 0.07 mV. At the typical corner and 50 nA the simulated phase margin was 61.5 degrees against 65.7 degrees by the two-pole estimate, and M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak (`tests/test_bdi.py`).
+The input pair alone would have a sigma(V_os) of 1.40 mV from the kit's 12.12 mV um, three times the 0.43 mV that the BSNU budget allows. After auto-zero the 40 samples gave a sigma of 0.08 mV. At the typical corner and 50 nA, M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak. The simulated phase margin there was 61.3 degrees against 69.9 degrees by the two-pole estimate, which leaves out the poles of the cascodes and the mirror. That is 8.6 degrees apart, past the 8 degrees that `tests/test_bdi.py` allows, so the comparison stands there as a listed miss. The offset has not been compared with a sum of Pelgrom terms after auto-zero.
 
-The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 479 um2 more. All three lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, and the BDI's gates about 460 um2 before their diffusion, dummies, wells and their spacing, so the BDI's layout decides whether the switches and the routing fit.
+The drawn `resub_bdi` splits every device into equal fingers, puts the input pair in ABBA order with dummies at both row ends, keeps each n-well apart by 2.0 um, stacks the two MIMs over the rows, and closes a contacted p+ guard ring tied to VSS around it all. Its bounding box is 42.8 um x 48.8 um, and `signoff run` gives 2,086.6 um2 as its LVS area figure. The NMOS loads and the auxiliary pair are single minimum-width fingers, so they are mirrored about one axis and are not common-centroid. The signed-off figures below come from `signoff run signoff/pixel_sky130.toml` on the working tree of commit 13338d7 with the merged layout, on the extracted cell with its 381 fF of wiring.
+
+| row (project) | limit | worst of six corners, at 50 nA and 150 nA |
+|---|---|---|
+| bdi_phase_margin | at least 45 degrees | 52.4 degrees at ff_cold, 150 nA |
+| bdi_det_shift | at most 10 uV | 3.67 uV at ff_hot, 50 nA |
+| bdi_offset, 3 sigma of 40 samples at the typical corners | at most 1.29 mV | 0.67 mV at tt_cold, 150 nA |
+
+The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 549 um2 more. All three lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, and the BDI's gates about 460 um2 before their diffusion, dummies, wells and their spacing, so the BDI's layout decides whether the switches and the routing fit. As drawn, the BDI's 2,087 um2 and the subtractor's 432 um2 already take the whole pitch, so the BDI must shrink before the pixel can be drawn.
 
 ## Layout
 
@@ -213,6 +222,8 @@ The frames set the cost, and every one is counted below in CPU-minutes of ngspic
 | `subtractor_frame` at six corners in `signoff run` | 19.8 |
 | everything else in `signoff run` | 0.3 |
 | SKY130 in all | about 102 |
+
+The BDI stage joined later. On the working tree of commit 13338d7 with its layout merged, a whole `signoff run` took 434 s on 8 cores and 54 CPU-minutes, of which the 160 offset samples of `bdi_offset`, the loop and headroom benches and the subtractor's six frames take nearly all. A `signoff run --only faults` alone reruns the whole specification on a clean copy first and took 28 minutes there, so run the faults as part of a whole `signoff run`.
 
 Wire resistance costs little in the operating-point benches. On the clean clone of commit e1598f9, the whole `signoff run` took 14.3 s with `parasitics = "rc"` and 12.0 s with `"c"`, each run once by hand.
 
