@@ -231,4 +231,4 @@ The pixel's frames are not built yet. Its netlist adds the BDI stage, the switch
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor, the BDI stage and the whole pixel are not built yet.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor and the whole pixel are not built yet, and the BDI stage is drawn and signed off on its own rows but still too large for the pitch.
