@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import gdstk
-
 from resub import bdi
 from resub.layout import sky130, subtractor
 from resub.layout.sky130 import Box, Gate, down, nm, up
@@ -497,13 +495,4 @@ def write(sizes_path, out_path):
     """Draw the cell from a BDI sizes file and write it as GDS with its lower left corner at the origin"""
     sizes = bdi.load(sizes_path)
     canvas = build(sizes)
-    corner = canvas.extent(*canvas.boxes)
-    for polygon in canvas.cell.polygons:
-        polygon.translate(-corner.x0 / 1000, -corner.y0 / 1000)
-    for label in canvas.cell.labels:
-        label.origin = (label.origin[0] - corner.x0 / 1000, label.origin[1] - corner.y0 / 1000)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(canvas.cell)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out_path)
-    return canvas.cell
+    return sky130.write_gds(canvas, out_path)

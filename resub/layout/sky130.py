@@ -592,3 +592,17 @@ def mim_unit(canvas, x0, y0, w, l):
     cuts(canvas, VIA3, capm.grow(-nm(CAPM_VIA3_ENCLOSURE)), nm(VIA3_SIZE), nm(VIA3_SPACE))
     top = canvas.rect(MET4, capm)
     return Mim(capm, bottom, top)
+
+
+def write_gds(canvas, out_path):
+    """Write a canvas's cell as GDS with its lower left corner at the origin"""
+    corner = canvas.extent(*canvas.boxes)
+    for polygon in canvas.cell.polygons:
+        polygon.translate(-corner.x0 / 1000, -corner.y0 / 1000)
+    for label in canvas.cell.labels:
+        label.origin = (label.origin[0] - corner.x0 / 1000, label.origin[1] - corner.y0 / 1000)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(canvas.cell)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out_path)
+    return canvas.cell
