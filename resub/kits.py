@@ -34,6 +34,11 @@ class Kit:
     nmos_probe: str = ""
     mim: str = ""
     osdi: tuple = field(default_factory=tuple)
+    unit: str = ""
+
+    def probe(self, path):
+        """Operating-point probe of the NMOS model inside an instance path"""
+        return f"@{self.nmos_probe[0]}.{path}.{self.nmos_probe}"
 
     def model_lines(self, corner, mismatch=False):
         root = pdk_root()
@@ -66,7 +71,7 @@ KITS = {
                    "pixel_sky130.limits.toml", nmos_probe="msky130_fd_pr__nfet_g5v0d10v5",
                    mim="sky130_fd_pr__cap_mim_m3_1"),
     "ihp-sg13g2": Kit("ihp-sg13g2", "ihp-sg13g2", "sg13_hv_nmos", "sg13_hv_pmos", "pixel_ihp.limits.toml",
-                      nmos_probe="", mim="cap_cmim"),
+                      nmos_probe="nsg13_hv_nmos", mim="cap_cmim", unit="u"),
 }
 
 

@@ -134,7 +134,7 @@ def fourfold(sizes):
 
 def _variant(name, kit, sizes, cell):
     text = netlist.render_subtractor(kit, sizes).replace("resub_subtractor", cell)
-    probe = f"@m.xdut_{name}.xm2_0.{kit.nmos_probe}"
+    probe = kit.probe(f"xdut_{name}.xm2_0")
     return {"name": name, "schematic": text, "cell": cell, "m1": sizes.m1, "m2": sizes.m2, "m3": sizes.m3,
             "probe": probe}
 
@@ -153,7 +153,7 @@ def deck(kit, corner, sizes, iref, steps, includes=(), extracted=False, header=N
     if with_fault:
         variants.append(_variant("fourfold", kit, fourfold(sizes), "resub_subtractor_fourfold"))
     sweep = [(0, VINT_TOP), (1, V_R - RIPPLE_BELOW_VR), (2, V_R)]
-    return spice.render("subtractor_op.sp.j2", title=corner.name, nmos=kit.nmos, variants=variants,
+    return spice.render("subtractor_op.sp.j2", title=corner.name, nmos=kit.nmos, unit=kit.unit, variants=variants,
                         header=header if header is not None else [*kit.model_lines(corner), f".temp {corner.temp}"],
                         includes=list(includes), iref=f"{iref:.6g}", vdd=f"{corner.vdd:g}", vint=f"{VINT_MID:g}",
                         steps=steps, sweep=sweep)
@@ -234,6 +234,8 @@ def size(kit_name, folder, iref, dv, jobs=7, report=print):
     """Try the candidates in order and return the first that every corner accepts, with its results."""
     kit = kits.get(kit_name)
     found = candidates(kit_name, iref)
+    if not found:
+        raise SizingError(f"no candidate on {kit_name} can be drawn within {CELL_LIMIT:g} um")
     for sizes in found:
         check_rules(sizes, kit_name)
     tried = []
@@ -307,9 +309,9 @@ def fixed_bias(kit_name, sizes, vb, dv, folder):
     for corner in kit.design_corners():
         text = spice.render("fixed_bias.sp.j2", title=corner.name, header=[*kit.model_lines(corner), f".temp {corner.temp}"],
                             schematic=netlist.render_subtractor(kit, sizes), vb=f"{vb:.6g}", vdd=f"{corner.vdd:g}",
-                            vint=f"{VINT_MID:g}", dv=f"{dv:.6g}", probe=f"@m.xdut.xm2_0.{kit.nmos_probe}")
+                            vint=f"{VINT_MID:g}", dv=f"{dv:.6g}", probe=kit.probe("xdut.xm2_0"))
         values = spice.run(text, Path(folder) / corner.name, kit)
         isub = values["isub"]
         error = max(abs(values["m2p"] / isub - 1), abs(values["m2n"] / isub - 1)) * 100
-        rows.append((corner.name, isub, values[f"@m.xdut.xm2_0.{kit.nmos_probe}[vth]"], error))
+        rows.append((corner.name, isub, values[f"{kit.probe('xdut.xm2_0')}[vth]"], error))
     return rows

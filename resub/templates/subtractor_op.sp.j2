@@ -7,13 +7,13 @@
 {% if variant.schematic %}{{ variant.schematic }}{% endif %}
 .subckt resub_replica_{{ variant.name }} B VDD VSS
 {% for finger in range(variant.m1.fingers) -%}
-XM1_{{ finger }} B B X VSS {{ nmos }} w={{ variant.m1.w }} l={{ variant.m1.l }}
+XM1_{{ finger }} B B X VSS {{ nmos }} w={{ variant.m1.w }}{{ unit }} l={{ variant.m1.l }}{{ unit }}
 {% endfor -%}
 {% for finger in range(variant.m2.fingers) -%}
-XM2_{{ finger }} X B Y VSS {{ nmos }} w={{ variant.m2.w }} l={{ variant.m2.l }}
+XM2_{{ finger }} X B Y VSS {{ nmos }} w={{ variant.m2.w }}{{ unit }} l={{ variant.m2.l }}{{ unit }}
 {% endfor -%}
 {% for finger in range(variant.m3.fingers) -%}
-XM3_{{ finger }} Y VDD VSS VSS {{ nmos }} w={{ variant.m3.w }} l={{ variant.m3.l }}
+XM3_{{ finger }} Y VDD VSS VSS {{ nmos }} w={{ variant.m3.w }}{{ unit }} l={{ variant.m3.l }}{{ unit }}
 {% endfor -%}
 .ends
 
@@ -34,7 +34,6 @@ print v(b_{{ variant.name }})
 let isub_{{ variant.name }} = -i(vout_{{ variant.name }})
 print isub_{{ variant.name }}
 {% if variant.probe %}print {{ variant.probe }}[vth]
-print {{ variant.probe }}[vdsat]
 print {{ variant.probe }}[vds]
 {% endif %}
 {% for sign, dv in steps %}
