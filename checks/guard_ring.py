@@ -18,23 +18,41 @@ GROWTH_STEP = 0.1
 
 
 @dataclass(frozen=True)
+class Layer:
+    name: str
+    spec: tuple
+
+    def __str__(self):
+        return f"{self.name} {self.spec[0]}/{self.spec[1]}"
+
+
+@dataclass(frozen=True)
 class KitLayers:
-    tap: tuple
-    implant: tuple
-    diff: tuple
-    contact: tuple
-    local: tuple
+    tap: Layer
+    implant: Layer
+    diff: Layer
+    contact: Layer
+    interconnect: Layer
     min_width: float
     width_rule: str
+    exclude: tuple = ()
+    gate: Layer = None
 
 
 # Map kit layers and the tap width rule from its KLayout deck
 KITS = {
-    "sky130A": KitLayers(tap=(65, 44), implant=(94, 20), diff=(65, 20), contact=(66, 44), local=(67, 20),
-                         min_width=0.15, width_rule="difftap.1"),
-    # List ihp-sg13g2 without layers so that it is refused as not supported
-    # yet rather than as an unknown kit.
-    "ihp-sg13g2": None,
+    "sky130A": KitLayers(tap=Layer("tap", (65, 44)), implant=Layer("p+ implant", (94, 20)),
+                         diff=Layer("diffusion", (65, 20)), contact=Layer("licon", (66, 44)),
+                         interconnect=Layer("li", (67, 20)), min_width=0.15, width_rule="difftap.1"),
+    # Taps and devices share Activ in SG13G2, and Activ is n+ unless pSD
+    # covers it. A device is an Activ island that GatPoly crosses, thick-oxide
+    # ones included. The ring leaves out the layers that the kit's LVS deck
+    # keeps out of a substrate tie.
+    "ihp-sg13g2": KitLayers(tap=Layer("Activ", (1, 0)), implant=Layer("pSD", (14, 0)),
+                            diff=Layer("Activ", (1, 0)), contact=Layer("Cont", (6, 0)),
+                            interconnect=Layer("Metal1", (8, 0)), min_width=0.15, width_rule="Act.a",
+                            exclude=(Layer("NWell", (31, 0)), Layer("GatPoly", (5, 0)), Layer("nSD", (7, 0))),
+                            gate=Layer("GatPoly", (5, 0))),
 }
 
 
@@ -54,10 +72,7 @@ class Loop:
 def kit_layers(name):
     if name not in KITS:
         raise CheckError(f"unknown kit {name!r}; the kits are {', '.join(KITS)}")
-    layers = KITS[name]
-    if layers is None:
-        raise CheckError(f"kit {name} is not supported yet")
-    return layers
+    return KITS[name]
 
 
 def load_cell(path, name):
@@ -81,8 +96,8 @@ def load_cell(path, name):
     return layout, cell
 
 
-def layer_region(layout, cell, spec):
-    index = layout.find_layer(*spec)
+def layer_region(layout, cell, layer):
+    index = layout.find_layer(*layer.spec)
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index))
@@ -112,7 +127,7 @@ def uncovered(region, contacts, reach, step):
     return region - covered
 
 
-def judge_loop(loop, licon, li, layers, dbu):
+def judge_loop(loop, contact, interconnect, layers, dbu):
     # Measure the tap width
     box = loop.region.bbox()
     least = narrowest(loop.region, max(box.width(), box.height()))
@@ -123,12 +138,11 @@ def judge_loop(loop, licon, li, layers, dbu):
         loop.problems.append(f"ring too narrow: tap {loop.width:.3f} um wide near {where(worst.bbox(), dbu)}, "
                              f"under {layers.width_rule} {layers.min_width:.3f} um")
 
-    # Count contacts under li
-    contacts = licon.inside(loop.region).inside(li)
+    # Count contacts under the interconnect
+    contacts = contact.inside(loop.region).inside(interconnect)
     loop.contacts = contacts.count()
     if contacts.is_empty():
-        loop.problems.append(f"ring not contacted: no licon {layers.contact[0]}/{layers.contact[1]} "
-                             f"under li {layers.local[0]}/{layers.local[1]} on the ring tap")
+        loop.problems.append(f"ring not contacted: no {layers.contact} under {layers.interconnect} on the ring tap")
         return
 
     # Grow in small steps clipped to the ring so that reach follows the ring
@@ -147,16 +161,23 @@ def judge(layout, cell, layers):
     tap = layer_region(layout, cell, layers.tap)
     implant = layer_region(layout, cell, layers.implant)
     diff = layer_region(layout, cell, layers.diff).merged()
-    licon = layer_region(layout, cell, layers.contact)
-    li = layer_region(layout, cell, layers.local)
+    contact = layer_region(layout, cell, layers.contact)
+    interconnect = layer_region(layout, cell, layers.interconnect)
     ring = (tap & implant).merged()
+    for layer in layers.exclude:
+        ring -= layer_region(layout, cell, layer)
+
+    # Keep the diffusions that a gate crosses
+    if layers.gate is not None:
+        diff = diff.interacting(diff & layer_region(layout, cell, layers.gate))
 
     # Find the p+ tap and its closed loops
     if ring.is_empty():
-        return False, (f"no ring: cell {cell.name} has no tap {layers.tap[0]}/{layers.tap[1]} "
-                       f"under p+ implant {layers.implant[0]}/{layers.implant[1]}")
+        clear = f" clear of {', '.join(str(layer) for layer in layers.exclude)}" if layers.exclude else ""
+        return False, f"no ring: cell {cell.name} has no {layers.tap} under {layers.implant}{clear}"
     if diff.is_empty():
-        return False, f"no devices: cell {cell.name} has no diffusion {layers.diff[0]}/{layers.diff[1]}"
+        devices = f"{layers.gate} over {layers.diff}" if layers.gate is not None else str(layers.diff)
+        return False, f"no devices: cell {cell.name} has no {devices}"
 
     loops = []
     for polygon in ring.each():
@@ -183,7 +204,7 @@ def judge(layout, cell, layers):
     # Judge the loops from the innermost out
     enclosing.sort(key=lambda loop: loop.hole.area())
     for loop in enclosing:
-        judge_loop(loop, licon, li, layers, dbu)
+        judge_loop(loop, contact, interconnect, layers, dbu)
         if not loop.problems:
             box = loop.region.bbox()
             return True, (f"{cell.name} sits in a ring {box.width() * dbu:.3f} x {box.height() * dbu:.3f} um, "

@@ -195,6 +195,8 @@ The MIM's capacitance follows the kit's nominal model in the combined library (`
 
 `checks/guard_ring.py` confirms with KLayout that a closed, contacted p+ guard ring surrounds every device of the subtractor. `signoff` does not judge guard rings, so this check is the project's own.
 
+The check also covers `ihp-sg13g2`, where the ring must be Activ (1/0) under pSD (14/0), clear of NWell, GatPoly and nSD, at least 0.15 um wide (Act.a) and contacted by Cont (6/0) under Metal1 (8/0). Every Activ island that GatPoly (5/0) crosses counts as a device there, thick-oxide ones included.
+
 ## Run time
 
 A clean clone of commit de1a30f, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them.
