@@ -24,18 +24,19 @@ def subtractor(kit_name, sizes_path):
 
 def render_subtractor(kit, sizes):
     # the dummies take the nets of their rows' end strips, which only the layout's floorplan knows
-    from resub.layout import sky130, subtractor as floorplan
+    from resub.layout import sg13g2, sky130, subtractor as floorplan
 
     try:
         dummies = floorplan.plan(sizes).dummies
     except sky130.LayoutError as error:
         raise design.DesignError(f"resub_subtractor: {error}") from None
+    dummy_length = sg13g2.GATE_LENGTH_HV if kit.name == "ihp-sg13g2" else sky130.GATE_LENGTH_HV
     try:
         template = environment().get_template(f"{kit.name}/resub_subtractor.spice.j2")
     except jinja2.TemplateNotFound:
         raise design.DesignError(f"resub_subtractor has no schematic template for {kit.name} yet") from None
     return template.render(kit=kit.name, nmos=kit.nmos, m1=sizes.m1, m2=sizes.m2, m3=sizes.m3,
-                           dummies=dummies, dummy_length=sky130.GATE_LENGTH_HV)
+                           dummies=dummies, dummy_length=dummy_length)
 
 
 def bdi(kit_name, sizes_path):

@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 from resub import bdi as bdi_sizes, design, kits
-from resub.layout import bdi, sky130, subtractor
+from resub.layout import bdi, sky130, subtractor, subtractor_sg13g2
 
-GENERATORS = {("sky130A", subtractor.CELL): subtractor.write, ("sky130A", bdi.CELL): bdi.write}
+GENERATORS = {("sky130A", subtractor.CELL): subtractor.write, ("sky130A", bdi.CELL): bdi.write,
+              ("ihp-sg13g2", subtractor.CELL): subtractor_sg13g2.write}
 
 
 def main(argv=None):
