@@ -197,10 +197,13 @@ def evaluate(kit, sizes, iref, dv, folder, jobs=4):
 
 def cell_length(sizes):
     """Longer side of the drawn cell in um, or None where the generator cannot draw it."""
-    from resub.layout import sky130, subtractor as layout
+    from resub.layout import sky130, subtractor, subtractor_sg13g2
 
+    builders = {"sky130A": subtractor.build, "ihp-sg13g2": subtractor_sg13g2.build}
+    if sizes.kit not in builders:
+        raise SizingError(f"resub_subtractor is not drawn on {sizes.kit}")
     try:
-        canvas = layout.build(sizes)
+        canvas = builders[sizes.kit](sizes)
     except sky130.LayoutError:
         return None
     box = canvas.extent(*canvas.boxes)
