@@ -196,8 +196,8 @@ def test_an_unknown_kit_fails(tmp_path, capsys):
 
 def test_a_kit_without_a_generator_fails(tmp_path, capsys):
     out = tmp_path / "cell.gds"
-    assert command.main(["--kit", "ihp-sg13g2", "--cell", "resub_subtractor", "--sizes", str(SIZES), "--out", str(out)]) == 2
-    assert "no layout of resub_subtractor on ihp-sg13g2" in capsys.readouterr().err
+    assert command.main(["--kit", "ihp-sg13g2", "--cell", "resub_bdi", "--sizes", str(SIZES), "--out", str(out)]) == 2
+    assert "no layout of resub_bdi on ihp-sg13g2" in capsys.readouterr().err
     assert not out.exists()
 
 
