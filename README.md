@@ -185,6 +185,8 @@ The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_
 
 `make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1 and M2 share two stacked diffusion rows, so their finger widths are equal. Row A holds half of M1's fingers (the larger half for an odd count) and one finger of M2 at its right end; row B below it holds M2's other finger at its left end and the rest of M1, so the two M2 fingers sit on a diagonal with M1 between them. The generator draws M2 only as these two fingers. M3 has a diffusion of its own under row B's M2 finger, its Y strips continuing row B's. Every diffusion, M3's included, has a dummy gate at each end held off on VSS, and the schematic carries the same dummies. G1 and G2 run on metal 2 above row A and below row B and are joined past the rows' right ends. OUT, X and Y run on metal 2 in the channel between the rows, where row B's wiring mirrors row A's about the Y bus. The VSS line with its substrate taps runs along the bottom, and a closed p+ guard ring tied to VSS surrounds the cell. The generator refuses a cell over 45 um on its longer side. For the sizes in `design/sky130A/subtractor.toml` the bounding box of the cell is 33.69 um x 12.84 um, and `signoff run` gives 432.4 um2 as its LVS area figure.
 
+On SG13G2, `python3 -m resub.layout --kit ihp-sg13g2 --cell resub_subtractor` draws the same floorplan with the project's own primitives in `resub/layout/sg13g2.py`, whose rule values carry the names of the kit's rules (Act, Gat, Cnt, M1, V1, M2, pSD and TGO). The devices are sg13_hv_nmos, with ThickGateOx over every activ and dummies of 0.45 um (Gat.a3), and the schematic is written from `resub/templates/ihp-sg13g2/resub_subtractor.spice.j2` with its sizes in um (`w=1.0u l=0.6u`). The floorplan differs from SKY130's in three places. The dummies are tied through a poly bar out to the VSS drops, because the kit has no local interconnect. Row B's M2 is contacted near its right end, so that M3 fits beside the contact even for a short M2. The substrate ties and the guard ring carry pSD, which must stay 0.40 um from every gate (pSD.j1). Port names lie on the metal's text purpose (Metal1 8/25, Metal2 10/25). For the provisional sizes in `design/ihp-sg13g2/subtractor.toml` (M1 40 x 1.0/0.6 um, M2 2 x 1.0/8.2 um, M3 1.0/0.45 um), the cell is 33.52 um x 12.43 um. `signoff run signoff/pixel_ihp.toml --only drc,lvs,pex`, run on the tree of commit b700883, found no DRC violation and matched 49 devices and 5 ports in LVS. It gave 416.4 um2 as the LVS area figure, and extraction with wire resistance (`parasitics = "rc"`) gave 60.78 fF and 296 resistors of wiring. The SG13G2 configuration has no benches, spec rows or faults yet, so a full `signoff run` of it fails on the limits file's rows.
+
 The primitives for the BDI stage are drawn but not yet used by a cell. `pmos_row` draws thick-oxide PMOS fingers (pfet_g5v0d10v5) like `nmos_row`, in a p+ diffusion that an n-well encloses by 0.33 um (hvdifftap.17). The thick-oxide marker covers exactly the well, because an HV n-well must lie wholly inside it (hvnwell.9). `nwell_tap` draws a contacted n+ tap or tap row in a well of its own, and `nwell_ring` a closed n+ ring whose well covers everything inside it. A row's well and its tap's well merge when the tap lies within 0.66 um of the diffusion. Give both the same length, or draw one well over both with `nwell`, so that the merged well has no notch. Magic holds every p+ diffusion within 15 um of an n-tap contact in the same well (LU.3). `via2` and `via3` draw a lone via with pads that meet the metal area rules, and `mim_unit` draws one sky130_fd_pr__cap_mim_m3_1 with a metal 3 bottom plate 0.14 um beyond the capm top plate, which is filled with via3 up to a metal 4 plate of the same size.
 
 The MIM's capacitance follows the kit's nominal model in the combined library (`parameters_cap_nom.spice` and `models_capacitors.spice`). The model multiplies 2 fF/um2 (sw_cap_mim_ca) by the capm's w and l, each widened by 0.15 um (sw_cap_mim_dw). That is 0.15 fF per um of perimeter and 0.045 fF per unit on top of the area term, so a 10 um x 10 um unit has 206.0 fF. `mim_size` returns the sides on the 5 nm grid for a capacitance and an aspect ratio. It refuses a side outside 2 um to 30 um, the range of the kit's own generator in Magic, which starts above the 1 um of capm.1. Note that the kit's device table gives 0.19 fF/um as the perimeter capacitance, which the model does not use.
