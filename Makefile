@@ -1,19 +1,23 @@
 # RESUB build
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-KITS := sky130A
-CELLS := resub_subtractor resub_bdi
+KITS := sky130A ihp-sg13g2
+CELLS_sky130A := resub_subtractor resub_bdi
+CELLS_ihp-sg13g2 := resub_subtractor
 
-schematics := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/spice/$(cell).spice))
-layouts := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/gds/$(cell).gds))
+# the pulse timing and its calibration are built on SKY130 so far
+CALIBRATED_KITS := sky130A
+
+schematics := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/spice/$(cell).spice))
+layouts := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
 biases := $(foreach kit,$(KITS),build/$(kit)/bias.toml)
-timings := $(foreach kit,$(KITS),build/$(kit)/timing.toml)
+timings := $(foreach kit,$(CALIBRATED_KITS),build/$(kit)/timing.toml)
 extracted := build/extracted/resub_subtractor.spice
-calibrations := $(foreach kit,$(KITS),build/$(kit)/calibration.toml)
+calibrations := $(foreach kit,$(CALIBRATED_KITS),build/$(kit)/calibration.toml)
 sources := $(wildcard resub/*.py resub/layout/*.py resub/templates/*.j2 resub/templates/*/*.j2)
 table_files := $(wildcard tables/*/*.csv)
 
-.PHONY: all schematics layouts bias timing extract calibrate size bdi tables test check-guard-ring signoff clean
+.PHONY: all schematics layouts bias timing extract calibrate size size-% bdi tables test check-guard-ring signoff clean
 
 all: schematics layouts bias timing
 
@@ -44,8 +48,9 @@ build/%/bias.toml: design/%/subtractor.toml specs/default.toml $(sources) $(tabl
 build/%/timing.toml: build/%/bias.toml specs/default.toml $(sources)
 	$(PYTHON) -m resub timing --kit $* --spec specs/default.toml --bias $< --out $@
 
-# signoff extracts the cell that the calibration and the benches simulate
-$(extracted): $(schematics) $(layouts)
+# signoff extracts the SKY130 cell that the calibration simulates; SG13G2's extraction would write the same file,
+# so it is left to signoff run
+$(extracted): build/sky130A/spice/resub_subtractor.spice build/sky130A/gds/resub_subtractor.gds
 	signoff extract signoff/pixel_sky130.toml resub_subtractor
 
 build/%/calibration.toml: $(extracted) build/%/timing.toml build/%/bias.toml $(sources)
@@ -59,21 +64,21 @@ tables:
 bdi:
 	$(PYTHON) -m resub bdi --kit sky130A --spec specs/default.toml
 
-size:
-	$(PYTHON) -m resub size --kit sky130A --spec specs/default.toml --work build/sky130A/size_runs
+size: $(foreach kit,$(KITS),size-$(kit))
+
+size-%:
+	$(PYTHON) -m resub size --kit $* --spec specs/default.toml --work build/$*/size_runs
 
 check-guard-ring: $(layouts)
-	@for kit in $(KITS); do \
-		for cell in $(CELLS); do \
-			$(KLAYOUT_PYTHON) checks/guard_ring.py --kit $$kit --cell $$cell build/$$kit/gds/$$cell.gds || exit 1; \
-		done; \
-	done
+	@set -e; $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),\
+		$(KLAYOUT_PYTHON) checks/guard_ring.py --kit $(kit) --cell $(cell) build/$(kit)/gds/$(cell).gds;))
 
 test: all extract
 	$(PYTHON) -m pytest -v tests
 
 signoff: all extract calibrate
 	signoff run signoff/pixel_sky130.toml
+	signoff run signoff/pixel_ihp.toml
 
 clean:
 	rm -rf build

@@ -33,6 +33,10 @@ M2_FINGERS = (2,)
 LOWEST_OVERDRIVE = 0.5
 RATIO_STEPS = (1.1, 1.05, 1.0, 0.95)
 
+# Shapes of more overdrive, tried only when every candidate of the first shapes misses. On SG13G2 the
+# M2 error at the cold corners stays near 4.1 % at the first shapes.
+WIDER_RATIO_STEPS = (0.9, 0.8, 0.7, 0.6)
+
 # M2 sits near the edge of saturation, where the low-V_DS table gives its threshold
 THRESHOLD_VDS = characterise.VDS_V[0]
 SATURATION_VDS = characterise.VDS_V[-1]
@@ -210,14 +214,15 @@ def cell_length(sizes):
     return max(box.x1 - box.x0, box.y1 - box.y0) / 1000
 
 
-def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, cell_limit=CELL_LIMIT):
+def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, cell_limit=CELL_LIMIT,
+               ratio_steps=RATIO_STEPS):
     """Sizes in the order the sizer tries them: shortest M1, the widest M2, the fewest M2 fingers, then the
     fewest M1 fingers, each drawn within the cell limit."""
     guess, area = first_guess(kit_name, isub)
     shortest = min_length(kit_name)
     found = []
     for l1 in (round(shortest + 0.1 * step, 2) for step in range(length_steps)):
-        for ratio2 in (guess * step for step in RATIO_STEPS):
+        for ratio2 in (guess * step for step in ratio_steps):
             for fingers2 in M2_FINGERS:
                 width = math.ceil(math.sqrt(area * ratio2) / fingers2 * 20) / 20
                 m2 = design.Device(width, round(fingers2 * width / ratio2, 2), fingers2)
@@ -235,18 +240,27 @@ def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, cell
 
 def size(kit_name, folder, iref, dv, jobs=7, report=print):
     """Try the candidates in order and return the first that every corner accepts, with its results."""
-    kit = kits.get(kit_name)
-    found = candidates(kit_name, iref)
-    if not found:
-        raise SizingError(f"no candidate on {kit_name} can be drawn within {CELL_LIMIT:g} um")
-    for sizes in found:
-        check_rules(sizes, kit_name)
     tried = []
+    for steps in (RATIO_STEPS, WIDER_RATIO_STEPS):
+        found = candidates(kit_name, iref, ratio_steps=steps)
+        if not found:
+            raise SizingError(f"no candidate on {kit_name} can be drawn within {CELL_LIMIT:g} um")
+        report(f"{len(found)} candidates with M2 at {', '.join(f'{step:g}' for step in steps)} times the first guess")
+        accepted = _first_accepted(kits.get(kit_name), found, folder, iref, dv, jobs, report, tried)
+        if accepted:
+            return accepted
+    raise SizingError(f"no candidate passed at every corner; the last missed {tried[-1][1][0]}")
+
+
+def _first_accepted(kit, found, folder, iref, dv, jobs, report, tried):
+    for sizes in found:
+        check_rules(sizes, kit.name)
     typical = kit.typical()
+    offset = len(tried)
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         # screen a batch at the typical corner in parallel, then take the first that passes to every corner
         for start in range(0, len(found), jobs):
-            batch = list(enumerate(found[start:start + jobs], start))
+            batch = list(enumerate(found[start:start + jobs], start + offset))
             screens = [pool.submit(simulate, kit, typical, sizes, iref, dv, Path(folder) / f"candidate{index}" / typical.name)
                        for index, sizes in batch]
             for (index, sizes), screen in zip(batch, screens):
@@ -263,7 +277,7 @@ def size(kit_name, folder, iref, dv, jobs=7, report=print):
                 tried.append((sizes, misses))
                 if not misses:
                     return sizes, results, tried
-    raise SizingError(f"no candidate passed at every corner; the last missed {tried[-1][1][0]}")
+    return None
 
 
 def describe(device):

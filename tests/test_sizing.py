@@ -142,30 +142,36 @@ def test_bias_below_threshold_fails():
         sizing.figures(values(3.38e-6, 3.18e-6), "design", sizing.both_signs(0.01), vt2=1.5)
 
 
-def test_typical_corner_against_the_square_law(tmp_path):
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+def test_typical_corner_against_the_square_law(kit_name, tmp_path):
     # one simulated point, held against 2 dV / (V_B - V_T2) and against the replica's own current
-    kit = kits.get("sky130A")
-    print("simulating the sized subtractor at tt 27 C")
-    found = sizing.simulate(kit, kit.typical(), SIZES, 3.28e-6, 0.01, tmp_path / "tt")
+    kit = kits.get(kit_name)
+    sizes = design.load_subtractor(ROOT / "design" / kit_name / "subtractor.toml")
+    print(f"simulating the sized subtractor on {kit_name} at tt 27 C")
+    found = sizing.simulate(kit, kit.typical(), sizes, 3.28e-6, 0.01, tmp_path / "tt")
     assert found.isub == pytest.approx(3.28e-6, rel=0.01)
     square_law = 2 * 0.01 / found.overdrive * 100
+    print(f"M2 error {found.m2_error_pct:.2f} %, square law {square_law:.2f} %")
     assert found.m2_error_pct == pytest.approx(square_law, rel=0.2)
     assert found.fault_m2_error_pct > 1.5 * found.m2_error_pct
     assert 0.3 < found.overdrive < 1.0
 
 
-def test_threshold_against_a_lone_device(tmp_path):
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+def test_threshold_against_a_lone_device(kit_name, tmp_path):
     # the bias step's V_T2 must be M2's own: a lone device of M2's size near the same bias reads alike
     from resub import spice
 
-    kit = kits.get("sky130A")
-    found = sizing.simulate(kit, kit.typical(), SIZES, 3.28e-6, 0.01, tmp_path / "cell")
+    kit = kits.get(kit_name)
+    sizes = design.load_subtractor(ROOT / "design" / kit_name / "subtractor.toml")
+    found = sizing.simulate(kit, kit.typical(), sizes, 3.28e-6, 0.01, tmp_path / "cell")
+    probe = f"{kit.probe('xm2')}[vth]"
     deck = "\n".join(["* lone M2", *kit.model_lines(kit.typical()), ".temp 27",
-                      f"xm2 d g 0 0 {kit.nmos} w={SIZES.m2.w} l={SIZES.m2.l}",
-                      f"vd d 0 0.5", f"vg g 0 {found.vb}", ".control", "op",
-                      f"print @m.xm2.{kit.nmos_probe}[vth]", ".endc", ".end", ""])
-    print("simulating a lone M2 at the cell's gate voltage")
-    lone = spice.run(deck, tmp_path / "lone", kit)[f"@m.xm2.{kit.nmos_probe}[vth]"]
+                      f"xm2 d g 0 0 {kit.nmos} w={sizes.m2.w}{kit.unit} l={sizes.m2.l}{kit.unit}",
+                      "vd d 0 0.5", f"vg g 0 {found.vb}", ".control", "op", f"print {probe}", ".endc", ".end", ""])
+    print(f"simulating a lone M2 on {kit_name} at the cell's gate voltage")
+    lone = spice.run(deck, tmp_path / "lone", kit)[probe]
+    print(f"V_T2 {found.vt2:.4f} V from the table, {lone:.4f} V from the lone device")
     assert found.vt2 == pytest.approx(lone, abs=0.03)
 
 
