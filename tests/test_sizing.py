@@ -223,3 +223,38 @@ def test_threshold_outside_the_table_fails():
     kit = kits.get("sky130A")
     with pytest.raises(characterise.TableError):
         sizing.threshold(kit, kit.typical(), design.Device(2.2, 16.5, 1), 3.28e-6)
+
+
+def test_wider_shapes_only_after_the_first_all_miss(monkeypatch):
+    calls = []
+
+    def fake_candidates(kit_name, isub, ratio_steps):
+        calls.append(ratio_steps)
+        return [SIZES]
+
+    def fake_accepted(kit, found, folder, iref, dv, jobs, report, tried):
+        tried.append((SIZES, ["tt_27: M2 error"]))
+        return ("accepted",) if len(calls) == 2 else None
+
+    monkeypatch.setattr(sizing, "candidates", fake_candidates)
+    monkeypatch.setattr(sizing, "_first_accepted", fake_accepted)
+    assert sizing.size("sky130A", "unused", 3.28e-6, 0.01, report=print) == ("accepted",)
+    assert calls == [sizing.RATIO_STEPS, sizing.WIDER_RATIO_STEPS]
+    assert min(sizing.WIDER_RATIO_STEPS) < min(sizing.RATIO_STEPS)
+
+
+def test_every_shape_missing_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "candidates", lambda kit_name, isub, ratio_steps: [SIZES])
+
+    def fake_accepted(kit, found, folder, iref, dv, jobs, report, tried):
+        tried.append((SIZES, ["ff_cold: M2 error 3.69 % over 3.6 %"]))
+
+    monkeypatch.setattr(sizing, "_first_accepted", fake_accepted)
+    with pytest.raises(sizing.SizingError, match="ff_cold: M2 error"):
+        sizing.size("sky130A", "unused", 3.28e-6, 0.01, report=print)
+
+
+def test_no_drawable_candidate_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "candidates", lambda kit_name, isub, ratio_steps: [])
+    with pytest.raises(sizing.SizingError, match="can be drawn"):
+        sizing.size("sky130A", "unused", 3.28e-6, 0.01, report=print)
