@@ -129,7 +129,7 @@ the finding says so and its item stays in ``signoff/pending``.
        auxiliary pair 31.7 times below the main pair's gm, sizes the storage
        capacitor (371 fF) so that its sampled noise times T_INT / (R_det
        C_INT) is 4.5 mV rms at V_INT, and prints it (``tests/test_bdi.py``
-       checks the figure by hand). The figures in the failing case were worked by hand and hold for
+       checks the figure against a hand calculation). The figures in the failing case are hand calculations and hold for
        the architecture as first written.
    * - R2-2
      - VB set to each corner's model threshold plus a fixed overdrive cannot

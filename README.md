@@ -102,7 +102,7 @@ At each corner the calibration takes these steps:
 3. It trims with whole frames at I_s = 0 and I_back = 100 nA, at most four, until V_INT - V_R at the end lies within 2 mV, and fails when the last is still outside. A frame that sagged below 0.65 V has met the subtractor's knee, where the end residual no longer measures the charge, so the drift of its early peaks is used instead. Otherwise the correction is the residual over its sensitivity to the pulse charge, first from the held charges' rise with V_INT and then from the last two frames.
 4. It runs the last frame again at reltol 1e-5, whose residual must lie within 5 mV.
 
-Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a maximum step of 1 us. In a probe of the first 70 periods of the ff_cold frame, run by hand on the deck that `resub calibrate` writes with only its options changed, ngspice's default chgtol of 10 fC and trtol of 7 drifted as if every pulse took 0.296 fC more than the timing's charge, against 0.250 fC at reltol 1e-6 with chgtol 1e-18. The difference would move the end of a frame by about 30 mV. The chosen settings gave 0.253 fC. `build/sky130A/calibration.toml` records these tolerances, the pulse charge of every corner, and digests of the extracted netlist and of the timing file. The digest maps each of Magic's pieces of a net to its net and sorts the elements, because Magic numbers the pieces anew in every extraction. The frame bench fails as stale when either digest differs.
+Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a maximum step of 1 us. In a probe of the first 70 periods of the ff_cold frame, run outside CI on the deck that `resub calibrate` writes with only its options changed, ngspice's default chgtol of 10 fC and trtol of 7 drifted as if every pulse took 0.296 fC more than the timing's charge, against 0.250 fC at reltol 1e-6 with chgtol 1e-18. The difference would move the end of a frame by about 30 mV. The chosen settings gave 0.253 fC. `build/sky130A/calibration.toml` records these tolerances, the pulse charge of every corner, and digests of the extracted netlist and of the timing file. The digest maps each of Magic's pieces of a net to its net and sorts the elements, because Magic numbers the pieces anew in every extraction. The frame bench fails as stale when either digest differs.
 
 The clean CI run of commit de1a30f calibrated the six corners as below. The held charge is the mean of the three levels, the refined one comes from the 100 free-running periods, and the residuals are V_INT - V_R at the end of the last frame.
 
@@ -229,7 +229,7 @@ The frames set the cost, and every one is counted below in CPU-minutes of ngspic
 
 The BDI stage joined later. On the working tree of commit 13338d7 with its layout merged, a whole `signoff run` took 434 s on 8 cores and 54 CPU-minutes, of which the 160 offset samples of `bdi_offset`, the loop and headroom benches and the subtractor's six frames take nearly all. A `signoff run --only faults` alone reruns the whole specification on a clean copy first and took 28 minutes there, so run the faults as part of a whole `signoff run`.
 
-Wire resistance costs little in the operating-point benches. On the clean clone of commit e1598f9, the whole `signoff run` took 14.3 s with `parasitics = "rc"` and 12.0 s with `"c"`, each run once by hand.
+Wire resistance costs little in the operating-point benches. On the clean clone of commit e1598f9, the whole `signoff run` took 14.3 s with `parasitics = "rc"` and 12.0 s with `"c"`, each run once outside CI.
 
 The pixel's frames are not built yet. Its netlist adds the BDI stage, the switches and C_INT to the 43 devices of the subtractor, so one pixel frame is estimated at 1.5 to 2 times a subtractor frame, 4.5 to 7 CPU-minutes. The pixel's calibration, its residual bench and the linearity bench's ten currents at six corners would then take about 420 to 630 CPU-minutes a kit, far over the 120 CPU-minutes that both kits may take on two cores and over the 60 minutes on 8 cores. The frame benches of the pixel therefore need a cheaper frame before they are built, and no row, corner or current is to be cut for it.
 
