@@ -56,11 +56,22 @@ def rows(cell):
     return [channels for _, channels in sorted(found)]
 
 
-@pytest.fixture(scope="module")
-def provisional_cell(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds") / "resub_subtractor.gds"
-    assert draw(SIZES, out) == 0
-    return sg13g2_cases.read_top(out)
+def designed():
+    drawn = design.load_subtractor(SIZES)
+    return {name: (device.w, device.l, device.fingers) for name, device in
+            (("m1", drawn.m1), ("m2", drawn.m2), ("m3", drawn.m3))}
+
+
+@pytest.fixture(scope="module", params=["provisional", "designed"])
+def drawn_cell(request, tmp_path_factory):
+    """The cell drawn from the provisional case and from the committed sizes, with the sizes drawn"""
+    given = PROVISIONAL if request.param == "provisional" else designed()
+    folder = tmp_path_factory.mktemp(request.param)
+    path = folder / "sizes.toml"
+    path.write_text(sg13g2_cases.sizes_text(given))
+    print(f"{request.param}: {given}")
+    assert draw(path, folder / "resub_subtractor.gds") == 0
+    return sg13g2_cases.read_top(folder / "resub_subtractor.gds"), given
 
 
 # primitives
@@ -169,17 +180,19 @@ def test_via1_keeps_its_enclosures():
     assert min(met2.width, met2.height) >= nm(sg13g2.METAL2_WIDTH)
 
 
-def test_labels_use_the_metal_text_purpose(provisional_cell):
-    labels = {label.text: (label.layer, label.texttype) for label in provisional_cell.labels}
+def test_labels_use_the_metal_text_purpose(drawn_cell):
+    cell, _ = drawn_cell
+    labels = {label.text: (label.layer, label.texttype) for label in cell.labels}
     print(labels)
     assert labels == {"OUT": (10, 25), "G1": (10, 25), "G2": (10, 25), "P": (8, 25), "VSS": (8, 25)}
 
 
 # subtractor floorplan
 
-def test_m2_fingers_lie_on_a_diagonal(provisional_cell):
-    upper, lower, switch = rows(provisional_cell)
-    l2 = PROVISIONAL["m2"][1]
+def test_m2_fingers_lie_on_a_diagonal(drawn_cell):
+    cell, given = drawn_cell
+    upper, lower, switch = rows(cell)
+    l2 = given["m2"][1]
     upper_m2 = [index for index, (_, length, _) in enumerate(upper) if length == l2]
     lower_m2 = [index for index, (_, length, _) in enumerate(lower) if length == l2]
     print(f"M2 at channel {upper_m2} of {len(upper)} in row A and {lower_m2} of {len(lower)} in row B")
@@ -187,19 +200,21 @@ def test_m2_fingers_lie_on_a_diagonal(provisional_cell):
     assert upper[upper_m2[0]][0] > lower[lower_m2[0]][0]
 
 
-def test_every_diffusion_ends_in_dummies(provisional_cell):
-    found = rows(provisional_cell)
-    (w1, l1, f1), (w3, l3, f3) = PROVISIONAL["m1"], PROVISIONAL["m3"]
+def test_every_diffusion_ends_in_dummies(drawn_cell):
+    cell, given = drawn_cell
+    found = rows(cell)
+    (w1, l1, f1), (w3, l3, f3) = given["m1"], given["m3"]
     dummy = sg13g2.GATE_LENGTH_HV
     assert len(found) == 3
     for channels in found:
         assert channels[0][1] == channels[-1][1] == dummy
-    assert sum(1 for channels in found[:2] for _, length, _ in channels if length == l1) == f1
+    assert sum(1 for channels in found[:2] for _, length, _ in channels[1:-1] if length == l1) == f1
     assert [length for _, length, _ in found[2][1:-1]] == [l3] * f3
 
 
-def test_the_provisional_cell_fits_the_pitch(provisional_cell):
-    (x0, y0), (x1, y1) = provisional_cell.bounding_box()
+def test_the_cell_fits_the_pitch(drawn_cell):
+    cell, _ = drawn_cell
+    (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"cell {x1 - x0:.3f} um x {y1 - y0:.3f} um")
     assert max(x1 - x0, y1 - y0) <= subtractor_sg13g2.LONGEST_SIDE
 
@@ -267,7 +282,7 @@ def test_the_sky130_cell_is_unchanged(tmp_path, key):
 
 
 def test_schematic_carries_the_dummies_in_microns():
-    text = netlist.render_subtractor(kits.get("ihp-sg13g2"), design.load_subtractor(SIZES))
+    text = netlist.render_subtractor(kits.get("ihp-sg13g2"), sg13g2_cases.sizes(PROVISIONAL))
     assert "XD_5 VSS VSS VSS VSS sg13_hv_nmos w=1.0u l=0.45u" in text
     assert text.count("XD_") == 6 and text.count("XM1_") == 40
 
