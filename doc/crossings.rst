@@ -43,6 +43,42 @@ prediction by less than 0.15 %. The cell holds no passive device, so the
 passive crossing is left to the pixel, whose C_INT and column load are not
 built yet.
 
+SG13G2 subtractor
+-----------------
+
+The runs below were made on 2026-12-23 with ``signoff sim
+signoff/pixel_ihp.toml BENCH --corner CORNER --at vdd=2.97`` on the extracted
+SG13G2 ``resub_subtractor`` of commit b9983ce (M1 at 9 x 0.8/0.45 um over M2
+at 2 x 0.8/10.8 um, extracted with wire resistance). The supply reaches the
+gates of M3 and of the replica's switch, as on SKY130.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - M2 error
+     - M1 error
+     - Prediction
+     - I_sub change over V_INT
+   * - ff_hot
+     - 2.97 V
+     - 2.53 %
+     - 0.08 %
+     - -2.0 %
+     - 0.35 %
+   * - ss_cold
+     - 2.97 V
+     - 3.20 %
+     - 0.05 %
+     - -12.1 %
+     - 0.16 %
+
+Every figure meets its row. The same benches at 3.3 V, run with ``signoff
+sim`` at the same two corners, differ by less than 0.01 % in the errors and
+the I_sub change and by less than 0.1 % in the prediction. The cell holds no
+passive device, so the passive crossing is left to the pixel.
+
 BDI stage
 ---------
 

@@ -32,17 +32,29 @@ The benches `isub_gate` and `isub_vint` run as signoff commands (`benches/subtra
 
 These figures come from `signoff run signoff/pixel_sky130.toml` in the clean CI run of commit de1a30f, on the sizes of the last `make size`, with 46.8 fF and 1,284 resistors of extracted wiring. `subtractor_frame` runs a whole frame at I_s = 0 and I_back = 100 nA with the corner's calibrated timing on the extracted subtractor, a 2 pF bench capacitor and an ideal current source, and prints V_INT - V_R at its end and the least and greatest V_INT. Over the six corners the least V_INT was 0.662 V to 0.665 V and the greatest 0.746 V to 0.749 V. The specification's own `residual` row waits for the pixel. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The M2 fault's build remakes the bias alone (`make -B bias`), because the subtractor benches read nothing else that the sizes set. The replica and the bias file then carry the fourfold M2, while the drawn and extracted cell keeps its sized M2.
 
+`signoff run signoff/pixel_ihp.toml` holds the SG13G2 subtractor to the same rows. Its benches read `build/ihp-sg13g2/bias.toml` and load the kit's corner libraries, with res, cap and hbt at wcs for the ss corners and at bcs for the ff corners, as the locked limits give them.
+
+| row | limit | worst of the six corners on SG13G2 |
+|---|---|---|
+| isub_gate_m2 | at most 4.0 % | 3.44 % at ff_cold |
+| isub_gate_m1 | at most 4.0 % | 0.12 % at ss_hot |
+| isub_prediction | within 25 % | -14.0 % at ff_cold |
+| isub_vint | at most 1.0 % | 0.52 % at ss_hot |
+| isub_replica (project row) | 3.2 uA to 3.36 uA | 3.279 uA at ss_hot |
+
+These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree of commit b9983ce, run on 2026-12-23 with 29.3 fF and 127 resistors of extracted wiring. Its three faults were caught: the fourfold M2 by `isub_gate_m2` at all 12 points (4.31 % to 6.40 %), the M3 short by LVS, and the deleted guard ring by the guard-ring check. The pixel's rows (bsnu, residual, linearity, width and height) wait for the pixel, so the run ends in SIGNOFF FAIL on the rows that `signoff/pending` lists. At the typical corner the simulated M2 error of 2.81 % lies within 7 % of the square law's 2 dV / (V_B - V_T2) = 2.64 %, and the table's V_T2 of 0.5628 V is within 6 mV of a lone M2's 0.5681 V at the cell's gate voltage (`tests/test_sizing.py`).
+
 ## Flow
 
 | step | command | output |
 |---|---|---|
 | characterise the four devices (result committed) | `make tables` | `tables/KIT/DEVICE_CORNER.csv`, `tables/KIT/mismatch.csv` |
-| size the subtractor (result committed) | `make size` | `design/sky130A/subtractor.toml` |
+| size the subtractor on both kits (result committed) | `make size` | `design/sky130A/subtractor.toml`, `design/ihp-sg13g2/subtractor.toml` |
 | size the BDI stage (result committed) | `make bdi` | `design/sky130A/bdi.toml` |
 | BDI benches on its schematic | `resub bdi-bench --kit sky130A` | printed |
-| schematic | `make schematics` | `build/sky130A/spice/resub_subtractor.spice` |
-| layouts | `make layouts` | `build/sky130A/gds/resub_subtractor.gds`, `build/sky130A/gds/resub_bdi.gds` |
-| replica bias per corner | `make bias` | `build/sky130A/bias.toml` |
+| schematics | `make schematics` | `build/KIT/spice/resub_subtractor.spice`, `build/sky130A/spice/resub_bdi.spice` |
+| layouts | `make layouts` | `build/KIT/gds/resub_subtractor.gds`, `build/sky130A/gds/resub_bdi.gds` |
+| replica bias per corner | `make bias` | `build/KIT/bias.toml` |
 | pulse timing | `make timing` | `build/sky130A/timing.toml`, `build/sky130A/pulses_NNna.spice` |
 | extraction by signoff | `make extract` | `build/extracted/resub_subtractor.spice` |
 | pulse-charge calibration per corner | `make calibrate` | `build/sky130A/calibration.toml` |
@@ -59,7 +71,9 @@ The sizer reads the devices from the characterisation tables. Its first guess of
 | prediction 2 dV / (V_B - V_T2) against that error, each sign on its own | within 15 % |
 | I_sub change from 0.65 V to 2.0 V on V_INT | at most 0.8 % |
 
-V_T2 in the prediction and in the bias file is the model's threshold of M2 at its current density and V_DS = 0.3 V, read from the table of the corner. M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file, together with the M2 error of the same cell with a fourfold M2, rebiased by its own replica. That figure is printed for information and is no bar, because no size is chosen so that the planted fault gets caught. `make size` took 4.5 minutes on 8 cores and accepted the 478th candidate, M1 at 34 x 1.15/0.7 um over M2 at 2 x 1.15/11.29 um, with M3 at 1.15/0.5 um.
+V_T2 in the prediction and in the bias file is the model's threshold of M2 at its current density and V_DS = 0.3 V, read from the table of the corner. M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file, together with the M2 error of the same cell with a fourfold M2, rebiased by its own replica. That figure is printed for information and is no bar, because no size is chosen so that the planted fault gets caught. On SKY130, `make size-sky130A` took 4.5 minutes on 8 cores and accepted the 478th candidate, M1 at 34 x 1.15/0.7 um over M2 at 2 x 1.15/11.29 um, with M3 at 1.15/0.5 um.
+
+On SG13G2 all 1,004 candidates of the first four shapes missed, each with an M2 error of 3.60 % to 4.22 % at tt 27 C or a cold corner. The sizer then tries M2 at 0.9, 0.8, 0.7 and 0.6 times the first guess, whose higher overdrive lowers the error. `make size-ihp-sg13g2`, run with `--jobs 5` on 8 cores on 2026-12-23, took 59 minutes and accepted the 1,189th candidate, the first at 0.6 times: M1 at 9 x 0.8/0.45 um over M2 at 2 x 0.8/10.8 um, with M3 at 0.8/0.45 um. Its M2 error is 3.44 % at ff_cold, the worst of the seven corners, and the fourfold M2 gives 3.89 % to 6.06 %.
 
 ## Characterisation
 
@@ -185,7 +199,7 @@ The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_
 
 `make layouts` draws `resub_subtractor` with the project's own SKY130 primitives (`resub/layout/sky130.py`), whose rule values carry the names of the kit's rules. M1 and M2 share two stacked diffusion rows, so their finger widths are equal. Row A holds half of M1's fingers (the larger half for an odd count) and one finger of M2 at its right end; row B below it holds M2's other finger at its left end and the rest of M1, so the two M2 fingers sit on a diagonal with M1 between them. The generator draws M2 only as these two fingers. M3 has a diffusion of its own under row B's M2 finger, its Y strips continuing row B's. Every diffusion, M3's included, has a dummy gate at each end held off on VSS, and the schematic carries the same dummies. G1 and G2 run on metal 2 above row A and below row B and are joined past the rows' right ends. OUT, X and Y run on metal 2 in the channel between the rows, where row B's wiring mirrors row A's about the Y bus. The VSS line with its substrate taps runs along the bottom, and a closed p+ guard ring tied to VSS surrounds the cell. The generator refuses a cell over 45 um on its longer side. For the sizes in `design/sky130A/subtractor.toml` the bounding box of the cell is 33.69 um x 12.84 um, and `signoff run` gives 432.4 um2 as its LVS area figure.
 
-On SG13G2, `python3 -m resub.layout --kit ihp-sg13g2 --cell resub_subtractor` draws the same floorplan with the project's own primitives in `resub/layout/sg13g2.py`, whose rule values carry the names of the kit's rules (Act, Gat, Cnt, M1, V1, M2, pSD and TGO). The devices are sg13_hv_nmos, with ThickGateOx over every activ and dummies of 0.45 um (Gat.a3), and the schematic is written from `resub/templates/ihp-sg13g2/resub_subtractor.spice.j2` with its sizes in um (`w=1.0u l=0.6u`). The floorplan differs from SKY130's in three places. The dummies are tied through a poly bar out to the VSS drops, because the kit has no local interconnect. Row B's M2 is contacted near its right end, so that M3 fits beside the contact even for a short M2. The substrate ties and the guard ring carry pSD, which must stay 0.40 um from every gate (pSD.j1). Port names lie on the metal's text purpose (Metal1 8/25, Metal2 10/25). For the provisional sizes in `design/ihp-sg13g2/subtractor.toml` (M1 40 x 1.0/0.6 um, M2 2 x 1.0/8.2 um, M3 1.0/0.45 um), the cell is 33.52 um x 12.43 um. `signoff run signoff/pixel_ihp.toml --only drc,lvs,pex`, run on the tree of commit b700883, found no DRC violation and matched 49 devices and 5 ports in LVS. It gave 416.4 um2 as the LVS area figure, and extraction with wire resistance (`parasitics = "rc"`) gave 60.78 fF and 296 resistors of wiring. The SG13G2 configuration has no benches, spec rows or faults yet, so a full `signoff run` of it fails on the limits file's rows.
+On SG13G2, `python3 -m resub.layout --kit ihp-sg13g2 --cell resub_subtractor` draws the same floorplan with the project's own primitives in `resub/layout/sg13g2.py`, whose rule values carry the names of the kit's rules (Act, Gat, Cnt, M1, V1, M2, pSD and TGO). The devices are sg13_hv_nmos, with ThickGateOx over every activ and dummies of 0.45 um (Gat.a3), and the schematic is written from `resub/templates/ihp-sg13g2/resub_subtractor.spice.j2` with its sizes in um (`w=1.0u l=0.6u`). The floorplan differs from SKY130's in three places. The dummies are tied through a poly bar out to the VSS drops, because the kit has no local interconnect. Row B's M2 is contacted near its right end, so that M3 fits beside the contact even for a short M2. The substrate ties and the guard ring carry pSD, which must stay 0.40 um from every gate (pSD.j1). Port names lie on the metal's text purpose (Metal1 8/25, Metal2 10/25). For the sizes in `design/ihp-sg13g2/subtractor.toml` (M1 9 x 0.8/0.45 um, M2 2 x 0.8/10.8 um, M3 0.8/0.45 um) the cell is 20.67 um x 11.83 um. In the `signoff run signoff/pixel_ihp.toml` of commit b9983ce it had no DRC violation, matched 18 devices and 5 ports in LVS, and gave 244.4 um2 as the LVS area figure. `tests/test_layout_sg13g2.py` checks the floorplan on the committed sizes and on the earlier provisional ones (M1 40 x 1.0/0.6 um, M2 2 x 1.0/8.2 um), and runs the provisional cell and a wider one (M1 24 x 1.5/0.8 um, M2 2 x 1.5/12 um) through DRC and LVS.
 
 The primitives for the BDI stage are drawn but not yet used by a cell. `pmos_row` draws thick-oxide PMOS fingers (pfet_g5v0d10v5) like `nmos_row`, in a p+ diffusion that an n-well encloses by 0.33 um (hvdifftap.17). The thick-oxide marker covers exactly the well, because an HV n-well must lie wholly inside it (hvnwell.9). `nwell_tap` draws a contacted n+ tap or tap row in a well of its own, and `nwell_ring` a closed n+ ring whose well covers everything inside it. A row's well and its tap's well merge when the tap lies within 0.66 um of the diffusion. Give both the same length, or draw one well over both with `nwell`, so that the merged well has no notch. Magic holds every p+ diffusion within 15 um of an n-tap contact in the same well (LU.3). `via2` and `via3` draw a lone via with pads that meet the metal area rules, and `mim_unit` draws one sky130_fd_pr__cap_mim_m3_1 with a metal 3 bottom plate 0.14 um beyond the capm top plate, which is filled with via3 up to a metal 4 plate of the same size.
 
@@ -235,4 +249,4 @@ The pixel's frames are not built yet. Its netlist adds the BDI stage, the switch
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor and the whole pixel are not built yet, and the BDI stage is drawn and signed off on its own rows but still too large for the pitch.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The whole pixel is not built yet on either kit, nor the BDI stage on SG13G2, and the SKY130 BDI stage is drawn and signed off on its own rows but still too large for the pitch.
