@@ -311,7 +311,7 @@ def mim_side(capacitance, density=MIM_DENSITY, shrink=0.15):
 
 
 def render(kit, sizes):
-    # the fingers and the row-end dummies follow the layout's floorplan
+    # the fingers, the halves and the dummies follow the layout's floorplan
     from resub import netlist
     from resub.layout import bdi as floorplan, sky130
 
@@ -320,8 +320,8 @@ def render(kit, sizes):
     except sky130.LayoutError as error:
         raise SizingError(f"resub_bdi: {error}") from None
     return netlist.environment().get_template(f"{kit.name}/resub_bdi.spice.j2").render(
-        kit=kit.name, pmos=kit.pmos, nmos=kit.nmos, mim=kit.mim, fingers=fingers, dummies=dummies,
-        dummy_length=sky130.GATE_LENGTH_HV, **sizes)
+        kit=kit.name, pmos=kit.pmos, nmos=kit.nmos, mim=floorplan.MIM_MODEL, fingers=fingers,
+        series=floorplan.series_nets(), dummies=dummies, dummy_length=sky130.GATE_LENGTH_HV, **sizes)
 
 
 def cascode_bias(kit, corner, sizes):

@@ -1,6 +1,6 @@
 """resub_bdi drawn on SKY130"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from resub import bdi
 from resub.layout import sky130, subtractor
@@ -9,6 +9,7 @@ from resub.layout.sky130 import Box, Gate, down, nm, up
 CELL = "resub_bdi"
 PORTS = ["DET", "VINT", "VREF", "VAZR", "AZ", "AZB", "VBP", "VBPC", "VBNC", "OUT", "GINT", "CAZ", "VDD", "VSS"]
 LONGEST_SIDE = 50.0
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_2"
 
 # every transistor: type, drain, gate, source, bulk and its entry in the sizes
 DEVICES = {
@@ -29,52 +30,116 @@ DEVICES = {
     "XS2": ("n", "OUT", "AZ", "CAZ", "VSS", "switch"),
 }
 
-# widest finger of each sizes entry; the input pair is split into an even count for its ABBA rows
-FINGER_LIMIT = {"pair": 12.5}
+# The matched pairs of long devices are each drawn as two series halves of half the length, the first from the
+# drain to a middle net, so that the four halves of a pair can be placed about one centroid.
+SERIES = ("XMC1", "XMB1", "XMC2", "XMB2", "XA1", "XA2")
+
+# widest finger of each sizes entry; the input pair is split into an even count for its ABBA row
+FINGER_LIMIT = {"pair": 12.5, "m_int": 12.6}
 DEFAULT_FINGER_LIMIT = 5.0
 MOST_FINGERS = 40
 
-# Bands of rows, top to bottom, each a list of segments: the devices of one diffusion and its first strip.
-# The pair's segment is expanded into ABBA fingers.
-BANDS = [
-    [("XMT", "S"), ("XMTA", "SA"), ("XS1", "DET"), ("XMP1", "P1"), ("XMP2", "P2")],
-    [("PAIR", "P1")],
-    [(("XA1", "XA2"), "DIODE")],
-    [("XMINT", "VINT")],
-    [(("XMB1", "XMB2"), "N1"), ("XS2", "OUT")],
-    [("XMC1", "DIODE"), ("XMC2", "N2")],
-]
-
-# bands of the loads and of their cascodes, the first moved right onto the second's axis
-MIRRORED = (4, 5)
-
-# routing pitches and clearances
+# routing: metal 2 tracks in the channels between rows, joined across rows by metal 3 verticals at the right
 STRIP_MET1 = subtractor.STRIP_MET1
 GATE_MET1 = subtractor.GATE_MET1
 BUS_WIDTH = 0.26
-BUS_PITCH = 0.46
-BUS_CLEARANCE = 0.30
+BUS_PITCH = 0.40
+GROUP_PITCH = 0.46
+BUS_CLEARANCE = 0.10
+BUS_GAP = 0.20
 VERTICAL_WIDTH = 0.33
 VERTICAL_PITCH = 0.66
-SEGMENT_GAP = 1.2
-WELL_SPACE = 2.0
-NMOS_SPACE = 1.6
 RING_WIDTH = sky130.TAP_WIDTH
-MIM_GAP = 1.3
 
-# Magic keeps unrelated metal 3 1.34 um from a capm (capm.11), beyond the deck's 1.2 um to the bottom plate
-MIM_CLEARANCE = 1.45
+# A riser coming down and one going up closer than this must end on tracks in that order.
+RISER_SEPARATION = 0.42
+
+# spacing between segments of one row, and from a diffusion to a tap beside it (diff/tap.3)
+SEGMENT_GAP = 1.2
+TAP_GAP = 0.27
+WELL_ENCLOSURE = sky130.PDIFF_NWELL_ENCLOSURE_HV
+WELL_SPACE = 2.0
+
+# The cascode pair's second row sits this far right of its first, so that no riser of one row meets a riser of
+# the other in their shared channel. Each matched pair keeps one half in each row, so its centroids still agree.
+CROSS_SHIFT = 2.0
 
 # Magic keeps a poly contact 0.235 um from p+ diffusion (licon.9 with psdm.5a), over the NMOS contact gap
 PMOS_CONTACT_GAP = 0.24
 
+# MIM capacitors over the rows: spacing between their plates, which metal 5 sets (m5.2)
+MIM_GAP = 1.6
+MIM_MARGIN = 1.0
+
+# spacing rules between the devices of two rows, from each row's drawn layers
+ROW_RULES = [
+    (sky130.NWELL, sky130.NWELL, WELL_SPACE),
+    (sky130.NWELL, sky130.HVNTM, 0.34 - sky130.HVNTM_ENCLOSURE),
+    (sky130.HVNTM, sky130.NWELL, 0.34 - sky130.HVNTM_ENCLOSURE),
+    (sky130.HVNTM, sky130.HVNTM, sky130.HVNTM_SPACE),
+    (sky130.DIFF, sky130.DIFF, 0.30),
+    (sky130.TAP, sky130.DIFF, TAP_GAP),
+    (sky130.DIFF, sky130.TAP, TAP_GAP),
+    (sky130.TAP, sky130.TAP, TAP_GAP),
+    (sky130.POLY, sky130.POLY, sky130.POLY_SPACE),
+    (sky130.NPC, sky130.NPC, sky130.NPC_SPACE),
+    (sky130.LI, sky130.LI, sky130.LI_SPACE),
+    (sky130.MET1, sky130.MET1, sky130.MET1_SPACE),
+    (sky130.NSDM, sky130.NSDM, sky130.IMPLANT_SPACE),
+    (sky130.PSDM, sky130.PSDM, sky130.IMPLANT_SPACE),
+    (sky130.NSDM, sky130.PSDM, 0.0),
+    (sky130.PSDM, sky130.NSDM, 0.0),
+]
+
+
+@dataclass(frozen=True)
+class Unit:
+    device: str
+    half: int
+    gate: str
+    length: float
+
 
 @dataclass(frozen=True)
 class Segment:
-    devices: list
+    units: list
     strips: list
     width: float
-    well: str
+    well: str = None
+    tap_strip: bool = False
+
+
+@dataclass(frozen=True)
+class Row:
+    segments: list
+    upward: bool
+    taps: str = ""
+    align: str = "left"
+    shift: float = 0.0
+
+
+@dataclass(frozen=True)
+class Dummy:
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    kind: str
+    width: float
+
+
+DUMMY = ("dummy", None, None)
+
+
+def middle(device):
+    return f"{device[1:]}_MID"
+
+
+def terminals(device, half):
+    _, drain, _, source, _, _ = DEVICES[device]
+    if half is None:
+        return drain, source
+    return (drain, middle(device)) if half == 0 else (middle(device), source)
 
 
 def finger_count(entry, width):
@@ -94,97 +159,151 @@ def finger_count(entry, width):
 
 
 def fingers(sizes):
-    """Count and finger width of every transistor"""
+    """Count and finger width of every transistor; a device in halves counts as one finger of its full width"""
     found = {}
-    for name, (_, _, _, _, _, entry) in DEVICES.items():
+    for name, (*_, entry) in DEVICES.items():
+        if name in SERIES:
+            nm(sizes[entry]["w"])
+            nm(sizes[entry]["l"] / 2)
+            found[name] = (1, sizes[entry]["w"])
+            continue
         count = finger_count(entry, sizes[entry]["w"])
         found[name] = (count, round(sizes[entry]["w"] / count, 6))
     return found
 
 
-def other(device, net):
-    drain, source = DEVICES[device][1], DEVICES[device][3]
-    return source if net == drain else drain
+def chain(sizes, items, width, well=None, tap_strip=False):
+    """A diffusion of units left to right, each item a device, its half (None for a finger) and the net on its
+    left, or DUMMY, which takes the nets of its neighbours; a shorted dummy closes each end.
+    """
+    kind = DEVICES[next(item[0] for item in items if item[0] != "dummy")][0]
+    dummy_gate = "VSS" if kind == "n" else well
+    dummy = Unit("dummy", None, dummy_gate, sky130.GATE_LENGTH_HV)
+    real = [item for item in items if item[0] != "dummy"]
+    units, strips = [dummy], [real[0][2], real[0][2]]
+    for index, (device, half, left) in enumerate(items):
+        if device == "dummy":
+            following = next((item for item in items[index + 1:] if item[0] != "dummy"), None)
+            if following is None:
+                raise sky130.LayoutError("a dummy between units needs a unit after it")
+            units.append(dummy)
+            strips.append(following[2])
+            continue
+        ends = terminals(device, half)
+        if left not in ends:
+            raise sky130.LayoutError(f"{device} has no terminal {left}")
+        if strips[-1] != left:
+            raise sky130.LayoutError(f"{device} meets {strips[-1]} on its left, not {left}; put a dummy between")
+        entry = DEVICES[device][5]
+        length = sizes[entry]["l"] / (2 if half is not None else 1)
+        units.append(Unit(device, half, DEVICES[device][2], length))
+        strips.append(ends[1] if left == ends[0] else ends[0])
+    units.append(dummy)
+    strips.append(strips[-1])
+    return Segment(units, strips, width, well, tap_strip)
 
 
-def segment(order, first, width):
-    """A diffusion of fingers with a shorted dummy at each end, its dummy gates on the bulk of its devices"""
-    nets = [first]
-    for device in order:
-        nets.append(other(device, nets[-1]))
-    kind, bulk = DEVICES[order[0]][0], DEVICES[order[0]][4]
-    dummy_gate = "VSS" if kind == "n" else bulk
-    return Segment(["dummy", *order, "dummy"], [nets[0], *nets, nets[-1]], width,
-                   None if kind == "n" else bulk), dummy_gate
+def fingers_in_turn(devices, first):
+    """Items for fingers side by side, each sharing its left strip with the finger before it"""
+    items, left = [], first
+    for device in devices:
+        ends = terminals(device, None)
+        if left not in ends:
+            raise sky130.LayoutError(f"{device} has no terminal {left}")
+        items.append((device, None, left))
+        left = ends[1] if left == ends[0] else ends[0]
+    return items
+
+
+def run(sizes, counts, device, first, **options):
+    """Every finger of one device in one diffusion, the strips alternating from the first net"""
+    count, width = counts[device]
+    return chain(sizes, fingers_in_turn([device] * count, first), width, **options)
 
 
 def plan(sizes):
-    """Segments of every band and the dummies they carry"""
+    """Rows top to bottom, each with its segments left to right"""
     counts = fingers(sizes)
-    bands = []
-    for band in BANDS:
-        drawn = []
-        for devices, first in band:
-            if devices == "PAIR":
-                halves = counts["XM1"][0] // 2
-                order = ["XM1", "XM2", "XM2", "XM1"] * halves
-                width = counts["XM1"][1]
-            else:
-                names = devices if isinstance(devices, tuple) else (devices,)
-                widths = {counts[name][1] for name in names}
-                if len(widths) > 1:
-                    raise sky130.LayoutError(f"{' and '.join(names)} share a diffusion, so their finger widths "
-                                             f"must agree, not {sorted(widths)}")
-                order = [name for name in names for _ in range(counts[name][0])]
-                width = widths.pop()
-            drawn.append(segment(order, first, width))
-        bands.append(drawn)
-    return bands
 
+    # tail, auxiliary tail, switch to VREF and cascodes, with n-well taps between them
+    top = [run(sizes, counts, "XMT", "VDD", well="VDD"), run(sizes, counts, "XMTA", "VDD", well="VDD"),
+           run(sizes, counts, "XS1", "DET", well="VDD"), run(sizes, counts, "XMP1", "P1", well="VDD"),
+           run(sizes, counts, "XMP2", "P2", well="VDD")]
 
-@dataclass(frozen=True)
-class Dummy:
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    kind: str
-    width: float
+    # input pair in ABBA order, and M_INT in its own well
+    order = ["XM1", "XM2", "XM2", "XM1"] * (counts["XM1"][0] // 2)
+    pair = chain(sizes, fingers_in_turn(order, "P1"), counts["XM1"][1], well="S", tap_strip=True)
+    injection = run(sizes, counts, "XMINT", "DET", well="DET")
+
+    # auxiliary pair in one row, A1 A2 A2 A1
+    aux = chain(sizes, [("XA1", 0, middle("XA1")), DUMMY, ("XA2", 0, "OUT"), ("XA2", 1, middle("XA2")), DUMMY,
+                        ("XA1", 1, "SA")], sizes["aux"]["w"], well="SA", tap_strip=True)
+
+    # Cascodes and loads as a cross-quad over two rows, C1 B1 B2 C2 over C2 B2 B1 C1, with the switch to CAZ at
+    # the end of the first row on the output's strip.
+    if sizes["switch"]["w"] != sizes["load"]["w"]:
+        raise sky130.LayoutError("the switch to CAZ shares the loads' diffusion, so its width must be theirs")
+    upper = chain(sizes, [("XMC1", 1, middle("XMC1")), ("XMB1", 0, "N1"), DUMMY, ("XMB2", 1, middle("XMB2")),
+                          DUMMY, ("XMC2", 0, middle("XMC2")), ("XS2", None, "OUT")], sizes["load"]["w"])
+    lower = chain(sizes, [("XMC2", 1, middle("XMC2")), ("XMB2", 0, "N2"), DUMMY, ("XMB1", 1, middle("XMB1")),
+                          DUMMY, ("XMC1", 0, middle("XMC1"))], sizes["load"]["w"])
+    return [Row(top, True, taps="columns", align="right"), Row([pair, injection], False, taps="column"),
+            Row([aux], True), Row([upper], True), Row([lower], False, shift=CROSS_SHIFT)]
 
 
 def dummies(sizes):
     found = []
-    for band in plan(sizes):
-        for row, gate in band:
-            kind = "p" if row.well else "n"
-            for index in (0, len(row.devices) - 1):
-                found.append(Dummy(row.strips[index], gate, row.strips[index + 1], row.well or "VSS", kind,
-                                   row.width))
+    for row in plan(sizes):
+        for segment in row.segments:
+            kind = "p" if segment.well else "n"
+            for index, unit in enumerate(segment.units):
+                if unit.device == "dummy":
+                    found.append(Dummy(segment.strips[index], unit.gate, segment.strips[index + 1],
+                                       segment.well or "VSS", kind, segment.width))
     return found
 
 
-def gate_length(sizes, device):
-    if device == "dummy":
-        return nm(sky130.GATE_LENGTH_HV)
-    return nm(sizes[DEVICES[device][5]]["l"])
+def series_nets():
+    return {name: middle(name) for name in SERIES}
 
 
-class Shift:
-    """A canvas seen moved up by dy"""
+class View:
+    """A canvas seen moved by dx and dy, and upside down about dy for a row whose gates face down"""
 
-    def __init__(self, canvas, dy):
-        self.canvas, self.dy = canvas, dy
+    def __init__(self, canvas, dx=0, dy=0, flip=False):
+        self.canvas, self.dx, self.dy, self.flip = canvas, dx, dy, flip
 
     def real(self, box):
-        return Box(box.x0, box.y0 + self.dy, box.x1, box.y1 + self.dy)
+        if self.flip:
+            return Box(box.x0 + self.dx, self.dy - box.y1, box.x1 + self.dx, self.dy - box.y0)
+        return Box(box.x0 + self.dx, box.y0 + self.dy, box.x1 + self.dx, box.y1 + self.dy)
+
+    def real_y(self, y):
+        return self.dy - y if self.flip else self.dy + y
 
     def rect(self, layer, box):
         self.canvas.rect(layer, self.real(box))
         return box
 
 
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    x: int
+    y: int
+    width: int
+    gate_side: bool
+
+
+@dataclass
+class Drawn:
+    pins: list
+    width: int
+
+
 def well_tap(canvas, box, link_x):
-    """n+ tap strip contacted to li along its length and to metal 1 at link_x only, so that gate risers pass over"""
+    """n+ tap strip contacted to li along its length and to metal 1 at link_x only, so that risers pass over"""
     tap = canvas.rect(sky130.TAP, box)
     canvas.rect(sky130.NSDM, tap.grow(nm(sky130.IMPLANT_ENCLOSURE)))
     licons = sky130.cuts(canvas, sky130.LICON, tap.grow(-nm(sky130.LICON_TAP_ENCLOSURE)), nm(sky130.LICON_SIZE),
@@ -195,282 +314,362 @@ def well_tap(canvas, box, link_x):
                                         tap.cy - size // 2 + size))
 
 
+def tap_column(canvas, box):
+    """Contacted n+ tap column beside a row, inside the row's well"""
+    tap = canvas.rect(sky130.TAP, box)
+    canvas.rect(sky130.NSDM, tap.grow(nm(sky130.IMPLANT_ENCLOSURE)))
+    return tap, sky130.tap_contacts(canvas, tap)
+
+
+def draw_row(canvas, sizes, row):
+    """Draw a row with its diffusions at y = 0 and its gates contacted above; returns its pins"""
+    size = nm(sky130.LICON_SIZE)
+    tap_width, tap_gap = nm(sky130.TAP_WIDTH), nm(TAP_GAP)
+    well_room = nm(WELL_SPACE) + 2 * nm(WELL_ENCLOSURE)
+
+    # lay the segments left to right
+    x = tap_width + tap_gap if row.taps == "columns" else 0
+    placed = []
+    for index, segment in enumerate(row.segments):
+        if index:
+            if row.segments[index - 1].well != segment.well:
+                x += well_room + (tap_width + tap_gap if row.taps == "column" else 0)
+            else:
+                x += nm(SEGMENT_GAP)
+        gates = [Gate(nm(round(unit.length, 6)), unit.gate) for unit in segment.units]
+        draw = sky130.pmos_row if segment.well else sky130.nmos_row
+        placed.append((segment, draw(canvas, x, 0, nm(segment.width), gates, segment.strips, nm(STRIP_MET1))))
+        x = placed[-1][1].diffusion.x1
+    width = x + (tap_width + tap_gap if row.taps == "columns" else 0)
+
+    # contact every gate above its row
+    pins = []
+    for segment, drawing in placed:
+        gap = subtractor.contact_gap(drawing.diffusion.height)
+        if segment.well:
+            gap = max(gap, nm(PMOS_CONTACT_GAP))
+        pads = subtractor.gate_contacts(canvas, drawing, range(len(drawing.gates)), drawing.diffusion.y1 + gap)
+        for net, boxes in pads.items():
+            pins += [Pin(net, box.cx, box.y1, nm(GATE_MET1), True) for box in boxes]
+
+    # find the tap columns: between and beside the top row's segments, and left of M_INT
+    columns = []
+    if row.taps == "columns":
+        edges = [placed[0][1].diffusion.x0 - tap_gap - tap_width]
+        edges += [(left.diffusion.x1 + right.diffusion.x0 - tap_width) // 2
+                  for (_, left), (_, right) in zip(placed, placed[1:])]
+        edges.append(placed[-1][1].diffusion.x1 + tap_gap)
+        height = max(drawing.diffusion.height for _, drawing in placed)
+        columns = [(row.segments[0].well, Box(down(edge), 0, down(edge) + tap_width, height)) for edge in edges]
+    elif row.taps == "column":
+        segment, drawing = placed[-1]
+        columns = [(segment.well, Box(drawing.diffusion.x0 - tap_gap - tap_width, 0, drawing.diffusion.x0 - tap_gap,
+                                      drawing.diffusion.height))]
+    stacks = []
+    for net, box in columns:
+        tap, stack = tap_column(canvas, box)
+        stacks.append((net, tap, stack))
+        pins.append(Pin(net, stack.met1.cx, stack.met1.y1, nm(GATE_MET1), True))
+
+    # Join the strips across every shorted dummy with metal 1, tie an end strip on a tap's net to the tap beside
+    # it with li, and bring one strip of each other run down.
+    half = nm(STRIP_MET1) // 2
+    for segment, drawing in placed:
+        runs = [[0]]
+        for index, unit in enumerate(segment.units):
+            if unit.device == "dummy" and segment.strips[index] == segment.strips[index + 1]:
+                runs[-1].append(index + 1)
+                left, right = drawing.strips[index].contacts.met1, drawing.strips[index + 1].contacts.met1
+                canvas.rect(sky130.MET1, Box(left.x0, left.cy - half, right.x1, left.cy - half + nm(STRIP_MET1)))
+            else:
+                runs.append([index + 1])
+        for strips in runs:
+            tied = False
+            for end in (0, len(segment.strips) - 1):
+                if end not in strips:
+                    continue
+                li = drawing.strips[end].contacts.li
+                for net, tap, stack in stacks:
+                    if net == segment.strips[end] and min(abs(tap.x1 - li.x0), abs(li.x1 - tap.x0)) < nm(1.0):
+                        low, high = sorted((li.cx, stack.li.cx))
+                        y = min(li.cy, stack.li.cy)
+                        canvas.rect(sky130.LI, Box(low, y - size // 2, high, y - size // 2 + size))
+                        tied = True
+            if not tied:
+                inner = strips[-1] if strips[0] == 0 else strips[0]
+                met1 = drawing.strips[inner].contacts.met1
+                pins.append(Pin(segment.strips[inner], met1.cx, met1.y0, nm(STRIP_MET1), False))
+
+    # run a tap along the strip side of the rows that ask, linked under a riser of the well's net
+    taps = [(net, tap) for net, tap, _ in stacks]
+    for segment, drawing in placed:
+        if segment.tap_strip:
+            link = next((pin.x for pin in pins if not pin.gate_side and pin.net == segment.well
+                         and drawing.diffusion.x0 <= pin.x <= drawing.diffusion.x1), None)
+            if link is None:
+                raise sky130.LayoutError(f"the {segment.well} well has no strip on its own net to link its tap to")
+            box = Box(drawing.diffusion.x0, -tap_gap - tap_width, drawing.diffusion.x1, -tap_gap)
+            well_tap(canvas, box, link)
+            taps.append((segment.well, box))
+
+    # draw one n-well over each well's segments and taps
+    wells = {}
+    for segment, drawing in placed:
+        if segment.well:
+            wells.setdefault(segment.well, []).append(drawing.well)
+    for net, tap in taps:
+        wells[net].append(tap.grow(nm(sky130.NTAP_NWELL_ENCLOSURE_HV)))
+    for boxes in wells.values():
+        sky130.nwell(canvas, sky130.extent_of(boxes))
+    return Drawn(pins, width)
+
+
 def pack(intervals, gap):
-    """Track of each (net, low, high), the fewest tracks with no two overlapping intervals on one"""
+    """Track of each (key, low, high), the fewest tracks with no two overlapping intervals on one"""
     ends, tracks = [], {}
-    for net, low, high in sorted(intervals, key=lambda item: item[1]):
+    for key, low, high in sorted(intervals, key=lambda item: (item[1], item[0])):
         for index, end in enumerate(ends):
             if low - end >= gap:
                 ends[index] = high
-                tracks[net] = index
+                tracks[key] = index
                 break
         else:
-            tracks[net] = len(ends)
+            tracks[key] = len(ends)
             ends.append(high)
     return tracks, len(ends)
 
 
-def via2_on(canvas, x, y):
-    """via2 from a bus onto a vertical, with only the met2 and met3 pads that the line and the bus lack"""
-    size = nm(sky130.VIA2_SIZE)
-    via = canvas.rect(sky130.VIA2, sky130.centred(x, y, size, size))
-    canvas.rect(sky130.MET2, via.grow(nm(sky130.MET2_VIA2_ENCLOSURE_END), nm(sky130.MET2_VIA2_ENCLOSURE)))
-    return via
+@dataclass
+class Channel:
+    above: dict
+    below: dict
+    buses: list = field(default_factory=list)
+    offsets: dict = field(default_factory=dict)
+    span: int = 0
 
 
-def draw_band(canvas, sizes, band, left):
-    """Draw one band's rows, gate contacts and well tap at y = 0; returns what routing needs"""
-    size = nm(sky130.LICON_SIZE)
-    strip_met1 = nm(STRIP_MET1)
-    x = left
-    rows = []
-    for row_plan, dummy_gate in band:
-        gates = [Gate(gate_length(sizes, device), dummy_gate if device == "dummy" else DEVICES[device][2])
-                 for device in row_plan.devices]
-        width = nm(row_plan.width)
-        draw = sky130.pmos_row if row_plan.well else sky130.nmos_row
-        row = draw(canvas, x, 0, width, gates, row_plan.strips, strip_met1)
-        rows.append((row_plan, row))
-        x = row.diffusion.x1 + nm(SEGMENT_GAP)
-
-    # contact every gate above its row
-    gate_pads, strip_pads = {}, {}
-    contact_top = 0
-    for row_plan, row in rows:
-        gap = subtractor.contact_gap(row.diffusion.height)
-        if row_plan.well:
-            gap = max(gap, nm(PMOS_CONTACT_GAP))
-        licon_y = row.diffusion.y1 + gap
-        pads = subtractor.gate_contacts(canvas, row, range(len(row.gates)), licon_y)
-        for net, found in pads.items():
-            gate_pads.setdefault(net, []).extend(found)
-        contact_top = max(contact_top, licon_y + size + nm(sky130.NPC_ENCLOSURE),
-                          max(pad.y1 for found in pads.values() for pad in found))
-        for strip in row.strips:
-            strip_pads.setdefault(strip.net, []).append(strip.contacts.met1)
-
-    # tap the well above the contacts and link it at the band's left end
-    well = band[0][0].well
-    link = None
-    top = contact_top
-    if well:
-        link = down(left - nm(sky130.MET1_SPACE) - max(strip_met1, nm(GATE_MET1)))
-        tap_y = up(contact_top + nm(sky130.LI_SPACE) + nm(sky130.NPC_SPACE))
-        tap_box = Box(link - nm(0.3), tap_y, rows[-1][1].diffusion.x1, tap_y + nm(sky130.TAP_WIDTH))
-        mcon = well_tap(canvas, tap_box, link)
-        strip_pads.setdefault(well, [])
-        gate_pads.setdefault(well, [])
-        extent = sky130.extent_of([row.well for _, row in rows] + [tap_box.grow(nm(sky130.NTAP_NWELL_ENCLOSURE_HV))])
-        sky130.nwell(canvas, extent)
-        top = tap_box.y1
-        link = (link, mcon)
-    return rows, gate_pads, strip_pads, top, link
+def order_shared(channel, shared, splittable):
+    """Top-to-bottom order of the nets that both rows reach, splitting a net that closes a cycle; returns the order
+    and the split nets
+    """
+    separation = nm(RISER_SEPARATION)
+    split = set()
+    while True:
+        nets = sorted(shared - split)
+        below_of = {net: set() for net in nets}
+        for upper in nets:
+            for lower in nets:
+                if upper != lower and any(abs(a - b) < separation for a in channel.above[upper]
+                                          for b in channel.below[lower]):
+                    below_of[upper].add(lower)
+        order, left = [], set(nets)
+        while left:
+            free = sorted(net for net in left if not any(net in below_of[other] for other in left))
+            if not free:
+                break
+            order += free
+            left -= set(free)
+        if not left:
+            return order, split
+        candidates = [net for net in sorted(left) if net in splittable]
+        if not candidates:
+            raise sky130.LayoutError(f"the risers of {', '.join(sorted(left))} cross in a channel and none of them "
+                                     f"has a vertical line to split onto")
+        split.add(max(candidates, key=lambda net: len(below_of[net]) + sum(net in below_of[o] for o in left)))
 
 
-def mirror_shift(sizes, bands, left):
-    """How far right the loads' band moves so that its two loads mirror the two cascodes about one axis"""
-    centres = {}
-    for index in MIRRORED:
-        scratch = sky130.Canvas("scratch")
-        for row_plan, row in draw_band(scratch, sizes, bands[index], left)[0]:
-            for device, poly in zip(row_plan.devices, row.poly):
-                centres[device] = poly.cx
-    loads = (centres["XMB1"] + centres["XMB2"]) // 2
-    cascodes = (centres["XMC1"] + centres["XMC2"]) // 2
-    if cascodes < loads:
-        raise sky130.LayoutError("the cascodes' band is narrower than the loads', so the loads cannot move onto "
-                                 "the cascodes' axis")
-    return down(cascodes - loads)
+def assign(channel, extras, verticals):
+    """Tracks of a channel, top to bottom, as (net, side, offset below the first track) with side "above",
+    "below" or "both"; the channel's span from its first track to its last is kept too
+    """
+    reach = nm(sky130.VIA1_SIZE) // 2 + nm(sky130.MET2_VIA1_ENCLOSURE_END)
+    shared = set(channel.above) & set(channel.below)
+    order, split = order_shared(channel, shared, set(verticals))
+    upper = [net for net in channel.above if net not in shared or net in split]
+    lower = [net for net in channel.below if net not in shared or net in split]
+
+    def interval(net, xs):
+        xs = list(xs) + extras.get(net, [])
+        return (net, min(xs) - reach, max(xs) + reach)
+
+    groups = []
+    tracks, count = pack([interval(net, channel.above[net]) for net in upper], nm(BUS_GAP))
+    groups.append([(net, "above", tracks[net]) for net in upper])
+    groups.append([(net, "both", index) for index, net in enumerate(order)])
+    tracks, lower_count = pack([interval(net, channel.below[net]) for net in lower], nm(BUS_GAP))
+    groups.append([(net, "below", tracks[net]) for net in lower])
+
+    # Space the tracks of one group by the bus pitch, and tracks of different groups, or of the shared group,
+    # wide enough that a riser from above and one from below at one x never meet.
+    offset = 0
+    buses = []
+    for group_index, group in enumerate(groups):
+        if not group:
+            continue
+        if buses:
+            offset += nm(GROUP_PITCH)
+        pitch = nm(GROUP_PITCH) if group_index == 1 else nm(BUS_PITCH)
+        count = max(track for _, _, track in group) + 1
+        for net, side, track in group:
+            buses.append((net, side, offset + track * pitch))
+        offset += (count - 1) * pitch
+    channel.buses = buses
+    channel.span = offset
+    return channel
+
+
+def transformed(canvas, dx, dy, flip):
+    """Every drawn box of a scratch canvas by layer, moved and turned as the row will be"""
+    view = View(None, dx, dy, flip)
+    return {layer: [view.real(box) for box in boxes] for layer, boxes in canvas.boxes.items()}
+
+
+def clearance(upper, lower):
+    """How far the lower row may sit up from where it was drawn, by the spacing rules between the two rows"""
+    allowed = None
+    for layer_a, layer_b, space in ROW_RULES:
+        gap = nm(space)
+        for a in upper.get(layer_a, []):
+            for b in lower.get(layer_b, []):
+                if a.x0 < b.x1 + gap and b.x0 < a.x1 + gap:
+                    limit = a.y0 - b.y1 - gap
+                    allowed = limit if allowed is None else min(allowed, limit)
+    return allowed
 
 
 def build(sizes):
     """Draw resub_bdi for a set of BDI sizes; returns the canvas"""
-    bands = plan(sizes)
+    rows = plan(sizes)
     canvas = sky130.Canvas(CELL)
-    pitch, clearance = nm(BUS_PITCH), nm(BUS_CLEARANCE)
     land = nm(sky130.VIA1_SIZE) // 2 + nm(sky130.MET1_VIA1_ENCLOSURE_END)
+    margin = nm(BUS_CLEARANCE) + land
     half = nm(BUS_WIDTH) // 2
     reach = nm(sky130.VIA1_SIZE) // 2 + nm(sky130.MET2_VIA1_ENCLOSURE_END)
 
-    # find the nets that cross bands and give each a vertical line at the left
-    crossing = {}
-    for index, band in enumerate(bands):
-        well = band[0][0].well
-        for row_plan, dummy_gate in band:
-            gates = {dummy_gate} | {DEVICES[device][2] for device in row_plan.devices if device != "dummy"}
-            for side, nets in (("gates", gates), ("strips", set(row_plan.strips))):
-                for net in nets:
-                    crossing.setdefault(net, set()).add(index if net == well else (index, side))
-    verticals = [net for net in crossing if len(crossing[net]) > 1 and net != "VSS"]
-    verticals += [net for net in ("OUT", "CAZ") if net not in verticals]
-    rows_left = nm(VERTICAL_PITCH)
+    # draw every row in a scratch canvas to learn its width, pins and devices
+    scratch = []
+    for row in rows:
+        sheet = sky130.Canvas("scratch")
+        scratch.append((sheet, draw_row(sheet, sizes, row)))
+    widest = max(drawn.width for row, (_, drawn) in zip(rows, scratch) if row.align == "left")
+    xs = [(widest - drawn.width if row.align == "right" else 0) + nm(row.shift)
+          for row, (_, drawn) in zip(rows, scratch)]
+    right = max(x + drawn.width for x, (_, drawn) in zip(xs, scratch))
 
-    # find where each net lands and how far right the rows reach
-    lefts = [rows_left] * len(bands)
-    lefts[MIRRORED[0]] += mirror_shift(sizes, bands, rows_left)
-    landings, right = {}, 0
-    for band, left in zip(bands, lefts):
-        scratch = sky130.Canvas("scratch")
-        _, gate_pads, strip_pads, _, _ = draw_band(scratch, sizes, band, left)
-        for pads in (gate_pads, strip_pads):
-            for net, boxes in pads.items():
-                landings.setdefault(net, []).extend(box.cx for box in boxes)
-        right = max(right, scratch.extent(*scratch.boxes).x1)
+    # gather each channel's pins: a row faces the channel above it with its gates if they point up
+    channels = [Channel({}, {}) for _ in range(len(rows) + 1)]
+    for index, (row, (_, drawn)) in enumerate(zip(rows, scratch)):
+        for pin in drawn.pins:
+            up_facing = pin.gate_side == row.upward
+            channel = channels[index] if up_facing else channels[index + 1]
+            side = channel.below if up_facing else channel.above
+            side.setdefault(pin.net, []).append(pin.x + xs[index])
 
-    # Put each vertical near the middle of its landings, but left of the MIMs, which take the right-hand column
-    # of metal 3.
-    largest = max(nm(sizes["compensation"]["w"]), nm(sizes["storage"]["w"]))
-    mim_x1 = right - nm(sky130.MET3_CAPM_ENCLOSURE)
-    zone = mim_x1 - largest - nm(MIM_CLEARANCE) - nm(VERTICAL_WIDTH) // 2
-    slots = list(range(nm(VERTICAL_PITCH), zone, nm(VERTICAL_PITCH)))
-    vertical_x = {}
-    for net in sorted(verticals, key=lambda net: sorted(landings.get(net, [zone]))[len(landings.get(net, [zone])) // 2]):
-        xs = sorted(landings.get(net, [zone]))
-        wanted = xs[len(xs) // 2]
-        slot = min((slot for slot in slots if slot not in vertical_x.values()), key=lambda slot: abs(slot - wanted))
-        vertical_x[net] = slot
+    # keep the nets that need a bus: several pins, a port, VSS for the ring, or a vertical to another channel
+    present = {}
+    for index, channel in enumerate(channels):
+        for net in {*channel.above, *channel.below}:
+            present.setdefault(net, set()).add(index)
+    crossing = sorted(net for net, found in present.items() if len(found) > 1 and net != "VSS")
+    for channel in channels:
+        for side in (channel.above, channel.below):
+            for net in list(side):
+                count = len(channel.above.get(net, [])) + len(channel.below.get(net, []))
+                if count < 2 and net not in PORTS and net not in crossing:
+                    del side[net]
 
-    # draw each band in a scratch canvas to learn its height, then for real below the last
-    y = 0
-    buses = {}
-    previous_bottom = None
-    well_boxes = []
-    for index, band in enumerate(bands):
-        scratch = sky130.Canvas("scratch")
-        rows, gate_pads, strip_pads, top, link = draw_band(scratch, sizes, band, lefts[index])
-        well = band[0][0].well
+    # put the verticals at the right, over the ends of the rows
+    vertical_x = {net: right - nm(VERTICAL_PITCH) // 2 - index * nm(VERTICAL_PITCH)
+                  for index, net in enumerate(crossing)}
+    extras = {net: [x] for net, x in vertical_x.items()}
+    extras["VSS"] = [0]
+    for channel in channels:
+        assign(channel, extras, vertical_x)
 
-        # pack the buses of each side
-        def intervals(pads, extra):
-            found = []
-            for net, boxes in pads.items():
-                xs = [box.cx for box in boxes] + extra(net)
-                if len(xs) < 2 and net not in vertical_x and net not in PORTS and net != well:
-                    continue
-                found.append((net, min(xs) - reach, max(xs) + reach))
-            return found
-
-        def extra(net):
-            found = []
-            if net in vertical_x:
-                found.append(vertical_x[net])
-            if link and net == well:
-                found.append(link[0])
-            if net == "VSS":
-                found.append(0)
-            return found
-
-        above, above_count = pack(intervals(gate_pads, extra), nm(sky130.MET2_VIA1_ENCLOSURE) + nm(0.2))
-        below, below_count = pack(intervals(strip_pads, extra), nm(sky130.MET2_VIA1_ENCLOSURE) + nm(0.2))
-        above_y = {net: top + clearance + land + track * pitch for net, track in above.items()}
-        below_y = {net: -clearance - land - track * pitch for net, track in below.items()}
-        band_top = max(above_y.values(), default=top) + half
-        band_bottom = min(below_y.values(), default=0) - half
-
-        # place the band under the last one
-        diffusion_top = scratch.extent(sky130.DIFF, sky130.TAP, *( [sky130.NWELL] if well else [])).y1
-        if previous_bottom is None:
-            shift = 0
+    # place the rows top to bottom, each as high as its channel and the spacing rules allow
+    bases = []
+    facing = []
+    for index, (row, (sheet, drawn)) in enumerate(zip(rows, scratch)):
+        flip = not row.upward
+        up_ys = [-pin.y if flip else pin.y for pin in drawn.pins if pin.gate_side == row.upward]
+        down_ys = [-pin.y if flip else pin.y for pin in drawn.pins if pin.gate_side != row.upward]
+        if not bases:
+            bases.append(0)
         else:
-            metal_bottom, device_bottom, previous_well = previous_bottom
-            space = nm(WELL_SPACE) if well and previous_well else nm(NMOS_SPACE)
-            shift = min(metal_bottom - nm(0.3) - band_top, device_bottom - space - diffusion_top)
-        view = Shift(canvas, shift)
-        rows, gate_pads, strip_pads, top, link = draw_band(view, sizes, band, lefts[index])
-        device_bottom = scratch.extent(sky130.DIFF, sky130.TAP, *([sky130.NWELL] if well else [])).y0 + shift
-        previous_bottom = (band_bottom + shift, device_bottom, well)
-        if well:
-            well_boxes.append(view.real(scratch.extent(sky130.NWELL)))
+            upper_row = rows[index - 1]
+            upper = transformed(scratch[index - 1][0], xs[index - 1], bases[-1], not upper_row.upward)
+            lower = transformed(sheet, xs[index], 0, flip)
+            channel = channels[index]
+            top = min(facing[-1][1])
+            allowed = top - margin - channel.span - margin - max(up_ys)
+            spacing = clearance(upper, lower)
+            bases.append(down(min(allowed, spacing) if spacing is not None else allowed))
+        facing.append(([bases[-1] + y for y in up_ys], [bases[-1] + y for y in down_ys]))
 
-        # raise the gates and lower the strips onto their buses
-        for pads, levels, upward in ((gate_pads, above_y, True), (strip_pads, below_y, False)):
-            for net, boxes in pads.items():
-                if net not in levels:
-                    continue
-                for box in boxes:
-                    width = nm(GATE_MET1) if upward else nm(STRIP_MET1)
-                    start = box.y0 if upward else box.y1
-                    subtractor.riser(view, box.cx, start, levels[net], width)
-                xs = [box.cx for box in boxes] + extra(net)
-                landings = sorted({box.cx for box in boxes})
-                bus_box = view.rect(sky130.MET2, Box(min(xs) - reach, levels[net] - half, max(xs) + reach,
-                                                     levels[net] + half))
-                for landing in landings:
-                    sky130.via1(view, landing, levels[net])
-                buses.setdefault(net, []).append(view.real(bus_box))
+    # set each channel's track heights
+    levels = []
+    for index, channel in enumerate(channels):
+        if index == 0:
+            first = max(facing[0][0]) + margin + channel.span
+        else:
+            first = min(facing[index - 1][1]) - margin
+        levels.append({(net, side): first - offset for net, side, offset in channel.buses})
 
-        # link the well's tap to its buses on both sides
-        if link:
-            x, mcon = link
-            low = below_y.get(well, mcon.y0)
-            high = above_y.get(well, mcon.y1)
-            subtractor.riser(view, x, low, high, nm(GATE_MET1))
-            for level in (below_y.get(well), above_y.get(well)):
-                if level is not None:
-                    sky130.via1(view, x, level)
+    # draw the rows and bring every pin onto its track
+    buses = {}
+    for index, (row, (_, drawn)) in enumerate(zip(rows, scratch)):
+        view = View(canvas, xs[index], bases[index], not row.upward)
+        draw_row(view, sizes, row)
+        for pin in drawn.pins:
+            up_facing = pin.gate_side == row.upward
+            channel_index = index if up_facing else index + 1
+            channel = channels[channel_index]
+            side = "below" if up_facing else "above"
+            if pin.net not in (channel.below if up_facing else channel.above):
+                continue
+            level = levels[channel_index].get((pin.net, side), levels[channel_index].get((pin.net, "both")))
+            x = pin.x + xs[index]
+            subtractor.riser(canvas, x, view.real_y(pin.y), level, pin.width)
+            sky130.via1(canvas, x, level)
 
-    # join each crossing net's buses on its vertical
-    lines = {}
-    for net, x in vertical_x.items():
-        found = buses.get(net, [])
-        if not found:
-            continue
-        levels = [bus.cy for bus in found]
-        lines[net] = [x, min(levels), max(levels)]
-        for level in levels:
-            via2_on(canvas, x, level)
+    # lay each bus over its landings and the vertical it meets
+    for index, channel in enumerate(channels):
+        for net, side, _ in channel.buses:
+            level = levels[index][(net, side)]
+            found = []
+            if side in ("above", "both"):
+                found += channel.above.get(net, [])
+            if side in ("below", "both"):
+                found += channel.below.get(net, [])
+            found += extras.get(net, [])
+            bus = canvas.rect(sky130.MET2, Box(min(found) - reach, level - half, max(found) + reach, level + half))
+            buses.setdefault(net, []).append(bus)
+            if net in vertical_x:
+                via2_on(canvas, vertical_x[net], level)
 
-    # draw the guard ring around the devices
+    # draw the guard ring around the devices and the wells
     keep = subtractor.ring_clearance(canvas)
-    for box in well_boxes:
+    for box in canvas.boxes[sky130.NWELL]:
         keep = keep.union(box.grow(nm(0.43)))
     ring = keep.grow(nm(RING_WIDTH))
-
-    # stack the MIMs at the right over the rows, clear of the verticals
-    side_cc, side_caz = nm(sizes["compensation"]["w"]), nm(sizes["storage"]["w"])
-    enclosure = nm(sky130.MET3_CAPM_ENCLOSURE)
-    mim_left = min(mim_x1 - side_cc, mim_x1 - side_caz)
-    if mim_left - nm(MIM_CLEARANCE) < max(vertical_x.values()) + nm(VERTICAL_WIDTH) // 2:
-        raise sky130.LayoutError("the MIMs do not fit beside the vertical lines")
-    top_y = ring.y1 - nm(RING_WIDTH) - enclosure
-    compensation = sky130.mim_unit(canvas, mim_x1 - side_cc, top_y - side_cc, side_cc, side_cc)
-    storage_y1 = compensation.bottom.y0 - nm(MIM_GAP) - enclosure
-    if storage_y1 - side_caz - enclosure < ring.y0 + nm(RING_WIDTH):
-        ring = Box(ring.x0, storage_y1 - side_caz - enclosure - nm(RING_WIDTH) - nm(0.2), ring.x1, ring.y1)
-    storage = sky130.mim_unit(canvas, mim_x1 - side_caz, storage_y1 - side_caz, side_caz, side_caz)
-
     sky130.guard_ring(canvas, ring, nm(RING_WIDTH))
-    ring_met1 = nm(sky130.LICON_TAP_ENCLOSURE) - nm(sky130.MET1_MCON_ENCLOSURE_END)
-
-    # run each top plate out on metal 4 to its vertical
-    arm = nm(0.5)
-    for net, mim in (("OUT", compensation), ("CAZ", storage)):
-        x, low, high = lines.get(net, [vertical_x[net], mim.capm.cy, mim.capm.cy])
-        y_arm = mim.capm.cy
-        lines[net] = [x, min(low, y_arm), max(high, y_arm)]
-        canvas.rect(sky130.MET4, Box(x - arm // 2, y_arm - arm // 2, mim.capm.x0 + arm, y_arm + arm // 2))
-        via = nm(sky130.VIA3_SIZE)
-        canvas.rect(sky130.VIA3, sky130.centred(x, y_arm, via, via))
-
-    # drop each bottom plate onto the ring's right side
-    ring_x = ring.x1 - nm(RING_WIDTH) // 2
-    for mim in (compensation, storage):
-        canvas.rect(sky130.MET3, Box(mim.bottom.x1 - nm(0.5), mim.bottom.cy - nm(0.4), ring_x + nm(0.25),
-                                     mim.bottom.cy + nm(0.4)))
-        sky130.via2(canvas, ring_x, mim.bottom.cy)
-        sky130.via1(canvas, ring_x, mim.bottom.cy)
-
-    # draw the verticals
-    margin = nm(sky130.VIA2_SIZE) // 2 + nm(sky130.MET3_VIA2_ENCLOSURE) + nm(0.03)
-    for net, (x, low, high) in lines.items():
-        canvas.rect(sky130.MET3, Box(x - nm(VERTICAL_WIDTH) // 2, low - margin, x - nm(VERTICAL_WIDTH) // 2
-                                     + nm(VERTICAL_WIDTH), high + margin))
+    ring_left = ring.x0 + nm(RING_WIDTH) // 2
 
     # tie the VSS buses to the ring's left side
-    ring_left = ring.x0 + nm(RING_WIDTH) // 2
     for bus in buses.get("VSS", []):
         canvas.rect(sky130.MET2, Box(ring_left - reach, bus.y0, bus.x1, bus.y1))
         sky130.via1(canvas, ring_left, bus.cy)
+
+    # lay the capacitors over the rows and reach down to their nets
+    lines = {net: [min(bus.cy for bus in buses[net]), max(bus.cy for bus in buses[net])] for net in vertical_x}
+    capacitors(canvas, sizes, ring, vertical_x, lines)
+
+    # draw the verticals
+    end = nm(sky130.VIA2_SIZE) // 2 + nm(sky130.MET3_VIA2_ENCLOSURE) + nm(0.03)
+    width = nm(VERTICAL_WIDTH)
+    for net, (low, high) in lines.items():
+        x = vertical_x[net]
+        canvas.rect(sky130.MET3, Box(x - width // 2, low - end, x - width // 2 + width, high + end))
 
     # cover with thick oxide
     canvas.rect(sky130.HVI, canvas.extent(sky130.DIFF, sky130.TAP, sky130.NWELL).grow(nm(sky130.HVI_ENCLOSURE)))
@@ -489,6 +688,58 @@ def build(sizes):
             bus = buses[net][0]
             canvas.label(sky130.MET2, net, bus.x0 + reach, bus.cy)
     return canvas
+
+
+def via2_on(canvas, x, y):
+    """via2 from a bus onto a vertical, with only the metal 2 pad that the bus lacks"""
+    size = nm(sky130.VIA2_SIZE)
+    via = canvas.rect(sky130.VIA2, sky130.centred(x, y, size, size))
+    canvas.rect(sky130.MET2, via.grow(nm(sky130.MET2_VIA2_ENCLOSURE_END), nm(sky130.MET2_VIA2_ENCLOSURE)))
+    return via
+
+
+def capacitors(canvas, sizes, ring, vertical_x, lines):
+    """Compensation and storage capacitors in cap2m on one VSS metal 4 sheet over the rows, each top plate run out
+    on metal 5 to a landing on its net's vertical; lines take the landings' heights
+    """
+    inner = ring.grow(-nm(RING_WIDTH))
+    side_cc, side_caz = nm(sizes["compensation"]["w"]), nm(sizes["storage"]["w"])
+    margin, gap = nm(MIM_MARGIN), nm(MIM_GAP)
+    island = nm(sky130.VIA4_SIZE) + 2 * nm(sky130.MET4_VIA4_ENCLOSURE)
+    keep = nm(sky130.CAP2M_TO_MET4) + island // 2
+
+    # The compensation capacitor sits top left and the storage capacitor bottom right of it, both clear of the
+    # landings on the verticals.
+    limit = min(vertical_x["OUT"], vertical_x["CAZ"]) - keep
+    compensation = sky130.mim2_unit(canvas, inner.x0 + margin, inner.y1 - margin - side_cc, side_cc, side_cc)
+    storage_x = compensation.capm.x1 + gap
+    storage = sky130.mim2_unit(canvas, storage_x, inner.y0 + margin, side_caz, side_caz)
+    if storage.capm.x1 > limit:
+        raise sky130.LayoutError(f"the capacitors need {(storage.capm.x1 - inner.x0) / 1000} um beside each other "
+                                 f"but the landings leave {(limit - inner.x0) / 1000} um")
+    if storage.capm.y1 + gap > compensation.capm.y1 - nm(sky130.MET5_WIDTH) - gap:
+        raise sky130.LayoutError("the compensation capacitor's metal 5 arm has no room above the storage capacitor")
+
+    # spread the VSS sheet under both and drop it onto the ring's left corners
+    sheet = sky130.extent_of([compensation.bottom, storage.bottom])
+    canvas.rect(sky130.MET4, Box(ring.x0, ring.y0, sheet.x1, ring.y1))
+    corner_x = ring.x0 + nm(RING_WIDTH) // 2
+    for y in (ring.y0 + nm(RING_WIDTH) // 2, ring.y1 - nm(RING_WIDTH) // 2):
+        sky130.via1(canvas, corner_x, y)
+        sky130.via2(canvas, corner_x, y)
+        sky130.via3(canvas, corner_x, y)
+
+    # run each top plate out on metal 5 to a via stack on its vertical
+    arm = nm(sky130.MET5_WIDTH)
+    for net, mim, y in (("OUT", compensation, compensation.capm.y1 - arm // 2),
+                        ("CAZ", storage, storage.capm.cy)):
+        x = vertical_x[net]
+        canvas.rect(sky130.MET5, Box(mim.capm.x1 - arm, y - arm // 2, x, y - arm // 2 + arm))
+        sky130.via4(canvas, x, y)
+        size = nm(sky130.VIA3_SIZE)
+        canvas.rect(sky130.VIA3, sky130.centred(x, y, size, size))
+        low, high = lines[net]
+        lines[net] = [min(low, y), max(high, y)]
 
 
 def write(sizes_path, out_path):

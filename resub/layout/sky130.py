@@ -22,7 +22,10 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
+CAP2M = (97, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 HVI = (75, 20)
@@ -107,6 +110,17 @@ MET3_VIA3_ENCLOSURE = 0.06        # via3.4
 MET3_VIA3_ENCLOSURE_END = 0.09    # via3.5
 MET4_VIA3_ENCLOSURE = 0.065       # m4.3
 MET4_AREA = 0.240                 # m4.4a
+MET4_SPACE = 0.30                 # m4.2
+MET4_SPACE_WIDE = 0.40            # m4.5ab, beside metal 4 over 3 um wide
+
+# via4 and metal 5
+VIA4_SIZE = 0.80                  # via4.1, exactly
+VIA4_SPACE = 0.80                 # via4.2
+MET4_VIA4_ENCLOSURE = 0.19        # via4.4
+MET5_WIDTH = 1.60                 # m5.1
+MET5_SPACE = 1.60                 # m5.2
+MET5_VIA4_ENCLOSURE = 0.31        # m5.3
+MET5_AREA = 4.0                   # m5.4
 
 # MIM capacitor, capm over metal 3
 MET3_CAPM_ENCLOSURE = 0.14        # capm.3
@@ -115,6 +129,13 @@ CAPM_TO_VIA2 = 0.14               # capm.8
 BOTTOM_PLATE_SPACE = 1.2          # capm.2b
 MIM_SIDE_MIN = 2.0                # wmin and lmin of the kit's cap_mim_m3_1 generator, above capm.1
 MIM_SIDE_MAX = 30.0               # wmax and lmax of the same generator
+
+# MIM capacitor, cap2m over metal 4
+CAP2M_SPACE = 0.84                # cap2m.2a
+MET4_CAP2M_ENCLOSURE = 0.14       # cap2m.3
+CAP2M_VIA4_ENCLOSURE = 0.20       # cap2m.4
+CAP2M_TO_VIA3 = 0.14              # cap2m.8, as Magic holds it
+CAP2M_TO_MET4 = 1.34              # cap2m.11, as Magic holds it for metal 4 that does not surround the cap2m
 
 # cap_mim_m3_1 in the kit's combined library at the nominal corner, which widens w and l by the same step
 MIM_AREA_CAPACITANCE = 2e-15      # F/um2, sw_cap_mim_ca
@@ -591,6 +612,32 @@ def mim_unit(canvas, x0, y0, w, l):
     bottom = canvas.rect(MET3, capm.grow(nm(MET3_CAPM_ENCLOSURE)))
     cuts(canvas, VIA3, capm.grow(-nm(CAPM_VIA3_ENCLOSURE)), nm(VIA3_SIZE), nm(VIA3_SPACE))
     top = canvas.rect(MET4, capm)
+    return Mim(capm, bottom, top)
+
+
+def via4(canvas, cx, cy):
+    """Via from metal 4 to metal 5 with the landing pads that both metals need"""
+    size = nm(VIA4_SIZE)
+    via = canvas.rect(VIA4, centred(cx, cy, size, size))
+    landing(canvas, MET4, via, nm(MET4_VIA4_ENCLOSURE), nm(MET4_VIA4_ENCLOSURE), MET4_AREA)
+    pad = max(size + 2 * nm(MET5_VIA4_ENCLOSURE), nm(MET5_WIDTH))
+    landing(canvas, MET5, via, (pad - size) // 2, (pad - size) // 2, MET5_AREA)
+    return via
+
+
+def mim2_unit(canvas, x0, y0, w, l):
+    """One sky130_fd_pr__cap_mim_m3_2, w wide and l high: a metal 4 bottom plate under a cap2m top plate that is
+    filled with via4 up to a metal 5 plate of its own size.
+
+    The kit's model gives it the same capacitance as a cap_mim_m3_1 of the same sides. The via4 array keeps the
+    metal 5 enclosure inside the cap2m, so metal 5 needs no more room than the cap2m itself.
+    """
+    check_mim(w, l)
+    capm = canvas.rect(CAP2M, Box(x0, y0, x0 + w, y0 + l))
+    bottom = canvas.rect(MET4, capm.grow(nm(MET4_CAP2M_ENCLOSURE)))
+    inset = max(nm(CAP2M_VIA4_ENCLOSURE), nm(MET5_VIA4_ENCLOSURE))
+    cuts(canvas, VIA4, capm.grow(-inset), nm(VIA4_SIZE), nm(VIA4_SPACE))
+    top = canvas.rect(MET5, capm)
     return Mim(capm, bottom, top)
 
 

@@ -1,9 +1,14 @@
 * resub_bdi {{ kit }}
 .subckt resub_bdi DET VINT VREF VAZR AZ AZB VBP VBPC VBNC OUT GINT CAZ VDD VSS
 {%- macro device(name, drain, gate, source, bulk, model, size) %}
+{%- if name in series %}
+{{ name }}_0 {{ drain }} {{ gate }} {{ series[name] }} {{ bulk }} {{ model }} w={{ size.w }} l={{ size.l / 2 }}
+{{ name }}_1 {{ series[name] }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ size.w }} l={{ size.l / 2 }}
+{%- else %}
 {%- for finger in range(fingers[name][0]) %}
 {{ name }}_{{ finger }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ fingers[name][1] }} l={{ size.l }}
 {%- endfor %}
+{%- endif %}
 {%- endmacro %}
 
 * tail and input pair, each pair device in an n-well on the common source
@@ -15,13 +20,14 @@
 {{- device("XMP1", "OUT", "VBPC", "P1", "VDD", pmos, cascode) }}
 {{- device("XMP2", "DIODE", "VBPC", "P2", "VDD", pmos, cascode) }}
 
-* cascode mirror load, its bottom gates on the diode side
+* cascode mirror load, its bottom gates on the diode side, each device as two series halves
 {{- device("XMC1", "DIODE", "VBNC", "N1", "VSS", nmos, load) }}
 {{- device("XMB1", "N1", "DIODE", "VSS", "VSS", nmos, load) }}
 {{- device("XMC2", "OUT", "VBNC", "N2", "VSS", nmos, load) }}
 {{- device("XMB2", "N2", "DIODE", "VSS", "VSS", nmos, load) }}
 
-* auxiliary pair that holds the auto-zero correction on CAZ against VAZR, near the output's working level
+* auxiliary pair that holds the auto-zero correction on CAZ against VAZR, near the output's working level,
+* each device as two series halves
 {{- device("XMTA", "SA", "VBP", "VDD", "VDD", pmos, aux_tail) }}
 {{- device("XA1", "DIODE", "VAZR", "SA", "SA", pmos, aux) }}
 {{- device("XA2", "OUT", "CAZ", "SA", "SA", pmos, aux) }}
@@ -33,7 +39,7 @@
 {{- device("XS1", "DET", "AZB", "VREF", "VDD", pmos, short_switch) }}
 {{- device("XS2", "OUT", "AZ", "CAZ", "VSS", nmos, switch) }}
 
-* row-end dummies, shorted across and held off
+* dummies at the diffusion ends and between the halves, held off
 {% for dummy in dummies -%}
 XD_{{ loop.index0 }} {{ dummy.drain }} {{ dummy.gate }} {{ dummy.source }} {{ dummy.bulk }} {{ pmos if dummy.kind == "p" else nmos }} w={{ dummy.width }} l={{ dummy_length }}
 {% endfor %}
