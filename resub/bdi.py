@@ -34,6 +34,11 @@ AUX_CURRENT = 2e-9
 AUX_LENGTH = 16.0
 GM_RATIO_MIN = 20.0
 
+# The auxiliary tail shares the main tail's gate, so its width is read from the tables at the main tail's V_SG.
+# A minimum-width tail scaled by W/L alone carried 24 nA in place of 4 nA, because the narrow device's threshold
+# sits lower and weak inversion turns that into a factor of six.
+AUX_TAIL_LENGTH = 16.0
+
 # least drawn channel width, difftap.2
 MIN_WIDTH = 0.42
 
@@ -188,8 +193,7 @@ def devices(kit, pair_ratio, int_w):
     tail = pmos.point(TAIL_LENGTH, characterise.VDS_V[0], gm_id=_weak(pmos, TAIL_LENGTH))
     tail_w = math.ceil(2 * PAIR_CURRENT * 1e6 / tail["density"] * 100) / 100
 
-    # the auxiliary tail mirrors the main one, so its W/L scales with the current
-    aux_tail_l = math.ceil(MIN_WIDTH * TAIL_LENGTH / tail_w * PAIR_CURRENT / AUX_CURRENT * 100) / 100
+    aux_tail_w = mirror_width(pmos, tail_w, 2 * PAIR_CURRENT, AUX_TAIL_LENGTH, 2 * AUX_CURRENT)
     found = {"m_int": (int_w, INT_LENGTH, None, None),
              "pair": (pair_ratio * PAIR_LENGTH, PAIR_LENGTH, PAIR_CURRENT,
                       pmos.point(PAIR_LENGTH, characterise.VDS_V[-1],
@@ -199,10 +203,26 @@ def devices(kit, pair_ratio, int_w):
                       nmos.point(LOAD_LENGTH, characterise.VDS_V[0], density=PAIR_CURRENT * 1e6 / MIN_WIDTH)["gm_id"]),
              "aux": (MIN_WIDTH, AUX_LENGTH, AUX_CURRENT,
                      pmos.point(AUX_LENGTH, characterise.VDS_V[-1], density=AUX_CURRENT * 1e6 / MIN_WIDTH)["gm_id"]),
-             "aux_tail": (MIN_WIDTH, aux_tail_l, 2 * AUX_CURRENT, None),
+             "aux_tail": (aux_tail_w, AUX_TAIL_LENGTH, 2 * AUX_CURRENT, None),
              "cascode": (CASCODE_RATIO * CASCODE_LENGTH, CASCODE_LENGTH, PAIR_CURRENT,
                          pmos.point(CASCODE_LENGTH, characterise.VDS_V[0],
                                     density=PAIR_CURRENT * 1e6 / (CASCODE_RATIO * CASCODE_LENGTH))["gm_id"])}
+    return found
+
+
+def mirror_width(table, width, current, length, wanted):
+    """Width at length that carries the wanted current at the V_SG of the tail (width at TAIL_LENGTH, current)"""
+    vgs = table.point(TAIL_LENGTH, characterise.VDS_V[0], density=current * 1e6 / width)["vgs"]
+    low, high = 1e-7, 10.0
+    for _ in range(80):
+        density = math.sqrt(low * high)
+        if table.point(length, characterise.VDS_V[-1], density=density)["vgs"] > vgs:
+            high = density
+        else:
+            low = density
+    found = math.ceil(wanted * 1e6 / low * 100) / 100
+    if found < MIN_WIDTH:
+        raise SizingError(f"the auxiliary tail at L = {length:g} um needs W = {found:g} um, under the least width")
     return found
 
 
@@ -217,6 +237,27 @@ def offset_before_zeroing(kit, pair_ratio):
     avt = characterise.mismatch(kit.name, kit.pmos)
     area = pair_ratio * PAIR_LENGTH ** 2
     return avt / math.sqrt(area) * math.sqrt(2)
+
+
+def offset_terms(kit, sizes):
+    """Pelgrom sigma of each matched pair referred to the main input before auto-zero, at the typical corner.
+
+    The cascodes are left out, because their mismatch reaches the input divided by their own gain.
+    """
+    pmos = characterise.table(kit.name, kit.pmos, kit.typical().name)
+    nmos = characterise.table(kit.name, kit.nmos, kit.typical().name)
+
+    def sigma(device, entry):
+        return characterise.mismatch(kit.name, device) / math.sqrt(sizes[entry]["w"] * sizes[entry]["l"]) * math.sqrt(2)
+
+    def gm(table, entry, current, vds):
+        return table.point(sizes[entry]["l"], vds, density=current * 1e6 / sizes[entry]["w"])["gm_id"] * current
+
+    main = gm(pmos, "pair", PAIR_CURRENT, characterise.VDS_V[-1])
+    load = gm(nmos, "load", PAIR_CURRENT, characterise.VDS_V[0])
+    aux = gm(pmos, "aux", AUX_CURRENT, characterise.VDS_V[-1])
+    return {"pair": sigma(kit.pmos, "pair"), "load": sigma(kit.nmos, "load") * load / main,
+            "aux": sigma(kit.pmos, "aux") * aux / main}
 
 
 def size(kit_name, spec, report=print):
@@ -276,7 +317,7 @@ def write(path, kit_name, result, command):
 # is wide, because it carries the detector current less M_INT's, which the stored correction moves by tens of mV
 # at the output, and its drop would be stored as offset.
 SWITCH = (MIN_WIDTH, 0.5)
-SHORT_SWITCH = (20.0, 0.5)
+SHORT_SWITCH = (40.0, 0.5)
 
 
 class BenchError(RuntimeError):
@@ -356,6 +397,9 @@ CASCODE_MARGIN = 0.15
 AZ_TIME = 50e-6
 SETTLE_TIME = 200e-6
 
+# DET has settled once it stays within this band of its final value
+SETTLE_BAND = 20e-6
+
 
 def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), schematic=True, probe=""):
     from resub import spice
@@ -372,11 +416,12 @@ def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), 
         c_det=f"{spec.c_det:g}", vint=f"{(spec.v_r + vint_top(spec)) / 2:.4f}",
         vint_low=f"{spec.v_r - RIPPLE_HALF:.4f}", vint_high=f"{vint_top(spec):.4f}", az_end=f"{AZ_TIME:g}",
         az_fall=f"{AZ_TIME + edge:g}", step="0.1u", stop=f"{AZ_TIME + SETTLE_TIME:g}",
-        early=f"{AZ_TIME + SETTLE_TIME / 2:g}", probe=probe)
+        early=f"{AZ_TIME + SETTLE_TIME / 2:g}", settle_band=f"{SETTLE_BAND:g}", probe=probe)
 
 
 FIGURES = {"loop": ("offset_mv", "out_v", "dc_gain_db", "crossing_hz", "phase_margin_deg"),
-           "headroom": ("det_shift_uv", "vsd_int_top_v"), "offset": ("offset_mv", "drift_mv")}
+           "headroom": ("det_shift_uv", "vsd_int_top_v"), "offset": ("offset_mv", "drift_mv", "settle_us"),
+           "raw": ("offset_mv", "out_v")}
 
 
 def run_bench(kind, kit, spec, corner, sizes, iback, folder, **options):
@@ -414,8 +459,8 @@ def worst(rows, key, greatest=True):
 
 
 def prelayout(kit_name, spec, sizes_path, folder, jobs=8, report=print):
-    """Loop and headroom at every design corner and both ends of I_back, and the offset samples at the typical
-    corners, all on the schematic."""
+    """Loop and headroom at every design corner and both ends of I_back, the offset samples at the typical
+    corners, and the offset samples without correction at tt 27 C, all on the schematic."""
     import concurrent.futures
 
     kit = kits.get(kit_name)
@@ -425,6 +470,7 @@ def prelayout(kit_name, spec, sizes_path, folder, jobs=8, report=print):
             for iback in currents]
     work += [("offset", kits.find_corner(kit, name), iback, seed) for name in SAMPLE_CORNERS
              for iback in (*currents, (spec.iback_min + spec.iback_max) / 2) for seed in range(1, SAMPLES + 1)]
+    work += [("raw", kit.typical(), (spec.iback_min + spec.iback_max) / 2, seed) for seed in range(1, SAMPLES + 1)]
 
     def run(item):
         kind, corner, iback, seed = item

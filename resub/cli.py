@@ -1,6 +1,7 @@
 """resub command line"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -234,6 +235,15 @@ def _bdi_bench(arguments):
             mean = sum(values) / len(values)
             print(f"offset at {corner}, {iback * 1e9:g} nA: mean {mean * 1e3:+.3f} mV, 3 sigma of {len(values)} "
                   f"samples {bdi.three_sigma(values) * 1e3:.3f} mV (limit {bdi.OFFSET_LIMIT * 1e3:g} mV)")
+    settle = bdi.worst([row for row in rows if row["kind"] == "offset"], "settle_us")
+    print(f"DET settles within {bdi.SETTLE_BAND * 1e6:g} uV of its drift line at most {settle['settle_us']:.1f} us "
+          f"after auto-zero ({settle['corner']}, {settle['iback'] * 1e9:g} nA, seed {settle['seed']})")
+    raw = [row["offset_mv"] * 1e-3 for row in rows if row["kind"] == "raw"]
+    terms = bdi.offset_terms(kit, bdi.load(arguments.sizes or f"design/{kit.name}/bdi.toml"))
+    total = math.sqrt(sum(value ** 2 for value in terms.values()))
+    print(f"offset without correction at {kit.typical().name}: sigma of {len(raw)} samples "
+          f"{bdi.three_sigma(raw) / 3 * 1e3:.3f} mV against the Pelgrom sum {total * 1e3:.3f} mV ("
+          + ", ".join(f"{name} {value * 1e3:.3f}" for name, value in terms.items()) + ")")
     return 0
 
 

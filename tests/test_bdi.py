@@ -115,11 +115,76 @@ def test_gm_ratio_by_hand():
     assert 20 < bdi.gm_ratio(KIT) < 40
 
 
-def test_auxiliary_tail_mirrors_the_main_one():
-    found = bdi.devices(KIT, 100, 53.5)
+def test_auxiliary_tail_carries_its_share_at_the_tail_gate():
+    found = bdi.devices(KIT, 150, 12.6)
     tail_w, tail_l, tail_i, _ = found["tail"]
     aux_w, aux_l, aux_i, _ = found["aux_tail"]
-    assert (aux_w / aux_l) / (tail_w / tail_l) == pytest.approx(aux_i / tail_i, rel=0.01)
+    table = characterise.table("sky130A", KIT.pmos, "tt_27")
+    gate = table.point(tail_l, characterise.VDS_V[0], density=tail_i * 1e6 / tail_w)["vgs"]
+    aux = table.point(aux_l, characterise.VDS_V[-1], density=aux_i * 1e6 / aux_w)["vgs"]
+    print(f"auxiliary tail {aux_w:g}/{aux_l:g} um: V_SG {aux:.4f} V at {aux_i * 1e9:g} nA, main tail {gate:.4f} V")
+    assert aux == pytest.approx(gate, abs=0.002)
+    assert aux_w >= 1.0
+
+
+def test_auxiliary_tail_under_the_least_width_fails():
+    table = characterise.table("sky130A", KIT.pmos, "tt_27")
+    with pytest.raises(bdi.SizingError, match="least width"):
+        bdi.mirror_width(table, 8.95, 100e-9, bdi.AUX_TAIL_LENGTH, 1e-12)
+
+
+def test_offset_terms_by_hand():
+    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    terms = bdi.offset_terms(KIT, sizes)
+    avt_n = characterise.mismatch("sky130A", KIT.nmos)
+    assert terms["pair"] == pytest.approx(bdi.offset_before_zeroing(KIT, 150))
+    # a load of 0.42/16 um has 8.19 mV um over 2.59 um, times the square root of two, before its gm share
+    assert terms["load"] / (avt_n / math.sqrt(0.42 * 16) * math.sqrt(2)) == pytest.approx(9.0 / 21.3, rel=0.02)
+    assert terms["aux"] < terms["pair"] / 5
+
+
+def _with_gate_source(deck, volts):
+    """The deck with a source in series with every gate of XM1, inside the cell"""
+    import re
+
+    deck = re.sub(r"^(XM1_\d+ P1) DET ", r"\1 DETX ", deck, flags=re.M)
+    return deck.replace(".ends resub_bdi", f"VGATE DETX DET {volts}\n.ends resub_bdi")
+
+
+def test_gm_ratio_in_simulation(tmp_path):
+    # 1 mV in series with the main pair's gate must be stored on CAZ as the gm ratio times 1 mV
+    from resub import spice
+
+    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    stored = {}
+    for volts in (0.0, 1e-3):
+        deck = bdi.bench_deck("offset", KIT, SPEC, KIT.typical(), sizes, 100e-9)
+        deck = _with_gate_source(deck, f"{volts:g}").replace(
+            "print offset_mv", f"meas tran caz_stored find v(caz) at={bdi.AZ_TIME * 0.98:g}\nprint caz_stored\nprint offset_mv")
+        stored[volts] = spice.run(deck, tmp_path / f"{volts:g}", KIT, wanted=("caz_stored",))["caz_stored"]
+    simulated = abs(stored[1e-3] - stored[0.0]) / 1e-3
+    print(f"gm ratio at tt 27 C: simulated {simulated:.1f}, from the tables {bdi.gm_ratio(KIT, 150):.1f}")
+    assert simulated >= bdi.GM_RATIO_MIN
+    assert simulated == pytest.approx(bdi.gm_ratio(KIT, 150), rel=0.25)
+
+
+def test_offset_without_correction_against_the_pelgrom_sum(tmp_path):
+    import concurrent.futures
+
+    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    corner = KIT.typical()
+
+    def sample(seed):
+        header = [*KIT.model_lines(corner, mismatch=True), f".temp {corner.temp:g}", f".option seed={seed}"]
+        return bdi.run_bench("raw", KIT, SPEC, corner, sizes, 100e-9, tmp_path / f"seed{seed}", header=header)
+
+    print(f"running {bdi.SAMPLES} samples of the uncorrected offset at tt 27 C")
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        values = [row["offset_mv"] * 1e-3 for row in pool.map(sample, range(1, bdi.SAMPLES + 1))]
+    sigma = bdi.three_sigma(values) / 3
+    total = math.sqrt(sum(value ** 2 for value in bdi.offset_terms(KIT, sizes).values()))
+    print(f"uncorrected offset: sigma {sigma * 1e3:.3f} mV, Pelgrom sum {total * 1e3:.3f} mV")
+    assert sigma == pytest.approx(total, rel=0.2)
 
 
 def test_three_sigma_by_hand():

@@ -23,7 +23,7 @@ cdet det vref {{ c_det }}
 * V_INT held by a source
 vint vint 0 {{ vint }}
 
-{% if kind in ("loop", "headroom") -%}
+{% if kind in ("loop", "headroom", "raw") -%}
 * loop broken between OUT and M_INT's gate: closed at DC, opened for the AC drive
 lbreak out gint 1e15
 cdrive gint drive 1
@@ -49,6 +49,11 @@ let vcaz = v(caz)
 alter vhold dc = $&vcaz
 alter vaz dc = 0
 alter vazb dc = {{ vdd }}
+{% elif kind == "raw" -%}
+* no correction: CAZ at VAZR, so DET - VREF is the amplifier's own offset
+alter vhold dc = {{ vazr }}
+alter vaz dc = 0
+alter vazb dc = {{ vdd }}
 {% endif -%}
 {% if kind == "loop" -%}
 op
@@ -66,6 +71,11 @@ let phase = 180 / pi * cph(loop)
 meas ac phase_at_crossing find phase at=crossing_hz
 let phase_margin_deg = 180 + phase_at_crossing
 print dc_gain_db crossing_hz phase_margin_deg
+{%- elif kind == "raw" -%}
+op
+let offset_mv = (v(det) - v(vref)) * 1000
+let out_v = v(out)
+print offset_mv out_v
 {%- elif kind == "headroom" -%}
 dc vint {{ vint_low }} {{ vint_high }} 0.01
 let det_uv = (v(det) - v(vref)) * 1e6
@@ -81,7 +91,12 @@ meas tran det_end find v(det) at={{ stop }}
 meas tran det_early find v(det) at={{ early }}
 let offset_mv = (det_end - {{ vref }}) * 1000
 let drift_mv = (det_end - det_early) * 1000
-print offset_mv drift_mv
+* settle to the line through the two late points, so that the slow drift from leakage onto CAZ is left out
+let drift_slope = (det_end - det_early) / ({{ stop }} - {{ early }})
+let det_error = abs(v(det) - det_end - (time - {{ stop }}) * drift_slope)
+meas tran settled_at when det_error={{ settle_band }} fall=last
+let settle_us = (settled_at - {{ az_fall }}) * 1e6
+print offset_mv drift_mv settle_us
 {%- endif %}
 .endc
 .end

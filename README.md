@@ -140,8 +140,9 @@ The BDI stage holds DET at VREF and passes the detector current through the inje
 | tail | pfet_g5v0d10v5 at 8.95/2 um and 100 nA, in weak inversion at 80 % of its peak gm/ID |
 | cascodes | pfet_g5v0d10v5 at 20/1 um, their gate 0.15 V below the level that saturates the pair |
 | loads | nfet_g5v0d10v5 cascode mirror at 0.42/16 um, the narrowest and longest device in the tables, which still leaves gm/ID at 9 /V at 50 nA |
-| auto-zero input | an auxiliary PMOS pair at 0.42/16 um and 2 nA a side over a tail of 0.42/2.35 um, 31.7 times below the main pair's gm |
-| switches | DET to VREF by a pfet_g5v0d10v5 of 20/0.5 um, the output onto CAZ by an nfet_g5v0d10v5 of 0.42/0.5 um |
+| auto-zero input | an auxiliary PMOS pair at 0.42/16 um and 2 nA a side, 31.7 times below the main pair's gm by the tables and 29.9 times in simulation at tt 27 C |
+| auxiliary tail | pfet_g5v0d10v5 at 3.81/16 um on the main tail's gate, its width read from the tables at the main tail's V_SG for 4 nA |
+| switches | DET to VREF by a pfet_g5v0d10v5 of 40/0.5 um, the output onto CAZ by an nfet_g5v0d10v5 of 0.42/0.5 um |
 | compensation | 727 fF at the output, for 65 degrees of phase margin by the two-pole estimate at every corner, at 50 nA and 150 nA, because the extracted wiring takes several degrees |
 | storage | 371 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms) |
 
@@ -159,17 +160,22 @@ The headroom takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_I
 | ff_cold | 0.865 V | 2.191 V | 2.354 V | 163 mV |
 | ff_hot | 0.524 V | 2.228 V | 2.654 V | 426 mV |
 
-`resub bdi-bench --kit sky130A` runs the stage's benches on its schematic, 268 runs in 35 s on 8 cores. The loop bench breaks the loop at M_INT's gate and reads the DC loop gain and the phase margin. The headroom bench holds CAZ at its stored value and sweeps V_INT from 0.65 V to 2.10 V, and reads the shift of DET and V_SD of M_INT at the top. The offset bench runs 50 us of auto-zero and 200 us of the loop after it, and reads DET - VREF at the end. A DET shift of 10 uV turns into 10 pA through R_det = 1 MOhm, which is 1 % of the 1 nA signal, so the linearity budget allows 10 uV.
+`resub bdi-bench --kit sky130A` runs the stage's benches on its schematic, 308 runs in 147 s with four jobs. The loop bench breaks the loop at M_INT's gate and reads the DC loop gain and the phase margin. The headroom bench holds CAZ at its stored value and sweeps V_INT from 0.65 V to 2.10 V, and reads the shift of DET and V_SD of M_INT at the top. The offset bench runs 50 us of auto-zero and 200 us of the loop after it, and reads DET - VREF at the end, its drift over the last 100 us, and the time after auto-zero from which DET stays within 20 uV of the line through its two late points. A bench without correction holds CAZ at VAZR and reads the amplifier's own offset. A DET shift of 10 uV turns into 10 pA through R_det = 1 MOhm, which is 1 % of the 1 nA signal, so the linearity budget allows 10 uV.
 
 | figure | limit | worst of seven corners, at 50 nA and 150 nA |
 |---|---|---|
-| phase margin | at least 45 degrees | 54.3 degrees at ff_cold, 50 nA |
-| DC loop gain | | 55.6 dB at ff_hot, 50 nA |
-| DET shift over V_INT | at most 10 uV | 3.68 uV at ff_hot, 50 nA |
-| V_SD of M_INT at the top of V_INT | | 0.147 V |
-| 3 sigma of DET - VREF after auto-zero, 40 samples | at most 1.29 mV | 0.241 mV at tt_cold, 150 nA |
+| phase margin | at least 45 degrees | 54.0 degrees at ff_cold, 50 nA |
+| DC loop gain | | 61.5 dB at ff_hot, 50 nA |
+| DET shift over V_INT | at most 10 uV | 1.88 uV at ff_hot, 50 nA |
+| V_SD of M_INT at the top of V_INT | | 0.146 V |
+| 3 sigma of DET - VREF after auto-zero, 40 samples | at most 1.29 mV | 1.134 mV at tt_cold, 50 nA |
+| settling of DET after auto-zero, within 20 uV | | 33.3 us at tt_hot, 50 nA |
 
-The input pair alone would have a sigma(V_os) of 1.40 mV from the kit's 12.12 mV um, three times the 0.43 mV that the BSNU budget allows. After auto-zero the 40 samples gave a sigma of 0.08 mV. At the typical corner and 50 nA, M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak. The simulated phase margin there was 61.3 degrees against 69.9 degrees by the two-pole estimate, which leaves out the poles of the cascodes and the mirror. That is 8.6 degrees apart, past the 8 degrees that `tests/test_bdi.py` allows, so the comparison stands there as a listed miss. The offset has not been compared with a sum of Pelgrom terms after auto-zero.
+These figures come from one `resub bdi-bench --kit sky130A --jobs 4` run on the sizes now committed.
+
+The amplifier's own offset before auto-zero is the sum of the matched pairs' Pelgrom terms referred to the input, 1.40 mV from the input pair, 1.89 mV from the loads through their gm share of 0.42 and 0.21 mV from the auxiliary pair, 2.36 mV in all. The 40 samples without correction at tt 27 C gave a sigma of 2.23 mV, and `tests/test_bdi.py` holds the two within 20 %. At the typical corner and 50 nA, M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak. The simulated phase margin there was 61.3 degrees against 69.9 degrees by the two-pole estimate, which leaves out the poles of the cascodes and the mirror. That is 8.6 degrees apart, past the 8 degrees that `tests/test_bdi.py` allows, so the comparison stands there as a listed miss.
+
+The auxiliary tail was first drawn as a minimum-width device scaled from the main tail by W/L. In simulation it carried 24 nA in place of 4 nA, because the narrow device's threshold sits lower and weak inversion turns that into a factor of six, so the gm ratio was 9.8 and not the 31.7 of the sizer. The sizer now reads the tail's width from the tables at L = 16 um, and a test holds the simulated ratio, the correction stored on CAZ for 1 mV in series with the main pair's gate, within 25 % of the sizer's and above 20. The ratio has a cost. A pair in weak inversion can correct at most about 2 n U_T divided by the ratio at its input, 2.3 mV here, against a 3 sigma offset of 7 mV, so the rare sample with a large offset is not fully corrected, and the output stands far from its working level during auto-zero. M_INT then conducts through the DET-to-VREF switch, whose drop is stored as offset. One of the 40 samples at tt -40 C ends at +2.07 mV, and it sets most of the 1.13 mV at 3 sigma. The switch was widened from 20 um to 40 um for this, which took the 3 sigma from 1.24 mV to 1.13 mV. A degenerated auxiliary pair would widen the correction range without losing the ratio, and is not built.
 
 The drawn `resub_bdi` splits every device into equal fingers, puts the input pair in ABBA order with dummies at both row ends, keeps each n-well apart by 2.0 um, stacks the two MIMs over the rows, and closes a contacted p+ guard ring tied to VSS around it all. Its bounding box is 42.8 um x 48.8 um, and `signoff run` gives 2,086.6 um2 as its LVS area figure. The NMOS loads and the auxiliary pair are single minimum-width fingers, so they are mirrored about one axis and are not common-centroid. The signed-off figures below come from `signoff run signoff/pixel_sky130.toml` on the working tree of commit 13338d7 with the merged layout, on the extracted cell with its 381 fF of wiring.
 
@@ -178,6 +184,8 @@ The drawn `resub_bdi` splits every device into equal fingers, puts the input pai
 | bdi_phase_margin | at least 45 degrees | 52.4 degrees at ff_cold, 150 nA |
 | bdi_det_shift | at most 10 uV | 3.67 uV at ff_hot, 50 nA |
 | bdi_offset, 3 sigma of 40 samples at the typical corners | at most 1.29 mV | 0.67 mV at tt_cold, 150 nA |
+
+These three figures predate the resized auxiliary tail and the wider switch, which changed the offset most.
 
 The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 549 um2 more. All three lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, and the BDI's gates about 460 um2 before their diffusion, dummies, wells and their spacing, so the BDI's layout decides whether the switches and the routing fit. As drawn, the BDI's 2,087 um2 and the subtractor's 432 um2 already take the whole pitch, so the BDI must shrink before the pixel can be drawn.
 
