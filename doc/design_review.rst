@@ -129,7 +129,12 @@ the finding says so and its item stays in ``signoff/pending``.
        auxiliary pair 31.7 times below the main pair's gm, sizes the storage
        capacitor (371 fF) so that its sampled noise times T_INT / (R_det
        C_INT) is 4.5 mV rms at V_INT, and prints it (``tests/test_bdi.py``
-       checks the figure by hand). The figures in the failing case were worked by hand and hold for
+       checks the figure by hand). The first minimum-width auxiliary tail
+       carried six times its current, so the ratio was 9.8 in simulation.
+       The tail is now sized from the tables, and
+       ``test_gm_ratio_in_simulation`` in ``tests/test_bdi.py`` measures 29.9
+       at tt 27 C from the correction stored on CAZ for 1 mV at the main
+       pair's gate and holds it above 20. The figures in the failing case were worked by hand and hold for
        the architecture as first written.
    * - R2-2
      - VB set to each corner's model threshold plus a fixed overdrive cannot
