@@ -33,6 +33,10 @@ M2_FINGERS = (2,)
 LOWEST_OVERDRIVE = 0.5
 RATIO_STEPS = (1.1, 1.05, 1.0, 0.95)
 
+# Shapes of more overdrive, tried only when every candidate of the first shapes misses. On SG13G2 the
+# M2 error at the cold corners stays near 4.1 % at the first shapes.
+WIDER_RATIO_STEPS = (0.9, 0.8, 0.7, 0.6)
+
 # M2 sits near the edge of saturation, where the low-V_DS table gives its threshold
 THRESHOLD_VDS = characterise.VDS_V[0]
 SATURATION_VDS = characterise.VDS_V[-1]
@@ -134,7 +138,7 @@ def fourfold(sizes):
 
 def _variant(name, kit, sizes, cell):
     text = netlist.render_subtractor(kit, sizes).replace("resub_subtractor", cell)
-    probe = f"@m.xdut_{name}.xm2_0.{kit.nmos_probe}"
+    probe = kit.probe(f"xdut_{name}.xm2_0")
     return {"name": name, "schematic": text, "cell": cell, "m1": sizes.m1, "m2": sizes.m2, "m3": sizes.m3,
             "probe": probe}
 
@@ -153,7 +157,7 @@ def deck(kit, corner, sizes, iref, steps, includes=(), extracted=False, header=N
     if with_fault:
         variants.append(_variant("fourfold", kit, fourfold(sizes), "resub_subtractor_fourfold"))
     sweep = [(0, VINT_TOP), (1, V_R - RIPPLE_BELOW_VR), (2, V_R)]
-    return spice.render("subtractor_op.sp.j2", title=corner.name, nmos=kit.nmos, variants=variants,
+    return spice.render("subtractor_op.sp.j2", title=corner.name, nmos=kit.nmos, unit=kit.unit, variants=variants,
                         header=header if header is not None else [*kit.model_lines(corner), f".temp {corner.temp}"],
                         includes=list(includes), iref=f"{iref:.6g}", vdd=f"{corner.vdd:g}", vint=f"{VINT_MID:g}",
                         steps=steps, sweep=sweep)
@@ -197,24 +201,28 @@ def evaluate(kit, sizes, iref, dv, folder, jobs=4):
 
 def cell_length(sizes):
     """Longer side of the drawn cell in um, or None where the generator cannot draw it."""
-    from resub.layout import sky130, subtractor as layout
+    from resub.layout import sky130, subtractor, subtractor_sg13g2
 
+    builders = {"sky130A": subtractor.build, "ihp-sg13g2": subtractor_sg13g2.build}
+    if sizes.kit not in builders:
+        raise SizingError(f"resub_subtractor is not drawn on {sizes.kit}")
     try:
-        canvas = layout.build(sizes)
+        canvas = builders[sizes.kit](sizes)
     except sky130.LayoutError:
         return None
     box = canvas.extent(*canvas.boxes)
     return max(box.x1 - box.x0, box.y1 - box.y0) / 1000
 
 
-def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, cell_limit=CELL_LIMIT):
+def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, cell_limit=CELL_LIMIT,
+               ratio_steps=RATIO_STEPS):
     """Sizes in the order the sizer tries them: shortest M1, the widest M2, the fewest M2 fingers, then the
     fewest M1 fingers, each drawn within the cell limit."""
     guess, area = first_guess(kit_name, isub)
     shortest = min_length(kit_name)
     found = []
     for l1 in (round(shortest + 0.1 * step, 2) for step in range(length_steps)):
-        for ratio2 in (guess * step for step in RATIO_STEPS):
+        for ratio2 in (guess * step for step in ratio_steps):
             for fingers2 in M2_FINGERS:
                 width = math.ceil(math.sqrt(area * ratio2) / fingers2 * 20) / 20
                 m2 = design.Device(width, round(fingers2 * width / ratio2, 2), fingers2)
@@ -232,16 +240,27 @@ def candidates(kit_name, isub=DESIGN_ISUB, length_steps=6, least_ratio=100, cell
 
 def size(kit_name, folder, iref, dv, jobs=7, report=print):
     """Try the candidates in order and return the first that every corner accepts, with its results."""
-    kit = kits.get(kit_name)
-    found = candidates(kit_name, iref)
-    for sizes in found:
-        check_rules(sizes, kit_name)
     tried = []
+    for steps in (RATIO_STEPS, WIDER_RATIO_STEPS):
+        found = candidates(kit_name, iref, ratio_steps=steps)
+        if not found:
+            raise SizingError(f"no candidate on {kit_name} can be drawn within {CELL_LIMIT:g} um")
+        report(f"{len(found)} candidates with M2 at {', '.join(f'{step:g}' for step in steps)} times the first guess")
+        accepted = _first_accepted(kits.get(kit_name), found, folder, iref, dv, jobs, report, tried)
+        if accepted:
+            return accepted
+    raise SizingError(f"no candidate passed at every corner; the last missed {tried[-1][1][0]}")
+
+
+def _first_accepted(kit, found, folder, iref, dv, jobs, report, tried):
+    for sizes in found:
+        check_rules(sizes, kit.name)
     typical = kit.typical()
+    offset = len(tried)
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         # screen a batch at the typical corner in parallel, then take the first that passes to every corner
         for start in range(0, len(found), jobs):
-            batch = list(enumerate(found[start:start + jobs], start))
+            batch = list(enumerate(found[start:start + jobs], start + offset))
             screens = [pool.submit(simulate, kit, typical, sizes, iref, dv, Path(folder) / f"candidate{index}" / typical.name)
                        for index, sizes in batch]
             for (index, sizes), screen in zip(batch, screens):
@@ -258,7 +277,7 @@ def size(kit_name, folder, iref, dv, jobs=7, report=print):
                 tried.append((sizes, misses))
                 if not misses:
                     return sizes, results, tried
-    raise SizingError(f"no candidate passed at every corner; the last missed {tried[-1][1][0]}")
+    return None
 
 
 def describe(device):
@@ -307,9 +326,9 @@ def fixed_bias(kit_name, sizes, vb, dv, folder):
     for corner in kit.design_corners():
         text = spice.render("fixed_bias.sp.j2", title=corner.name, header=[*kit.model_lines(corner), f".temp {corner.temp}"],
                             schematic=netlist.render_subtractor(kit, sizes), vb=f"{vb:.6g}", vdd=f"{corner.vdd:g}",
-                            vint=f"{VINT_MID:g}", dv=f"{dv:.6g}", probe=f"@m.xdut.xm2_0.{kit.nmos_probe}")
+                            vint=f"{VINT_MID:g}", dv=f"{dv:.6g}", probe=kit.probe("xdut.xm2_0"))
         values = spice.run(text, Path(folder) / corner.name, kit)
         isub = values["isub"]
         error = max(abs(values["m2p"] / isub - 1), abs(values["m2n"] / isub - 1)) * 100
-        rows.append((corner.name, isub, values[f"@m.xdut.xm2_0.{kit.nmos_probe}[vth]"], error))
+        rows.append((corner.name, isub, values[f"{kit.probe('xdut.xm2_0')}[vth]"], error))
     return rows

@@ -142,30 +142,36 @@ def test_bias_below_threshold_fails():
         sizing.figures(values(3.38e-6, 3.18e-6), "design", sizing.both_signs(0.01), vt2=1.5)
 
 
-def test_typical_corner_against_the_square_law(tmp_path):
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+def test_typical_corner_against_the_square_law(kit_name, tmp_path):
     # one simulated point, held against 2 dV / (V_B - V_T2) and against the replica's own current
-    kit = kits.get("sky130A")
-    print("simulating the sized subtractor at tt 27 C")
-    found = sizing.simulate(kit, kit.typical(), SIZES, 3.28e-6, 0.01, tmp_path / "tt")
+    kit = kits.get(kit_name)
+    sizes = design.load_subtractor(ROOT / "design" / kit_name / "subtractor.toml")
+    print(f"simulating the sized subtractor on {kit_name} at tt 27 C")
+    found = sizing.simulate(kit, kit.typical(), sizes, 3.28e-6, 0.01, tmp_path / "tt")
     assert found.isub == pytest.approx(3.28e-6, rel=0.01)
     square_law = 2 * 0.01 / found.overdrive * 100
+    print(f"M2 error {found.m2_error_pct:.2f} %, square law {square_law:.2f} %")
     assert found.m2_error_pct == pytest.approx(square_law, rel=0.2)
     assert found.fault_m2_error_pct > 1.5 * found.m2_error_pct
     assert 0.3 < found.overdrive < 1.0
 
 
-def test_threshold_against_a_lone_device(tmp_path):
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+def test_threshold_against_a_lone_device(kit_name, tmp_path):
     # the bias step's V_T2 must be M2's own: a lone device of M2's size near the same bias reads alike
     from resub import spice
 
-    kit = kits.get("sky130A")
-    found = sizing.simulate(kit, kit.typical(), SIZES, 3.28e-6, 0.01, tmp_path / "cell")
+    kit = kits.get(kit_name)
+    sizes = design.load_subtractor(ROOT / "design" / kit_name / "subtractor.toml")
+    found = sizing.simulate(kit, kit.typical(), sizes, 3.28e-6, 0.01, tmp_path / "cell")
+    probe = f"{kit.probe('xm2')}[vth]"
     deck = "\n".join(["* lone M2", *kit.model_lines(kit.typical()), ".temp 27",
-                      f"xm2 d g 0 0 {kit.nmos} w={SIZES.m2.w} l={SIZES.m2.l}",
-                      f"vd d 0 0.5", f"vg g 0 {found.vb}", ".control", "op",
-                      f"print @m.xm2.{kit.nmos_probe}[vth]", ".endc", ".end", ""])
-    print("simulating a lone M2 at the cell's gate voltage")
-    lone = spice.run(deck, tmp_path / "lone", kit)[f"@m.xm2.{kit.nmos_probe}[vth]"]
+                      f"xm2 d g 0 0 {kit.nmos} w={sizes.m2.w}{kit.unit} l={sizes.m2.l}{kit.unit}",
+                      "vd d 0 0.5", f"vg g 0 {found.vb}", ".control", "op", f"print {probe}", ".endc", ".end", ""])
+    print(f"simulating a lone M2 on {kit_name} at the cell's gate voltage")
+    lone = spice.run(deck, tmp_path / "lone", kit)[probe]
+    print(f"V_T2 {found.vt2:.4f} V from the table, {lone:.4f} V from the lone device")
     assert found.vt2 == pytest.approx(lone, abs=0.03)
 
 
@@ -217,3 +223,38 @@ def test_threshold_outside_the_table_fails():
     kit = kits.get("sky130A")
     with pytest.raises(characterise.TableError):
         sizing.threshold(kit, kit.typical(), design.Device(2.2, 16.5, 1), 3.28e-6)
+
+
+def test_wider_shapes_only_after_the_first_all_miss(monkeypatch):
+    calls = []
+
+    def fake_candidates(kit_name, isub, ratio_steps):
+        calls.append(ratio_steps)
+        return [SIZES]
+
+    def fake_accepted(kit, found, folder, iref, dv, jobs, report, tried):
+        tried.append((SIZES, ["tt_27: M2 error"]))
+        return ("accepted",) if len(calls) == 2 else None
+
+    monkeypatch.setattr(sizing, "candidates", fake_candidates)
+    monkeypatch.setattr(sizing, "_first_accepted", fake_accepted)
+    assert sizing.size("sky130A", "unused", 3.28e-6, 0.01, report=print) == ("accepted",)
+    assert calls == [sizing.RATIO_STEPS, sizing.WIDER_RATIO_STEPS]
+    assert min(sizing.WIDER_RATIO_STEPS) < min(sizing.RATIO_STEPS)
+
+
+def test_every_shape_missing_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "candidates", lambda kit_name, isub, ratio_steps: [SIZES])
+
+    def fake_accepted(kit, found, folder, iref, dv, jobs, report, tried):
+        tried.append((SIZES, ["ff_cold: M2 error 3.69 % over 3.6 %"]))
+
+    monkeypatch.setattr(sizing, "_first_accepted", fake_accepted)
+    with pytest.raises(sizing.SizingError, match="ff_cold: M2 error"):
+        sizing.size("sky130A", "unused", 3.28e-6, 0.01, report=print)
+
+
+def test_no_drawable_candidate_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "candidates", lambda kit_name, isub, ratio_steps: [])
+    with pytest.raises(sizing.SizingError, match="can be drawn"):
+        sizing.size("sky130A", "unused", 3.28e-6, 0.01, report=print)
