@@ -30,9 +30,11 @@ DEVICES = {
     "XS2": ("n", "OUT", "AZ", "CAZ", "VSS", "switch"),
 }
 
-# The matched pairs of long devices are each drawn as two series halves of half the length, the first from the
-# drain to a middle net, so that the four halves of a pair can be placed about one centroid.
-SERIES = ("XMC1", "XMB1", "XMC2", "XMB2", "XA1", "XA2")
+# The matched pairs of long devices are drawn as two series halves of half the length each, so that the four
+# halves of a pair can be placed about one centroid. The auxiliary tail is drawn as four sections of a quarter of
+# its length, so that no single gate sets the width of its row. Section 0 runs from the drain to the first middle
+# net, and the last ends on the source.
+SECTIONS = {"XMC1": 2, "XMB1": 2, "XMC2": 2, "XMB2": 2, "XA1": 2, "XA2": 2}
 
 # widest finger of each sizes entry; the input pair is split into an even count for its ABBA row
 FINGER_LIMIT = {"pair": 12.5, "m_int": 12.6}
@@ -42,8 +44,8 @@ MOST_FINGERS = 40
 # routing: metal 2 tracks in the channels between rows, joined across rows by metal 3 verticals at the right
 STRIP_MET1 = subtractor.STRIP_MET1
 GATE_MET1 = subtractor.GATE_MET1
-BUS_WIDTH = 0.26
-BUS_PITCH = 0.40
+BUS_WIDTH = 0.28
+BUS_PITCH = 0.42
 GROUP_PITCH = 0.46
 BUS_CLEARANCE = 0.10
 BUS_GAP = 0.20
@@ -95,7 +97,7 @@ ROW_RULES = [
 @dataclass(frozen=True)
 class Unit:
     device: str
-    half: int
+    section: int
     gate: str
     length: float
 
@@ -131,15 +133,20 @@ class Dummy:
 DUMMY = ("dummy", None, None)
 
 
-def middle(device):
-    return f"{device[1:]}_MID"
+def middles(device):
+    return [f"{device[1:]}_MID{index}" for index in range(1, SECTIONS[device])]
 
 
-def terminals(device, half):
+def middle(device, index=1):
+    return middles(device)[index - 1]
+
+
+def terminals(device, section):
     _, drain, _, source, _, _ = DEVICES[device]
-    if half is None:
+    if section is None:
         return drain, source
-    return (drain, middle(device)) if half == 0 else (middle(device), source)
+    nets = [drain, *middles(device), source]
+    return nets[section], nets[section + 1]
 
 
 def finger_count(entry, width):
@@ -162,9 +169,9 @@ def fingers(sizes):
     """Count and finger width of every transistor; a device in halves counts as one finger of its full width"""
     found = {}
     for name, (*_, entry) in DEVICES.items():
-        if name in SERIES:
+        if name in SECTIONS:
             nm(sizes[entry]["w"])
-            nm(sizes[entry]["l"] / 2)
+            nm(sizes[entry]["l"] / SECTIONS[name])
             found[name] = (1, sizes[entry]["w"])
             continue
         count = finger_count(entry, sizes[entry]["w"])
@@ -181,7 +188,7 @@ def chain(sizes, items, width, well=None, tap_strip=False):
     dummy = Unit("dummy", None, dummy_gate, sky130.GATE_LENGTH_HV)
     real = [item for item in items if item[0] != "dummy"]
     units, strips = [dummy], [real[0][2], real[0][2]]
-    for index, (device, half, left) in enumerate(items):
+    for index, (device, section, left) in enumerate(items):
         if device == "dummy":
             following = next((item for item in items[index + 1:] if item[0] != "dummy"), None)
             if following is None:
@@ -189,14 +196,14 @@ def chain(sizes, items, width, well=None, tap_strip=False):
             units.append(dummy)
             strips.append(following[2])
             continue
-        ends = terminals(device, half)
+        ends = terminals(device, section)
         if left not in ends:
             raise sky130.LayoutError(f"{device} has no terminal {left}")
         if strips[-1] != left:
             raise sky130.LayoutError(f"{device} meets {strips[-1]} on its left, not {left}; put a dummy between")
         entry = DEVICES[device][5]
-        length = sizes[entry]["l"] / (2 if half is not None else 1)
-        units.append(Unit(device, half, DEVICES[device][2], length))
+        length = sizes[entry]["l"] / (SECTIONS[device] if section is not None else 1)
+        units.append(Unit(device, section, DEVICES[device][2], length))
         strips.append(ends[1] if left == ends[0] else ends[0])
     units.append(dummy)
     strips.append(strips[-1])
@@ -225,10 +232,15 @@ def plan(sizes):
     """Rows top to bottom, each with its segments left to right"""
     counts = fingers(sizes)
 
-    # tail, auxiliary tail, switch to VREF and cascodes, with n-well taps between them
-    top = [run(sizes, counts, "XMT", "VDD", well="VDD"), run(sizes, counts, "XMTA", "VDD", well="VDD"),
-           run(sizes, counts, "XS1", "DET", well="VDD"), run(sizes, counts, "XMP1", "P1", well="VDD"),
-           run(sizes, counts, "XMP2", "P2", well="VDD")]
+    # tail, auxiliary tail in sections from VDD to SA, then the switch to VREF and both cascodes in one diffusion
+    if not counts["XS1"][1] == counts["XMP1"][1] == counts["XMP2"][1]:
+        raise sky130.LayoutError("the switch to VREF shares the cascodes' diffusion, so its fingers must be as wide")
+    shared = (fingers_in_turn(["XS1"] * counts["XS1"][0], "VREF") + [DUMMY]
+              + fingers_in_turn(["XMP1"] * counts["XMP1"][0], "P1") + [DUMMY]
+              + fingers_in_turn(["XMP2"] * counts["XMP2"][0], "P2"))
+    top = [run(sizes, counts, "XMT", "VDD", well="VDD"),
+           run(sizes, counts, "XMTA", "VDD", well="VDD"),
+           chain(sizes, shared, counts["XS1"][1], well="VDD")]
 
     # input pair in ABBA order, and M_INT in its own well
     order = ["XM1", "XM2", "XM2", "XM1"] * (counts["XM1"][0] // 2)
@@ -248,7 +260,7 @@ def plan(sizes):
     lower = chain(sizes, [("XMC2", 1, middle("XMC2")), ("XMB2", 0, "N2"), DUMMY, ("XMB1", 1, middle("XMB1")),
                           DUMMY, ("XMC1", 0, middle("XMC1"))], sizes["load"]["w"])
     return [Row(top, True, taps="columns", align="right"), Row([pair, injection], False, taps="column"),
-            Row([aux], True), Row([upper], True), Row([lower], False, shift=CROSS_SHIFT)]
+            Row([aux], True), Row([upper], False), Row([lower], True, shift=CROSS_SHIFT)]
 
 
 def dummies(sizes):
@@ -264,7 +276,7 @@ def dummies(sizes):
 
 
 def series_nets():
-    return {name: middle(name) for name in SERIES}
+    return {name: middles(name) for name in SECTIONS}
 
 
 class View:
@@ -321,26 +333,47 @@ def tap_column(canvas, box):
     return tap, sky130.tap_contacts(canvas, tap)
 
 
+def span(segment):
+    """Drawn length of a segment's diffusion"""
+    return sum(nm(round(unit.length, 6)) for unit in segment.units) + sum(sky130.strip_widths(len(segment.units)))
+
+
 def draw_row(canvas, sizes, row):
     """Draw a row with its diffusions at y = 0 and its gates contacted above; returns its pins"""
     size = nm(sky130.LICON_SIZE)
     tap_width, tap_gap = nm(sky130.TAP_WIDTH), nm(TAP_GAP)
     well_room = nm(WELL_SPACE) + 2 * nm(WELL_ENCLOSURE)
 
+    # An end column is left out where the column on the segment's other side already reaches all of it (LU.3).
+    column_room = tap_width + tap_gap
+    ends = [False, False]
+    if row.taps == "columns":
+        ends = [len(row.segments) == 1 or span(segment) > nm(sky130.NTAP_REACH)
+                for segment in (row.segments[0], row.segments[-1])]
+
     # lay the segments left to right
-    x = tap_width + tap_gap if row.taps == "columns" else 0
+    x = column_room if ends[0] else 0
     placed = []
     for index, segment in enumerate(row.segments):
         if index:
             if row.segments[index - 1].well != segment.well:
-                x += well_room + (tap_width + tap_gap if row.taps == "column" else 0)
+                x += well_room + (column_room if row.taps == "column" else 0)
+            elif row.taps == "columns":
+                x += column_room + tap_gap
             else:
                 x += nm(SEGMENT_GAP)
         gates = [Gate(nm(round(unit.length, 6)), unit.gate) for unit in segment.units]
         draw = sky130.pmos_row if segment.well else sky130.nmos_row
         placed.append((segment, draw(canvas, x, 0, nm(segment.width), gates, segment.strips, nm(STRIP_MET1))))
         x = placed[-1][1].diffusion.x1
-    width = x + (tap_width + tap_gap if row.taps == "columns" else 0)
+
+        # lengthen the metal 1 of a narrow strip towards its pins, where a strip left unwired still needs the area
+        for strip in placed[-1][1].strips:
+            met1 = strip.contacts.met1
+            height = up(-(-round(sky130.MET1_AREA * 1e6) // met1.width))
+            if met1.height < height:
+                canvas.rect(sky130.MET1, Box(met1.x0, met1.y1 - height, met1.x1, met1.y1))
+    width = x + (column_room if ends[1] else 0)
 
     # contact every gate above its row
     pins = []
@@ -355,10 +388,11 @@ def draw_row(canvas, sizes, row):
     # find the tap columns: between and beside the top row's segments, and left of M_INT
     columns = []
     if row.taps == "columns":
-        edges = [placed[0][1].diffusion.x0 - tap_gap - tap_width]
+        edges = [placed[0][1].diffusion.x0 - tap_gap - tap_width] if ends[0] else []
         edges += [(left.diffusion.x1 + right.diffusion.x0 - tap_width) // 2
                   for (_, left), (_, right) in zip(placed, placed[1:])]
-        edges.append(placed[-1][1].diffusion.x1 + tap_gap)
+        if ends[1]:
+            edges.append(placed[-1][1].diffusion.x1 + tap_gap)
         height = max(drawing.diffusion.height for _, drawing in placed)
         columns = [(row.segments[0].well, Box(down(edge), 0, down(edge) + tap_width, height)) for edge in edges]
     elif row.taps == "column":
@@ -616,7 +650,7 @@ def build(sizes):
         levels.append({(net, side): first - offset for net, side, offset in channel.buses})
 
     # draw the rows and bring every pin onto its track
-    buses = {}
+    buses, landings = {}, {}
     for index, (row, (_, drawn)) in enumerate(zip(rows, scratch)):
         view = View(canvas, xs[index], bases[index], not row.upward)
         draw_row(view, sizes, row)
@@ -631,6 +665,16 @@ def build(sizes):
             x = pin.x + xs[index]
             subtractor.riser(canvas, x, view.real_y(pin.y), level, pin.width)
             sky130.via1(canvas, x, level)
+            landings.setdefault((pin.net, level), []).append(x)
+
+    # join the metal 1 pads of two landings on one track that sit closer than the metal 1 spacing
+    pad = nm(sky130.VIA1_SIZE) // 2 + nm(sky130.MET1_VIA1_ENCLOSURE)
+    pad_end = nm(sky130.VIA1_SIZE) // 2 + nm(sky130.MET1_VIA1_ENCLOSURE_END)
+    for (net, level), found in landings.items():
+        found = sorted(set(found))
+        for left, right in zip(found, found[1:]):
+            if right - left < 2 * pad + nm(sky130.MET1_SPACE):
+                canvas.rect(sky130.MET1, Box(left - pad, level - pad_end, right + pad, level + pad_end))
 
     # lay each bus over its landings and the vertical it meets
     for index, channel in enumerate(channels):

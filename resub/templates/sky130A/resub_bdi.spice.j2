@@ -2,8 +2,10 @@
 .subckt resub_bdi DET VINT VREF VAZR AZ AZB VBP VBPC VBNC OUT GINT CAZ VDD VSS
 {%- macro device(name, drain, gate, source, bulk, model, size) %}
 {%- if name in series %}
-{{ name }}_0 {{ drain }} {{ gate }} {{ series[name] }} {{ bulk }} {{ model }} w={{ size.w }} l={{ size.l / 2 }}
-{{ name }}_1 {{ series[name] }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ size.w }} l={{ size.l / 2 }}
+{%- set nets = [drain] + series[name] + [source] %}
+{%- for section in range(nets | length - 1) %}
+{{ name }}_{{ section }} {{ nets[section] }} {{ gate }} {{ nets[section + 1] }} {{ bulk }} {{ model }} w={{ size.w }} l={{ size.l / (nets | length - 1) }}
+{%- endfor %}
 {%- else %}
 {%- for finger in range(fingers[name][0]) %}
 {{ name }}_{{ finger }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ model }} w={{ fingers[name][1] }} l={{ size.l }}
@@ -27,7 +29,7 @@
 {{- device("XMB2", "N2", "DIODE", "VSS", "VSS", nmos, load) }}
 
 * auxiliary pair that holds the auto-zero correction on CAZ against VAZR, near the output's working level,
-* each device as two series halves
+* each pair device as two series halves and the tail as four series sections
 {{- device("XMTA", "SA", "VBP", "VDD", "VDD", pmos, aux_tail) }}
 {{- device("XA1", "DIODE", "VAZR", "SA", "SA", pmos, aux) }}
 {{- device("XA2", "OUT", "CAZ", "SA", "SA", pmos, aux) }}
