@@ -53,6 +53,9 @@ VERTICAL_WIDTH = 0.33
 VERTICAL_PITCH = 0.66
 RING_WIDTH = sky130.TAP_WIDTH
 
+# nets whose verticals carry the via stacks of the capacitors' top plates
+CAPACITOR_NETS = ("OUT", "CAZ")
+
 # A riser coming down and one going up closer than this must end on tracks in that order.
 RISER_SEPARATION = 0.42
 
@@ -552,6 +555,49 @@ def assign(channel, extras, verticals):
     return channel
 
 
+def place_verticals(channels, crossing, present, right):
+    """x of each net's metal 3 vertical.
+
+    The capacitors' nets keep the two places at the right, beyond the metal 4 under the capacitors, and are held
+    clear over the whole height because their via stacks lie wherever the plates end. Every other vertical goes
+    where the pins of the channels that it joins overlap, or nearest to that, so that its tracks end at their
+    pins and other nets can share their levels.
+    """
+    pitch = nm(VERTICAL_PITCH)
+    placed = {net: right - pitch // 2 - index * pitch for index, net in enumerate(CAPACITOR_NETS)}
+    reserved = right - len(CAPACITOR_NETS) * pitch
+    wanted = {}
+    for net in crossing:
+        if net in placed:
+            continue
+        spans = []
+        for index in present[net]:
+            xs = channels[index].above.get(net, []) + channels[index].below.get(net, [])
+            spans.append((min(xs), max(xs)))
+        low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+        wanted[net] = (min(low, high), max(low, high))
+
+    # place the nets with the narrowest window first, each at the free place nearest its window
+    step = round(sky130.GRID * 1000)
+    for net in sorted(wanted, key=lambda net: (wanted[net][1] - wanted[net][0], net)):
+        low, high = wanted[net]
+        reach = (min(present[net]), max(present[net]))
+        taken = [x for other, x in placed.items() if other in CAPACITOR_NETS
+                 or (other in wanted and min(present[other]) <= reach[1] and reach[0] <= max(present[other]))]
+        centre = down((low + high) // 2)
+        for distance in range(0, right, step):
+            for x in (centre - distance, centre + distance):
+                if pitch // 2 <= x <= reserved - pitch // 2 and all(abs(x - other) >= pitch for other in taken):
+                    break
+            else:
+                continue
+            break
+        else:
+            raise sky130.LayoutError(f"no room for the vertical of {net}")
+        placed[net] = x
+    return placed
+
+
 def transformed(canvas, dx, dy, flip):
     """Every drawn box of a scratch canvas by layer, moved and turned as the row will be"""
     view = View(None, dx, dy, flip)
@@ -612,9 +658,7 @@ def build(sizes):
                 if count < 2 and net not in PORTS and net not in crossing:
                     del side[net]
 
-    # put the verticals at the right, over the ends of the rows
-    vertical_x = {net: right - nm(VERTICAL_PITCH) // 2 - index * nm(VERTICAL_PITCH)
-                  for index, net in enumerate(crossing)}
+    vertical_x = place_verticals(channels, crossing, present, right)
     extras = {net: [x] for net, x in vertical_x.items()}
     extras["VSS"] = [0]
     for channel in channels:
