@@ -31,17 +31,21 @@ def gates_over(canvas, diffusion):
 
 
 def rows(canvas, sizes):
-    """Each planned row with the drawn diffusion it matches, found by its finger width and gate lengths"""
-    planned = [row for band in drawing.plan(sizes) for row, _ in band]
+    """Each planned segment with the drawn diffusion it matches, found by its finger width and gate lengths"""
+    planned = [segment for row in drawing.plan(sizes) for segment in row.segments]
     drawn = list(canvas.boxes[sky130.DIFF])
     found = []
-    for row in planned:
-        lengths = [drawing.gate_length(sizes, device) for device in row.devices]
-        match = next(box for box in drawn if box.height == nm(row.width)
+    for segment in planned:
+        lengths = [nm(round(unit.length, 6)) for unit in segment.units]
+        match = next(box for box in drawn if box.height == nm(segment.width)
                      and [gate.width for gate in gates_over(canvas, box)] == lengths)
         drawn.remove(match)
-        found.append((row, match))
+        found.append((segment, match))
     return found
+
+
+def devices(segment):
+    return [unit.device for unit in segment.units]
 
 
 def test_every_port_is_labelled_on_metal(canvas):
@@ -57,22 +61,28 @@ def test_every_port_is_labelled_on_metal(canvas):
 
 
 def test_every_device_has_its_sized_channel(canvas, sizes):
-    widths, lengths = {}, {}
+    # fingers add up in width at the full length, and series sections add up in length at the full width
+    channels = {}
     for row, diffusion in rows(canvas, sizes):
-        for device, gate in zip(row.devices, gates_over(canvas, diffusion)):
+        for device, gate in zip(devices(row), gates_over(canvas, diffusion)):
             if device != "dummy":
-                widths[device] = widths.get(device, 0) + diffusion.height
-                lengths.setdefault(device, set()).add(gate.width)
+                channels.setdefault(device, []).append((diffusion.height, gate.width))
     for device, (*_, entry) in drawing.DEVICES.items():
-        print(f"{device}: W {widths[device] / 1000:g} um, L {sorted(lengths[device])} nm against {sizes[entry]}")
-        assert widths[device] == nm(sizes[entry]["w"])
-        assert lengths[device] == {nm(sizes[entry]["l"])}
+        found = channels[device]
+        print(f"{device}: {len(found)} gates of W x L {sorted(set(found))} nm against {sizes[entry]}")
+        if device in drawing.SECTIONS:
+            assert len(found) == drawing.SECTIONS[device]
+            assert {width for width, _ in found} == {nm(sizes[entry]["w"])}
+            assert sum(length for _, length in found) == nm(sizes[entry]["l"])
+        else:
+            assert sum(width for width, _ in found) == nm(sizes[entry]["w"])
+            assert {length for _, length in found} == {nm(sizes[entry]["l"])}
 
 
 def centroids(canvas, sizes, names):
     found = {name: [] for name in names}
     for row, diffusion in rows(canvas, sizes):
-        for device, gate in zip(row.devices, gates_over(canvas, diffusion)):
+        for device, gate in zip(devices(row), gates_over(canvas, diffusion)):
             if device in found:
                 found[device].append((gate.cx, diffusion.cy))
     return {name: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
@@ -87,8 +97,6 @@ def test_the_input_pair_shares_its_centroid(canvas, sizes):
 
 
 def test_the_loads_mirror_about_their_shared_source(canvas, sizes):
-    # One finger of the least width each cannot share a centroid, so the loads and their cascodes are held to a
-    # mirror about one vertical axis instead.
     centre = centroids(canvas, sizes, ("XMB1", "XMB2", "XMC1", "XMC2"))
     print(", ".join(f"{name} at {point}" for name, point in centre.items()))
     axis = (centre["XMB1"][0] + centre["XMB2"][0]) / 2
@@ -96,11 +104,19 @@ def test_the_loads_mirror_about_their_shared_source(canvas, sizes):
     assert centre["XMB1"][1] == centre["XMB2"][1] and centre["XMC1"][1] == centre["XMC2"][1]
 
 
+@pytest.mark.parametrize("pair", [("XMB1", "XMB2"), ("XMC1", "XMC2"), ("XA1", "XA2")])
+def test_each_pair_in_halves_shares_its_centroid(canvas, sizes, pair):
+    centre = centroids(canvas, sizes, pair)
+    print(", ".join(f"{name} at {point}" for name, point in centre.items()))
+    first, second = (centre[name] for name in pair)
+    assert abs(first[0] - second[0]) <= nm(sky130.GRID) and abs(first[1] - second[1]) <= nm(sky130.GRID)
+
+
 def test_every_row_ends_in_dummies(canvas, sizes):
     for row, diffusion in rows(canvas, sizes):
         gates = gates_over(canvas, diffusion)
-        print(f"row {row.devices[1]}: {len(gates)} gates over {diffusion}")
-        assert row.devices[0] == row.devices[-1] == "dummy"
+        print(f"row {devices(row)[1]}: {len(gates)} gates over {diffusion}")
+        assert devices(row)[0] == devices(row)[-1] == "dummy"
         assert gates[0].width == gates[-1].width == nm(sky130.GATE_LENGTH_HV)
         assert row.strips[0] == row.strips[1] and row.strips[-1] == row.strips[-2]
 
@@ -111,6 +127,7 @@ def test_the_schematic_lists_every_finger_and_dummy(sizes):
     for device, (count, width) in counts.items():
         lines = [line for line in text.splitlines() if line.startswith(f"{device}_")]
         print(f"{device}: {len(lines)} instances of w = {width:g}")
+        count = drawing.SECTIONS.get(device, count)
         assert len(lines) == count and all(float(line.split("w=")[1].split()[0]) == width for line in lines)
     assert "m=" not in text
     assert sum(line.startswith("XD_") for line in text.splitlines()) == len(drawing.dummies(sizes))

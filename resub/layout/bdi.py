@@ -255,13 +255,15 @@ def plan(sizes):
                         ("XA1", 1, "SA")], sizes["aux"]["w"], well="SA", tap_strip=True)
 
     # Cascodes and loads as a cross-quad over two rows, C1 B1 B2 C2 over C2 B2 B1 C1, with the switch to CAZ at
-    # the end of the first row on the output's strip.
+    # the end of the first row on the output's strip. A dummy stands between every two halves, shorted where they
+    # share a strip, so that the loads and the cascodes keep one centroid as well.
     if sizes["switch"]["w"] != sizes["load"]["w"]:
         raise sky130.LayoutError("the switch to CAZ shares the loads' diffusion, so its width must be theirs")
-    upper = chain(sizes, [("XMC1", 1, middle("XMC1")), ("XMB1", 0, "N1"), DUMMY, ("XMB2", 1, middle("XMB2")),
-                          DUMMY, ("XMC2", 0, middle("XMC2")), ("XS2", None, "OUT")], sizes["load"]["w"])
-    lower = chain(sizes, [("XMC2", 1, middle("XMC2")), ("XMB2", 0, "N2"), DUMMY, ("XMB1", 1, middle("XMB1")),
-                          DUMMY, ("XMC1", 0, middle("XMC1"))], sizes["load"]["w"])
+    upper = chain(sizes, [("XMC1", 1, middle("XMC1")), DUMMY, ("XMB1", 0, "N1"), DUMMY,
+                          ("XMB2", 1, middle("XMB2")), DUMMY, ("XMC2", 0, middle("XMC2")), ("XS2", None, "OUT")],
+                  sizes["load"]["w"])
+    lower = chain(sizes, [("XMC2", 1, middle("XMC2")), DUMMY, ("XMB2", 0, "N2"), DUMMY,
+                          ("XMB1", 1, middle("XMB1")), DUMMY, ("XMC1", 0, middle("XMC1"))], sizes["load"]["w"])
     return [Row(top, True, taps="columns", align="right"), Row([pair, injection], False, taps="column"),
             Row([aux], True), Row([upper], False), Row([lower], True, shift=CROSS_SHIFT)]
 
