@@ -29,15 +29,19 @@ CASCODE_RATIO = 20
 # in any shorter device
 LOAD_LENGTH = 16.0
 
-# auxiliary auto-zero pair, the narrowest and longest device at a small current
-AUX_CURRENT = 2e-9
+# Auxiliary auto-zero pair, the narrowest and longest device. Its tail current sets the widest offset that the
+# auto-zero can correct, I_tail / gm of the main pair, so it is the largest that keeps the gm ratio over 20 by
+# the tables at tt 27 C. At 2 nA a side the correction ended near 3.6 mV at tt -40 C, which a few of 40 samples
+# exceed. The tables read the 0.42 um pair about 20 % low in gm ratio, so the simulated ratio has more margin.
+AUX_CURRENT = 3.25e-9
 AUX_LENGTH = 16.0
 GM_RATIO_MIN = 20.0
 
 # The auxiliary tail shares the main tail's gate, so its width is read from the tables at the main tail's V_SG.
 # A minimum-width tail scaled by W/L alone carried 24 nA in place of 4 nA, because the narrow device's threshold
-# sits lower and weak inversion turns that into a factor of six.
-AUX_TAIL_LENGTH = 16.0
+# sits lower and weak inversion turns that into a factor of six. At 12 um the width stays under 5 um, one finger
+# in the top row, where the tables agree with simulation within 5 %.
+AUX_TAIL_LENGTH = 12.0
 
 # least drawn channel width, difftap.2
 MIN_WIDTH = 0.42
@@ -186,6 +190,18 @@ def gm_ratio(kit, pair_ratio=PAIR_RATIOS[0]):
     return main["gm_id"] * PAIR_CURRENT / (aux["gm_id"] * AUX_CURRENT)
 
 
+def correction_range(kit, pair_ratio):
+    """Least offset at the main input that the fully steered auxiliary pair cancels, over the corners, by the
+    tables: its tail current over gm of the main pair; returns the range and its corner"""
+    found = []
+    for corner in kit.design_corners():
+        pmos = characterise.table(kit.name, kit.pmos, corner.name)
+        main = pmos.point(PAIR_LENGTH, characterise.VDS_V[-1],
+                          density=PAIR_CURRENT * 1e6 / (pair_ratio * PAIR_LENGTH))["gm_id"] * PAIR_CURRENT
+        found.append((2 * AUX_CURRENT / main, corner.name))
+    return min(found)
+
+
 def devices(kit, pair_ratio, int_w):
     """Every device of the stage at the typical corner: (W, L, drain current, gm/ID)"""
     pmos = characterise.table(kit.name, kit.pmos, kit.typical().name)
@@ -280,6 +296,7 @@ def size(kit_name, spec, report=print):
         c_store = storage(kit, spec, ratio_aux)
         return {"pair_ratio": ratio, "int_w": int_w, "vref": vref, "window": window, "rows": rows,
                 "c_comp": c_comp, "c_store": c_store, "gm_ratio": ratio_aux,
+                "correction": correction_range(kit, ratio),
                 "noise": sampled_noise(spec, c_store, ratio_aux), "offset": offset_before_zeroing(kit, ratio),
                 "devices": devices(kit, ratio, int_w)}
     raise SizingError(f"no input pair up to W/L {PAIR_RATIOS[-1]} leaves headroom; the last: {last}")
@@ -303,6 +320,7 @@ def write(path, kit_name, result, command):
              *_device_lines(result["devices"]),              "[capacitors]", f"compensation = {result['c_comp']:.4g}", f"storage = {result['c_store']:.4g}",
              f"mim_area_um2 = {(result['c_comp'] + result['c_store']) / MIM_DENSITY:.0f}", "",
              f"# gm of the main pair over the auxiliary pair: {result['gm_ratio']:.1f}",
+             f"# widest offset corrected: {result['correction'][0] * 1e3:.2f} mV at {result['correction'][1]}",
              f"# sampled noise at V_INT over a frame: {result['noise'] * 1e3:.2f} mV rms",
              f"# input pair offset before auto-zero: {result['offset'] * 1e3:.2f} mV sigma", "",
              "# corner   V_SG pair  V_SD tail  V_SD M_INT  VREF from  VREF to  margin"]
@@ -313,11 +331,17 @@ def write(path, kit_name, result, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# Auto-zero switches: the output onto CAZ is the least thick-oxide channel, for the least injection. DET to VREF
-# is wide, because it carries the detector current less M_INT's, which the stored correction moves by tens of mV
-# at the output, and its drop would be stored as offset.
+# Auto-zero switches: the output onto CAZ is the least thick-oxide channel, for the least injection. During
+# auto-zero the output moves by the gm ratio times the offset, up to 150 mV, and M_INT's gate with it. M_INT's
+# source is therefore moved from DET to VREF for that phase, so that DET to VREF carries only the detector current
+# and no drop of M_INT's current is stored as offset. With M_INT on DET, its current through a 40 um switch had
+# left 3 mV at DET for the larger offsets.
 SWITCH = (MIN_WIDTH, 0.5)
-SHORT_SWITCH = (40.0, 0.5)
+SHORT_SWITCH = (10.0, 0.5)
+ISOLATION_SWITCH = (5.0, 0.5)
+
+# the storage capacitor is drawn tall, beside the square compensation capacitor
+STORAGE_ASPECT = 1.8
 
 
 class BenchError(RuntimeError):
@@ -334,21 +358,26 @@ def load(path):
                  for name in ("m_int", "pair", "tail", "load", "aux", "aux_tail", "cascode")}
         found["tail_current"] = float(table["tail"]["current"])
         found["vref"] = float(table["vref"])
-        for name in ("compensation", "storage"):
-            side = mim_side(float(table["capacitors"][name]))
-            found[name] = {"w": side, "l": side}
+        side = mim_side(float(table["capacitors"]["compensation"]))
+        found["compensation"] = {"w": side, "l": side}
+        width = mim_side(float(table["capacitors"]["storage"]), aspect=STORAGE_ASPECT)
+        found["storage"] = {"w": width, "l": round(STORAGE_ASPECT * width, 2)}
     except (KeyError, TypeError, ValueError):
         raise SizingError(f"{path}: a device, VREF or a capacitor is missing or garbled") from None
     found["switch"] = {"w": SWITCH[0], "l": SWITCH[1]}
     found["short_switch"] = {"w": SHORT_SWITCH[0], "l": SHORT_SWITCH[1]}
+    found["isolation"] = {"w": ISOLATION_SWITCH[0], "l": ISOLATION_SWITCH[1]}
     return found
 
 
-def mim_side(capacitance, density=MIM_DENSITY, shrink=0.15):
-    """Side of a square cap_mim_m3_1 whose model, density times (w + 0.15 um) (l + 0.15 um), gives the value"""
+def mim_side(capacitance, density=MIM_DENSITY, shrink=0.15, aspect=1.0):
+    """Width of a MIM whose length is aspect times it, so that its model, density times (w + 0.15 um)
+    (l + 0.15 um), gives the value; a square by default"""
     if not capacitance > 0:
         raise SizingError(f"a capacitance of {capacitance:g} F cannot be drawn")
-    return math.ceil((math.sqrt(capacitance / density) - shrink) * 100) / 100
+    area = capacitance / density
+    width = (math.sqrt(shrink ** 2 * (1 - aspect) ** 2 + 4 * aspect * area) - shrink * (1 + aspect)) / (2 * aspect)
+    return math.ceil(round(width * 100, 6)) / 100
 
 
 def render(kit, sizes):

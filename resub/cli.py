@@ -205,6 +205,8 @@ def _bdi(arguments):
           f"{result['pair_ratio']}, M_INT {result['int_w']:g}/{bdi.INT_LENGTH:g} um")
     print(f"compensation {result['c_comp'] * 1e15:.0f} fF, storage {result['c_store'] * 1e15:.0f} fF, "
           f"sampled noise {result['noise'] * 1e3:.2f} mV rms at V_INT")
+    print(f"gm ratio {result['gm_ratio']:.1f}, widest offset corrected {result['correction'][0] * 1e3:.2f} mV at "
+          f"{result['correction'][1]}")
     print(f"wrote {out}")
     return 0
 

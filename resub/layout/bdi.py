@@ -25,15 +25,16 @@ DEVICES = {
     "XMTA": ("p", "SA", "VBP", "VDD", "VDD", "aux_tail"),
     "XA1": ("p", "DIODE", "VAZR", "SA", "SA", "aux"),
     "XA2": ("p", "OUT", "CAZ", "SA", "SA", "aux"),
-    "XMINT": ("p", "VINT", "GINT", "DET", "DET", "m_int"),
+    "XMINT": ("p", "VINT", "GINT", "SINT", "DET", "m_int"),
     "XS1": ("p", "DET", "AZB", "VREF", "VDD", "short_switch"),
     "XS2": ("n", "OUT", "AZ", "CAZ", "VSS", "switch"),
+    "XS3": ("p", "DET", "AZ", "SINT", "VDD", "isolation"),
+    "XS4": ("p", "SINT", "AZB", "VREF", "VDD", "isolation"),
 }
 
 # The matched pairs of long devices are drawn as two series halves of half the length each, so that the four
-# halves of a pair can be placed about one centroid. The auxiliary tail is drawn as four sections of a quarter of
-# its length, so that no single gate sets the width of its row. Section 0 runs from the drain to the first middle
-# net, and the last ends on the source.
+# halves of a pair can be placed about one centroid. Section 0 runs from the drain to the first middle net, and
+# the last ends on the source.
 SECTIONS = {"XMC1": 2, "XMB1": 2, "XMC2": 2, "XMB2": 2, "XA1": 2, "XA2": 2}
 
 # widest finger of each sizes entry; the input pair is split into an even count for its ABBA row
@@ -235,10 +236,11 @@ def plan(sizes):
     """Rows top to bottom, each with its segments left to right"""
     counts = fingers(sizes)
 
-    # tail, auxiliary tail in sections from VDD to SA, then the switch to VREF and both cascodes in one diffusion
-    if not counts["XS1"][1] == counts["XMP1"][1] == counts["XMP2"][1]:
-        raise sky130.LayoutError("the switch to VREF shares the cascodes' diffusion, so its fingers must be as wide")
-    shared = (fingers_in_turn(["XS1"] * counts["XS1"][0], "VREF") + [DUMMY]
+    # tail, auxiliary tail, then the switches at DET and both cascodes in one diffusion
+    if not counts["XS1"][1] == counts["XS3"][1] == counts["XS4"][1] == counts["XMP1"][1] == counts["XMP2"][1]:
+        raise sky130.LayoutError("the switches at DET share the cascodes' diffusion, so their fingers must be as wide")
+    switches = ["XS1"] * counts["XS1"][0] + ["XS4"] * counts["XS4"][0] + ["XS3"] * counts["XS3"][0]
+    shared = (fingers_in_turn(switches, "VREF") + [DUMMY]
               + fingers_in_turn(["XMP1"] * counts["XMP1"][0], "P1") + [DUMMY]
               + fingers_in_turn(["XMP2"] * counts["XMP2"][0], "P2"))
     top = [run(sizes, counts, "XMT", "VDD", well="VDD"),
@@ -248,7 +250,7 @@ def plan(sizes):
     # input pair in ABBA order, and M_INT in its own well
     order = ["XM1", "XM2", "XM2", "XM1"] * (counts["XM1"][0] // 2)
     pair = chain(sizes, fingers_in_turn(order, "P1"), counts["XM1"][1], well="S", tap_strip=True)
-    injection = run(sizes, counts, "XMINT", "DET", well="DET")
+    injection = run(sizes, counts, "XMINT", "SINT", well="DET")
 
     # auxiliary pair in one row, A1 A2 A2 A1
     aux = chain(sizes, [("XA1", 0, middle("XA1")), DUMMY, ("XA2", 0, "OUT"), ("XA2", 1, middle("XA2")), DUMMY,
@@ -793,7 +795,8 @@ def capacitors(canvas, sizes, ring, vertical_x, lines):
     on metal 5 to a landing on its net's vertical; lines take the landings' heights
     """
     inner = ring.grow(-nm(RING_WIDTH))
-    side_cc, side_caz = nm(sizes["compensation"]["w"]), nm(sizes["storage"]["w"])
+    side_cc = nm(sizes["compensation"]["w"])
+    width_caz, length_caz = nm(sizes["storage"]["w"]), nm(sizes["storage"]["l"])
     margin, gap = nm(MIM_MARGIN), nm(MIM_GAP)
     island = nm(sky130.VIA4_SIZE) + 2 * nm(sky130.MET4_VIA4_ENCLOSURE)
     keep = nm(sky130.CAP2M_TO_MET4) + island // 2
@@ -803,7 +806,7 @@ def capacitors(canvas, sizes, ring, vertical_x, lines):
     limit = min(vertical_x["OUT"], vertical_x["CAZ"]) - keep
     compensation = sky130.mim2_unit(canvas, inner.x0 + margin, inner.y1 - margin - side_cc, side_cc, side_cc)
     storage_x = compensation.capm.x1 + gap
-    storage = sky130.mim2_unit(canvas, storage_x, inner.y0 + margin, side_caz, side_caz)
+    storage = sky130.mim2_unit(canvas, storage_x, inner.y0 + margin, width_caz, length_caz)
     if storage.capm.x1 > limit:
         raise sky130.LayoutError(f"the capacitors need {(storage.capm.x1 - inner.x0) / 1000} um beside each other "
                                  f"but the landings leave {(limit - inner.x0) / 1000} um")

@@ -29,17 +29,21 @@
 {{- device("XMB2", "N2", "DIODE", "VSS", "VSS", nmos, load) }}
 
 * auxiliary pair that holds the auto-zero correction on CAZ against VAZR, near the output's working level,
-* each pair device as two series halves and the tail as four series sections
+* each pair device as two series halves
 {{- device("XMTA", "SA", "VBP", "VDD", "VDD", pmos, aux_tail) }}
 {{- device("XA1", "DIODE", "VAZR", "SA", "SA", pmos, aux) }}
 {{- device("XA2", "OUT", "CAZ", "SA", "SA", pmos, aux) }}
 
 * injection device in an n-well on DET, its gate tied to OUT by the pixel
-{{- device("XMINT", "VINT", "GINT", "DET", "DET", pmos, m_int) }}
+{{- device("XMINT", "VINT", "GINT", "SINT", "DET", pmos, m_int) }}
 
 * auto-zero switches: DET to VREF, and the output onto CAZ
 {{- device("XS1", "DET", "AZB", "VREF", "VDD", pmos, short_switch) }}
 {{- device("XS2", "OUT", "AZ", "CAZ", "VSS", nmos, switch) }}
+
+* M_INT's source on DET, and on VREF during auto-zero
+{{- device("XS3", "DET", "AZ", "SINT", "VDD", pmos, isolation) }}
+{{- device("XS4", "SINT", "AZB", "VREF", "VDD", pmos, isolation) }}
 
 * dummies at the diffusion ends and between the halves, held off
 {% for dummy in dummies -%}
