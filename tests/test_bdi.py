@@ -177,6 +177,25 @@ def test_gm_ratio_in_simulation(tmp_path):
     assert simulated == pytest.approx(bdi.gm_ratio(KIT, 150), rel=0.25)
 
 
+@pytest.mark.parametrize("corner_name", ["tt_cold", "ss_cold"])
+def test_auto_zero_cancels_the_sizers_correction_range(tmp_path, corner_name):
+    # an offset as wide as the sizer's correction range, in series with the main pair's gate, leaves at most a
+    # tenth of it after auto-zero, with either sign
+    from resub import spice
+
+    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    reach, _ = bdi.correction_range(KIT, sizes["pair"]["w"] / sizes["pair"]["l"])
+    corner = kits.find_corner(KIT, corner_name)
+    found = {}
+    for volts in (0.0, reach, -reach):
+        deck = _with_gate_source(bdi.bench_deck("offset", KIT, SPEC, corner, sizes, SPEC.iback_min), f"{volts:g}")
+        found[volts] = spice.run(deck, tmp_path / f"{volts:g}", KIT, wanted=("offset_mv",))["offset_mv"] * 1e-3
+    print(f"{corner_name}: DET - VREF {found[0.0] * 1e3:+.3f} mV, with {reach * 1e3:.2f} mV at the gate "
+          f"{found[reach] * 1e3:+.3f} mV, with {-reach * 1e3:.2f} mV {found[-reach] * 1e3:+.3f} mV")
+    for volts in (reach, -reach):
+        assert abs(found[volts] - found[0.0]) <= reach / 10
+
+
 def test_offset_without_correction_against_the_pelgrom_sum(tmp_path):
     import concurrent.futures
 
