@@ -29,10 +29,19 @@ CASCODE_RATIO = 20
 # in any shorter device
 LOAD_LENGTH = 16.0
 
-# auxiliary auto-zero pair, the narrowest and longest device at a small current
-AUX_CURRENT = 2e-9
+# Auxiliary auto-zero pair, the narrowest and longest device. Its tail current sets the widest offset that the
+# auto-zero can correct, I_tail / gm of the main pair, so it is the largest that keeps the gm ratio over 20 by
+# the tables at tt 27 C. At 2 nA a side the correction ended near 3.6 mV at tt -40 C, which a few of 40 samples
+# exceed. The tables read the 0.42 um pair about 20 % low in gm ratio, so the simulated ratio has more margin.
+AUX_CURRENT = 3.25e-9
 AUX_LENGTH = 16.0
 GM_RATIO_MIN = 20.0
+
+# The auxiliary tail shares the main tail's gate, so its width is read from the tables at the main tail's V_SG.
+# A minimum-width tail scaled by W/L alone carried 24 nA in place of 4 nA, because the narrow device's threshold
+# sits lower and weak inversion turns that into a factor of six. At 12 um the width stays under 5 um, one finger
+# in the top row, where the tables agree with simulation within 5 %.
+AUX_TAIL_LENGTH = 12.0
 
 # least drawn channel width, difftap.2
 MIN_WIDTH = 0.42
@@ -181,6 +190,18 @@ def gm_ratio(kit, pair_ratio=PAIR_RATIOS[0]):
     return main["gm_id"] * PAIR_CURRENT / (aux["gm_id"] * AUX_CURRENT)
 
 
+def correction_range(kit, pair_ratio):
+    """Least offset at the main input that the fully steered auxiliary pair cancels, over the corners, by the
+    tables: its tail current over gm of the main pair; returns the range and its corner"""
+    found = []
+    for corner in kit.design_corners():
+        pmos = characterise.table(kit.name, kit.pmos, corner.name)
+        main = pmos.point(PAIR_LENGTH, characterise.VDS_V[-1],
+                          density=PAIR_CURRENT * 1e6 / (pair_ratio * PAIR_LENGTH))["gm_id"] * PAIR_CURRENT
+        found.append((2 * AUX_CURRENT / main, corner.name))
+    return min(found)
+
+
 def devices(kit, pair_ratio, int_w):
     """Every device of the stage at the typical corner: (W, L, drain current, gm/ID)"""
     pmos = characterise.table(kit.name, kit.pmos, kit.typical().name)
@@ -188,8 +209,7 @@ def devices(kit, pair_ratio, int_w):
     tail = pmos.point(TAIL_LENGTH, characterise.VDS_V[0], gm_id=_weak(pmos, TAIL_LENGTH))
     tail_w = math.ceil(2 * PAIR_CURRENT * 1e6 / tail["density"] * 100) / 100
 
-    # the auxiliary tail mirrors the main one, so its W/L scales with the current
-    aux_tail_l = math.ceil(MIN_WIDTH * TAIL_LENGTH / tail_w * PAIR_CURRENT / AUX_CURRENT * 100) / 100
+    aux_tail_w = mirror_width(pmos, tail_w, 2 * PAIR_CURRENT, AUX_TAIL_LENGTH, 2 * AUX_CURRENT)
     found = {"m_int": (int_w, INT_LENGTH, None, None),
              "pair": (pair_ratio * PAIR_LENGTH, PAIR_LENGTH, PAIR_CURRENT,
                       pmos.point(PAIR_LENGTH, characterise.VDS_V[-1],
@@ -199,10 +219,26 @@ def devices(kit, pair_ratio, int_w):
                       nmos.point(LOAD_LENGTH, characterise.VDS_V[0], density=PAIR_CURRENT * 1e6 / MIN_WIDTH)["gm_id"]),
              "aux": (MIN_WIDTH, AUX_LENGTH, AUX_CURRENT,
                      pmos.point(AUX_LENGTH, characterise.VDS_V[-1], density=AUX_CURRENT * 1e6 / MIN_WIDTH)["gm_id"]),
-             "aux_tail": (MIN_WIDTH, aux_tail_l, 2 * AUX_CURRENT, None),
+             "aux_tail": (aux_tail_w, AUX_TAIL_LENGTH, 2 * AUX_CURRENT, None),
              "cascode": (CASCODE_RATIO * CASCODE_LENGTH, CASCODE_LENGTH, PAIR_CURRENT,
                          pmos.point(CASCODE_LENGTH, characterise.VDS_V[0],
                                     density=PAIR_CURRENT * 1e6 / (CASCODE_RATIO * CASCODE_LENGTH))["gm_id"])}
+    return found
+
+
+def mirror_width(table, width, current, length, wanted):
+    """Width at length that carries the wanted current at the V_SG of the tail (width at TAIL_LENGTH, current)"""
+    vgs = table.point(TAIL_LENGTH, characterise.VDS_V[0], density=current * 1e6 / width)["vgs"]
+    low, high = 1e-7, 10.0
+    for _ in range(80):
+        density = math.sqrt(low * high)
+        if table.point(length, characterise.VDS_V[-1], density=density)["vgs"] > vgs:
+            high = density
+        else:
+            low = density
+    found = math.ceil(wanted * 1e6 / low * 100) / 100
+    if found < MIN_WIDTH:
+        raise SizingError(f"the auxiliary tail at L = {length:g} um needs W = {found:g} um, under the least width")
     return found
 
 
@@ -217,6 +253,27 @@ def offset_before_zeroing(kit, pair_ratio):
     avt = characterise.mismatch(kit.name, kit.pmos)
     area = pair_ratio * PAIR_LENGTH ** 2
     return avt / math.sqrt(area) * math.sqrt(2)
+
+
+def offset_terms(kit, sizes):
+    """Pelgrom sigma of each matched pair referred to the main input before auto-zero, at the typical corner.
+
+    The cascodes are left out, because their mismatch reaches the input divided by their own gain.
+    """
+    pmos = characterise.table(kit.name, kit.pmos, kit.typical().name)
+    nmos = characterise.table(kit.name, kit.nmos, kit.typical().name)
+
+    def sigma(device, entry):
+        return characterise.mismatch(kit.name, device) / math.sqrt(sizes[entry]["w"] * sizes[entry]["l"]) * math.sqrt(2)
+
+    def gm(table, entry, current, vds):
+        return table.point(sizes[entry]["l"], vds, density=current * 1e6 / sizes[entry]["w"])["gm_id"] * current
+
+    main = gm(pmos, "pair", PAIR_CURRENT, characterise.VDS_V[-1])
+    load = gm(nmos, "load", PAIR_CURRENT, characterise.VDS_V[0])
+    aux = gm(pmos, "aux", AUX_CURRENT, characterise.VDS_V[-1])
+    return {"pair": sigma(kit.pmos, "pair"), "load": sigma(kit.nmos, "load") * load / main,
+            "aux": sigma(kit.pmos, "aux") * aux / main}
 
 
 def size(kit_name, spec, report=print):
@@ -239,6 +296,7 @@ def size(kit_name, spec, report=print):
         c_store = storage(kit, spec, ratio_aux)
         return {"pair_ratio": ratio, "int_w": int_w, "vref": vref, "window": window, "rows": rows,
                 "c_comp": c_comp, "c_store": c_store, "gm_ratio": ratio_aux,
+                "correction": correction_range(kit, ratio),
                 "noise": sampled_noise(spec, c_store, ratio_aux), "offset": offset_before_zeroing(kit, ratio),
                 "devices": devices(kit, ratio, int_w)}
     raise SizingError(f"no input pair up to W/L {PAIR_RATIOS[-1]} leaves headroom; the last: {last}")
@@ -262,6 +320,7 @@ def write(path, kit_name, result, command):
              *_device_lines(result["devices"]),              "[capacitors]", f"compensation = {result['c_comp']:.4g}", f"storage = {result['c_store']:.4g}",
              f"mim_area_um2 = {(result['c_comp'] + result['c_store']) / MIM_DENSITY:.0f}", "",
              f"# gm of the main pair over the auxiliary pair: {result['gm_ratio']:.1f}",
+             f"# widest offset corrected: {result['correction'][0] * 1e3:.2f} mV at {result['correction'][1]}",
              f"# sampled noise at V_INT over a frame: {result['noise'] * 1e3:.2f} mV rms",
              f"# input pair offset before auto-zero: {result['offset'] * 1e3:.2f} mV sigma", "",
              "# corner   V_SG pair  V_SD tail  V_SD M_INT  VREF from  VREF to  margin"]
@@ -272,11 +331,17 @@ def write(path, kit_name, result, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# Auto-zero switches: the output onto CAZ is the least thick-oxide channel, for the least injection. DET to VREF
-# is wide, because it carries the detector current less M_INT's, which the stored correction moves by tens of mV
-# at the output, and its drop would be stored as offset.
+# Auto-zero switches: the output onto CAZ is the least thick-oxide channel, for the least injection. During
+# auto-zero the output moves by the gm ratio times the offset, up to 150 mV, and M_INT's gate with it. M_INT's
+# source is therefore moved from DET to VREF for that phase, so that DET to VREF carries only the detector current
+# and no drop of M_INT's current is stored as offset. With M_INT on DET, its current through a 40 um switch had
+# left 3 mV at DET for the larger offsets.
 SWITCH = (MIN_WIDTH, 0.5)
-SHORT_SWITCH = (20.0, 0.5)
+SHORT_SWITCH = (10.0, 0.5)
+ISOLATION_SWITCH = (5.0, 0.5)
+
+# the storage capacitor is drawn tall, beside the square compensation capacitor
+STORAGE_ASPECT = 1.8
 
 
 class BenchError(RuntimeError):
@@ -293,25 +358,30 @@ def load(path):
                  for name in ("m_int", "pair", "tail", "load", "aux", "aux_tail", "cascode")}
         found["tail_current"] = float(table["tail"]["current"])
         found["vref"] = float(table["vref"])
-        for name in ("compensation", "storage"):
-            side = mim_side(float(table["capacitors"][name]))
-            found[name] = {"w": side, "l": side}
+        side = mim_side(float(table["capacitors"]["compensation"]))
+        found["compensation"] = {"w": side, "l": side}
+        width = mim_side(float(table["capacitors"]["storage"]), aspect=STORAGE_ASPECT)
+        found["storage"] = {"w": width, "l": round(STORAGE_ASPECT * width, 2)}
     except (KeyError, TypeError, ValueError):
         raise SizingError(f"{path}: a device, VREF or a capacitor is missing or garbled") from None
     found["switch"] = {"w": SWITCH[0], "l": SWITCH[1]}
     found["short_switch"] = {"w": SHORT_SWITCH[0], "l": SHORT_SWITCH[1]}
+    found["isolation"] = {"w": ISOLATION_SWITCH[0], "l": ISOLATION_SWITCH[1]}
     return found
 
 
-def mim_side(capacitance, density=MIM_DENSITY, shrink=0.15):
-    """Side of a square cap_mim_m3_1 whose model, density times (w + 0.15 um) (l + 0.15 um), gives the value"""
+def mim_side(capacitance, density=MIM_DENSITY, shrink=0.15, aspect=1.0):
+    """Width of a MIM whose length is aspect times it, so that its model, density times (w + 0.15 um)
+    (l + 0.15 um), gives the value; a square by default"""
     if not capacitance > 0:
         raise SizingError(f"a capacitance of {capacitance:g} F cannot be drawn")
-    return math.ceil((math.sqrt(capacitance / density) - shrink) * 100) / 100
+    area = capacitance / density
+    width = (math.sqrt(shrink ** 2 * (1 - aspect) ** 2 + 4 * aspect * area) - shrink * (1 + aspect)) / (2 * aspect)
+    return math.ceil(round(width * 100, 6)) / 100
 
 
 def render(kit, sizes):
-    # the fingers and the row-end dummies follow the layout's floorplan
+    # the fingers, the halves and the dummies follow the layout's floorplan
     from resub import netlist
     from resub.layout import bdi as floorplan, sky130
 
@@ -320,8 +390,8 @@ def render(kit, sizes):
     except sky130.LayoutError as error:
         raise SizingError(f"resub_bdi: {error}") from None
     return netlist.environment().get_template(f"{kit.name}/resub_bdi.spice.j2").render(
-        kit=kit.name, pmos=kit.pmos, nmos=kit.nmos, mim=kit.mim, fingers=fingers, dummies=dummies,
-        dummy_length=sky130.GATE_LENGTH_HV, **sizes)
+        kit=kit.name, pmos=kit.pmos, nmos=kit.nmos, mim=floorplan.MIM_MODEL, fingers=fingers,
+        series=floorplan.series_nets(), dummies=dummies, dummy_length=sky130.GATE_LENGTH_HV, **sizes)
 
 
 def cascode_bias(kit, corner, sizes):
@@ -356,6 +426,9 @@ CASCODE_MARGIN = 0.15
 AZ_TIME = 50e-6
 SETTLE_TIME = 200e-6
 
+# DET has settled once it stays within this band of its final value
+SETTLE_BAND = 20e-6
+
 
 def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), schematic=True, probe=""):
     from resub import spice
@@ -372,11 +445,12 @@ def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), 
         c_det=f"{spec.c_det:g}", vint=f"{(spec.v_r + vint_top(spec)) / 2:.4f}",
         vint_low=f"{spec.v_r - RIPPLE_HALF:.4f}", vint_high=f"{vint_top(spec):.4f}", az_end=f"{AZ_TIME:g}",
         az_fall=f"{AZ_TIME + edge:g}", step="0.1u", stop=f"{AZ_TIME + SETTLE_TIME:g}",
-        early=f"{AZ_TIME + SETTLE_TIME / 2:g}", probe=probe)
+        early=f"{AZ_TIME + SETTLE_TIME / 2:g}", settle_band=f"{SETTLE_BAND:g}", probe=probe)
 
 
 FIGURES = {"loop": ("offset_mv", "out_v", "dc_gain_db", "crossing_hz", "phase_margin_deg"),
-           "headroom": ("det_shift_uv", "vsd_int_top_v"), "offset": ("offset_mv", "drift_mv")}
+           "headroom": ("det_shift_uv", "vsd_int_top_v"), "offset": ("offset_mv", "drift_mv", "settle_us"),
+           "raw": ("offset_mv", "out_v")}
 
 
 def run_bench(kind, kit, spec, corner, sizes, iback, folder, **options):
@@ -414,8 +488,8 @@ def worst(rows, key, greatest=True):
 
 
 def prelayout(kit_name, spec, sizes_path, folder, jobs=8, report=print):
-    """Loop and headroom at every design corner and both ends of I_back, and the offset samples at the typical
-    corners, all on the schematic."""
+    """Loop and headroom at every design corner and both ends of I_back, the offset samples at the typical
+    corners, and the offset samples without correction at tt 27 C, all on the schematic."""
     import concurrent.futures
 
     kit = kits.get(kit_name)
@@ -425,6 +499,7 @@ def prelayout(kit_name, spec, sizes_path, folder, jobs=8, report=print):
             for iback in currents]
     work += [("offset", kits.find_corner(kit, name), iback, seed) for name in SAMPLE_CORNERS
              for iback in (*currents, (spec.iback_min + spec.iback_max) / 2) for seed in range(1, SAMPLES + 1)]
+    work += [("raw", kit.typical(), (spec.iback_min + spec.iback_max) / 2, seed) for seed in range(1, SAMPLES + 1)]
 
     def run(item):
         kind, corner, iback, seed = item
