@@ -60,11 +60,6 @@ def hand_estimate(sizes, report=print):
     return math.hypot(residual, aux)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the hand figure is 0.0129 mV against 0.163 mV simulated (seeds 1 to 40, "
-                          "tt 27 C, 100 nA, schematic), because the drop across the DET switch, which carries "
-                          "M_INT's current as the stored correction moves OUT, and the auxiliary pair's 4 nA range "
-                          "set the residual")
 def test_offset_after_zeroing_against_the_pelgrom_sum(tmp_path):
     sizes = bdi.load(ROOT / "design" / "sky130A" / "bdi.toml")
     corner = KIT.typical()
