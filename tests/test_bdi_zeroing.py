@@ -3,8 +3,6 @@
 import math
 from pathlib import Path
 
-import pytest
-
 from resub import bdi, characterise, kits, spec
 
 ROOT = Path(__file__).parents[1]
