@@ -531,11 +531,13 @@ def crossing_corners(kit):
     return found
 
 
-def crossings(kit_name, spec, sizes_path, folder, jobs=8):
+def crossings(kit_name, spec, sizes_path, folder, jobs=8, netlist=None):
+    """The loop, headroom and offset benches at each crossing, on the schematic or on an extracted netlist"""
     import concurrent.futures
 
     kit = kits.get(kit_name)
     sizes = load(sizes_path)
+    cell = {"includes": [str(netlist)], "schematic": False} if netlist else {}
     work = [(label, corner, kind, iback) for label, corner in crossing_corners(kit)
             for kind in ("loop", "headroom", "offset") for iback in (spec.iback_min, spec.iback_max)]
 
@@ -543,7 +545,7 @@ def crossings(kit_name, spec, sizes_path, folder, jobs=8):
         label, corner, kind, iback = item
         name = f"{label.replace(' ', '_').replace(',', '')}_{kind}_{iback * 1e9:g}na"
         try:
-            figures = run_bench(kind, kit, spec, corner, sizes, iback, Path(folder) / name)
+            figures = run_bench(kind, kit, spec, corner, sizes, iback, Path(folder) / name, **cell)
         except Exception as error:
             figures = {"error": str(error).splitlines()[0][:160]}
         return {"case": label, "kind": kind, "iback": iback, **figures}
