@@ -82,10 +82,13 @@ passive device, so the passive crossing is left to the pixel.
 BDI stage
 ---------
 
-The runs below were made on the schematic of ``resub_bdi`` with the sizes
-in ``design/sky130A/bdi.toml``, by ``resub.bdi.crossings``, which runs the
-loop, headroom and offset benches at 50 nA and 150 nA. The stage is not
-drawn yet, so none of them is on an extracted netlist.
+The runs below were made on 2026-12-23 on the extracted ``resub_bdi`` of
+commit ae496b4 (``signoff extract signoff/pixel_sky130.toml resub_bdi``, with
+wire resistance), by one call of ``resub.bdi.crossings`` with that netlist.
+It runs the loop, headroom and offset benches at 50 nA and 150 nA. The
+offset bench here is the nominal circuit without mismatch, so its figure is
+the part of DET - VREF that every pixel shares. The settling is the time
+after auto-zero from which DET stays within 20 uV.
 
 .. list-table::
    :header-rows: 1
@@ -94,27 +97,32 @@ drawn yet, so none of them is on an extracted netlist.
      - Phase margin
      - DET shift over V_INT
      - DET - VREF after auto-zero
+     - Settling
    * - ss -40 C at 2.97 V
      - none, the loop gain stays below 0 dB
-     - 1.5 uV
-     - 14 mV and 57 mV
+     - 4.4 uV
+     - -5.9 mV and +28.4 mV, still drifting by 5.4 mV and 5.7 mV
+     - none within 200 us
    * - ff 85 C at 2.97 V
-     - 60.3 to 62.7 degrees
-     - 3.7 to 3.9 uV
-     - 0.30 mV and 0.42 mV
+     - 57.1 to 60.7 degrees
+     - 1.3 to 1.4 uV
+     - 0.14 mV and 0.30 mV
+     - 7.6 us to 12.3 us
    * - ss -40 C, res and cap low
-     - 55.8 to 56.8 degrees
-     - 3.1 to 3.3 uV
-     - 0.27 mV and 0.37 mV
+     - 52.7 to 52.8 degrees
+     - 1.0 to 1.1 uV
+     - 0.14 mV and 0.29 mV
+     - 6.7 us to 10.4 us
    * - ff 85 C, res and cap high
-     - 65.4 to 67.1 degrees
-     - 4.3 to 4.5 uV
-     - 0.24 mV and 0.37 mV
+     - 62.4 to 65.1 degrees
+     - 1.7 to 1.8 uV
+     - 0.13 mV and 0.30 mV
+     - 8.0 us to 10.3 us
 
 The stage stops working at ss -40 C on a 2.97 V supply. VREF stays at the
 2.246 V that the sizer chose for 3.3 V, while the tail and the input pair
 need 1.04 V above it, so the pair leaves saturation. This case is not
-mended and stays listed: the stage needs a VREF that follows the supply, or
-its own headroom table at the low supply. The MIM's corners against the
-transistors' change nothing that matters.
-
+mended and stays listed in ``signoff/pending``, because the stage needs a
+VREF that follows the supply, or its own headroom table at the low supply.
+In the other three cases every figure meets its row. The MIM's corners
+against the transistors' change nothing that matters.
