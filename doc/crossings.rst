@@ -47,9 +47,9 @@ BDI stage
 ---------
 
 The runs below were made on the schematic of ``resub_bdi`` with the sizes
-in ``design/sky130A/bdi.toml``, by ``resub.bdi.crossings``, which runs the
-loop, headroom and offset benches at 50 nA and 150 nA. The stage is not
-drawn yet, so none of them is on an extracted netlist.
+of commit c254c58 in ``design/sky130A/bdi.toml``, by one call of
+``resub.bdi.crossings``, which runs the loop, headroom and offset benches at
+50 nA and 150 nA. None of them is on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -60,20 +60,20 @@ drawn yet, so none of them is on an extracted netlist.
      - DET - VREF after auto-zero
    * - ss -40 C at 2.97 V
      - none, the loop gain stays below 0 dB
-     - 1.5 uV
-     - 14 mV and 57 mV
+     - 4.4 uV
+     - -5.9 mV and 28 mV, still drifting by 5 mV
    * - ff 85 C at 2.97 V
-     - 60.3 to 62.7 degrees
-     - 3.7 to 3.9 uV
-     - 0.30 mV and 0.42 mV
+     - 60.6 to 62.7 degrees
+     - 1.3 to 1.4 uV
+     - 0.14 mV and 0.28 mV
    * - ss -40 C, res and cap low
-     - 55.8 to 56.8 degrees
-     - 3.1 to 3.3 uV
-     - 0.27 mV and 0.37 mV
+     - 55.4 to 56.7 degrees
+     - 1.0 to 1.1 uV
+     - 0.13 mV and 0.26 mV
    * - ff 85 C, res and cap high
-     - 65.4 to 67.1 degrees
-     - 4.3 to 4.5 uV
-     - 0.24 mV and 0.37 mV
+     - 65.5 to 67.0 degrees
+     - 1.7 to 1.8 uV
+     - 0.12 mV and 0.28 mV
 
 The stage stops working at ss -40 C on a 2.97 V supply. VREF stays at the
 2.246 V that the sizer chose for 3.3 V, while the tail and the input pair

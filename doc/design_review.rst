@@ -38,9 +38,11 @@ the finding says so and its item stays in ``signoff/pending``.
        amplifier, with the amplifier auto-zeroed on SKY130.
      - The amplifier is auto-zeroed at an auxiliary input. ``resub bdi-bench``
        runs 40 fixed-seed samples at tt -40 C and tt 85 C on the schematic,
-       and DET - VREF after auto-zero came to 0.19 mV to 0.23 mV at 3 sigma
-       against 1.29 mV, and ``bdi_offset`` gives 0.67 mV on the extracted
-       cell in ``signoff run``. The ``bsnu`` bench is not built.
+       and DET - VREF after auto-zero came to 0.051 mV to 0.069 mV at 3 sigma
+       against 1.29 mV. ``bdi_offset`` samples both corners on the extracted
+       cell, and ``signoff run`` on commit 086db16 gave at most 0.42 mV at the
+       farther end of the mean plus or minus 3 sigma. The ``bsnu`` bench is
+       not built.
    * - DR3
      - t1 rounded to the 10 ns clock leaves up to 1 fC a period, which moves
        V_INT by 300 mV over a frame or makes t3 negative.
@@ -75,7 +77,7 @@ the finding says so and its item stays in ``signoff/pending``.
        seven corners and fails on a window under 30 mV. It left 72 mV at
        ss -40 C with an input pair of W/L 150, and a 35 mV window for VREF
        over all corners (``design/sky130A/bdi.toml``, ``tests/test_bdi.py``).
-       On the schematic, DET moved by at most 4.5 uV as V_INT swept to
+       On the schematic, DET moved by at most 1.8 uV as V_INT swept to
        2.10 V (``resub bdi-bench``). At 2.97 V and ss -40 C the stage stops
        working (``doc/crossings.rst``). ``bdi_det_shift`` holds the drawn
        cell to 10 uV in ``signoff run``. The linearity bench is not built.
@@ -103,8 +105,8 @@ the finding says so and its item stays in ``signoff/pending``.
        seven corners and 50 nA and 150 nA on the schematic, and
        ``tests/test_bdi.py`` compares the typical point with the
        estimate, which reads 8.6 degrees high there (a listed miss).
-       ``bdi_phase_margin`` gives at least 52.4 degrees on the extracted cell
-       in ``signoff run``.
+       ``bdi_phase_margin`` gave at least 51.9 degrees on the extracted cell
+       in ``signoff run`` on commit 086db16.
    * - DR7
      - M1 at the minimum length of 0.5 um has too little gain. All 85 sizes
        with M1 at that length that fit the row (W1/L1 from 100 times W2/L2
@@ -126,15 +128,18 @@ the finding says so and its item stays in ``signoff/pending``.
        sampled noise times T_INT / (R_det C_INT) enters the sizer's budget
        and report. The rule stands in the amplifier's pending item.
      - ``resub bdi --kit sky130A`` puts the auto-zero correction on an
-       auxiliary pair 31.7 times below the main pair's gm, sizes the storage
-       capacitor (371 fF) so that its sampled noise times T_INT / (R_det
-       C_INT) is 4.5 mV rms at V_INT, and prints it (``tests/test_bdi.py``
-       checks the figure by hand). The first minimum-width auxiliary tail
-       carried six times its current, so the ratio was 9.8 in simulation.
-       The tail is now sized from the tables, and
-       ``test_gm_ratio_in_simulation`` in ``tests/test_bdi.py`` measures 29.9
-       at tt 27 C from the correction stored on CAZ for 1 mV at the main
-       pair's gate and holds it above 20. The figures in the failing case were worked by hand and hold for
+       auxiliary pair 21.0 times below the main pair's gm by the tables,
+       sizes the storage capacitor (849 fF) so that its sampled noise times
+       T_INT / (R_det C_INT) is 4.5 mV rms at V_INT, and prints it
+       (``tests/test_bdi.py`` checks the figure by hand). The first
+       minimum-width auxiliary tail carried six times its current, so the
+       ratio was 9.8 in simulation. The tail is now sized from the tables,
+       and ``test_gm_ratio_in_simulation`` in ``tests/test_bdi.py`` measures
+       25.3 at tt 27 C from the correction stored on CAZ for 1 mV at the
+       main pair's gate and holds it above 20. The auxiliary pair runs at
+       3.25 nA a side, the most that keeps the ratio over 20 by the tables,
+       because its tail current bounds the offset that the auto-zero can
+       cancel. The figures in the failing case were worked by hand and hold for
        the architecture as first written.
    * - R2-2
      - VB set to each corner's model threshold plus a fixed overdrive cannot

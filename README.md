@@ -119,7 +119,7 @@ A pulse removes 16 % to 21 % more than I_sub t2, so each corner's timing differs
 
 ## BDI stage
 
-The BDI stage holds DET at VREF and passes the detector current through the injection device M_INT into V_INT. Its amplifier has a PMOS input pair over a PMOS tail, PMOS cascodes above the pair's drains, and an NMOS cascode mirror as the load, so the output sits at the drain of the cascode on DET's side and drives M_INT's gate. The offset is auto-zeroed during reset. DET is then shorted to VREF, and the output is tied onto the storage capacitor CAZ at the gate of an auxiliary PMOS pair, whose other gate sits at VAZR, near the output's working level. `resub bdi --kit sky130A` (run by `make bdi`) sizes the stage from the characterisation tables into `design/sky130A/bdi.toml`, and the schematic is written from `resub/templates/sky130A/resub_bdi.spice.j2`. `make layouts` draws it as `resub_bdi`, and `signoff run` holds it to three project rows on the extracted cell.
+The BDI stage holds DET at VREF and passes the detector current through the injection device M_INT into V_INT. Its amplifier has a PMOS input pair over a PMOS tail, PMOS cascodes above the pair's drains, and an NMOS cascode mirror as the load, so the output sits at the drain of the cascode on DET's side and drives M_INT's gate. The offset is auto-zeroed during reset. DET is then shorted to VREF, M_INT's source is moved from DET onto VREF, and the output is tied onto the storage capacitor CAZ at the gate of an auxiliary PMOS pair, whose other gate sits at VAZR, near the output's working level. `resub bdi --kit sky130A` (run by `make bdi`) sizes the stage from the characterisation tables into `design/sky130A/bdi.toml`, and the schematic is written from `resub/templates/sky130A/resub_bdi.spice.j2`. `make layouts` draws it as `resub_bdi`, and `signoff run` holds it to three project rows on the extracted cell.
 
 | port | meaning |
 |---|---|
@@ -140,13 +140,13 @@ The BDI stage holds DET at VREF and passes the detector current through the inje
 | tail | pfet_g5v0d10v5 at 8.95/2 um and 100 nA, in weak inversion at 80 % of its peak gm/ID |
 | cascodes | pfet_g5v0d10v5 at 20/1 um, their gate 0.15 V below the level that saturates the pair |
 | loads | nfet_g5v0d10v5 cascode mirror at 0.42/16 um, the narrowest and longest device in the tables, which still leaves gm/ID at 9 /V at 50 nA |
-| auto-zero input | an auxiliary PMOS pair at 0.42/16 um and 2 nA a side, 31.7 times below the main pair's gm by the tables and 29.9 times in simulation at tt 27 C |
-| auxiliary tail | pfet_g5v0d10v5 at 3.81/16 um on the main tail's gate, its width read from the tables at the main tail's V_SG for 4 nA |
-| switches | DET to VREF by a pfet_g5v0d10v5 of 40/0.5 um, the output onto CAZ by an nfet_g5v0d10v5 of 0.42/0.5 um |
+| auto-zero input | an auxiliary PMOS pair at 0.42/16 um and 3.25 nA a side, 21.0 times below the main pair's gm by the tables and 25.3 times in simulation at tt 27 C |
+| auxiliary tail | pfet_g5v0d10v5 at 4.65/12 um on the main tail's gate, its width read from the tables at the main tail's V_SG for 6.5 nA |
+| switches | DET to VREF by a pfet_g5v0d10v5 of 10/0.5 um, M_INT's source onto DET or onto VREF by two of 5/0.5 um, the output onto CAZ by an nfet_g5v0d10v5 of 0.42/0.5 um |
 | compensation | 727 fF at the output, for 65 degrees of phase margin by the two-pole estimate at every corner, at 50 nA and 150 nA, because the extracted wiring takes several degrees |
-| storage | 371 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms) |
+| storage | 849 fF, so that its kT/C, over the gm ratio and times T_INT / (R_det C_INT), is a third of the smallest signal's 13.5 mV (4.5 mV rms), drawn 15.24 um x 27.43 um beside the compensation capacitor |
 
-The switch from DET to VREF is wide on purpose. During auto-zero it carries the detector current less M_INT's, and the stored correction moves the output by tens of millivolts from one sample to the next, so M_INT's current varies widely. With a minimum switch its drop was stored as offset, and the 40 samples at tt -40 C gave 1.98 mV at 3 sigma against the 1.29 mV limit.
+During auto-zero the output sits on CAZ, where the auxiliary pair holds it at VAZR plus the gm ratio times the offset, up to about 150 mV away, and M_INT's gate follows it. Two switches therefore move M_INT's source from DET to VREF for that phase, so that the switch from DET to VREF carries only the detector current and no drop of M_INT's current is stored as offset. The detector current's drop across that switch is the same in every pixel. It raises the mean of DET - VREF after auto-zero from 0.11 mV at 50 nA to 0.23 mV at 150 nA at tt -40 C, and leaves the spread alone. With M_INT kept on DET, the larger offsets turned M_INT on through that switch during auto-zero, even at 40 um, and part of its drop stayed at DET.
 
 The headroom takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_INT plus half the 100 mV ripple budget, 2.10 V. VREF must lie above that top plus V_SD,sat of M_INT at 150 nA, and below VDD less V_SD,sat of the tail and V_SG of the pair. The sizer takes the middle of the window that all seven corners leave, 2.246 V in a window of 35 mV, and fails when that window is under 30 mV. The slow cold corner leaves the least, 72 mV, and with an input pair of W/L 100 the window was 20 mV.
 
@@ -160,34 +160,51 @@ The headroom takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_I
 | ff_cold | 0.865 V | 2.191 V | 2.354 V | 163 mV |
 | ff_hot | 0.524 V | 2.228 V | 2.654 V | 426 mV |
 
-`resub bdi-bench --kit sky130A` runs the stage's benches on its schematic, 308 runs in 147 s with four jobs. The loop bench breaks the loop at M_INT's gate and reads the DC loop gain and the phase margin. The headroom bench holds CAZ at its stored value and sweeps V_INT from 0.65 V to 2.10 V, and reads the shift of DET and V_SD of M_INT at the top. The offset bench runs 50 us of auto-zero and 200 us of the loop after it, and reads DET - VREF at the end, its drift over the last 100 us, and the time after auto-zero from which DET stays within 20 uV of the line through its two late points. A bench without correction holds CAZ at VAZR and reads the amplifier's own offset. A DET shift of 10 uV turns into 10 pA through R_det = 1 MOhm, which is 1 % of the 1 nA signal, so the linearity budget allows 10 uV.
+`resub bdi-bench --kit sky130A` runs the stage's benches on its schematic, 308 runs in 289 s with two jobs. The loop bench breaks the loop at M_INT's gate and reads the DC loop gain and the phase margin. The headroom bench holds CAZ at its stored value and sweeps V_INT from 0.65 V to 2.10 V, and reads the shift of DET and V_SD of M_INT at the top. The offset bench runs 50 us of auto-zero and 200 us of the loop after it, and reads DET - VREF at the end, its drift over the last 100 us, and the time after auto-zero from which DET stays within 20 uV of the line through its two late points. A bench without correction holds CAZ at VAZR and reads the amplifier's own offset. A DET shift of 10 uV turns into 10 pA through R_det = 1 MOhm, which is 1 % of the 1 nA signal, so the linearity budget allows 10 uV.
 
 | figure | limit | worst of seven corners, at 50 nA and 150 nA |
 |---|---|---|
-| phase margin | at least 45 degrees | 54.0 degrees at ff_cold, 50 nA |
-| DC loop gain | | 61.5 dB at ff_hot, 50 nA |
-| DET shift over V_INT | at most 10 uV | 1.88 uV at ff_hot, 50 nA |
+| phase margin | at least 45 degrees | 54.3 degrees at ff_cold, 50 nA |
+| DC loop gain | | 62.0 dB at ff_hot, 50 nA |
+| DET shift over V_INT | at most 10 uV | 1.78 uV at ff_hot, 50 nA |
 | V_SD of M_INT at the top of V_INT | | 0.146 V |
-| 3 sigma of DET - VREF after auto-zero, 40 samples | at most 1.29 mV | 1.134 mV at tt_cold, 50 nA |
-| settling of DET after auto-zero, within 20 uV | | 33.3 us at tt_hot, 50 nA |
+| 3 sigma of DET - VREF after auto-zero, 40 samples | at most 1.29 mV | 0.069 mV at tt_hot, 150 nA, about a mean of 0.294 mV |
+| settling of DET after auto-zero, within 20 uV | | 12.9 us at tt_hot, 50 nA |
 
-These figures come from one `resub bdi-bench --kit sky130A --jobs 4` run on the sizes now committed.
+These figures come from one `resub bdi-bench --kit sky130A --jobs 2` run on the sizes of commit c254c58, which are those now committed.
 
-The amplifier's own offset before auto-zero is the sum of the matched pairs' Pelgrom terms referred to the input, 1.40 mV from the input pair, 1.89 mV from the loads through their gm share of 0.42 and 0.21 mV from the auxiliary pair, 2.36 mV in all. The 40 samples without correction at tt 27 C gave a sigma of 2.23 mV, and `tests/test_bdi.py` holds the two within 20 %. At the typical corner and 50 nA, M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak. The simulated phase margin there was 61.3 degrees against 69.9 degrees by the two-pole estimate, which leaves out the poles of the cascodes and the mirror. That is 8.6 degrees apart, past the 8 degrees that `tests/test_bdi.py` allows, so the comparison stands there as a listed miss.
+The amplifier's own offset before auto-zero is the sum of the matched pairs' Pelgrom terms referred to the input, 1.40 mV from the input pair, 1.89 mV from the loads through their gm share of 0.42 and 0.32 mV from the auxiliary pair, 2.38 mV in all. The 40 samples without correction at tt 27 C gave a sigma of 2.11 mV in the same run, and `tests/test_bdi.py` holds the two within 20 %. At the typical corner and 50 nA, M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak. The simulated phase margin there was 61.3 degrees against 69.9 degrees by the two-pole estimate, which leaves out the poles of the cascodes and the mirror. That is 8.6 degrees apart, past the 8 degrees that `tests/test_bdi.py` allows, so the comparison stands there as a listed miss.
 
-The auxiliary tail was first drawn as a minimum-width device scaled from the main tail by W/L. In simulation it carried 24 nA in place of 4 nA, because the narrow device's threshold sits lower and weak inversion turns that into a factor of six, so the gm ratio was 9.8 and not the 31.7 of the sizer. The sizer now reads the tail's width from the tables at L = 16 um, and a test holds the simulated ratio, the correction stored on CAZ for 1 mV in series with the main pair's gate, within 25 % of the sizer's and above 20. The ratio has a cost. A pair in weak inversion can correct at most about 2 n U_T divided by the ratio at its input, 2.3 mV here, against a 3 sigma offset of 7 mV, so the rare sample with a large offset is not fully corrected, and the output stands far from its working level during auto-zero. M_INT then conducts through the DET-to-VREF switch, whose drop is stored as offset. One of the 40 samples at tt -40 C ends at +2.07 mV, and it sets most of the 1.13 mV at 3 sigma. The switch was widened from 20 um to 40 um for this, which took the 3 sigma from 1.24 mV to 1.13 mV. A degenerated auxiliary pair would widen the correction range without losing the ratio, and is not built.
+The auxiliary tail was first drawn as a minimum-width device scaled from the main tail by W/L. In simulation it carried 24 nA in place of 4 nA, because the narrow device's threshold sits lower and weak inversion turns that into a factor of six, so the gm ratio was 9.8 and not the sizer's. The sizer now reads the tail's width from the tables, at L = 12 um so that the tail stays one finger under 5 um wide, and a test holds the simulated ratio, the correction stored on CAZ for 1 mV in series with the main pair's gate, within 25 % of the sizer's and above 20.
 
-The drawn `resub_bdi` splits every device into equal fingers, puts the input pair in ABBA order with dummies at both row ends, keeps each n-well apart by 2.0 um, stacks the two MIMs over the rows, and closes a contacted p+ guard ring tied to VSS around it all. Its bounding box is 42.8 um x 48.8 um, and `signoff run` gives 2,086.6 um2 as its LVS area figure. The NMOS loads and the auxiliary pair are single minimum-width fingers, so they are mirrored about one axis and are not common-centroid. The signed-off figures below come from `signoff run signoff/pixel_sky130.toml` on the working tree of commit 13338d7 with the merged layout, on the extracted cell with its 381 fF of wiring.
+The auxiliary tail current also sets the widest offset that the auto-zero can cancel. A fully steered auxiliary pair pushes its whole tail current into the output and no more, so the widest offset is the tail current over gm of the main pair. At 2 nA a side the tables put it at 2.9 mV at tt -40 C, against a 3 sigma offset of about 7 mV before auto-zero. `signoff sim signoff/pixel_sky130.toml bdi_offset --corner tt_cold` on the extracted cell of commit 8e49353 then gave samples from -3.24 mV to +2.12 mV and 2.25 mV at the far end of mean plus 3 sigma, against the 1.29 mV limit. The sizer therefore takes 3.25 nA a side, the most that keeps the gm ratio above 20 by the tables at tt 27 C. It prints the widest offset that the tables let it cancel, 4.76 mV at ss -40 C. `tests/test_bdi.py` puts that offset, with either sign, in series with the main pair's gate at tt -40 C and ss -40 C, and DET - VREF after auto-zero moves by at most 0.07 mV. The tables read the 0.42 um pair's gm ratio about 20 % low, which is why it simulates at 25.3. The storage capacitor grows as the square of the ratio to hold the sampled noise, and the auxiliary pair's own Pelgrom term is now over a fifth of the input pair's, which `tests/test_bdi.py` keeps as a listed miss. A degenerated auxiliary pair would widen the correction range without losing the ratio, and is not built.
 
-| row (project) | limit | worst of six corners, at 50 nA and 150 nA |
+The drawn `resub_bdi` splits every device into equal fingers and puts the input pair in ABBA order with dummies at both row ends. The loads and their cascodes are drawn as series halves in a cross-quad over two rows, and the auxiliary pair as halves in the order A1 A2 A2 A1, with a dummy between every two halves, so that each matched pair shares one centroid. The tail, the auxiliary tail, the switches at DET and the PMOS cascodes share the top row, the input pair and M_INT the second, and the auxiliary pair and the loads the three rows below. The n-wells are kept 2.0 um apart, the compensation and storage capacitors (cap_mim_m3_2) lie over the rows on one VSS metal 4 sheet, and a contacted p+ guard ring tied to VSS closes around it all. Its bounding box is 44.74 um x 37.04 um, and `signoff run` gives 1,656.9 um2 as its LVS area figure.
+
+The figures below come from `signoff run signoff/pixel_sky130.toml` on commit 086db16, started 2026-12-23 at 07:34 UTC on two cores, on the extracted cell with its 433.8 fF and 1,310 resistors of wiring. The offset row samples both typical corners, tt -40 C and tt 85 C, and judges the farther end of the mean plus or minus 3 sigma.
+
+| row (project) | limit | worst, at 50 nA and 150 nA |
 |---|---|---|
-| bdi_phase_margin | at least 45 degrees | 52.4 degrees at ff_cold, 150 nA |
-| bdi_det_shift | at most 10 uV | 3.67 uV at ff_hot, 50 nA |
-| bdi_offset, 3 sigma of 40 samples at the typical corners | at most 1.29 mV | 0.67 mV at tt_cold, 150 nA |
+| bdi_phase_margin, six corners | at least 45 degrees | 51.9 degrees at ff_cold, 50 nA |
+| bdi_det_shift, six corners | at most 10 uV | 1.78 uV at ff_hot, 50 nA |
+| bdi_offset, 40 samples at each typical corner | at most 1.29 mV | 0.42 mV at tt_hot, 150 nA |
 
-These three figures predate the resized auxiliary tail and the wider switch, which changed the offset most.
+At tt -40 C the 40 samples gave 3 sigma of 0.098 mV and 0.118 mV about means of 0.112 mV and 0.244 mV at 50 nA and 150 nA, and at tt 85 C 0.097 mV and 0.105 mV about 0.129 mV and 0.312 mV. In `signoff sim signoff/pixel_sky130.toml bdi_offset` on the same netlist and seeds, the samples of one corner and current spread over 0.23 mV at most, against 5.36 mV on the extracted cell of commit 8e49353. The same `signoff run` caught the narrowed gap between the two capacitors of `tests/faults/sky130_mim_spacing.patch` by DRC in `resub_bdi` (cap2m.2a).
 
-The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_1 at 2 fF/um2, and the compensation and storage capacitors 549 um2 more. All three lie on metal 3 and 4 over the transistors. The subtractor's bounding box takes 432 um2 of the area for transistors, and the BDI's gates about 460 um2 before their diffusion, dummies, wells and their spacing, so the BDI's layout decides whether the switches and the routing fit. As drawn, the BDI's 2,087 um2 and the subtractor's 432 um2 already take the whole pitch, so the BDI must shrink before the pixel can be drawn.
+### Area budget
+
+The pixel's pitch is 50 um x 50 um. Placed in its upper left corner with the subtractor below it, `resub_bdi` leaves a strip of 50 um x 12.96 um under the BDI and a column of 5.26 um x 37.04 um beside it. The subtractor takes 433 um2 of the strip, so 16.3 um x 13.0 um beside it and the 5.26 um column remain for M_RST, the transmission gates M_SH and M_RSEL, and the routing between the cells. The strip is only 0.12 um taller than the subtractor, so the two cells' guard rings must touch or be shared.
+
+| item | size | area |
+|---|---|---|
+| pitch | 50 um x 50 um | 2,500 um2 |
+| `resub_bdi`, bounding box, its capacitors included | 44.74 um x 37.04 um | 1,657 um2 |
+| `resub_subtractor`, bounding box | 33.69 um x 12.84 um | 433 um2 |
+| left for the switches and the routing | | 410 um2 |
+| compensation and storage capacitors, cap_mim_m3_2 over the BDI's rows | 18.93 um x 18.93 um and 15.24 um x 27.43 um | 776 um2 |
+| C_INT, 2 pF of cap_mim_m3_1 | | about 1,000 um2 |
+
+C_INT lies on capm, between metal 3 and metal 4, under the BDI's capacitors, which use cap2m between metal 4 and metal 5. The BDI's VSS metal 4 sheet, 37.3 um x 36.7 um, can serve as C_INT's top plate, with a metal 3 bottom plate on V_INT. Metal 3 inside the BDI carries only its twelve verticals, 0.33 um wide, so the pixel must gather them at the cell's right side or split C_INT between them. The rest of C_INT goes over the subtractor and the switches.
 
 ## Layout
 
@@ -195,7 +212,7 @@ The pixel's area budget is 2,500 um2. C_INT takes about 1,000 um2 of cap_mim_m3_
 
 On SG13G2, `python3 -m resub.layout --kit ihp-sg13g2 --cell resub_subtractor` draws the same floorplan with the project's own primitives in `resub/layout/sg13g2.py`, whose rule values carry the names of the kit's rules (Act, Gat, Cnt, M1, V1, M2, pSD and TGO). The devices are sg13_hv_nmos, with ThickGateOx over every activ and dummies of 0.45 um (Gat.a3), and the schematic is written from `resub/templates/ihp-sg13g2/resub_subtractor.spice.j2` with its sizes in um (`w=1.0u l=0.6u`). The floorplan differs from SKY130's in three places. The dummies are tied through a poly bar out to the VSS drops, because the kit has no local interconnect. Row B's M2 is contacted near its right end, so that M3 fits beside the contact even for a short M2. The substrate ties and the guard ring carry pSD, which must stay 0.40 um from every gate (pSD.j1). Port names lie on the metal's text purpose (Metal1 8/25, Metal2 10/25). For the provisional sizes in `design/ihp-sg13g2/subtractor.toml` (M1 40 x 1.0/0.6 um, M2 2 x 1.0/8.2 um, M3 1.0/0.45 um), the cell is 33.52 um x 12.43 um. `signoff run signoff/pixel_ihp.toml --only drc,lvs,pex`, run on the tree of commit b700883, found no DRC violation and matched 49 devices and 5 ports in LVS. It gave 416.4 um2 as the LVS area figure, and extraction with wire resistance (`parasitics = "rc"`) gave 60.78 fF and 296 resistors of wiring. The SG13G2 configuration has no benches, spec rows or faults yet, so a full `signoff run` of it fails on the limits file's rows.
 
-The primitives for the BDI stage are drawn but not yet used by a cell. `pmos_row` draws thick-oxide PMOS fingers (pfet_g5v0d10v5) like `nmos_row`, in a p+ diffusion that an n-well encloses by 0.33 um (hvdifftap.17). The thick-oxide marker covers exactly the well, because an HV n-well must lie wholly inside it (hvnwell.9). `nwell_tap` draws a contacted n+ tap or tap row in a well of its own, and `nwell_ring` a closed n+ ring whose well covers everything inside it. A row's well and its tap's well merge when the tap lies within 0.66 um of the diffusion. Give both the same length, or draw one well over both with `nwell`, so that the merged well has no notch. Magic holds every p+ diffusion within 15 um of an n-tap contact in the same well (LU.3). `via2` and `via3` draw a lone via with pads that meet the metal area rules, and `mim_unit` draws one sky130_fd_pr__cap_mim_m3_1 with a metal 3 bottom plate 0.14 um beyond the capm top plate, which is filled with via3 up to a metal 4 plate of the same size.
+`resub_bdi` uses further primitives. `pmos_row` draws thick-oxide PMOS fingers (pfet_g5v0d10v5) like `nmos_row`, in a p+ diffusion that an n-well encloses by 0.33 um (hvdifftap.17). The thick-oxide marker covers exactly the well, because an HV n-well must lie wholly inside it (hvnwell.9). `nwell_tap` draws a contacted n+ tap or tap row in a well of its own, and `nwell_ring` a closed n+ ring whose well covers everything inside it. A row's well and its tap's well merge when the tap lies within 0.66 um of the diffusion. Give both the same length, or draw one well over both with `nwell`, so that the merged well has no notch. Magic holds every p+ diffusion within 15 um of an n-tap contact in the same well (LU.3). `via2` and `via3` draw a lone via with pads that meet the metal area rules, and `mim_unit` draws one sky130_fd_pr__cap_mim_m3_1 with a metal 3 bottom plate 0.14 um beyond the capm top plate, which is filled with via3 up to a metal 4 plate of the same size.
 
 The MIM's capacitance follows the kit's nominal model in the combined library (`parameters_cap_nom.spice` and `models_capacitors.spice`). The model multiplies 2 fF/um2 (sw_cap_mim_ca) by the capm's w and l, each widened by 0.15 um (sw_cap_mim_dw). That is 0.15 fF per um of perimeter and 0.045 fF per unit on top of the area term, so a 10 um x 10 um unit has 206.0 fF. `mim_size` returns the sides on the 5 nm grid for a capacitance and an aspect ratio. It refuses a side outside 2 um to 30 um, the range of the kit's own generator in Magic, which starts above the 1 um of capm.1. Note that the kit's device table gives 0.19 fF/um as the perimeter capacitance, which the model does not use.
 
@@ -235,7 +252,7 @@ The frames set the cost, and every one is counted below in CPU-minutes of ngspic
 | everything else in `signoff run` | 0.3 |
 | SKY130 in all | about 102 |
 
-The BDI stage joined later. On the working tree of commit 13338d7 with its layout merged, a whole `signoff run` took 434 s on 8 cores and 54 CPU-minutes, of which the 160 offset samples of `bdi_offset`, the loop and headroom benches and the subtractor's six frames take nearly all. A `signoff run --only faults` alone reruns the whole specification on a clean copy first and took 28 minutes there, so run the faults as part of a whole `signoff run`.
+The BDI stage joined later. On the working tree of commit 13338d7 with its layout merged, a whole `signoff run` took 434 s on 8 cores and 54 CPU-minutes, of which the 160 offset samples of `bdi_offset`, the loop and headroom benches and the subtractor's six frames take nearly all. A `signoff run --only faults` alone reruns the whole specification on a clean copy first and took 28 minutes there, so run the faults as part of a whole `signoff run`. With the resized stage and the offset sampled at both typical corners, the whole `signoff run` on commit 086db16 took 39 minutes on two cores and 77 CPU-minutes, faults included, and `make calibrate` took 44 minutes on the same two cores.
 
 Wire resistance costs little in the operating-point benches. On the clean clone of commit e1598f9, the whole `signoff run` took 14.3 s with `parasitics = "rc"` and 12.0 s with `"c"`, each run once by hand.
 
@@ -243,4 +260,4 @@ The pixel's frames are not built yet. Its netlist adds the BDI stage, the switch
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor and the whole pixel are not built yet, and the BDI stage is drawn and signed off on its own rows but still too large for the pitch.
+What is not met or not built yet is listed in `signoff/pending`. The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing.
