@@ -187,7 +187,7 @@ The headroom takes V_DS,sat as 2 / (gm/ID) and V_INT up to V_R + I_s T_INT / C_I
 
 These figures come from one `resub bdi-bench --kit sky130A --jobs 2` run on the sizes of commit c254c58, which are those now committed.
 
-The amplifier's own offset before auto-zero is the sum of the matched pairs' Pelgrom terms referred to the input, 1.40 mV from the input pair, 1.89 mV from the loads through their gm share of 0.42 and 0.32 mV from the auxiliary pair, 2.38 mV in all. The 40 samples without correction at tt 27 C gave a sigma of 2.11 mV in the same run, and `tests/test_bdi.py` holds the two within 20 %. After auto-zero, `tests/test_bdi_zeroing.py` divides that sum by the gain of the auxiliary loop, gm of the auxiliary pair times the output resistance from the tables at tt 27 C (224), which gives 0.011 mV. The test's 40 samples of the schematic at tt 27 C and 100 nA gave a sigma of 0.019 mV, within the factor of 2 that it allows (run of commit ae496b4 on 2026-12-23). At the typical corner and 50 nA, M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak. The simulated phase margin there was 61.3 degrees against 69.9 degrees by the two-pole estimate, which leaves out the poles of the cascodes and the mirror. That is 8.6 degrees apart, past the 8 degrees that `tests/test_bdi.py` allows, so the comparison stands there as a listed miss.
+The amplifier's own offset before auto-zero is the sum of the matched pairs' Pelgrom terms referred to the input, 1.40 mV from the input pair, 1.89 mV from the loads through their gm share of 0.42 and 0.32 mV from the auxiliary pair, 2.38 mV in all. The 40 samples without correction at tt 27 C gave a sigma of 2.11 mV in the same run, and `tests/test_bdi.py` holds the two within 20 %. After auto-zero, `tests/test_bdi_zeroing.py` divides that sum by the gain of the auxiliary loop, gm of the auxiliary pair times the output resistance from the tables at tt 27 C (224), which gives 0.011 mV. The test's 40 samples of the schematic at tt 27 C and 100 nA gave a sigma of 0.019 mV, within the factor of 2 that it allows (run on the tree of commit c7de3e0 on 2026-12-23). At the typical corner and 50 nA, M_INT's gm/ID was 19.2 /V against 21.3 /V for 1/(n U_T), with n from the table's weak-inversion peak. The simulated phase margin there was 61.3 degrees against 69.9 degrees by the two-pole estimate, which leaves out the poles of the cascodes and the mirror. That is 8.6 degrees apart, past the 8 degrees that `tests/test_bdi.py` allows, so the comparison stands there as a listed miss.
 
 The auxiliary tail was first drawn as a minimum-width device scaled from the main tail by W/L. In simulation it carried 24 nA in place of 4 nA, because the narrow device's threshold sits lower and weak inversion turns that into a factor of six, so the gm ratio was 9.8 and not the sizer's. The sizer now reads the tail's width from the tables, at L = 12 um so that the tail stays one finger under 5 um wide, and a test holds the simulated ratio, the correction stored on CAZ for 1 mV in series with the main pair's gate, within 25 % of the sizer's and above 20.
 
@@ -240,21 +240,24 @@ The check also covers `ihp-sg13g2`, where the ring must be Activ (1/0) under pSD
 
 ## Run time
 
-A clean clone of commit de1a30f, run as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them.
+A clean clone of commit 4362709, run on 2026-12-23 as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them. The build covers both kits, and the SG13G2 subtractor is extracted inside its own `signoff run`.
 
 | step | time on 8 cores |
 |---|---|
-| install | 7 s |
-| build of schematic, layout, bias and timing | 2 s |
+| install | 5 s |
+| build of schematics, layouts, biases and timing on both kits | 5 s |
 | `make extract` | 2 s |
-| `make calibrate` (six corners in parallel) | 894 s |
-| guard-ring check | under 1 s |
-| tests, with the rebuild of one characterisation table and the published point's 81 pulses | 34 s |
-| `signoff lock` | 1 s |
-| `signoff run` (DRC, LVS, R/C extraction, three benches at six corners, three faults) | 225 s |
-| `.ci/run` in all | 1165 s |
+| `make calibrate` (six SKY130 corners in parallel) | 887 s |
+| guard-ring check, both kits | 1 s |
+| tests (437 passed, 2 listed misses), with the rebuild of one characterisation table and the published point's 81 pulses | 140 s |
+| `signoff lock` | under 1 s |
+| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, five benches at six corners, 160 offset samples, four faults) | 639 s |
+| `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, two benches at six corners, three faults) | 13 s |
+| `.ci/run` in all | 1692 s |
 
-The frames set the cost, and every one is counted below in CPU-minutes of ngspice, from the CPU time that each run records in its folder in that CI run.
+`make size` is not part of CI. On SG13G2 it took 59 minutes (see the sizing above), on SKY130 4.5 minutes.
+
+The frames set the cost, and every one is counted below in CPU-minutes of ngspice, from the CPU time that each run records in its folder in the CI run of commit de1a30f.
 
 | item | CPU-minutes |
 |---|---|
