@@ -80,7 +80,8 @@ the finding says so and its item stays in ``signoff/pending``.
        On the schematic, DET moved by at most 1.8 uV as V_INT swept to
        2.10 V (``resub bdi-bench``). At 2.97 V and ss -40 C the stage stops
        working (``doc/crossings.rst``). ``bdi_det_shift`` holds the drawn
-       cell to 10 uV in ``signoff run``. The linearity bench is not built.
+       cell to 10 uV in ``signoff run``, where it gave at most 1.78 uV on
+       commit 086db16. The linearity bench is not built.
    * - DR6
      - About 170 CPU-minutes of benches for two kits do not fit 60 minutes on
        two cores.
