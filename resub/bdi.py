@@ -31,8 +31,8 @@ LOAD_LENGTH = 16.0
 
 # Auxiliary auto-zero pair, the narrowest and longest device. Its tail current sets the widest offset that the
 # auto-zero can correct, I_tail / gm of the main pair, so it is the largest that keeps the gm ratio over 20 by
-# the tables at tt 27 C. At 2 nA a side the correction ended near 3.6 mV at tt -40 C, which a few of 40 samples
-# exceed. The tables read the 0.42 um pair about 20 % low in gm ratio, so the simulated ratio has more margin.
+# the tables at tt 27 C. At 2 nA a side the tables put it at 2.9 mV at tt -40 C, which several of 40 samples
+# exceeded. The tables read the 0.42 um pair about 20 % low in gm ratio, so the simulated ratio has more margin.
 AUX_CURRENT = 3.25e-9
 AUX_LENGTH = 16.0
 GM_RATIO_MIN = 20.0
@@ -334,8 +334,8 @@ def write(path, kit_name, result, command):
 # Auto-zero switches: the output onto CAZ is the least thick-oxide channel, for the least injection. During
 # auto-zero the output moves by the gm ratio times the offset, up to 150 mV, and M_INT's gate with it. M_INT's
 # source is therefore moved from DET to VREF for that phase, so that DET to VREF carries only the detector current
-# and no drop of M_INT's current is stored as offset. With M_INT on DET, its current through a 40 um switch had
-# left 3 mV at DET for the larger offsets.
+# and no drop of M_INT's current is stored as offset. With M_INT on DET, even a 40 um switch left millivolts of
+# that drop at DET for the larger offsets.
 SWITCH = (MIN_WIDTH, 0.5)
 SHORT_SWITCH = (10.0, 0.5)
 ISOLATION_SWITCH = (5.0, 0.5)
