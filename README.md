@@ -71,9 +71,9 @@ The sizer reads the devices from the characterisation tables. Its first guess of
 | prediction 2 dV / (V_B - V_T2) against that error, each sign on its own | within 15 % |
 | I_sub change from 0.65 V to 2.0 V on V_INT | at most 0.8 % |
 
-V_T2 in the prediction and in the bias file is the model's threshold of M2 at its current density and V_DS = 0.3 V, read from the table of the corner. M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file, together with the M2 error of the same cell with a fourfold M2, rebiased by its own replica. That figure is printed for information and is no bar, because no size is chosen so that the planted fault gets caught. On SKY130, `make size-sky130A` took 4.5 minutes on 8 cores and accepted the 478th candidate, M1 at 34 x 1.15/0.7 um over M2 at 2 x 1.15/11.29 um, with M3 at 1.15/0.5 um.
+V_T2 in the prediction and in the bias file is the model's threshold of M2 at its current density and V_DS = 0.3 V, read from the table of the corner. M1 at the minimum length of 0.5 um has too little gain to hold I_sub flat over V_INT, so the sizer lengthens it (see `doc/design_review.rst`, DR7). The accepted sizes and their figures per corner are recorded in the sizes file, together with the M2 error of the same cell with a fourfold M2, rebiased by its own replica. That figure is printed for information and is no bar, because no size is chosen so that the planted fault gets caught. On SKY130, the `make size` run whose sizes were committed in 15e9f7f (then SKY130 alone, the command that `make size-sky130A` runs now) took 4.5 minutes on 8 cores and accepted the 478th candidate, M1 at 34 x 1.15/0.7 um over M2 at 2 x 1.15/11.29 um, with M3 at 1.15/0.5 um.
 
-On SG13G2 all 1,004 candidates of the first four shapes missed, each with an M2 error of 3.60 % to 4.22 % at tt 27 C or a cold corner. The sizer then tries M2 at 0.9, 0.8, 0.7 and 0.6 times the first guess, whose higher overdrive lowers the error. `make size-ihp-sg13g2`, run with `--jobs 5` on 8 cores on 2026-12-23, took 59 minutes and accepted the 1,189th candidate, the first at 0.6 times: M1 at 9 x 0.8/0.45 um over M2 at 2 x 0.8/10.8 um, with M3 at 0.8/0.45 um. Its M2 error is 3.44 % at ff_cold, the worst of the seven corners, and the fourfold M2 gives 3.89 % to 6.06 %.
+On SG13G2 all 1,004 candidates of the first four shapes missed, each with an M2 error of 3.60 % to 4.22 % at tt 27 C or a cold corner. The sizer then tries M2 at 0.9, 0.8, 0.7 and 0.6 times the first guess, whose higher overdrive lowers the error. `resub size --kit ihp-sg13g2` (the command of `make size-ihp-sg13g2`), run with `--jobs 5` on 8 cores on 2026-12-23 on the tree of commit 2ef7555 and committed in b9983ce, took 59 minutes and accepted the 1,189th candidate, the first at 0.6 times: M1 at 9 x 0.8/0.45 um over M2 at 2 x 0.8/10.8 um, with M3 at 0.8/0.45 um. Its M2 error is 3.44 % at ff_cold, the worst of the seven corners, and the fourfold M2 gives 3.89 % to 6.06 %.
 
 ## Characterisation
 
@@ -193,7 +193,7 @@ The auxiliary tail was first drawn as a minimum-width device scaled from the mai
 
 The auxiliary tail current also sets the widest offset that the auto-zero can cancel. A fully steered auxiliary pair pushes its whole tail current into the output and no more, so the widest offset is the tail current over gm of the main pair. At 2 nA a side the tables put it at 2.9 mV at tt -40 C, against a 3 sigma offset of about 7 mV before auto-zero. `signoff sim signoff/pixel_sky130.toml bdi_offset --corner tt_cold` on the extracted cell of commit 8e49353 then gave samples from -3.24 mV to +2.12 mV and 2.25 mV at the far end of mean plus 3 sigma, against the 1.29 mV limit. The sizer therefore takes 3.25 nA a side, the most that keeps the gm ratio above 20 by the tables at tt 27 C. It prints the widest offset that the tables let it cancel, 4.76 mV at ss -40 C. `tests/test_bdi.py` puts that offset, with either sign, in series with the main pair's gate at tt -40 C and ss -40 C, and DET - VREF after auto-zero moves by at most 0.07 mV. The tables read the 0.42 um pair's gm ratio about 20 % low, which is why it simulates at 25.3. The storage capacitor grows as the square of the ratio to hold the sampled noise, and the auxiliary pair's own Pelgrom term is now over a fifth of the input pair's, which `tests/test_bdi.py` keeps as a listed miss. A degenerated auxiliary pair would widen the correction range without losing the ratio, and is not built.
 
-The drawn `resub_bdi` splits every device into equal fingers and puts the input pair in ABBA order with dummies at both row ends. The loads and their cascodes are drawn as series halves in a cross-quad over two rows, and the auxiliary pair as halves in the order A1 A2 A2 A1, with a dummy between every two halves, so that each matched pair shares one centroid. The tail, the auxiliary tail, the switches at DET and the PMOS cascodes share the top row, the input pair and M_INT the second, and the auxiliary pair and the loads the three rows below. The n-wells are kept 2.0 um apart, the compensation and storage capacitors (cap_mim_m3_2) lie over the rows on one VSS metal 4 sheet, and a contacted p+ guard ring tied to VSS closes around it all. Its bounding box is 44.74 um x 37.04 um, and `signoff run` gives 1,656.9 um2 as its LVS area figure.
+The drawn `resub_bdi` splits every device into equal fingers and puts the input pair in ABBA order with dummies at both row ends. The loads and their cascodes are drawn as series halves in a cross-quad over two rows, and the auxiliary pair as halves in the order A1 A2 A2 A1, with a dummy between every two halves, so that each matched pair shares one centroid. The tail, the auxiliary tail, the switches at DET and the PMOS cascodes share the top row, the input pair and M_INT the second, and the auxiliary pair and the loads the three rows below. The n-wells are kept 2.0 um apart, the compensation and storage capacitors (cap_mim_m3_2) lie over the rows on one VSS metal 4 sheet, and a contacted p+ guard ring tied to VSS closes around it all. Its bounding box is 44.74 um x 37.04 um, and the `signoff run` of commit 086db16 below gives 1,656.9 um2 as its LVS area figure.
 
 The figures below come from `signoff run signoff/pixel_sky130.toml` on commit 086db16, started 2026-12-23 at 07:34 UTC on two cores, on the extracted cell with its 433.8 fF and 1,310 resistors of wiring. The offset row samples both typical corners, tt -40 C and tt 85 C, and judges the farther end of the mean plus or minus 3 sigma.
 
@@ -207,7 +207,7 @@ At tt -40 C the 40 samples gave 3 sigma of 0.098 mV and 0.118 mV about means of 
 
 ### Area budget
 
-The pixel's pitch is 50 um x 50 um. Placed in its upper left corner with the subtractor below it, `resub_bdi` leaves a strip of 50 um x 12.96 um under the BDI and a column of 5.26 um x 37.04 um beside it. The subtractor takes 433 um2 of the strip, so 16.3 um x 13.0 um beside it and the 5.26 um column remain for M_RST, the transmission gates M_SH and M_RSEL, and the routing between the cells. The strip is only 0.12 um taller than the subtractor, so the two cells' guard rings must touch or be shared.
+The pixel's pitch is 50 um x 50 um. The sizes below are the bounding boxes drawn by `make layouts` on commit 086db16. Placed in its upper left corner with the subtractor below it, `resub_bdi` leaves a strip of 50 um x 12.96 um under the BDI and a column of 5.26 um x 37.04 um beside it. The subtractor takes 433 um2 of the strip, so 16.3 um x 13.0 um beside it and the 5.26 um column remain for M_RST, the transmission gates M_SH and M_RSEL, and the routing between the cells. The strip is only 0.12 um taller than the subtractor, so the two cells' guard rings must touch or be shared.
 
 | item | size | area |
 |---|---|---|
@@ -255,7 +255,7 @@ A clean clone of commit 4362709, run on 2026-12-23 as `HOME=$(mktemp -d) bash .c
 | `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, two benches at six corners, three faults) | 13 s |
 | `.ci/run` in all | 1692 s |
 
-`make size` is not part of CI. On SG13G2 it took 59 minutes (see the sizing above), on SKY130 4.5 minutes.
+`make size` is not part of CI. Its last runs took 59 minutes on SG13G2 and 4.5 minutes on SKY130, as the sizing above gives with the commits they were run on.
 
 The frames set the cost, and every one is counted below in CPU-minutes of ngspice, from the CPU time that each run records in its folder in the CI run of commit de1a30f.
 
