@@ -13,7 +13,6 @@ layouts := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds
 biases := $(foreach kit,$(KITS),build/$(kit)/bias.toml)
 timings := $(foreach kit,$(CALIBRATED_KITS),build/$(kit)/timing.toml)
 extracted := build/extracted/resub_subtractor.spice
-calibrations := $(foreach kit,$(CALIBRATED_KITS),build/$(kit)/calibration.toml)
 sources := $(wildcard resub/*.py resub/layout/*.py resub/templates/*.j2 resub/templates/*/*.j2)
 table_files := $(wildcard tables/*/*.csv)
 
@@ -26,7 +25,6 @@ layouts: $(layouts)
 bias: $(biases)
 timing: $(timings)
 extract: $(extracted)
-calibrate: $(calibrations)
 
 build/%/spice/resub_subtractor.spice: design/%/subtractor.toml $(sources)
 	$(PYTHON) -m resub netlist --kit $* --sizes $< --out $@
@@ -53,8 +51,11 @@ build/%/timing.toml: build/%/bias.toml specs/default.toml $(sources)
 $(extracted): build/sky130A/spice/resub_subtractor.spice build/sky130A/gds/resub_subtractor.gds
 	signoff extract signoff/pixel_sky130.toml resub_subtractor
 
-build/%/calibration.toml: $(extracted) build/%/timing.toml build/%/bias.toml $(sources)
-	$(PYTHON) -m resub calibrate --kit $* --netlist $< --out $@ --work build/$*/calibration_runs
+# The calibration is a design result like the sizes: it runs outside CI and design/KIT/calibration.toml is
+# committed; the frame benches refuse it when the extracted netlist or the timing has changed since.
+calibrate: $(extracted) $(timings)
+	$(foreach kit,$(CALIBRATED_KITS),$(PYTHON) -m resub calibrate --kit $(kit) --netlist $(extracted) \
+		--out design/$(kit)/calibration.toml --work build/$(kit)/calibration_runs &&) true
 
 # the tables and the sizes are committed; a test rebuilds one table
 tables:
@@ -76,7 +77,7 @@ check-guard-ring: $(layouts)
 test: all extract
 	$(PYTHON) -m pytest -v tests
 
-signoff: all extract calibrate
+signoff: all extract
 	signoff run signoff/pixel_sky130.toml
 	signoff run signoff/pixel_ihp.toml
 

@@ -56,7 +56,7 @@ def main(argv=None):
     trims.add_argument("--kit", required=True)
     trims.add_argument("--spec", default="specs/default.toml")
     trims.add_argument("--netlist", help="extracted subtractor (default build/extracted/resub_subtractor.spice)")
-    trims.add_argument("--out", help="calibration file (default build/KIT/calibration.toml)")
+    trims.add_argument("--out", help="calibration file (default design/KIT/calibration.toml)")
     trims.add_argument("--work", help="run folders (default build/KIT/calibration_runs)")
     trims.add_argument("--jobs", type=int, default=6)
 
@@ -174,12 +174,12 @@ def _calibrate(arguments):
     kit = kits.get(arguments.kit)
     pixel = spec.load(arguments.spec)
     netlist = arguments.netlist or "build/extracted/resub_subtractor.spice"
-    out = arguments.out or f"build/{kit.name}/calibration.toml"
+    out = arguments.out or f"design/{kit.name}/calibration.toml"
     work = arguments.work or f"build/{kit.name}/calibration_runs"
     timing_path, bias_path = f"build/{kit.name}/timing.toml", f"build/{kit.name}/bias.toml"
     results = calibrate.calibrate(kit.name, pixel, netlist, timing_path, bias_path,
                                   f"design/{kit.name}/subtractor.toml", work, arguments.jobs)
-    calibrate.write(out, kit.name, netlist, timing_path, results, f"resub calibrate --kit {kit.name}")
+    calibrate.write(out, kit.name, netlist, timing_path, results, f"make calibrate", f"resub calibrate --kit {kit.name}")
     for name, result in results.items():
         print(f"{name}: pulse charge {result.charge * 1e15:.4f} fC after {len(result.residuals)} frames, "
               f"residual {result.residuals[-1] * 1e3:+.3f} mV, at reltol {calibrate.CHECK_RELTOL:g} "
