@@ -1,0 +1,226 @@
+Pulse timing and calibration
+============================
+
+In every period the subtractor is off for t1 and on for t2. N periods follow
+each other, and a last integration of t3 ends the frame. The charge balance is
+[N (t1 + t2) + t3] I_back = N Q, where Q is the charge that one pulse removes.
+I_sub and t2 are chosen once per design and are the same for every I_back, so
+only t1, t3 and N follow the background. The timing and its calibration are
+built on SKY130 so far.
+
+Pulse timing
+------------
+
+``resub timing`` (run by ``make timing``) chooses t2 as the longest pulse on
+the 10 ns clock whose sawtooth keeps its bottom at or above 0.65 V at the least
+I_back. It takes I_sub of every corner from the bias file, and holds back 5 mV
+of the budget for the charge that the switching itself moves. For the default
+specification that is t2 = 50 ns and Q = I_sub t2 = 164 fC.
+
+Every pulse starts at the ideal start of a balanced sawtooth, k T + t1 / 2 with
+T = Q / I_back, rounded to the clock. This dithers t1 with error feedback, so
+the charge error never exceeds half a clock tick (0.75 fC at 150 nA) after any
+period. The first integration of about t1 / 2 makes the sawtooth straddle V_R.
+The frame T_INT' holds N whole periods and differs from T_INT by less than half
+a period.
+
+``resub timing`` prints the table given under Figures, writes it to
+``build/sky130A/timing.toml``, and writes each pulse train as a PWL source for
+the benches (``build/sky130A/pulses_NNna.spice``). It refuses an I_back outside
+the specification's range, a t1 shorter than one tick, a negative t3, a ripple
+that takes the sawtooth below 0.65 V, and a missing or garbled input.
+
+``tests/test_timing.py`` solves the summed balance with sympy, with the
+dithered t1 of every period as exact rationals. It holds the tool's t3 to that
+solution within half a tick at 50, 100 and 150 nA, and with t1 just above and
+just below a clock edge.
+
+Calibration
+-----------
+
+The charge that a pulse really removes is larger than I_sub t2, because the
+inner nodes X and Y float up while M3 is off and recharge from V_INT after
+every pulse. No hand model reaches the 74 ppm of the background charge that the
+residual row allows. ``resub calibrate`` therefore measures the pulse charge at
+each locked corner on the netlist that ``signoff`` extracts, with the corner's
+nominal models and its res and cap sections. VB is held by a source at the
+corner's replica voltage from the bias file, as the decoupled bias line of the
+array gives it.
+
+The calibration is a design result like the sizes. ``make calibrate`` runs
+outside CI after ``make extract`` (``signoff extract``), and writes
+``design/sky130A/calibration.toml``, which is committed. CI and
+``make signoff`` do not calibrate. They build, extract and sign off on the
+committed calibration. When a change moves the extracted netlist or the timing
+file, you must run ``make calibrate`` again and commit its file, because the
+frame bench refuses a stale calibration.
+
+At each corner the calibration takes these steps:
+
+1. It holds V_INT with a source at the bottom, middle and top of the sawtooth
+   for six periods, and integrates the source's current over the last three.
+   The three settled charges must agree within 0.1 %, and their mean is the
+   first estimate.
+2. It runs 100 periods of the free-running sawtooth with that charge and
+   corrects it by the drift of the peaks, because V_INT swings by the whole
+   ripple in every pulse of a frame.
+3. It trims with whole frames at I_s = 0 and I_back = 100 nA, at most four,
+   until V_INT - V_R at the end lies within 2 mV, and fails when the last is
+   still outside. A frame that sagged below 0.65 V has met the subtractor's
+   knee, where the end residual no longer measures the charge, so the drift of
+   its early peaks is used instead. Otherwise the correction is the residual
+   over its sensitivity to the pulse charge, first from the held charges' rise
+   with V_INT and then from the last two frames.
+4. It runs the last frame again at reltol 1e-5, whose residual must lie within
+   8 mV.
+
+The held and the calibrated charges come from separate benches and must agree
+within 1 %.
+
+Simulator settings
+------------------
+
+Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a
+maximum step of 1 us. ngspice's defaults are not accurate enough here. In a
+probe of the first 70 periods of the ff_cold frame, run outside CI on the deck
+that ``resub calibrate`` writes with only its options changed, the default
+chgtol of 10 fC and trtol of 7 drifted as if every pulse took 0.296 fC more
+than the timing's charge. At reltol 1e-6 with chgtol 1e-18 the excess was
+0.250 fC, and the chosen settings gave 0.253 fC. The difference between the
+defaults and the fine settings would move the end of a frame by about 30 mV.
+
+Calibration file
+----------------
+
+``design/sky130A/calibration.toml`` records these tolerances, the pulse charge
+of every corner, and digests of the extracted netlist and of the timing file.
+The netlist digest maps each of Magic's pieces of a net to its net and sorts
+the elements, because Magic numbers the pieces anew in every extraction. The
+frame bench fails as stale when either digest differs.
+
+Frame bench
+-----------
+
+``subtractor_frame`` runs in ``signoff run`` at the six locked corners. It runs
+a whole frame at I_s = 0 and I_back = 100 nA with the corner's calibrated
+timing on the extracted subtractor, a 2 pF bench capacitor and an ideal
+current source. It prints V_INT - V_R at the end of the frame, which the
+project row ``subtractor_residual`` holds within 10 mV, and the least and
+greatest V_INT. The specification's own ``residual`` row waits for the pixel.
+
+Figures
+-------
+
+These are the nominal figures of ``resub timing --kit sky130A``, with
+Q = I_sub t2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - I_back
+     - N
+     - First t1
+     - t1
+     - t3
+     - T_INT'
+     - Least V_INT
+     - Greatest V_INT
+   * - 50 nA
+     - 823
+     - 1610 ns
+     - 3230 ns
+     - 1620 ns
+     - 2699.44 us
+     - 0.6595 V
+     - 0.7403 V
+   * - 100 nA
+     - 1646
+     - 790 ns
+     - 1590 ns
+     - 800 ns
+     - 2699.44 us
+     - 0.6600 V
+     - 0.7395 V
+   * - 150 nA
+     - 2470
+     - 520 ns
+     - 1040 ns to 1050 ns
+     - 520 ns
+     - 2700.53 us
+     - 0.6605 V
+     - 0.7393 V
+
+The six corners below were calibrated in the clean CI run of commit de1a30f,
+when CI still ran ``make calibrate``. The held charge is the mean of the three
+levels, the refined one comes from the 100 free-running periods, and the
+residuals are V_INT - V_R at the end of the last frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_sub t2
+     - Held
+     - Refined
+     - Calibrated
+     - Frames
+     - Residual at reltol 1e-4
+     - At reltol 1e-5
+   * - tt_cold
+     - 164.0 fC
+     - 189.743 fC
+     - 190.032 fC
+     - 190.041 fC
+     - 2
+     - +0.17 mV
+     - +5.41 mV
+   * - tt_hot
+     - 164.0 fC
+     - 196.765 fC
+     - 197.244 fC
+     - 197.687 fC
+     - 3
+     - +0.92 mV
+     - +1.17 mV
+   * - ss_cold
+     - 164.0 fC
+     - 190.066 fC
+     - 190.373 fC
+     - 190.383 fC
+     - 2
+     - +0.37 mV
+     - +5.55 mV
+   * - ss_hot
+     - 164.0 fC
+     - 196.814 fC
+     - 197.294 fC
+     - 197.849 fC
+     - 3
+     - +1.30 mV
+     - +1.43 mV
+   * - ff_cold
+     - 164.0 fC
+     - 189.446 fC
+     - 189.726 fC
+     - 189.726 fC
+     - 1
+     - -1.88 mV
+     - +3.39 mV
+   * - ff_hot
+     - 164.0 fC
+     - 196.699 fC
+     - 197.174 fC
+     - 197.540 fC
+     - 3
+     - +0.84 mV
+     - +1.04 mV
+
+A pulse removes 16 % to 21 % more than I_sub t2, so the timing of each corner
+differs while I_sub and t2 stay the same. At the cold corners the residual
+moves by about 5 mV between reltol 1e-4 and 1e-5, which is why the check at
+reltol 1e-5 allows 8 mV. In this run the held and the calibrated charges agreed within 0.6 %.
+
+In ``signoff run signoff/pixel_sky130.toml`` of the same CI run of commit
+de1a30f, ``subtractor_frame`` gave a least V_INT of 0.662 V to 0.665 V and a
+greatest V_INT of 0.746 V to 0.749 V over the six corners. The worst
+``subtractor_residual`` of that run is in the README, section Sign-off.
