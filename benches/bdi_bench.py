@@ -18,7 +18,7 @@ def main(arguments):
     try:
         kit = kits.get(kit_name)
         pixel = spec.load(ROOT / "specs" / "default.toml")
-        sizes = bdi.load(ROOT / "design" / kit.name / "bdi.toml")
+        sizes = design.load_bdi(ROOT / "design" / kit.name / "bdi.toml")
         corner = kits.Corner(benches.environment("SIGNOFF_CORNER"), benches.environment("SIGNOFF_PROCESS"),
                              benches.parse_value(benches.environment("SIGNOFF_VDD")),
                              benches.parse_value(benches.environment("SIGNOFF_TEMP")))

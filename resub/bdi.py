@@ -4,7 +4,8 @@ import dataclasses
 import math
 from pathlib import Path
 
-from resub import characterise, kits
+from resub import characterise, design, kits, netlist, spice
+from resub.design import MIM_DENSITY, MIN_WIDTH
 
 BOLTZMANN = 1.380649e-23
 
@@ -43,16 +44,12 @@ GM_RATIO_MIN = 20.0
 # in the top row, where the tables agree with simulation within 5 %.
 AUX_TAIL_LENGTH = 12.0
 
-# least drawn channel width, difftap.2
-MIN_WIDTH = 0.42
-
 # least headroom left at every corner, and the phase margin aimed at
 MARGIN_MIN = 0.03
 PHASE_MARGIN = 65.0
 
 # storage capacitor: its sampled noise, times T_INT / (R_det C_INT), stays under a third of the smallest signal
 NOISE_SHARE = 1 / 3
-MIM_DENSITY = 2e-15
 
 
 class SizingError(ValueError):
@@ -331,67 +328,8 @@ def write(path, kit_name, result, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# Auto-zero switches: the output onto CAZ is the least thick-oxide channel, for the least injection. During
-# auto-zero the output moves by the gm ratio times the offset, up to 150 mV, and M_INT's gate with it. M_INT's
-# source is therefore moved from DET to VREF for that phase, so that DET to VREF carries only the detector current
-# and no drop of M_INT's current is stored as offset. With M_INT on DET, even a 40 um switch left millivolts of
-# that drop at DET for the larger offsets.
-SWITCH = (MIN_WIDTH, 0.5)
-SHORT_SWITCH = (10.0, 0.5)
-ISOLATION_SWITCH = (5.0, 0.5)
-
-# the storage capacitor is drawn tall, beside the square compensation capacitor
-STORAGE_ASPECT = 1.8
-
-
 class BenchError(RuntimeError):
     pass
-
-
-def load(path):
-    """Device and capacitor sizes of a sizes file, with each MIM drawn square"""
-    from resub import design
-
-    table = design.read_toml(path, SizingError, "no BDI sizes; run make bdi")
-    try:
-        found = {name: {"w": float(table[name]["w"]), "l": float(table[name]["l"])}
-                 for name in ("m_int", "pair", "tail", "load", "aux", "aux_tail", "cascode")}
-        found["tail_current"] = float(table["tail"]["current"])
-        found["vref"] = float(table["vref"])
-        side = mim_side(float(table["capacitors"]["compensation"]))
-        found["compensation"] = {"w": side, "l": side}
-        width = mim_side(float(table["capacitors"]["storage"]), aspect=STORAGE_ASPECT)
-        found["storage"] = {"w": width, "l": round(STORAGE_ASPECT * width, 2)}
-    except (KeyError, TypeError, ValueError):
-        raise SizingError(f"{path}: a device, VREF or a capacitor is missing or garbled") from None
-    found["switch"] = {"w": SWITCH[0], "l": SWITCH[1]}
-    found["short_switch"] = {"w": SHORT_SWITCH[0], "l": SHORT_SWITCH[1]}
-    found["isolation"] = {"w": ISOLATION_SWITCH[0], "l": ISOLATION_SWITCH[1]}
-    return found
-
-
-def mim_side(capacitance, density=MIM_DENSITY, shrink=0.15, aspect=1.0):
-    """Width of a MIM whose length is aspect times it, so that its model, density times (w + 0.15 um)
-    (l + 0.15 um), gives the value; a square by default"""
-    if not capacitance > 0:
-        raise SizingError(f"a capacitance of {capacitance:g} F cannot be drawn")
-    area = capacitance / density
-    width = (math.sqrt(shrink ** 2 * (1 - aspect) ** 2 + 4 * aspect * area) - shrink * (1 + aspect)) / (2 * aspect)
-    return math.ceil(round(width * 100, 6)) / 100
-
-
-def render(kit, sizes):
-    # the fingers, the halves and the dummies follow the layout's floorplan
-    from resub import netlist
-    from resub.layout import bdi as floorplan, sky130
-
-    try:
-        fingers, dummies = floorplan.fingers(sizes), floorplan.dummies(sizes)
-    except sky130.LayoutError as error:
-        raise SizingError(f"resub_bdi: {error}") from None
-    return netlist.environment().get_template(f"{kit.name}/resub_bdi.spice.j2").render(
-        kit=kit.name, pmos=kit.pmos, nmos=kit.nmos, mim=floorplan.MIM_MODEL, fingers=fingers,
-        series=floorplan.series_nets(), dummies=dummies, dummy_length=sky130.GATE_LENGTH_HV, **sizes)
 
 
 def cascode_bias(kit, corner, sizes):
@@ -431,13 +369,11 @@ SETTLE_BAND = 20e-6
 
 
 def bench_deck(kind, kit, spec, corner, sizes, iback, header=None, includes=(), schematic=True, probe=""):
-    from resub import spice
-
     edge = 10e-9
     return spice.render(
         "bdi_bench.sp.j2", kind=kind, title=f"{corner.name} at {iback * 1e9:g} nA",
         header=header if header is not None else [*kit.model_lines(corner), f".temp {corner.temp:g}"],
-        includes=list(includes), schematic=render(kit, sizes) if schematic else "", vdd=f"{corner.vdd:g}",
+        includes=list(includes), schematic=netlist.render_bdi(kit, sizes) if schematic else "", vdd=f"{corner.vdd:g}",
         vref=f"{sizes['vref']:.4f}", vbnc=f"{cascode_bias(kit, corner, sizes):.4f}",
         vbpc=f"{cascode_gate(kit, corner, sizes):.4f}",
         vazr=f"{output_level(kit, corner, sizes, (spec.iback_min + spec.iback_max) / 2):.4f}", pmos=kit.pmos,
@@ -454,8 +390,6 @@ FIGURES = {"loop": ("offset_mv", "out_v", "dc_gain_db", "crossing_hz", "phase_ma
 
 
 def run_bench(kind, kit, spec, corner, sizes, iback, folder, **options):
-    from resub import spice
-
     own_startup = options.pop("own_startup", True)
     deck = bench_deck(kind, kit, spec, corner, sizes, iback, **options)
     values = spice.run(deck, folder, kit, wanted=FIGURES[kind], own_startup=own_startup)
@@ -493,7 +427,7 @@ def prelayout(kit_name, spec, sizes_path, folder, jobs=8, report=print):
     import concurrent.futures
 
     kit = kits.get(kit_name)
-    sizes = load(sizes_path)
+    sizes = design.load_bdi(sizes_path)
     currents = (spec.iback_min, spec.iback_max)
     work = [(kind, corner, iback, None) for kind in ("loop", "headroom") for corner in kit.design_corners()
             for iback in currents]
@@ -536,7 +470,7 @@ def crossings(kit_name, spec, sizes_path, folder, jobs=8, netlist=None):
     import concurrent.futures
 
     kit = kits.get(kit_name)
-    sizes = load(sizes_path)
+    sizes = design.load_bdi(sizes_path)
     cell = {"includes": [str(netlist)], "schematic": False} if netlist else {}
     work = [(label, corner, kind, iback) for label, corner in crossing_corners(kit)
             for kind in ("loop", "headroom", "offset") for iback in (spec.iback_min, spec.iback_max)]

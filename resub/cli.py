@@ -241,7 +241,7 @@ def _bdi_bench(arguments):
     print(f"DET settles within {bdi.SETTLE_BAND * 1e6:g} uV of its drift line at most {settle['settle_us']:.1f} us "
           f"after auto-zero ({settle['corner']}, {settle['iback'] * 1e9:g} nA, seed {settle['seed']})")
     raw = [row["offset_mv"] * 1e-3 for row in rows if row["kind"] == "raw"]
-    terms = bdi.offset_terms(kit, bdi.load(arguments.sizes or f"design/{kit.name}/bdi.toml"))
+    terms = bdi.offset_terms(kit, design.load_bdi(arguments.sizes or f"design/{kit.name}/bdi.toml"))
     total = math.sqrt(sum(value ** 2 for value in terms.values()))
     print(f"offset without correction at {kit.typical().name}: sigma of {len(raw)} samples "
           f"{bdi.three_sigma(raw) / 3 * 1e3:.3f} mV against the Pelgrom sum {total * 1e3:.3f} mV ("

@@ -6,7 +6,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from resub import netlist
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
 
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.()\[\]#:]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -18,8 +20,13 @@ class SimulationError(RuntimeError):
     pass
 
 
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
 def render(template, **values):
-    return netlist.environment().get_template(template).render(**values)
+    return environment().get_template(template).render(**values)
 
 
 def run(deck, folder, kit, wanted=(), own_startup=True):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from resub import bdi, characterise, kits, spec
+from resub import bdi, characterise, design, kits, netlist, spec
 
 SPEC = spec.load(Path(__file__).parents[1] / "specs" / "default.toml")
 KIT = kits.get("sky130A")
@@ -134,7 +134,7 @@ def test_auxiliary_tail_under_the_least_width_fails():
 
 
 def test_offset_terms_by_hand():
-    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    sizes = design.load_bdi(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
     terms = bdi.offset_terms(KIT, sizes)
     avt_n = characterise.mismatch("sky130A", KIT.nmos)
     assert terms["pair"] == pytest.approx(bdi.offset_before_zeroing(KIT, 150))
@@ -146,7 +146,7 @@ def test_offset_terms_by_hand():
                    "term is 0.32 mV by the tables, over a fifth of the input pair's 1.40 mV; it adds 0.02 mV to the "
                    "2.38 mV sum before auto-zero")
 def test_auxiliary_term_under_a_fifth_of_the_pair():
-    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    sizes = design.load_bdi(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
     terms = bdi.offset_terms(KIT, sizes)
     print(f"auxiliary term {terms['aux'] * 1e3:.3f} mV, input pair {terms['pair'] * 1e3:.3f} mV")
     assert terms["aux"] < terms["pair"] / 5
@@ -164,7 +164,7 @@ def test_gm_ratio_in_simulation(tmp_path):
     # 1 mV in series with the main pair's gate must be stored on CAZ as the gm ratio times 1 mV
     from resub import spice
 
-    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    sizes = design.load_bdi(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
     stored = {}
     for volts in (0.0, 1e-3):
         deck = bdi.bench_deck("offset", KIT, SPEC, KIT.typical(), sizes, 100e-9)
@@ -183,7 +183,7 @@ def test_auto_zero_cancels_the_sizers_correction_range(tmp_path, corner_name):
     # tenth of it after auto-zero, with either sign
     from resub import spice
 
-    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    sizes = design.load_bdi(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
     reach, _ = bdi.correction_range(KIT, sizes["pair"]["w"] / sizes["pair"]["l"])
     corner = kits.find_corner(KIT, corner_name)
     found = {}
@@ -199,7 +199,7 @@ def test_auto_zero_cancels_the_sizers_correction_range(tmp_path, corner_name):
 def test_offset_without_correction_against_the_pelgrom_sum(tmp_path):
     import concurrent.futures
 
-    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    sizes = design.load_bdi(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
     corner = KIT.typical()
 
     def sample(seed):
@@ -234,9 +234,9 @@ def test_worst_in_either_order():
 
 @pytest.fixture(scope="module")
 def typical_loop(tmp_path_factory):
-    sizes = bdi.load(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
+    sizes = design.load_bdi(Path(__file__).parents[1] / "design" / "sky130A" / "bdi.toml")
     # M_INT is drawn as equal fingers, so one finger is probed and scaled by their count
-    fingers = sum(1 for line in bdi.render(KIT, sizes).splitlines() if line.startswith("XMINT_"))
+    fingers = sum(1 for line in netlist.render_bdi(KIT, sizes).splitlines() if line.startswith("XMINT_"))
     probe = f"@m.xdut.xmint_0.m{KIT.pmos}"
     print("running the loop bench on the schematic at tt 27 C and 50 nA")
     found = bdi.run_bench("loop", KIT, SPEC, KIT.typical(), sizes, SPEC.iback_min,

@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from resub import bdi, characterise, kits, spec
+from resub import bdi, characterise, design, kits, spec
 
 ROOT = Path(__file__).parents[1]
 SPEC = spec.load(ROOT / "specs" / "default.toml")
@@ -59,7 +59,7 @@ def hand_estimate(sizes, report=print):
 
 
 def test_offset_after_zeroing_against_the_pelgrom_sum(tmp_path):
-    sizes = bdi.load(ROOT / "design" / "sky130A" / "bdi.toml")
+    sizes = design.load_bdi(ROOT / "design" / "sky130A" / "bdi.toml")
     corner = KIT.typical()
     hand = hand_estimate(sizes)
 

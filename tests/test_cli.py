@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from resub import cli, design, netlist
+from resub import cli, design, spice
 
 ROOT = Path(__file__).parents[1]
 SIZES = ROOT / "design" / "sky130A" / "subtractor.toml"
@@ -47,7 +47,7 @@ def test_garbled_sizes_file_fails(tmp_path, capsys):
 
 def test_kit_without_template_fails_cleanly(tmp_path, capsys, monkeypatch):
     # hide the templates, since both kits now have one
-    monkeypatch.setattr(netlist, "TEMPLATES", tmp_path / "templates")
+    monkeypatch.setattr(spice, "TEMPLATES", tmp_path / "templates")
     other = tmp_path / "subtractor.toml"
     other.write_text(SIZES.read_text().replace('kit = "sky130A"', 'kit = "ihp-sg13g2"'))
     assert cli.main(["netlist", "--kit", "ihp-sg13g2", "--sizes", str(other), "--out", str(tmp_path / "x.spice")]) == 2

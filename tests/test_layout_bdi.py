@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from resub import bdi, kits
+from resub import design, kits, netlist
 from resub.layout import __main__ as layout_main
 from resub.layout import bdi as drawing, sky130
 from resub.layout.sky130 import nm
@@ -14,7 +14,7 @@ SIZES = Path(__file__).resolve().parents[1] / "design/sky130A/bdi.toml"
 
 @pytest.fixture(scope="module")
 def sizes():
-    return bdi.load(SIZES)
+    return design.load_bdi(SIZES)
 
 
 @pytest.fixture(scope="module")
@@ -122,7 +122,7 @@ def test_every_row_ends_in_dummies(canvas, sizes):
 
 
 def test_the_schematic_lists_every_finger_and_dummy(sizes):
-    text = bdi.render(kits.get("sky130A"), sizes)
+    text = netlist.render_bdi(kits.get("sky130A"), sizes)
     counts = drawing.fingers(sizes)
     for device, (count, width) in counts.items():
         lines = [line for line in text.splitlines() if line.startswith(f"{device}_")]

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from resub import bdi as bdi_sizes, design, kits
+from resub import design, kits
 from resub.layout import bdi, sky130, subtractor, subtractor_sg13g2
 
 GENERATORS = {("sky130A", subtractor.CELL): subtractor.write, ("sky130A", bdi.CELL): bdi.write,
@@ -25,7 +25,7 @@ def main(argv=None):
             drawn = ", ".join(f"{cell} on {name}" for name, cell in GENERATORS)
             raise sky130.LayoutError(f"no layout of {options.cell} on {kit.name}; drawn so far: {drawn}")
         cell = generator(options.sizes, options.out)
-    except (kits.UnknownKit, design.DesignError, bdi_sizes.SizingError, sky130.LayoutError) as error:
+    except (kits.UnknownKit, design.DesignError, sky130.LayoutError) as error:
         print(f"resub.layout: {error}", file=sys.stderr)
         return 2
     print(f"wrote {cell.name} to {options.out}")

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from resub import bdi
+from resub import design
 from resub.layout import sky130, subtractor
 from resub.layout.sky130 import Box, Gate, down, nm, up
 
@@ -837,6 +837,6 @@ def capacitors(canvas, sizes, ring, vertical_x, lines):
 
 def write(sizes_path, out_path):
     """Draw the cell from a BDI sizes file and write it as GDS with its lower left corner at the origin"""
-    sizes = bdi.load(sizes_path)
+    sizes = design.load_bdi(sizes_path)
     canvas = build(sizes)
     return sky130.write_gds(canvas, out_path)

@@ -4,7 +4,9 @@
 {% for path in includes %}.include {{ path }}
 {% endfor %}
 {{ schematic }}
-.options reltol=1e-5
+* KLU solves the extracted RC network two to three times faster; under HSPICE compatibility every point of the DC
+* sweep restarts from a fresh operating point with gmin stepping, so the solver sets the headroom bench's cost
+.options reltol=1e-5 klu
 
 * supplies, reference and biases from the periphery
 vdd vdd 0 {{ vdd }}
