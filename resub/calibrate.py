@@ -11,7 +11,7 @@ import numpy
 
 from resub import design, kits, spice, timing
 
-# calibration point and its acceptance
+# background of the specification's residual row, and the acceptance of every calibrated background
 IBACK = 100e-9
 TOLERANCE = 2e-3
 FRAMES = 4
@@ -159,6 +159,7 @@ def pulse_charge(kit, corner, netlist, vb, schedule, folder, reltol=CHECK_RELTOL
 @dataclasses.dataclass
 class CornerCalibration:
     corner: str
+    iback: float
     vb: float
     levels: dict
     short_charge: float
@@ -168,9 +169,11 @@ class CornerCalibration:
     frame: Frame
     n: int
     cpu: float = 0.0
+    frame_t2: float = 0.0
 
     def entry(self):
-        return {"vb": self.vb, "charge": self.charge, "short_charge": self.short_charge, "n": self.n, "frames": len(self.residuals),
+        return {"charge": self.charge, "t1_ns": (self.charge / self.iback - self.frame_t2) * 1e9,
+                "short_charge": self.short_charge, "n": self.n, "frames": len(self.residuals),
                 "residual_mv": self.residuals[-1] * 1e3, "check_residual_mv": self.check_residual * 1e3,
                 "vint_least_v": self.frame.least, "vint_greatest_v": self.frame.greatest,
                 "frame_cpu_s": self.frame.cpu, "calibration_cpu_s": self.cpu,
@@ -178,7 +181,7 @@ class CornerCalibration:
 
 
 def trim(spec, isub, t2_ticks, start_charge, frame, slope=0.0, tolerance=TOLERANCE, frames=FRAMES, report=print,
-         name=""):
+         name="", iback=IBACK):
     """Trim the pulse charge with whole frames until the end residual lies within the tolerance.
 
     frame(schedule) returns the Frame of one simulated frame, and slope is the held pulse charge's rise with V_INT
@@ -187,7 +190,7 @@ def trim(spec, isub, t2_ticks, start_charge, frame, slope=0.0, tolerance=TOLERAN
     charge = start_charge
     residuals, charges, sagged = [], [], []
     for attempt in range(1, frames + 1):
-        schedule = timing.schedule(spec, IBACK, isub, t2_ticks, charge=charge)
+        schedule = timing.schedule(spec, iback, isub, t2_ticks, charge=charge)
         result = frame(schedule)
         residual = result.end - spec.v_r
         residuals.append(residual)
@@ -223,47 +226,48 @@ def sensitivity_model(schedule, slope):
     return -math.expm1(-settling) / slope
 
 
-def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, report=print):
+def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, report=print, iback=IBACK):
     folder = Path(folder)
-    nominal = timing.schedule(spec, IBACK, isub, t2_ticks)
+    name = f"{corner.name} {iback * 1e9:g} nA"
+    nominal = timing.schedule(spec, iback, isub, t2_ticks)
     levels = pulse_charge(kit, corner, netlist, vb, nominal, folder / "pulse_charge")
     held = sum(levels.values()) / len(levels)
     held_text = ", ".join(f"{key} {value * 1e15:.4f}" for key, value in levels.items())
-    report(f"{corner.name}: pulse charge {held * 1e15:.4f} fC held ({held_text} fC), "
+    report(f"{name}: pulse charge {held * 1e15:.4f} fC held ({held_text} fC), "
            f"nominal {isub * t2_ticks * timing.TICK * 1e15:.4f} fC")
     timing.check_ripple(spec, held, t2_ticks * timing.TICK)
 
     # refine it from the drift of a short free-running sawtooth, whose V_INT swings as in a frame
     low, high = nominal.extremes()
     slope = max(0.0, (levels["high"] - levels["low"]) / (high - low))
-    full = timing.schedule(spec, IBACK, isub, t2_ticks, charge=held)
+    full = timing.schedule(spec, iback, isub, t2_ticks, charge=held)
     short = dataclasses.replace(full, starts=full.starts[:SHORT_PULSES],
                                 frame_ticks=full.starts[SHORT_PULSES - 1] - round(timing.EDGE / full.tick))
     sawtooth = run_frame(kit, corner, netlist, vb, short, RELTOL, folder / "short", pulses=SHORT_DRIFT_PULSES)
     start = held + sawtooth.charge_error(spec.c_int)
-    report(f"{corner.name}: pulse charge {start * 1e15:.4f} fC from {SHORT_PULSES} free-running periods")
+    report(f"{name}: pulse charge {start * 1e15:.4f} fC from {SHORT_PULSES} free-running periods")
 
     counter = iter(range(1, FRAMES + 1))
 
     def frame(schedule):
         return run_frame(kit, corner, netlist, vb, schedule, RELTOL, folder / f"frame{next(counter)}")
 
-    charge, residuals, result, schedule = trim(spec, isub, t2_ticks, start, frame, slope, report=report,
-                                               name=corner.name)
+    charge, residuals, result, schedule = trim(spec, isub, t2_ticks, start, frame, slope, report=report, name=name,
+                                               iback=iback)
 
     # the same frame at the tighter reltol must agree
     check = run_frame(kit, corner, netlist, vb, schedule, CHECK_RELTOL, folder / "check")
     check_residual = check.end - spec.v_r
-    report(f"{corner.name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.3f} mV, "
+    report(f"{name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.3f} mV, "
            f"{check.cpu:.0f} CPU-s")
     if abs(check_residual) > CHECK_TOLERANCE:
-        raise CalibrationError(f"{corner.name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.2f} mV, "
+        raise CalibrationError(f"{name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.2f} mV, "
                                f"outside {CHECK_TOLERANCE * 1e3:g} mV, so the frame depends on the simulator's tolerance")
     timing.check_ripple(spec, charge, t2_ticks * timing.TICK)
-    agree(held, charge, corner.name)
+    agree(held, charge, name)
     cpu = sum(spice.cpu_seconds(path.parent) for path in folder.rglob("cpu_seconds"))
-    return CornerCalibration(corner.name, vb, levels, start, charge, residuals, check_residual, result, schedule.n,
-                             cpu)
+    return CornerCalibration(corner.name, iback, vb, levels, start, charge, residuals, check_residual, result,
+                             schedule.n, cpu, schedule.t2)
 
 
 def agree(held, trimmed, name=""):
@@ -297,34 +301,48 @@ def bias_voltages(bias_path, sizes_path):
         raise CalibrationError(f"{bias_path}: no VB per corner") from None
 
 
+def backgrounds(spec):
+    """The least, middle and greatest I_back of the specification, at which every corner is calibrated"""
+    return timing.table_currents(spec)
+
+
 def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folder, jobs=6, report=print):
+    """Calibrate every corner at every background; returns {(corner, I_back): CornerCalibration}."""
     kit = kits.get(kit_name)
     isub, t2_ticks = design_timing(timing_path)
     voltages = bias_voltages(bias_path, sizes_path)
+    currents = backgrounds(spec)
     report(f"ngspice: reltol {RELTOL:g} (checked at {CHECK_RELTOL:g}), {SOLVER}, maximum step {MAX_STEP:g} s; "
-           f"trim to {TOLERANCE * 1e3:g} mV in at most {FRAMES} frames at {IBACK * 1e9:g} nA")
+           f"trim to {TOLERANCE * 1e3:g} mV in at most {FRAMES} frames at "
+           f"{', '.join(f'{iback * 1e9:g}' for iback in currents)} nA")
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         runs = {}
         for corner in kit.corners():
             if corner.name not in voltages:
                 raise CalibrationError(f"{bias_path}: no entry for corner {corner.name}")
-            runs[corner.name] = pool.submit(calibrate_corner, kit, spec, corner, netlist, voltages[corner.name], isub,
-                                            t2_ticks, Path(folder) / corner.name, report)
-        return {name: run.result() for name, run in runs.items()}
+            for iback in currents:
+                runs[corner.name, iback] = pool.submit(
+                    calibrate_corner, kit, spec, corner, netlist, voltages[corner.name], isub, t2_ticks,
+                    Path(folder) / corner.name / f"{iback * 1e9:g}na", report, iback)
+        return {key: run.result() for key, run in runs.items()}
 
 
 def write(path, kit_name, netlist, timing_path, results, command, detail=None):
     made_by = f"`{command}` (`{detail}`)" if detail else f"`{command}`"
     lines = [f"# Generated by {made_by} outside CI and committed; rerun it rather than editing.", f'kit = "{kit_name}"',
              f'netlist = "{netlist}"', f'netlist_digest = "{netlist_digest(netlist)}"',
-             f'timing_digest = "{file_digest(timing_path)}"', f"iback = {IBACK:g}", f"tolerance = {TOLERANCE:g}",
+             f'timing_digest = "{file_digest(timing_path)}"',
+             f"backgrounds = [{', '.join(f'{iback:g}' for iback in sorted({iback for _, iback in results}))}]", f"tolerance = {TOLERANCE:g}",
              f"reltol = {RELTOL:g}", f"check_reltol = {CHECK_RELTOL:g}", f'solver = "{SOLVER}"',
              f"max_step = {MAX_STEP:g}", f"check_tolerance = {CHECK_TOLERANCE:g}", ""]
-    for name, result in results.items():
-        lines.append(f"[corner.{name}]")
-        lines += [f"{key} = {value:.9g}" if isinstance(value, float) else f"{key} = {value}"
-                  for key, value in result.entry().items()]
-        lines.append("")
+    for name in dict.fromkeys(corner for corner, _ in results):
+        entries = sorted((iback, result) for (corner, iback), result in results.items() if corner == name)
+        lines += [f"[corner.{name}]", f"vb = {entries[0][1].vb:.9g}", ""]
+        for iback, result in entries:
+            lines.append(f"[corner.{name}.{background_key(iback)}]")
+            lines += [f"{key} = {value:.9g}" if isinstance(value, float) else f"{key} = {value}"
+                      for key, value in {"iback": iback, **result.entry()}.items()]
+            lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
 
@@ -336,16 +354,62 @@ def file_digest(path):
         raise CalibrationError(f"{path}: no such file") from None
 
 
+def background_key(iback):
+    return f"iback_{round(iback * 1e9)}na"
+
+
+@dataclasses.dataclass(frozen=True)
+class Calibration:
+    """One corner's calibration: VB and an entry per background, with its charge, held levels and frame figures"""
+    corner: str
+    vb: float
+    entries: dict
+
+    def points(self, t2):
+        return timing.charge_points([(iback, entry["charge"]) for iback, entry in self.entries.items()], t2)
+
+    def charge(self, iback, t2):
+        """Pulse charge at the off-time that balances I_back, interpolated in t1 between the backgrounds"""
+        return timing.charge_for(iback, self.points(t2), t2)
+
+    def entry(self, iback):
+        for background, entry in self.entries.items():
+            if abs(background - iback) <= 1e-6 * background:
+                return entry
+        raise CalibrationError(f"{self.corner} is not calibrated at {iback * 1e9:g} nA")
+
+    def held(self, iback):
+        """Mean of the held bench's charges at the three levels, as the calibration measured them"""
+        entry = self.entry(iback)
+        return sum(entry[f"pulse_charge_{level}_fc"] for level in LEVELS) / len(LEVELS) * 1e-15
+
+
+LEVELS = ("low", "middle", "high")
+ENTRY_KEYS = ("iback", "charge", "residual_mv", "vint_least_v", "vint_greatest_v",
+              *(f"pulse_charge_{level}_fc" for level in LEVELS))
+
+
 def load(path, netlist, timing_path, corner):
-    """The calibrated pulse charge and VB of one corner; a file made for another netlist or timing fails as stale."""
+    """One corner's calibration; a file made for another netlist or timing fails as stale."""
     table = load_toml(path, "calibration file")
     if table.get("netlist_digest") != netlist_digest(netlist):
         raise CalibrationError(f"{path} is stale: it was calibrated on another netlist than {netlist}; "
-                               "rerun resub calibrate after signoff extract")
+                               "rerun make calibrate after signoff extract")
     if table.get("timing_digest") != file_digest(timing_path):
         raise CalibrationError(f"{path} is stale: it was calibrated for another timing than {timing_path}")
     try:
-        entry = table["corner"][corner]
-        return float(entry["charge"]), float(entry["vb"])
-    except (KeyError, TypeError, ValueError):
+        section = table["corner"][corner]
+        vb = float(section["vb"])
+        entries = {}
+        for key, entry in section.items():
+            if key == "vb":
+                continue
+            values = {name: float(entry[name]) for name in ENTRY_KEYS}
+            if background_key(values["iback"]) != key:
+                raise ValueError(f"{key} holds I_back {values['iback']:g}")
+            entries[values["iback"]] = values
+    except (KeyError, TypeError, ValueError, AttributeError):
         raise CalibrationError(f"{path}: no complete entry for corner {corner}") from None
+    if len(entries) < 2:
+        raise CalibrationError(f"{path}: corner {corner} holds {len(entries)} calibrated backgrounds, fewer than two")
+    return Calibration(corner, vb, entries)

@@ -207,3 +207,56 @@ def write_toml(path, kit_name, spec_path, t2_ticks, isub, schedules, command):
         lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
+
+
+@dataclasses.dataclass(frozen=True)
+class ChargePoint:
+    """A calibrated background: its pulse charge Q and the mean off-time t1 = Q / I_back - t2 that it was held at"""
+    iback: float
+    charge: float
+    t1: float
+
+
+def charge_points(entries, t2, tolerance=1e-6):
+    """Calibrated (I_back, Q) pairs as points of Q against t1, ordered by t1; two or more, each t1 positive."""
+    points = []
+    for iback, charge in entries:
+        if not (iback > 0 and charge > 0):
+            raise TimingError(f"a calibrated point of {iback * 1e9:g} nA and {charge * 1e15:g} fC is not positive")
+        t1 = charge / iback - t2
+        if t1 <= 0:
+            raise TimingError(f"the charge of {charge * 1e15:g} fC at {iback * 1e9:g} nA leaves no off-time")
+        points.append(ChargePoint(iback, charge, t1))
+    if len(points) < 2:
+        raise TimingError("the pulse charge needs two or more calibrated backgrounds to interpolate")
+    backgrounds = sorted(point.iback for point in points)
+    if any(high - low <= tolerance * high for low, high in zip(backgrounds, backgrounds[1:])):
+        raise TimingError("two calibrated points share one background")
+    return sorted(points, key=lambda point: point.t1)
+
+
+def solve_t1(iback, points, t2, tolerance=1e-9):
+    """Off-time that balances one period, I_back (t1 + t2) = Q(t1), with Q linear in t1 between calibrated points.
+
+    An I_back outside the calibrated backgrounds is refused, because Q is not extrapolated.
+    """
+    least = min(point.iback for point in points)
+    greatest = max(point.iback for point in points)
+    if not least * (1 - tolerance) <= iback <= greatest * (1 + tolerance):
+        raise TimingError(f"I_back {iback * 1e9:g} nA lies outside the calibrated {least * 1e9:g} to "
+                          f"{greatest * 1e9:g} nA")
+    for low, high in zip(points, points[1:]):
+        slope = (high.charge - low.charge) / (high.t1 - low.t1)
+        if not iback > slope:
+            raise TimingError(f"the pulse charge rises by {slope * 1e9:g} fC/us with t1, faster than I_back of "
+                              f"{iback * 1e9:g} nA brings charge in, so no off-time balances")
+        t1 = (low.charge - slope * low.t1 - iback * t2) / (iback - slope)
+        span = (high.t1 - low.t1) * tolerance
+        if low.t1 - span <= t1 <= high.t1 + span:
+            return min(max(t1, low.t1), high.t1)
+    raise TimingError(f"no segment of the calibrated pulse charge balances I_back {iback * 1e9:g} nA")
+
+
+def charge_for(iback, points, t2):
+    """Pulse charge at the off-time that balances I_back"""
+    return iback * (solve_t1(iback, points, t2) + t2)
