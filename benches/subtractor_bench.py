@@ -9,12 +9,15 @@ from resub import benches, calibrate, design, kits, spec, spice, timing  # noqa:
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: subtractor_bench.py gate|vint|frame KIT", file=sys.stderr)
+    if len(arguments) not in (2, 3) or (len(arguments) == 3 and arguments[0] != "frame"):
+        print("usage: subtractor_bench.py gate|vint KIT, or subtractor_bench.py frame KIT short|full", file=sys.stderr)
         return 2
-    kind, kit_name = arguments
+    kind, kit_name = arguments[:2]
     try:
-        figures = benches.frame(kit_name) if kind == "frame" else benches.subtractor(kind, kit_name)
+        if kind == "frame":
+            figures = benches.frame(kit_name, form=arguments[2] if len(arguments) == 3 else "short")
+        else:
+            figures = benches.subtractor(kind, kit_name)
     except (benches.BenchError, design.DesignError, kits.UnknownKit, spice.SimulationError, spec.SpecError,
             calibrate.CalibrationError, timing.TimingError) as error:
         print(f"subtractor bench: {error}", file=sys.stderr)

@@ -82,22 +82,47 @@ def subtractor(kind, kit_name, root="."):
     raise BenchError(f"unknown subtractor bench {kind!r}")
 
 
-def frame(kit_name, root="."):
-    """Whole frame at I_s = 0 and the calibration's I_back on the netlist that signoff gives, with the corner's
-    calibrated timing; returns V_INT - V_R at the end and the least and greatest V_INT."""
+FORMS = ("short", "full")
+
+
+def frame(kit_name, root=".", form="short"):
+    """V_INT - V_R at the end of a frame at I_s = 0 and the row's I_back, with the corner's calibrated timing.
+
+    The full form simulates the whole frame. The short form does so only at the residual row's own background. At
+    the other calibrated backgrounds it holds V_INT at the sawtooth's three levels with the calibrated off-time, and
+    moves the calibration's own end residual by N times the change of that held charge over C_INT.
+    """
+    if form not in FORMS:
+        raise BenchError(f"unknown bench form {form!r}; use {' or '.join(FORMS)}")
     kit = kits.get(kit_name)
     root = Path(root)
     corner_name = environment("SIGNOFF_CORNER")
     netlist = environment("SIGNOFF_NETLIST")
+    iback = parse_value(environment("SIGNOFF_IBACK"))
     timing_path = root / "build" / kit.name / "timing.toml"
-    charge, vb = calibrate.load(root / "design" / kit.name / "calibration.toml", netlist, timing_path, corner_name)
+    found = calibrate.load(root / "design" / kit.name / "calibration.toml", netlist, timing_path, corner_name)
     isub, t2_ticks = calibrate.design_timing(timing_path)
     pixel = spec.load(root / "specs" / "default.toml")
     corner = kits.Corner(corner_name, environment("SIGNOFF_PROCESS"), parse_value(environment("SIGNOFF_VDD")),
                          parse_value(environment("SIGNOFF_TEMP")))
-    schedule = timing.schedule(pixel, calibrate.IBACK, isub, t2_ticks, charge=charge)
+    charge = found.charge(iback, t2_ticks * timing.TICK)
+    schedule = timing.schedule(pixel, iback, isub, t2_ticks, charge=charge)
     header = [f".include {environment('SIGNOFF_HEADER')}"]
-    result = calibrate.run_frame(kit, corner, netlist, vb, schedule, calibrate.RELTOL, Path(environment("SIGNOFF_DIR")),
-                                 header=header, own_startup=False)
-    return {"vint_error_mv": (result.end - pixel.v_r) * 1e3, "vint_least_v": result.least,
-            "vint_greatest_v": result.greatest, "pulses": schedule.n}
+    folder = Path(environment("SIGNOFF_DIR"))
+    figures = {"iback_na": iback * 1e9, "pulses": schedule.n, "t1_ns": (charge / iback - schedule.t2) * 1e9}
+
+    if form == "full" or abs(iback - calibrate.IBACK) <= 1e-6 * calibrate.IBACK:
+        result = calibrate.run_frame(kit, corner, netlist, found.vb, schedule, calibrate.RELTOL, folder,
+                                     header=header, own_startup=False)
+        return {"vint_error_mv": (result.end - pixel.v_r) * 1e3, "vint_least_v": result.least,
+                "vint_greatest_v": result.greatest, "whole_frames": 1, **figures}
+
+    # held charge at the calibrated off-time against the calibration's own held charge
+    entry = found.entry(iback)
+    levels = calibrate.pulse_charge(kit, corner, netlist, found.vb, schedule, folder, header=header,
+                                    own_startup=False)
+    held = sum(levels.values()) / len(levels)
+    change = held - found.held(iback)
+    residual = entry["residual_mv"] * 1e-3 - schedule.n * change / schedule.c_int
+    return {"vint_error_mv": residual * 1e3, "charge_change_ppm": change / held * 1e6,
+            "calibrated_residual_mv": entry["residual_mv"], "whole_frames": 0, **figures}

@@ -127,7 +127,7 @@ def drift(times, peaks, period):
     return float(slope)
 
 
-def pulse_charge(kit, corner, netlist, vb, schedule, folder, reltol=CHECK_RELTOL):
+def pulse_charge(kit, corner, netlist, vb, schedule, folder, reltol=CHECK_RELTOL, header=None, own_startup=True):
     """Charge that one pulse removes, with V_INT held at the bottom, middle and top of the sawtooth."""
     low, high = schedule.extremes()
     starts = [start * schedule.tick for start in schedule.starts[:HOLD_PERIODS]]
@@ -142,12 +142,14 @@ def pulse_charge(kit, corner, netlist, vb, schedule, folder, reltol=CHECK_RELTOL
     for name, level in (("low", low), ("middle", schedule.v_r), ("high", high)):
         deck = spice.render("subtractor_frame.sp.j2", title=f"{corner.name} pulse charge at {level:.4f} V",
                             netlist=str(Path(netlist).resolve()),
-                            header=[*kit.model_lines(corner), f".temp {corner.temp:g}"], options=options(reltol),
+                            header=header if header is not None else [*kit.model_lines(corner),
+                                                                      f".temp {corner.temp:g}"],
+                            options=options(reltol),
                             vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}", hold=f"{level:.6f}",
                             pulses=timing.pwl(short, corner.vdd), step=f"{MAX_STEP:g}", stop=f"{stop:.9g}",
                             windows=[(f"{start:.9g}", f"{end:.9g}") for start, end in windows], peaks=[])
         names = [f"charge{index}" for index in range(len(windows))]
-        values = spice.run(deck, Path(folder) / name, kit, wanted=names)
+        values = spice.run(deck, Path(folder) / name, kit, wanted=names, own_startup=own_startup)
         charges = [values[name] for name in names]
         if max(charges) - min(charges) > 1e-3 * abs(sum(charges) / len(charges)):
             raise CalibrationError(f"{corner.name}: the pulse charge at {level:.3f} V has not settled "
@@ -170,10 +172,11 @@ class CornerCalibration:
     n: int
     cpu: float = 0.0
     frame_t2: float = 0.0
+    first_held: float = 0.0
 
     def entry(self):
         return {"charge": self.charge, "t1_ns": (self.charge / self.iback - self.frame_t2) * 1e9,
-                "short_charge": self.short_charge, "n": self.n, "frames": len(self.residuals),
+                "held_at_nominal_t1_fc": self.first_held * 1e15, "short_charge": self.short_charge, "n": self.n, "frames": len(self.residuals),
                 "residual_mv": self.residuals[-1] * 1e3, "check_residual_mv": self.check_residual * 1e3,
                 "vint_least_v": self.frame.least, "vint_greatest_v": self.frame.greatest,
                 "frame_cpu_s": self.frame.cpu, "calibration_cpu_s": self.cpu,
@@ -264,10 +267,17 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
         raise CalibrationError(f"{name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.2f} mV, "
                                f"outside {CHECK_TOLERANCE * 1e3:g} mV, so the frame depends on the simulator's tolerance")
     timing.check_ripple(spec, charge, t2_ticks * timing.TICK)
-    agree(held, charge, name)
+
+    # Hold V_INT again at the calibrated off-time, because the charge grows with t1 and the first held bench ran at
+    # the nominal t1. These are the held charges that the short form of the frame bench measures again.
+    settled = pulse_charge(kit, corner, netlist, vb, schedule, folder / "pulse_charge_calibrated")
+    held_again = sum(settled.values()) / len(settled)
+    report(f"{name}: pulse charge {held_again * 1e15:.4f} fC held at the calibrated t1 of "
+           f"{(charge / iback - schedule.t2) * 1e9:.1f} ns")
+    agree(held_again, charge, name)
     cpu = sum(spice.cpu_seconds(path.parent) for path in folder.rglob("cpu_seconds"))
-    return CornerCalibration(corner.name, iback, vb, levels, start, charge, residuals, check_residual, result,
-                             schedule.n, cpu, schedule.t2)
+    return CornerCalibration(corner.name, iback, vb, settled, start, charge, residuals, check_residual, result,
+                             schedule.n, cpu, schedule.t2, held)
 
 
 def agree(held, trimmed, name=""):

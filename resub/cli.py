@@ -51,6 +51,10 @@ def main(argv=None):
     pulses.add_argument("--spec", default="specs/default.toml")
     pulses.add_argument("--bias", help="bias file with I_sub per corner (default build/KIT/bias.toml)")
     pulses.add_argument("--out", help="timing file (default build/KIT/timing.toml)")
+    pulses.add_argument("--iback", help="a background such as 75n: print the calibrated timing of every corner for it")
+    pulses.add_argument("--corner", help="with --iback, one corner alone")
+    pulses.add_argument("--calibration", help="calibration file (default design/KIT/calibration.toml)")
+    pulses.add_argument("--netlist", help="extracted subtractor (default build/extracted/resub_subtractor.spice)")
 
     trims = commands.add_parser("calibrate", help="measure the pulse charge and trim it with whole frames per corner")
     trims.add_argument("--kit", required=True)
@@ -147,6 +151,8 @@ def _characterise(arguments):
 def _timing(arguments):
     kit = kits.get(arguments.kit)
     pixel = spec.load(arguments.spec)
+    if arguments.iback:
+        return _calibrated_timing(arguments, kit, pixel)
     bias_path = arguments.bias or f"build/{kit.name}/bias.toml"
     table = design.read_toml(bias_path, timing.TimingError, "no bias file; run make bias")
     try:
@@ -167,6 +173,25 @@ def _timing(arguments):
                         + timing.pwl(found, kit.corners()[0].vdd))
         print(f"wrote {path}")
     print(f"wrote {out}")
+    return 0
+
+
+def _calibrated_timing(arguments, kit, pixel):
+    iback = benches.parse_value(arguments.iback)
+    timing_path = arguments.out or f"build/{kit.name}/timing.toml"
+    calibration = arguments.calibration or f"design/{kit.name}/calibration.toml"
+    netlist = arguments.netlist or "build/extracted/resub_subtractor.spice"
+    isub, t2_ticks = calibrate.design_timing(timing_path)
+    names = [arguments.corner] if arguments.corner else [corner.name for corner in kit.corners()]
+    print(f"calibrated timing at I_back {iback * 1e9:g} nA from {calibration}, t2 {t2_ticks * timing.TICK * 1e9:g} ns, "
+          f"I_sub {isub * 1e6:g} uA")
+    print(f"{'corner':>8s} {'Q fC':>10s} {'t1 ns':>10s} {'N':>6s} {'first t1 ns':>12s} {'t3 ns':>8s} {'T_INT us':>9s}")
+    for name in names:
+        found = calibrate.load(calibration, netlist, timing_path, name)
+        t1 = timing.solve_t1(iback, found.points(t2_ticks * timing.TICK), t2_ticks * timing.TICK)
+        schedule = timing.schedule(pixel, iback, isub, t2_ticks, charge=iback * (t1 + t2_ticks * timing.TICK))
+        print(f"{name:>8s} {schedule.charge * 1e15:10.4f} {t1 * 1e9:10.2f} {schedule.n:6d} "
+              f"{schedule.t1[0] * 1e9:12.0f} {schedule.t3 * 1e9:8.0f} {schedule.frame * 1e6:9.2f}")
     return 0
 
 

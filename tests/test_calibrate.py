@@ -130,11 +130,16 @@ def test_missing_or_empty_netlist_fails(tmp_path):
         calibrate.netlist_digest(write_netlist(tmp_path / "empty.spice", "* nothing\n"))
 
 
-def calibration_file(folder, netlist, timing_path, corner="tt_cold"):
+def calibration_file(folder, netlist, timing_path, corner="tt_cold", backgrounds=(50, 100, 150)):
     path = folder / "calibration.toml"
-    path.write_text(f'netlist_digest = "{calibrate.netlist_digest(netlist)}"\n'
-                    f'timing_digest = "{calibrate.file_digest(timing_path)}"\n'
-                    f"[corner.{corner}]\ncharge = 1.9e-13\nvb = 1.45\n")
+    lines = [f'netlist_digest = "{calibrate.netlist_digest(netlist)}"',
+             f'timing_digest = "{calibrate.file_digest(timing_path)}"', f"[corner.{corner}]", "vb = 1.45"]
+    for nanoamps in backgrounds:
+        charge = 190 - 0.01 * nanoamps
+        lines += [f"[corner.{corner}.iback_{nanoamps}na]", f"iback = {nanoamps}e-9", f"charge = {charge}e-15",
+                  "residual_mv = 0.5", "vint_least_v = 0.66", "vint_greatest_v = 0.74",
+                  *(f"pulse_charge_{level}_fc = {charge - 1}" for level in calibrate.LEVELS)]
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -148,7 +153,10 @@ def files(tmp_path):
 
 def test_calibration_is_read(files):
     netlist, timing_path, path = files
-    assert calibrate.load(path, netlist, timing_path, "tt_cold") == (1.9e-13, 1.45)
+    found = calibrate.load(path, netlist, timing_path, "tt_cold")
+    assert found.vb == 1.45 and sorted(found.entries) == [50e-9, 100e-9, 150e-9]
+    assert found.charge(100e-9, 50e-9) == pytest.approx(189e-15)
+    assert found.held(150e-9) == pytest.approx(187.5e-15)
 
 
 def test_inner_node_capacitor_makes_the_calibration_stale(files):
@@ -175,6 +183,36 @@ def test_missing_corner_or_file_fails(files, tmp_path):
     path.write_text("netlist_digest = \n")
     with pytest.raises(calibrate.CalibrationError):
         calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+def test_one_background_alone_fails(files, tmp_path):
+    netlist, timing_path, _ = files
+    path = calibration_file(tmp_path, netlist, timing_path, backgrounds=(100,))
+    with pytest.raises(calibrate.CalibrationError, match="fewer than two"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+def test_a_background_filed_under_another_key_fails(files):
+    netlist, timing_path, path = files
+    path.write_text(path.read_text().replace("iback = 150e-9", "iback = 140e-9"))
+    with pytest.raises(calibrate.CalibrationError, match="no complete entry"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+def test_an_entry_without_its_held_charge_fails(files):
+    netlist, timing_path, path = files
+    path.write_text(path.read_text().replace("pulse_charge_middle_fc = 188.5", "", 1))
+    with pytest.raises(calibrate.CalibrationError, match="no complete entry"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+def test_an_uncalibrated_background_is_refused(files):
+    netlist, timing_path, path = files
+    found = calibrate.load(path, netlist, timing_path, "tt_cold")
+    with pytest.raises(calibrate.CalibrationError, match="not calibrated at 75 nA"):
+        found.entry(75e-9)
+    with pytest.raises(timing.TimingError, match="outside the calibrated"):
+        found.charge(160e-9, 50e-9)
 
 
 def test_design_timing_is_read_and_checked(tmp_path):

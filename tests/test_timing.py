@@ -249,3 +249,76 @@ def test_pwl_without_pulses_is_refused():
     empty = dataclasses.replace(shifted((0,)), starts=())
     with pytest.raises(timing.TimingError, match="no pulse"):
         timing.pwl(empty, SPEC.vdd)
+
+
+# held pulse charge against the background, as the extracted subtractor gave it at 85 C with V_INT at 0.70 V
+HOT_POINTS = [(50e-9, 197.75e-15), (100e-9, 197.00e-15), (150e-9, 196.42e-15)]
+T2 = T2_TICKS * timing.TICK
+
+
+def test_solved_t1_against_sympy():
+    points = timing.charge_points(HOT_POINTS, T2)
+    iback = 75e-9
+    found = timing.solve_t1(iback, points, T2)
+
+    # solve the one-period balance on the segment that holds 75 nA, between 50 nA and 100 nA
+    low, high = sorted(points, key=lambda point: point.iback)[:2]
+    t1, i_back, t2 = sympy.symbols("t1 I_back t2")
+    line = exact(low.charge) + (exact(high.charge) - exact(low.charge)) / (exact(high.t1) - exact(low.t1)) * (
+        t1 - exact(low.t1))
+    solutions = sympy.solve(sympy.Eq(i_back * (t1 + t2), line), t1)
+    assert len(solutions) == 1
+    solved = solutions[0].subs({i_back: exact(iback), t2: exact(T2)})
+    print(f"75 nA: t1 {found * 1e9:.4f} ns, sympy {float(solved) * 1e9:.4f} ns")
+    assert found == pytest.approx(float(solved), rel=1e-12)
+    assert high.t1 < found < low.t1
+
+
+@pytest.mark.parametrize("iback, charge", HOT_POINTS)
+def test_calibrated_backgrounds_give_back_their_own_charge(iback, charge):
+    points = timing.charge_points(HOT_POINTS, T2)
+    assert timing.charge_for(iback, points, T2) == pytest.approx(charge, rel=1e-12)
+
+
+def test_the_points_may_come_in_either_order():
+    forward = timing.charge_points(HOT_POINTS, T2)
+    backward = timing.charge_points(HOT_POINTS[::-1], T2)
+    for iback in (60e-9, 125e-9):
+        assert timing.solve_t1(iback, forward, T2) == timing.solve_t1(iback, backward, T2)
+
+
+@pytest.mark.parametrize("iback", [50e-9 * (1 - 1e-6), 150e-9 * (1 + 1e-6)])
+def test_a_background_just_outside_the_calibrated_ones_is_refused(iback):
+    points = timing.charge_points(HOT_POINTS, T2)
+    with pytest.raises(timing.TimingError, match="outside the calibrated 50 to 150 nA"):
+        timing.solve_t1(iback, points, T2)
+
+
+def test_the_solved_charge_keeps_the_summed_balance():
+    # the frame at 75 nA, built on the interpolated charge, must still close on the summed balance
+    points = timing.charge_points(HOT_POINTS, T2)
+    charge = timing.charge_for(75e-9, points, T2)
+    found = timing.schedule(SPEC, 75e-9, ISUB, T2_TICKS, charge=charge)
+    n, sum_t1 = found.n, sum(exact(value) for value in found.t1)
+    t3 = sympy.symbols("t3")
+    solved = sympy.solve(sympy.Eq((sum_t1 + n * exact(T2) + t3) * exact(75e-9), n * exact(charge)), t3)[0]
+    print(f"75 nA: Q {charge * 1e15:.4f} fC, N {n}, t3 {found.t3 * 1e9:.0f} ns, solved {float(solved) * 1e9:.3f} ns")
+    assert abs(exact(found.t3) - solved) <= EXACT_TICK / 2
+
+
+@pytest.mark.parametrize("entries, complaint", [
+    ([(100e-9, 197e-15)], "two or more"),
+    ([(100e-9, 197e-15), (100e-9, 196e-15)], "share one background"),
+    ([(100e-9, 197e-15), (150e-9, -1e-15)], "not positive"),
+    ([(100e-9, 197e-15), (150e-9, 150e-9 * T2 * 0.9)], "no off-time"),
+])
+def test_garbled_calibrated_points_are_refused(entries, complaint):
+    with pytest.raises(timing.TimingError, match=complaint):
+        timing.charge_points(entries, T2)
+
+
+def test_a_charge_that_outruns_the_background_is_refused():
+    # 60 nA of charge slope against 50 nA of background leaves no balancing off-time
+    points = [timing.ChargePoint(150e-9, 197e-15, 1.263e-6), timing.ChargePoint(50e-9, 301.22e-15, 3.0e-6)]
+    with pytest.raises(timing.TimingError, match="faster than I_back"):
+        timing.solve_t1(50e-9, points, T2)
