@@ -173,6 +173,7 @@ class CornerCalibration:
     cpu: float = 0.0
     frame_t2: float = 0.0
     first_held: float = 0.0
+    failure: str = ""
 
     def entry(self):
         return {"charge": self.charge, "t1_ns": (self.charge / self.iback - self.frame_t2) * 1e9,
@@ -180,7 +181,8 @@ class CornerCalibration:
                 "residual_mv": self.residuals[-1] * 1e3, "check_residual_mv": self.check_residual * 1e3,
                 "vint_least_v": self.frame.least, "vint_greatest_v": self.frame.greatest,
                 "frame_cpu_s": self.frame.cpu, "calibration_cpu_s": self.cpu,
-                **{f"pulse_charge_{name}_fc": value * 1e15 for name, value in self.levels.items()}}
+                **{f"pulse_charge_{name}_fc": value * 1e15 for name, value in self.levels.items()},
+                "failure": self.failure}
 
 
 def trim(spec, isub, t2_ticks, start_charge, frame, slope=0.0, tolerance=TOLERANCE, frames=FRAMES, report=print,
@@ -263,9 +265,12 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
     check_residual = check.end - spec.v_r
     report(f"{name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.3f} mV, "
            f"{check.cpu:.0f} CPU-s")
+    # A failed check is recorded rather than raised, so that the other backgrounds' work is kept; the frame bench
+    # refuses the failed entry.
+    failures = []
     if abs(check_residual) > CHECK_TOLERANCE:
-        raise CalibrationError(f"{name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.2f} mV, "
-                               f"outside {CHECK_TOLERANCE * 1e3:g} mV, so the frame depends on the simulator's tolerance")
+        failures.append(f"at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.2f} mV, outside "
+                        f"{CHECK_TOLERANCE * 1e3:g} mV, so the frame depends on the simulator's tolerance")
     timing.check_ripple(spec, charge, t2_ticks * timing.TICK)
 
     # Hold V_INT again at the calibrated off-time, because the charge grows with t1 and the first held bench ran at
@@ -274,10 +279,15 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
     held_again = sum(settled.values()) / len(settled)
     report(f"{name}: pulse charge {held_again * 1e15:.4f} fC held at the calibrated t1 of "
            f"{(charge / iback - schedule.t2) * 1e9:.1f} ns")
-    agree(held_again, charge, name)
+    try:
+        agree(held_again, charge, name)
+    except CalibrationError as error:
+        failures.append(str(error).removeprefix(f"{name}: "))
+    for failure in failures:
+        report(f"{name}: FAILED, {failure}")
     cpu = sum(spice.cpu_seconds(path.parent) for path in folder.rglob("cpu_seconds"))
     return CornerCalibration(corner.name, iback, vb, settled, start, charge, residuals, check_residual, result,
-                             schedule.n, cpu, schedule.t2, held)
+                             schedule.n, cpu, schedule.t2, held, "; ".join(failures))
 
 
 def agree(held, trimmed, name=""):
@@ -334,7 +344,13 @@ def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folde
                 runs[corner.name, iback] = pool.submit(
                     calibrate_corner, kit, spec, corner, netlist, voltages[corner.name], isub, t2_ticks,
                     Path(folder) / corner.name / f"{iback * 1e9:g}na", report, iback)
-        return {key: run.result() for key, run in runs.items()}
+        results, errors = {}, []
+        for key, run in runs.items():
+            try:
+                results[key] = run.result()
+            except (CalibrationError, timing.TimingError, spice.SimulationError) as error:
+                errors.append(f"{key[0]} {key[1] * 1e9:g} nA: {error}")
+        return results, errors
 
 
 def write(path, kit_name, netlist, timing_path, results, command, detail=None):
@@ -350,7 +366,8 @@ def write(path, kit_name, netlist, timing_path, results, command, detail=None):
         lines += [f"[corner.{name}]", f"vb = {entries[0][1].vb:.9g}", ""]
         for iback, result in entries:
             lines.append(f"[corner.{name}.{background_key(iback)}]")
-            lines += [f"{key} = {value:.9g}" if isinstance(value, float) else f"{key} = {value}"
+            lines += [f"{key} = {value:.9g}" if isinstance(value, float) else
+                      f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}"
                       for key, value in {"iback": iback, **result.entry()}.items()]
             lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -374,6 +391,7 @@ class Calibration:
     corner: str
     vb: float
     entries: dict
+    failures: dict = dataclasses.field(default_factory=dict)
 
     def points(self, t2):
         return timing.charge_points([(iback, entry["charge"]) for iback, entry in self.entries.items()], t2)
@@ -387,6 +405,17 @@ class Calibration:
             if abs(background - iback) <= 1e-6 * background:
                 return entry
         raise CalibrationError(f"{self.corner} is not calibrated at {iback * 1e9:g} nA")
+
+    def calibrated_at(self, iback):
+        return any(abs(background - iback) <= 1e-6 * background for background in self.entries)
+
+    def checked_entry(self, iback):
+        """The entry of a background whose calibration passed its own checks"""
+        entry = self.entry(iback)
+        if self.failures.get(entry["iback"]):
+            raise CalibrationError(f"the calibration of {self.corner} at {iback * 1e9:g} nA failed: "
+                                   f"{self.failures[entry['iback']]}")
+        return entry
 
     def held(self, iback):
         """Mean of the held bench's charges at the three levels, as the calibration measured them"""
@@ -410,16 +439,19 @@ def load(path, netlist, timing_path, corner):
     try:
         section = table["corner"][corner]
         vb = float(section["vb"])
-        entries = {}
+        entries, failures = {}, {}
         for key, entry in section.items():
             if key == "vb":
                 continue
             values = {name: float(entry[name]) for name in ENTRY_KEYS}
             if background_key(values["iback"]) != key:
                 raise ValueError(f"{key} holds I_back {values['iback']:g}")
+            if not isinstance(entry.get("failure", ""), str):
+                raise ValueError(f"{key} has a garbled failure")
             entries[values["iback"]] = values
+            failures[values["iback"]] = entry.get("failure", "")
     except (KeyError, TypeError, ValueError, AttributeError):
         raise CalibrationError(f"{path}: no complete entry for corner {corner}") from None
     if len(entries) < 2:
         raise CalibrationError(f"{path}: corner {corner} holds {len(entries)} calibrated backgrounds, fewer than two")
-    return Calibration(corner, vb, entries)
+    return Calibration(corner, vb, entries, failures)

@@ -202,15 +202,19 @@ def _calibrate(arguments):
     out = arguments.out or f"design/{kit.name}/calibration.toml"
     work = arguments.work or f"build/{kit.name}/calibration_runs"
     timing_path, bias_path = f"build/{kit.name}/timing.toml", f"build/{kit.name}/bias.toml"
-    results = calibrate.calibrate(kit.name, pixel, netlist, timing_path, bias_path,
-                                  f"design/{kit.name}/subtractor.toml", work, arguments.jobs)
-    calibrate.write(out, kit.name, netlist, timing_path, results, f"make calibrate", f"resub calibrate --kit {kit.name}")
+    results, errors = calibrate.calibrate(kit.name, pixel, netlist, timing_path, bias_path,
+                                          f"design/{kit.name}/subtractor.toml", work, arguments.jobs)
+    calibrate.write(out, kit.name, netlist, timing_path, results, "make calibrate", f"resub calibrate --kit {kit.name}")
     for (name, iback), result in results.items():
         print(f"{name} at {iback * 1e9:g} nA: pulse charge {result.charge * 1e15:.4f} fC after {len(result.residuals)} frames, "
               f"residual {result.residuals[-1] * 1e3:+.3f} mV, at reltol {calibrate.CHECK_RELTOL:g} "
               f"{result.check_residual * 1e3:+.3f} mV")
     print(f"wrote {out}")
-    return 0
+    failed = errors + [f"{name} {iback * 1e9:g} nA: {result.failure}" for (name, iback), result in results.items()
+                       if result.failure]
+    for failure in failed:
+        print(f"resub: calibration failed at {failure}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 def _published(arguments):

@@ -295,3 +295,22 @@ def test_trimmed_charge_must_agree_with_the_held_one(trimmed, fails):
             calibrate.agree(190e-15, trimmed)
     else:
         calibrate.agree(190e-15, trimmed)
+
+
+def test_a_failed_background_is_refused_and_the_others_kept(files):
+    netlist, timing_path, path = files
+    text = path.read_text().replace("[corner.tt_cold.iback_150na]\n",
+                                    '[corner.tt_cold.iback_150na]\nfailure = "at reltol 1e-05 the residual is +8.62 mV"\n')
+    path.write_text(text)
+    found = calibrate.load(path, netlist, timing_path, "tt_cold")
+    assert found.checked_entry(100e-9)["charge"] == pytest.approx(189e-15)
+    with pytest.raises(calibrate.CalibrationError, match="tt_cold at 150 nA failed: at reltol 1e-05"):
+        found.checked_entry(150e-9)
+
+
+def test_a_garbled_failure_fails(files):
+    netlist, timing_path, path = files
+    path.write_text(path.read_text().replace("[corner.tt_cold.iback_150na]\n",
+                                             "[corner.tt_cold.iback_150na]\nfailure = 3\n"))
+    with pytest.raises(calibrate.CalibrationError, match="no complete entry"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
