@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before design work by reviewers who read only
 the requirements and the architecture. A second review added three cases
 later, and a third (RA1 to RA5) reviewed the replica bias, the longer M1 and
-the auto-zero input. Each finding below gives the failing case, its severity, the fix, and
+the auto-zero input. A fourth review of the pulse-charge change gave PC1 to
+PC5, of which PC1 and PC2 are fixed so far. Each finding below gives the failing case, its severity, the fix, and
 the test or run that covers it. Where the covering bench is not built yet,
 the finding says so and its item stays in ``signoff/pending``.
 
@@ -60,10 +61,16 @@ the finding says so and its item stays in ``signoff/pending``.
      - high
      - Calibrate on the extracted netlist after ``signoff extract``, record
        its digest, and never calibrate in ``bsnu``.
-     - ``make extract`` and ``make calibrate`` run before ``signoff run``
-       in CI. ``tests/test_calibrate.py`` adds 1 fF to the inner node and
+     - ``make extract`` runs before ``signoff run`` in CI, and ``make
+       calibrate`` runs outside CI on the same extracted netlist, its file
+       committed. ``tests/test_calibrate.py`` adds 1 fF to the inner node and
        expects the calibration to be refused as stale, and refuses a timing
-       file made for another design. ``subtractor_residual`` holds the
+       file made for another design. ``tests/test_calibration_file.py``
+       changes one resistor of the extracted netlist and t2 of the timing
+       file, and the frame bench refuses either copy before it simulates. It
+       also holds the committed digests to the netlist and timing file of
+       the clean build, which fails CI after a change to the cell that was
+       not calibrated again. ``subtractor_residual`` holds the
        frame at six corners on the extracted subtractor with a bench
        capacitor. The pixel, and so the ``residual`` row itself, is not
        built yet.
@@ -195,8 +202,9 @@ the finding says so and its item stays in ``signoff/pending``.
        The replica and the bias then carry the fourfold M2 while the drawn
        cell keeps its own.
      - Fault ``m2_width_x4`` in ``signoff run``, caught by
-       ``isub_gate_m2`` at all 12 points, and the README's table of
-       CPU-minutes, which counts the calibration.
+       ``isub_gate_m2`` at all 12 points. The calibration no longer runs in
+       CI (see PC2), and the README's table of CPU-minutes counts what CI
+       runs.
    * - RA4
      - At a fixed I_sub the overdrive of M2 grows to 0.74 V at ss 85 C, so
        a sawtooth that reaches 0.62 V sags.

@@ -35,6 +35,31 @@ dithered t1 of every period as exact rationals. It holds the tool's t3 to that
 solution within half a tick at 50, 100 and 150 nA, and with t1 just above and
 just below a clock edge.
 
+Calibrated timing over the background range
+-------------------------------------------
+
+The charge of a pulse depends on the off-time before it, because the inner
+nodes go on charging from V_INT through the whole of t1. One charge calibrated
+at 100 nA would therefore leave a frame at 150 nA far off V_R. The calibration
+measures Q at 50, 100 and 150 nA, each at the t1 of its own background, and the
+timing for any I_back solves one period's balance
+
+    I_back (t1 + t2) = Q(t1)
+
+with Q linear in t1 between the calibrated points. Each calibrated point lies
+at t1 = Q / I_back - t2, so the solution reproduces the calibrated charge at
+50, 100 and 150 nA. I_sub and t2 stay fixed, and only t1, t3 and N follow
+I_back. A background outside the calibrated ones is refused, because Q is not
+extrapolated. ``resub timing --kit sky130A --iback 75n`` prints this timing for
+every corner, and the frame bench builds its pulse train the same way.
+
+``tests/test_timing.py`` solves the one-period balance on the segment with
+sympy and holds the tool's t1 to it at 75 nA. It checks that the three
+calibrated backgrounds give back their own charge, that the points may be
+given in either order, that 50 nA less 1 ppm and 150 nA plus 1 ppm are refused,
+that a frame built on the interpolated charge still closes the summed balance
+within half a tick, and that garbled points are refused.
+
 Calibration
 -----------
 
@@ -55,7 +80,9 @@ committed calibration. When a change moves the extracted netlist or the timing
 file, you must run ``make calibrate`` again and commit its file, because the
 frame bench refuses a stale calibration.
 
-At each corner the calibration takes these steps:
+Every corner is calibrated at 50, 100 and 150 nA, the least, middle and
+greatest background of the specification. At each corner and background the
+calibration takes these steps:
 
 1. It holds V_INT with a source at the bottom, middle and top of the sawtooth
    for six periods, and integrates the source's current over the last three.
@@ -64,7 +91,7 @@ At each corner the calibration takes these steps:
 2. It runs 100 periods of the free-running sawtooth with that charge and
    corrects it by the drift of the peaks, because V_INT swings by the whole
    ripple in every pulse of a frame.
-3. It trims with whole frames at I_s = 0 and I_back = 100 nA, at most four,
+3. It trims with whole frames at I_s = 0 and the background, at most four,
    until V_INT - V_R at the end lies within 2 mV, and fails when the last is
    still outside. A frame that sagged below 0.65 V has met the subtractor's
    knee, where the end residual no longer measures the charge, so the drift of
@@ -73,9 +100,16 @@ At each corner the calibration takes these steps:
    with V_INT and then from the last two frames.
 4. It runs the last frame again at reltol 1e-5, whose residual must lie within
    8 mV.
+5. It holds V_INT at the three levels again, now with the calibrated t1,
+   because the first held bench ran at the nominal t1 of I_sub t2. These held
+   charges are recorded, and the short form of the frame bench measures them
+   again.
 
 The held and the calibrated charges come from separate benches and must agree
-within 1 %.
+within 1 %. A background that fails step 4 or this agreement is still written
+to the calibration file, with its failure, so that the other backgrounds are
+kept. ``resub calibrate`` then exits with status 1, and the frame bench
+refuses that background in either form.
 
 Simulator settings
 ------------------
@@ -88,6 +122,46 @@ chgtol of 10 fC and trtol of 7 drifted as if every pulse took 0.296 fC more
 than the timing's charge. At reltol 1e-6 with chgtol 1e-18 the excess was
 0.250 fC, and the chosen settings gave 0.253 fC. The difference between the
 defaults and the fine settings would move the end of a frame by about 30 mV.
+
+A frame at 150 nA holds about 2,130 pulses, and there the tolerance matters
+more than at 100 nA. The calibration of ff_cold at 150 nA in a ``resub
+calibrate`` run of commit 93aa99e, outside CI, trimmed the residual to
++0.86 mV at reltol 1e-4, while the same frame read +8.62 mV at reltol 1e-5,
+past the check's 8 mV. Its last frame was then run again alone, outside CI,
+with only the options or the maximum step changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - V_INT - V_R at the end
+     - CPU-seconds
+   * - reltol 1e-4, maximum step 1 us (the calibration's)
+     - +0.86 mV
+     - 277
+   * - reltol 1e-4, maximum step 0.1 us
+     - +2.71 mV
+     - 313
+   * - reltol 1e-4, Gear integration of order 2
+     - -5.67 mV
+     - 374
+   * - reltol 1e-5, maximum step 1 us (the check's)
+     - +8.62 mV
+     - 524
+   * - reltol 1e-5, maximum step 0.1 us
+     - +9.20 mV
+     - 562
+   * - reltol 1e-6, maximum step 1 us
+     - +9.73 mV
+     - 996
+
+The frames at reltol 1e-5 and 1e-6 agree within 1.1 mV, while reltol 1e-4
+lies 9 mV from them, so at this point the trim at reltol 1e-4 partly calibrates
+the simulator's own error. A shorter step does not remove it. The check at
+reltol 1e-5 catches this, and the background is recorded as failed. Moving the
+calibration and the frame bench to reltol 1e-5, with the check at 1e-6, would
+double the frames' cost in CI and, by the CPU times above, take roughly 600
+CPU-minutes of calibration, and has not been done.
 
 Calibration file
 ----------------

@@ -112,8 +112,8 @@ def frame(kit_name, root=".", form="short"):
     figures = {"iback_na": iback * 1e9, "pulses": schedule.n, "t1_ns": (charge / iback - schedule.t2) * 1e9}
 
     # a background whose own calibration failed its checks is refused in either form
-    if form == "short" or found.calibrated_at(iback):
-        entry = found.checked_entry(iback)
+    if found.calibrated_at(iback):
+        found.checked_entry(iback)
     if form == "full" or abs(iback - calibrate.IBACK) <= 1e-6 * calibrate.IBACK:
         result = calibrate.run_frame(kit, corner, netlist, found.vb, schedule, calibrate.RELTOL, folder,
                                      header=header, own_startup=False)
@@ -121,6 +121,7 @@ def frame(kit_name, root=".", form="short"):
                 "vint_greatest_v": result.greatest, "whole_frames": 1, **figures}
 
     # held charge at the calibrated off-time against the calibration's own held charge
+    entry = found.checked_entry(iback)
     levels = calibrate.pulse_charge(kit, corner, netlist, found.vb, schedule, folder, header=header,
                                     own_startup=False)
     return {**short_residual(found, iback, schedule, levels), "calibrated_residual_mv": entry["residual_mv"],

@@ -1,6 +1,7 @@
 """Whole-frame figures recorded as a test fixture"""
 
 import argparse
+import json
 import re
 import subprocess
 import sys
@@ -20,24 +21,38 @@ def read_run(folder):
     log = folder / "command.log"
     try:
         text = log.read_text()
-        cpu = float((folder / "cpu_seconds").read_text())
+        cpu = float((folder / "cpu_seconds").read_text()) if (folder / "cpu_seconds").exists() else None
     except FileNotFoundError as error:
         raise RecordError(f"{folder}: {Path(error.filename).name} is missing") from None
     except ValueError:
         raise RecordError(f"{folder}: the CPU time is garbled") from None
-    found = {}
+    found, unparsed = {}, []
     for line in text.splitlines():
         match = LINE.match(line.strip())
         if not match:
-            raise RecordError(f"{log}: unparsed line {line!r}")
+            unparsed.append(line.strip())
+            continue
         try:
             found[match[1]] = float(match[2])
         except ValueError:
             raise RecordError(f"{log}: {match[1]} = {match[2]} is not a number") from None
+
+    # a run that printed no figure at all failed in the bench, and its message is recorded as the result
+    if unparsed and not found:
+        return {"failed": " ".join(line for line in unparsed if line)[:300]}, cpu_of_failed(folder)
+    if unparsed:
+        raise RecordError(f"{log}: unparsed line {unparsed[0]!r}")
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise RecordError(f"{log}: no {', '.join(missing)}")
+    if cpu is None:
+        raise RecordError(f"{folder}: cpu_seconds is missing")
     return found, cpu
+
+
+def cpu_of_failed(folder):
+    """CPU time of the ngspice runs that a failed bench made before it stopped"""
+    return sum(float(path.read_text()) for path in folder.rglob("cpu_seconds"))
 
 
 def collect(root):
@@ -65,7 +80,10 @@ def write(path, runs, source, command, revision, calibration):
              f"cpu_minutes = {sum(cpu for _, cpu in runs.values()) / 60:.1f}", ""]
     for (corner, iback), (figures, cpu) in sorted(runs.items()):
         lines.append(f"[{corner}.iback_{iback}na]")
-        lines += [f"{name} = {figures[name]:.6g}" for name in FIGURES]
+        if "failed" in figures:
+            lines.append(f"failed = {json.dumps(figures['failed'])}")
+        else:
+            lines += [f"{name} = {figures[name]:.6g}" for name in FIGURES]
         lines += [f"cpu_minutes = {cpu / 60:.2f}", ""]
     Path(path).write_text("\n".join(lines))
 

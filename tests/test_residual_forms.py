@@ -51,7 +51,14 @@ def test_the_full_form_fixture_belongs_to_the_committed_calibration():
     for name in corners:
         entries = recorded[name]
         assert set(entries) == {"iback_50na", "iback_100na", "iback_150na"}, name
-        assert all(entry["whole_frames"] == 1 for entry in entries.values()), name
+        for key, entry in entries.items():
+            failure = committed["corner"][name][key].get("failure", "")
+            if "failed" in entry:
+                # a point is missing from the record only where its calibration failed its own checks
+                print(f"{name} {key}: {entry['failed']}")
+                assert failure and failure in entry["failed"]
+            else:
+                assert entry["whole_frames"] == 1 and not failure, (name, key)
 
 
 @pytest.mark.parametrize("iback", [50e-9, 150e-9])
@@ -113,6 +120,16 @@ def test_the_recorder_refuses_a_broken_run(tmp_path, lines, cpu, complaint):
     write_run(tmp_path / "tt_hot_iback_50n", lines, cpu)
     with pytest.raises(record.RecordError, match=complaint):
         record.collect(tmp_path)
+
+
+def test_a_run_that_printed_only_its_error_is_recorded_as_failed(tmp_path):
+    folder = tmp_path / "ff_cold_iback_150n"
+    write_run(folder, ["subtractor bench: the calibration of ff_cold at 150 nA failed: at reltol 1e-05"], cpu=None)
+    (folder / "pulse").mkdir()
+    (folder / "pulse" / "cpu_seconds").write_text("30\n")
+    figures, cpu = record.collect(tmp_path)["ff_cold", 150]
+    assert figures == {"failed": "subtractor bench: the calibration of ff_cold at 150 nA failed: at reltol 1e-05"}
+    assert cpu == 30.0
 
 
 def test_the_recorder_refuses_a_folder_without_runs(tmp_path):

@@ -26,7 +26,8 @@ You need the machine's tools on PATH (ngspice 45, Magic, Netgen, KLayout with it
 | replica bias per corner | `make bias` | `build/KIT/bias.toml` |
 | pulse timing | `make timing` | `build/sky130A/timing.toml`, `build/sky130A/pulses_NNna.spice` |
 | extraction by signoff | `make extract` | `build/extracted/resub_subtractor.spice` |
-| pulse-charge calibration per corner (outside CI, result committed) | `make calibrate` | `design/sky130A/calibration.toml` |
+| pulse-charge calibration per corner at 50, 100 and 150 nA (outside CI, result committed) | `make calibrate` | `design/sky130A/calibration.toml` |
+| calibrated timing for any background from 50 nA to 150 nA | `resub timing --kit sky130A --iback 75n` | printed |
 | published operating point (a comparison) | `resub published --kit sky130A` | printed |
 | guard-ring check | `make check-guard-ring` | pass or fail |
 
@@ -54,7 +55,11 @@ The design behind each step is described in its own document: Device characteris
 
     resub timing --kit sky130A
 
-`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first.
+With `--iback` it prints the calibrated timing of every corner (or of `--corner`) for that background instead. The pulse charge depends on the off-time t1, so the command solves I_back (t1 + t2) = Q(t1), with Q interpolated linearly in t1 between the charges calibrated at 50, 100 and 150 nA, and refuses a background outside them. I_sub and t2 stay as they are, and only t1, t3 and N follow I_back. It reads `design/KIT/calibration.toml` (`--calibration`), which must match `build/extracted/resub_subtractor.spice` (`--netlist`) and the timing file.
+
+    resub timing --kit sky130A --iback 75n --corner tt_hot
+
+`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 100 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. A background whose calibration fails one of its checks is written with its failure, and the command then exits with status 1.
 
     resub calibrate --kit sky130A
 
@@ -90,6 +95,12 @@ The design behind each step is described in its own document: Device characteris
 
     signoff run signoff/pixel_sky130.toml
     signoff sim signoff/pixel_sky130.toml bdi_offset --corner tt_cold
+
+The frame bench has a short form, which CI runs, and a full form, which the release run takes. The configuration's variable `form` chooses it, so the release run is
+
+    signoff run --release -D form=full signoff/pixel_sky130.toml
+
+The full form simulates a whole frame at every background, and prints `whole_frames = 1` for each. The short form does so at 100 nA only (Pulse timing and calibration, section Frame bench).
 
 ## Sign-off
 
@@ -134,40 +145,40 @@ These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree
 
 ## CI run time
 
-A clean clone of commit 4362709, run on 2026-12-23 as `HOME=$(mktemp -d) bash .ci/run` on the 8-core machine CI uses, took the times below, as `.ci/run` prints them. The build covers both kits, and the SG13G2 subtractor is extracted inside its own `signoff run`. CI ran `make calibrate` at that commit, and no longer does.
+CI must end within 60 minutes on a machine with two cores. A clean clone of commit 216fe33, run on 2026-12-23 as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (so on two of the machine's cores), took the times below, as `.ci/run` prints them.
 
-| step | time on 8 cores |
+| step | minutes on two cores |
 |---|---|
-| install | 5 s |
-| build of schematics, layouts, biases and timing on both kits | 5 s |
-| `make extract` | 2 s |
-| `make calibrate` (six SKY130 corners in parallel) | 887 s |
-| guard-ring check, both kits | 1 s |
-| tests (437 passed, 2 listed misses), with the rebuild of one characterisation table and the published point's 81 pulses | 140 s |
-| `signoff lock` | under 1 s |
-| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, five benches at six corners, 160 offset samples, four faults) | 639 s |
-| `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, two benches at six corners, three faults) | 13 s |
-| `.ci/run` in all | 1692 s |
+| install | 0.1 |
+| build of schematics, layouts, biases and timing on both kits | 0.1 |
+| `make extract` | under 0.1 |
+| guard-ring check, both kits | under 0.1 |
+| tests (452 passed, 2 listed misses) | 2.0 |
+| `signoff lock` | under 0.1 |
+| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, six benches at six corners, 160 offset samples, four faults) | 20.2 |
+| `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, two benches at six corners, three faults) | 0.5 |
+| `.ci/run` in all | 22.9 |
 
-`make size` is not part of CI. Its last runs took 59 minutes on SG13G2 and 4.5 minutes on SKY130, as Subtractor, section Sizing runs (`doc/subtractor.rst`), gives with the commits they were run on.
+The benches' ngspice CPU time in that run, from the time that each run records in its folder:
 
-The frames set the cost, and every one is counted below in CPU-minutes of ngspice, from the CPU time that each run records in its folder in the CI run of commit de1a30f, which still ran the calibration.
+| bench | runs | CPU-minutes |
+|---|---|---|
+| `subtractor_frame`, one whole frame at 100 nA per corner | 6 | 17.6 |
+| `bdi_headroom` | 12 | 12.9 |
+| `bdi_offset` | 160 | 7.3 |
+| `bdi_loop` | 12 | 0.3 |
+| `isub_gate` and `isub_vint`, both kits | 48 | 0.3 |
+| `isub_gate_m2` under the fourfold-M2 fault, both kits | 24 | 0.1 |
+| in all | 262 | 38.5 |
 
-| item | CPU-minutes |
-|---|---|
-| one subtractor frame of 1,421 to 1,450 pulses at reltol 1e-4 | 2.8 to 3.5 |
-| the same frame at reltol 1e-5 | 5.7 to 6.7 |
-| calibration of one corner (three held runs, 100 free periods, 1 to 3 frames, the check) | 10.2 to 14.9 |
-| calibration of six corners | 81.6 |
-| `subtractor_frame` at six corners in `signoff run` | 19.8 |
-| everything else in `signoff run` | 0.3 |
-| SKY130 in all | about 102 |
+Two changes brought CI under the limit. No row, corner, current, sample or fault was dropped, and no tolerance was loosened.
 
-The BDI stage joined later. On the working tree of commit 13338d7 with its layout merged, a whole `signoff run` took 434 s on 8 cores and 54 CPU-minutes, of which the 160 offset samples of `bdi_offset`, the loop and headroom benches and the subtractor's six frames take nearly all. A `signoff run --only faults` alone reruns the whole specification on a clean copy first and took 28 minutes there, so run the faults as part of a whole `signoff run`. With the resized stage and the offset sampled at both typical corners, the whole `signoff run` on commit 086db16 took 39 minutes on two cores and 77 CPU-minutes, faults included, and `make calibrate` took 44 minutes on the same two cores.
+- The calibration is no longer made in CI. It took 44 minutes on two cores at commit 086db16, and its result is now committed as `design/sky130A/calibration.toml` (Pulse timing and calibration, section Calibration file).
+- The BDI benches use the KLU solver. Under the HSPICE compatibility that signoff sets for SKY130, ngspice finds every point of a DC sweep from a fresh operating point with gmin stepping, so each of the headroom bench's 146 points costs a whole operating point of the extracted cell. The decks that `signoff sim` wrote for tt -40 C on commit 7003b96, whose benches were those of f37f5be, were run again alone with signoff's start-up file, outside CI. The first 41 points of the headroom sweep took 59 CPU-seconds with the default solver and 20 with KLU, an offset sample 6.7 and 2.8 CPU-seconds, and a loop run 3.6 and 1.8, with the same figures to within 0.001 uV, 0.001 mV and 0.001 degrees. A whole headroom run there took 184 CPU-seconds with the default solver, against 64 on average in the two-core run above. By these ratios the BDI benches took 20.5 CPU-minutes in that run against about 55 with the old solver.
 
-Wire resistance costs little in the operating-point benches. On the clean clone of commit e1598f9, the whole `signoff run` took 14.3 s with `parasitics = "rc"` and 12.0 s with `"c"`, each run once outside CI.
+Earlier runs, on 8 cores and with the calibration still in CI, are in Run time of earlier CI runs (`doc/run_time.rst`), together with the cost of a subtractor frame and the estimate for the pixel's frames.
 
-The pixel's frames are not built yet. Its netlist adds the BDI stage, the switches and C_INT to the 43 devices of the subtractor, so one pixel frame is estimated at 1.5 to 2 times a subtractor frame, 4.5 to 7 CPU-minutes. The pixel's calibration, its residual bench and the linearity bench's ten currents at six corners would then take about 420 to 630 CPU-minutes a kit, far over the 120 CPU-minutes that both kits may take on two cores and over the 60 minutes on 8 cores. The frame benches of the pixel therefore need a cheaper frame before they are built, and no row, corner or current is to be cut for it.
+`make size` and `make calibrate` are not part of CI. `make size` last took 59 minutes on SG13G2 and 4.5 minutes on SKY130, as Subtractor, section Sizing runs (`doc/subtractor.rst`), gives with the commits they were run on.
 
 ## Status
 
