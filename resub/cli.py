@@ -207,8 +207,8 @@ def _calibrate(arguments):
     calibrate.write(out, kit.name, netlist, timing_path, results, "make calibrate", f"resub calibrate --kit {kit.name}")
     for (name, iback), result in results.items():
         print(f"{name} at {iback * 1e9:g} nA: pulse charge {result.charge * 1e15:.4f} fC after "
-              f"{len(result.residuals)} frames, residual {result.residuals[-1] * 1e3:+.3f} mV, at reltol {calibrate.CHECK_RELTOL:g} "
-              f"{result.check_residual * 1e3:+.3f} mV")
+              f"{len(result.residuals)} frames, residual {result.residuals[-1] * 1e3:+.3f} mV, "
+              f"at reltol {calibrate.CHECK_RELTOL:g} {result.check_residual * 1e3:+.3f} mV")
     print(f"wrote {out}")
     failed = errors + [f"{name} {iback * 1e9:g} nA: {result.failure}" for (name, iback), result in results.items()
                        if result.failure]
