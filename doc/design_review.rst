@@ -225,3 +225,57 @@ the finding says so and its item stays in ``signoff/pending``.
        in CI as the project's own check, and record that signoff does not
        sample there in a 'tool:' pending row.
      - Not built yet. The pixel and its ``bsnu`` bench are not built.
+   * - PC1
+     - The pulse charge depends on the off-time before it. On the extracted
+       subtractor at 85 C with V_INT held at 0.70 V, one pulse removed
+       197.75 fC, 197.00 fC and 196.42 fC at the t1 of 50, 100 and 150 nA,
+       so a timing calibrated at 100 nA alone ends a frame at 150 nA 0.6 V
+       to 0.7 V off V_R.
+     - high
+     - Calibrate at 50, 100 and 150 nA, each with its held charge measured
+       at its own t1, and solve I_back (t1 + t2) = Q(t1) between them for
+       any I_back. The residual is held at the three backgrounds, by whole
+       frames in the full form and by the held charge against the
+       calibration in the short form.
+     - ``tests/test_timing.py`` (the solved t1 against sympy, the refusal
+       just outside 50 nA and 150 nA, the summed balance at 75 nA);
+       ``tests/test_residual_forms.py`` (the held charge at 75 nA against
+       the interpolation, and the short form against recorded whole frames
+       at tt 85 C); the rows ``subtractor_residual`` and
+       ``subtractor_residual_range`` in ``signoff run``.
+   * - PC2
+     - Twelve whole pixel frames, 240 SKY130 model loads and the rest of
+       CI do not fit 120 CPU-minutes on two cores, and the calibration in
+       the build order adds more.
+     - high
+     - The calibration runs outside CI and is committed with the digests of
+       its netlist and timing. Short forms of the frame benches run in CI,
+       full forms in the release run, and the comparison between them uses
+       whole frames recorded outside CI. The BDI benches use KLU.
+     - The README's table of the two-core CI run, and
+       ``tests/test_calibration_file.py``.
+   * - PC3
+     - Each pulse draws 20 fC to 30 fC of M2's channel charge from VB. In an
+       array where one replica serves K pixels that pulse together, VB dips
+       by K times that charge, which a bench with VB on a source never sees.
+     - medium, high for the tile
+     - Drive VB in the pixel's benches through one pixel's share of the
+       array's network, and measure the effect at one corner.
+     - Not built yet. The pixel's benches and the measurement belong to the
+       pulse-charge study, which is not done.
+   * - PC4
+     - V_out on COL shares C_INT's charge with the 1 pF column, so even a
+       perfect subtractor reads 2/3 of T_INT / C_INT there.
+     - medium
+     - Take the conversion gain on the held node V_INT, at 100 nA, and print
+       it at 50 nA and 150 nA.
+     - Not built yet. The ``subtractor_gain`` row and its bench are not
+       built.
+   * - PC5
+     - A thin-oxide M2 would put the shared diffusion of M1 and M2 across
+       the thick-oxide edge (hvdifftap.21 on SKY130, TGO.a and TGO.b on
+       SG13G2).
+     - low
+     - Give a thin-oxide M2 a diffusion of its own and judge it on its
+       extracted cell.
+     - Not built yet. No thin-oxide M2 has been studied.

@@ -46,19 +46,30 @@ timing for any I_back solves one period's balance
 
     I_back (t1 + t2) = Q(t1)
 
-with Q linear in t1 between the calibrated points. Each calibrated point lies
+with Q on the curve Q(t1) = Q_inf - A exp(-t1 / tau) through the three
+calibrated points. The inner nodes charge toward V_INT during the off-time, so
+Q rises with t1 and levels off, and the calibrated charges do so at all six
+corners. A straight line between the points read the held charge at 75 nA
+0.09 fC low at tt 85 C, while a frame at 75 nA allows 0.02 fC, so the tool fits
+the curve and refuses charges that do not level off. Each calibrated point lies
 at t1 = Q / I_back - t2, so the solution reproduces the calibrated charge at
 50, 100 and 150 nA. I_sub and t2 stay fixed, and only t1, t3 and N follow
 I_back. A background outside the calibrated ones is refused, because Q is not
 extrapolated. ``resub timing --kit sky130A --iback 75n`` prints this timing for
 every corner, and the frame bench builds its pulse train the same way.
 
-``tests/test_timing.py`` solves the one-period balance on the segment with
-sympy and holds the tool's t1 to it at 75 nA. It checks that the three
+``tests/test_timing.py`` solves the one-period balance on the curve with
+sympy and holds the tool's t1 to it at 75 nA, and recovers a curve made by
+hand from its three points. It checks that the three
 calibrated backgrounds give back their own charge, that the points may be
 given in either order, that 50 nA less 1 ppm and 150 nA plus 1 ppm are refused,
 that a frame built on the interpolated charge still closes the summed balance
-within half a tick, and that garbled points are refused.
+within half a tick, and that garbled points and charges that do not level off
+are refused. ``tests/test_residual_forms.py`` holds V_INT at the sawtooth's
+three levels with the calibrated t1 of 75 nA at tt 85 C on the extracted cell.
+The held charge lay 0.0045 fC from the curve through the held charges of the
+three backgrounds, against the 0.02 fC that keeps a frame at 75 nA within
+10 mV. The straight line, 0.09 fC off, stays in that file as a listed miss.
 
 Calibration
 -----------
@@ -175,12 +186,66 @@ frame bench fails as stale when either digest differs.
 Frame bench
 -----------
 
-``subtractor_frame`` runs in ``signoff run`` at the six locked corners. It runs
-a whole frame at I_s = 0 and I_back = 100 nA with the corner's calibrated
-timing on the extracted subtractor, a 2 pF bench capacitor and an ideal
-current source. It prints V_INT - V_R at the end of the frame, which the
-project row ``subtractor_residual`` holds within 10 mV, and the least and
-greatest V_INT. The specification's own ``residual`` row waits for the pixel.
+``subtractor_frame`` runs in ``signoff run`` at the six locked corners and at
+50, 100 and 150 nA, at I_s = 0 on the extracted subtractor with a 2 pF bench
+capacitor and an ideal current source. Its pulse train is the corner's
+calibrated timing for the background. It prints V_INT - V_R at the end of the
+frame, which the project rows ``subtractor_residual`` (at 100 nA) and
+``subtractor_residual_range`` (at 50 and 150 nA) hold within 10 mV. The
+specification's own ``residual`` row waits for the pixel.
+
+The bench has two forms, and the configuration's variable ``form`` chooses
+between them (``-D form=full`` on the command line).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Where it runs
+     - 100 nA
+     - 50 nA and 150 nA
+   * - short
+     - CI and every ``signoff run``
+     - a whole frame
+     - V_INT held at the sawtooth's three levels with the calibrated t1, as
+       in step 5 of the calibration
+   * - full
+     - the release run, ``signoff run --release -D form=full``
+     - a whole frame
+     - a whole frame
+
+The short form turns the held charge into the same figure. A pulse that takes
+dQ more than the calibration's held charge pulls V_INT down by dQ / C_INT, so
+it prints the residual of the calibration's last frame less N dQ / C_INT. It
+also prints the change of the held charge in ppm. The residual row allows
+74 ppm of the summed background charge, so a change of 74 ppm alone would take
+a residual of zero to the limit. The figure follows the whole frame's only
+while the cell, the timing and the simulator are those of the calibration,
+which the digests ensure, and only as closely as the held bench repeats.
+``tests/test_calibration_file.py`` holds the short form's arithmetic against a
+hand calculation for a change of 0.01 fC either way, and
+``tests/test_residual_forms.py`` holds the short form at tt 85 C, where the
+charge moves most with V_INT, against the recorded whole frames within 1 mV.
+At 50 nA the two agreed exactly. At 150 nA the held charge came out 6.6 ppm
+above the calibration's, in a deck that differed only in the netlist's path and
+a hold level 1 uV apart, and the 2,058 pulses turn that into 1.3 mV (-1.06 mV
+against +0.28 mV). That case is a listed miss of the test, and it shows that
+the held bench repeats to a few ppm, not better. Both forms print
+``whole_frames``, 1 for a whole frame and 0 for the held bench, and the least
+and greatest V_INT of a whole frame.
+
+The full form of all 18 points ran as
+``signoff sim signoff/pixel_sky130.toml subtractor_frame -D form=full -j 8`` on
+the tree of commit f95aff5 with only documents and tests changed, outside CI,
+in 8.6 minutes and 49 CPU-minutes. Its figures are committed as
+``tests/cases/residual_full_form.toml`` by ``python3 -m resub.record``. Every
+whole frame printed ``whole_frames = 1``, and the 17 frames ended between
+-1.88 mV (ff_cold, 100 nA) and +1.74 mV (ss_hot, 50 nA) off V_R, with V_INT
+between 0.660 V and 0.749 V. The bench refused ff_cold at 150 nA, whose
+calibration failed.
+
+A background whose calibration failed its checks is refused in either form, so
+its point of the row fails.
 
 Figures
 -------
@@ -224,10 +289,180 @@ Q = I_sub t2.
      - 0.6605 V
      - 0.7393 V
 
-The six corners below were calibrated in the clean CI run of commit de1a30f,
-when CI still ran ``make calibrate``. The held charge is the mean of the three
-levels, the refined one comes from the 100 free-running periods, and the
-residuals are V_INT - V_R at the end of the last frame.
+The file committed in f95aff5 was made by ``resub calibrate --kit sky130A`` on
+commit f4fb998, outside CI, on six cores in 62 minutes and 247 CPU-minutes. The
+held charge is the mean of the three levels, held at the calibrated t1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_back
+     - Calibrated Q
+     - t1
+     - Held at that t1
+     - Frames
+     - Residual at reltol 1e-4
+     - At reltol 1e-5
+   * - tt_cold
+     - 50 nA
+     - 191.279 fC
+     - 3775.6 ns
+     - 191.223 fC
+     - 2
+     - +0.15 mV
+     - +2.80 mV
+   * - tt_cold
+     - 100 nA
+     - 190.041 fC
+     - 1850.4 ns
+     - 189.995 fC
+     - 2
+     - +0.17 mV
+     - +5.41 mV
+   * - tt_cold
+     - 150 nA
+     - 189.315 fC
+     - 1212.1 ns
+     - 189.352 fC
+     - 1
+     - -1.55 mV
+     - +5.51 mV
+   * - tt_hot
+     - 50 nA
+     - 198.695 fC
+     - 3923.9 ns
+     - 197.560 fC
+     - 3
+     - +1.58 mV
+     - +1.76 mV
+   * - tt_hot
+     - 100 nA
+     - 197.687 fC
+     - 1926.9 ns
+     - 196.889 fC
+     - 3
+     - +0.92 mV
+     - +1.17 mV
+   * - tt_hot
+     - 150 nA
+     - 196.992 fC
+     - 1263.3 ns
+     - 196.406 fC
+     - 3
+     - +0.28 mV
+     - +0.64 mV
+   * - ss_cold
+     - 50 nA
+     - 191.657 fC
+     - 3783.1 ns
+     - 191.618 fC
+     - 2
+     - +0.11 mV
+     - +2.92 mV
+   * - ss_cold
+     - 100 nA
+     - 190.383 fC
+     - 1853.8 ns
+     - 190.378 fC
+     - 2
+     - +0.37 mV
+     - +5.55 mV
+   * - ss_cold
+     - 150 nA
+     - 189.639 fC
+     - 1214.3 ns
+     - 189.672 fC
+     - 2
+     - +0.03 mV
+     - +6.91 mV
+   * - ss_hot
+     - 50 nA
+     - 198.728 fC
+     - 3924.6 ns
+     - 197.454 fC
+     - 3
+     - +1.74 mV
+     - +1.82 mV
+   * - ss_hot
+     - 100 nA
+     - 197.849 fC
+     - 1928.5 ns
+     - 196.902 fC
+     - 3
+     - +1.30 mV
+     - +1.43 mV
+   * - ss_hot
+     - 150 nA
+     - 197.204 fC
+     - 1264.7 ns
+     - 196.491 fC
+     - 3
+     - +0.46 mV
+     - +0.69 mV
+   * - ff_cold
+     - 50 nA
+     - 190.939 fC
+     - 3768.8 ns
+     - 190.894 fC
+     - 2
+     - +0.12 mV
+     - +2.81 mV
+   * - ff_cold
+     - 100 nA
+     - 189.726 fC
+     - 1847.3 ns
+     - 189.729 fC
+     - 1
+     - -1.88 mV
+     - +3.39 mV
+   * - ff_cold
+     - 150 nA
+     - 189.030 fC
+     - 1210.2 ns
+     - 188.988 fC
+     - 2
+     - +0.86 mV
+     - +8.62 mV (failed)
+   * - ff_hot
+     - 50 nA
+     - 198.703 fC
+     - 3924.1 ns
+     - 197.704 fC
+     - 3
+     - +1.46 mV
+     - +1.93 mV
+   * - ff_hot
+     - 100 nA
+     - 197.540 fC
+     - 1925.4 ns
+     - 196.886 fC
+     - 3
+     - +0.84 mV
+     - +1.04 mV
+   * - ff_hot
+     - 150 nA
+     - 196.793 fC
+     - 1262.0 ns
+     - 196.272 fC
+     - 3
+     - +0.22 mV
+     - +0.59 mV
+
+The calibration of ff_cold at 150 nA failed its check at reltol 1e-5, so that
+point of ``subtractor_residual_range`` fails and stays in ``signoff/pending``
+(see Simulator settings). At the other 17 points the residual at reltol 1e-4
+lay within 2 mV and the one at reltol 1e-5 within 8 mV. The held charge at the
+calibrated t1 falls by 1.9 fC from 50 nA to 150 nA at the cold corners and by
+1.0 fC to 1.4 fC at the hot ones, so a timing calibrated at 100 nA alone would
+leave a frame at 150 nA several hundred millivolts off V_R.
+
+The first calibration, at 100 nA alone, ran in the clean CI run of commit
+de1a30f, when CI still ran ``make calibrate``. Its calibrated charges and
+residuals equal those above at 100 nA. Its held charge, the mean of the three
+levels, was taken at the nominal t1 of I_sub t2, the refined one comes from
+the 100 free-running periods, and the residuals are V_INT - V_R at the end of
+the last frame.
 
 .. list-table::
    :header-rows: 1

@@ -459,6 +459,6 @@ def load(path, netlist, timing_path, corner):
             failures[values["iback"]] = entry.get("failure", "")
     except (KeyError, TypeError, ValueError, AttributeError):
         raise CalibrationError(f"{path}: no complete entry for corner {corner}") from None
-    if len(entries) < 2:
-        raise CalibrationError(f"{path}: corner {corner} holds {len(entries)} calibrated backgrounds, fewer than two")
+    if len(entries) != 3:
+        raise CalibrationError(f"{path}: corner {corner} holds {len(entries)} calibrated backgrounds, not three")
     return Calibration(corner, vb, entries, failures)

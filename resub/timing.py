@@ -218,7 +218,7 @@ class ChargePoint:
 
 
 def charge_points(entries, t2, tolerance=1e-6):
-    """Calibrated (I_back, Q) pairs as points of Q against t1, ordered by t1; two or more, each t1 positive."""
+    """Calibrated (I_back, Q) pairs as points of Q against t1, ordered by t1; exactly three, each t1 positive."""
     points = []
     for iback, charge in entries:
         if not (iback > 0 and charge > 0):
@@ -227,16 +227,63 @@ def charge_points(entries, t2, tolerance=1e-6):
         if t1 <= 0:
             raise TimingError(f"the charge of {charge * 1e15:g} fC at {iback * 1e9:g} nA leaves no off-time")
         points.append(ChargePoint(iback, charge, t1))
-    if len(points) < 2:
-        raise TimingError("the pulse charge needs two or more calibrated backgrounds to interpolate")
+    if len(points) != 3:
+        raise TimingError(f"the pulse charge needs three calibrated backgrounds to interpolate, not {len(points)}")
     backgrounds = sorted(point.iback for point in points)
     if any(high - low <= tolerance * high for low, high in zip(backgrounds, backgrounds[1:])):
         raise TimingError("two calibrated points share one background")
     return sorted(points, key=lambda point: point.t1)
 
 
+@dataclasses.dataclass(frozen=True)
+class ChargeCurve:
+    """Q(t1) = Q_inf - A exp(-t1 / tau) through three calibrated points, between the least and greatest t1"""
+    final: float
+    amplitude: float
+    tau: float
+    least: float
+    greatest: float
+
+    def __call__(self, t1):
+        return self.final - self.amplitude * math.exp(-t1 / self.tau)
+
+    def slope(self, t1):
+        return self.amplitude / self.tau * math.exp(-t1 / self.tau)
+
+
+def charge_curve(points):
+    """The saturating curve through the three points.
+
+    The inner nodes charge from V_INT through the whole off-time, so Q rises with t1 and levels off. A straight line
+    between the points read the held charge at 75 nA 0.08 fC low at tt 85 C, four times what a frame allows.
+    """
+    (t_a, q_a), (t_b, q_b), (t_c, q_c) = ((point.t1, point.charge) for point in points)
+    rise_low, rise_high = (q_b - q_a) / (t_b - t_a), (q_c - q_b) / (t_c - t_b)
+    if not rise_low > rise_high * (1 + 1e-6) > 0:
+        raise TimingError("the calibrated charges do not rise and level off with t1, so no saturating curve fits")
+
+    # the ratio of the two rises fixes tau; it falls from its straight-line value as tau shrinks
+    def mismatch(tau):
+        return (q_b - q_a) * (math.exp(-t_b / tau) - math.exp(-t_c / tau)) - (q_c - q_b) * (
+            math.exp(-t_a / tau) - math.exp(-t_b / tau))
+
+    low, high = (t_c - t_a) / 1000, (t_c - t_a) * 1000
+    if mismatch(low) * mismatch(high) > 0:
+        raise TimingError("no time constant between a thousandth and a thousand times the span of t1 fits the charges")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if mismatch(low) * mismatch(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    tau = math.sqrt(low * high)
+    amplitude = (q_b - q_a) / (math.exp(-t_a / tau) - math.exp(-t_b / tau))
+    return ChargeCurve(q_a + amplitude * math.exp(-t_a / tau), amplitude, tau, t_a, t_c)
+
+
 def solve_t1(iback, points, t2, tolerance=1e-9):
-    """Off-time that balances one period, I_back (t1 + t2) = Q(t1), with Q linear in t1 between calibrated points.
+    """Off-time that balances one period, I_back (t1 + t2) = Q(t1), with Q on the saturating curve through the
+    calibrated points.
 
     An I_back outside the calibrated backgrounds is refused, because Q is not extrapolated.
     """
@@ -245,16 +292,29 @@ def solve_t1(iback, points, t2, tolerance=1e-9):
     if not least * (1 - tolerance) <= iback <= greatest * (1 + tolerance):
         raise TimingError(f"I_back {iback * 1e9:g} nA lies outside the calibrated {least * 1e9:g} to "
                           f"{greatest * 1e9:g} nA")
-    for low, high in zip(points, points[1:]):
-        slope = (high.charge - low.charge) / (high.t1 - low.t1)
-        if not iback > slope:
-            raise TimingError(f"the pulse charge rises by {slope * 1e9:g} fC/us with t1, faster than I_back of "
-                              f"{iback * 1e9:g} nA brings charge in, so no off-time balances")
-        t1 = (low.charge - slope * low.t1 - iback * t2) / (iback - slope)
-        span = (high.t1 - low.t1) * tolerance
-        if low.t1 - span <= t1 <= high.t1 + span:
-            return min(max(t1, low.t1), high.t1)
-    raise TimingError(f"no segment of the calibrated pulse charge balances I_back {iback * 1e9:g} nA")
+    for point in points:
+        if abs(point.iback - iback) <= tolerance * point.iback:
+            return point.t1
+    curve = charge_curve(points)
+    steepest = curve.slope(curve.least)
+    if not iback > steepest:
+        raise TimingError(f"the pulse charge rises by {steepest * 1e9:g} fC/us with t1, faster than I_back of "
+                          f"{iback * 1e9:g} nA brings charge in, so no off-time balances")
+
+    # the balance rises monotonically in t1, so bisect it over the calibrated span
+    def balance(t1):
+        return iback * (t1 + t2) - curve(t1)
+
+    low, high = curve.least, curve.greatest
+    if balance(low) > 0 or balance(high) < 0:
+        raise TimingError(f"no off-time between the calibrated ones balances I_back {iback * 1e9:g} nA")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if balance(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
 def charge_for(iback, points, t2):

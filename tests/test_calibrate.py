@@ -188,7 +188,7 @@ def test_missing_corner_or_file_fails(files, tmp_path):
 def test_one_background_alone_fails(files, tmp_path):
     netlist, timing_path, _ = files
     path = calibration_file(tmp_path, netlist, timing_path, backgrounds=(100,))
-    with pytest.raises(calibrate.CalibrationError, match="fewer than two"):
+    with pytest.raises(calibrate.CalibrationError, match="not three"):
         calibrate.load(path, netlist, timing_path, "tt_cold")
 
 

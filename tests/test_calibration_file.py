@@ -97,7 +97,7 @@ def test_the_full_form_runs_a_whole_frame_at_50_na(project, monkeypatch):
     monkeypatch.setattr(calibrate, "run_frame", lambda *arguments, **options: seen.append(arguments[4])
                         or calibrate.Frame(0.703, 0.66, 0.74))
     figures = benches.frame(KIT, root, "full")
-    assert figures["vint_error_mv"] == pytest.approx(3.0) and seen[0].iback == 50e-9
+    assert figures["vint_error_mv"] == pytest.approx(3.0) and seen[0].iback == pytest.approx(50e-9)
 
 
 def short_form(root, monkeypatch, change):

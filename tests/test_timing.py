@@ -258,20 +258,35 @@ T2 = T2_TICKS * timing.TICK
 
 def test_solved_t1_against_sympy():
     points = timing.charge_points(HOT_POINTS, T2)
+    curve = timing.charge_curve(points)
     iback = 75e-9
     found = timing.solve_t1(iback, points, T2)
 
-    # solve the one-period balance on the segment that holds 75 nA, between 50 nA and 100 nA
-    low, high = sorted(points, key=lambda point: point.iback)[:2]
-    t1, i_back, t2 = sympy.symbols("t1 I_back t2")
-    line = exact(low.charge) + (exact(high.charge) - exact(low.charge)) / (exact(high.t1) - exact(low.t1)) * (
-        t1 - exact(low.t1))
-    solutions = sympy.solve(sympy.Eq(i_back * (t1 + t2), line), t1)
-    assert len(solutions) == 1
-    solved = solutions[0].subs({i_back: exact(iback), t2: exact(T2)})
-    print(f"75 nA: t1 {found * 1e9:.4f} ns, sympy {float(solved) * 1e9:.4f} ns")
-    assert found == pytest.approx(float(solved), rel=1e-12)
-    assert high.t1 < found < low.t1
+    # the curve passes through the three points
+    for point in points:
+        assert curve(point.t1) == pytest.approx(point.charge, rel=1e-9)
+
+    # solve the one-period balance on the curve with sympy, from the middle of the span
+    t1 = sympy.symbols("t1")
+    balance = exact(iback) * (t1 + exact(T2)) - (exact(curve.final) - exact(curve.amplitude) * sympy.exp(
+        -t1 / exact(curve.tau)))
+    solved = sympy.nsolve(balance, t1, (curve.least + curve.greatest) / 2, prec=30)
+    print(f"75 nA: t1 {found * 1e9:.4f} ns, sympy {float(solved) * 1e9:.4f} ns, tau {curve.tau * 1e9:.1f} ns")
+    assert found == pytest.approx(float(solved), rel=1e-9)
+    assert curve.least < found < curve.greatest
+
+
+def test_the_curve_by_hand():
+    # three points on 200 fC - 4 fC exp(-t1 / 1.5 us) give back that curve
+    tau, final, amplitude = 1.5e-6, 200e-15, 4e-15
+    entries = []
+    for iback in (50e-9, 100e-9, 150e-9):
+        t1 = float(sympy.nsolve(iback * (sympy.Symbol("t") + T2) - final + amplitude * sympy.exp(
+            -sympy.Symbol("t") / tau), sympy.Symbol("t"), 2e-6))
+        entries.append((iback, iback * (t1 + T2)))
+    curve = timing.charge_curve(timing.charge_points(entries, T2))
+    assert curve.tau == pytest.approx(tau, rel=1e-6)
+    assert curve.final == pytest.approx(final, rel=1e-9) and curve.amplitude == pytest.approx(amplitude, rel=1e-6)
 
 
 @pytest.mark.parametrize("iback, charge", HOT_POINTS)
@@ -307,10 +322,10 @@ def test_the_solved_charge_keeps_the_summed_balance():
 
 
 @pytest.mark.parametrize("entries, complaint", [
-    ([(100e-9, 197e-15)], "two or more"),
-    ([(100e-9, 197e-15), (100e-9, 196e-15)], "share one background"),
-    ([(100e-9, 197e-15), (150e-9, -1e-15)], "not positive"),
-    ([(100e-9, 197e-15), (150e-9, 150e-9 * T2 * 0.9)], "no off-time"),
+    ([(50e-9, 197.7e-15), (100e-9, 197e-15)], "three calibrated backgrounds"),
+    ([(50e-9, 197.7e-15), (100e-9, 197e-15), (100e-9, 196e-15)], "share one background"),
+    ([(50e-9, 197.7e-15), (100e-9, 197e-15), (150e-9, -1e-15)], "not positive"),
+    ([(50e-9, 197.7e-15), (100e-9, 197e-15), (150e-9, 150e-9 * T2 * 0.9)], "no off-time"),
 ])
 def test_garbled_calibrated_points_are_refused(entries, complaint):
     with pytest.raises(timing.TimingError, match=complaint):
@@ -318,7 +333,17 @@ def test_garbled_calibrated_points_are_refused(entries, complaint):
 
 
 def test_a_charge_that_outruns_the_background_is_refused():
-    # 60 nA of charge slope against 50 nA of background leaves no balancing off-time
-    points = [timing.ChargePoint(150e-9, 197e-15, 1.263e-6), timing.ChargePoint(50e-9, 301.22e-15, 3.0e-6)]
+    # a curve that rises by more than 50 fC/us at its short end leaves no balancing off-time at 50 nA
+    points = [timing.ChargePoint(150e-9, 197e-15, 1.263e-6), timing.ChargePoint(100e-9, 347e-15, 3.0e-6),
+              timing.ChargePoint(50e-9, 397e-15, 5.0e-6)]
     with pytest.raises(timing.TimingError, match="faster than I_back"):
-        timing.solve_t1(50e-9, points, T2)
+        timing.solve_t1(60e-9, points, T2)
+
+
+@pytest.mark.parametrize("charges", [(197.0, 197.5, 198.5), (197.0, 196.5, 196.0), (197.0, 197.5, 198.0)])
+def test_charges_that_do_not_level_off_are_refused(charges):
+    # on t1 of 1, 2 and 3 us: rising faster at long t1, falling, and a straight line
+    points = [timing.ChargePoint(iback, charge * 1e-15, t1 * 1e-6)
+              for iback, charge, t1 in zip((150e-9, 100e-9, 50e-9), charges, (1, 2, 3))]
+    with pytest.raises(timing.TimingError, match="do not rise and level off"):
+        timing.charge_curve(points)

@@ -55,7 +55,7 @@ The design behind each step is described in its own document: Device characteris
 
     resub timing --kit sky130A
 
-With `--iback` it prints the calibrated timing of every corner (or of `--corner`) for that background instead. The pulse charge depends on the off-time t1, so the command solves I_back (t1 + t2) = Q(t1), with Q interpolated linearly in t1 between the charges calibrated at 50, 100 and 150 nA, and refuses a background outside them. I_sub and t2 stay as they are, and only t1, t3 and N follow I_back. It reads `design/KIT/calibration.toml` (`--calibration`), which must match `build/extracted/resub_subtractor.spice` (`--netlist`) and the timing file.
+With `--iback` it prints the calibrated timing of every corner (or of `--corner`) for that background instead. The pulse charge depends on the off-time t1, so the command solves I_back (t1 + t2) = Q(t1), with Q on a saturating curve in t1 through the charges calibrated at 50, 100 and 150 nA, and refuses a background outside them. I_sub and t2 stay as they are, and only t1, t3 and N follow I_back. It reads `design/KIT/calibration.toml` (`--calibration`), which must match `build/extracted/resub_subtractor.spice` (`--netlist`) and the timing file.
 
     resub timing --kit sky130A --iback 75n --corner tt_hot
 
@@ -182,4 +182,4 @@ Earlier runs, on 8 cores and with the calibration still in CI, are in Run time o
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 100 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports (Pulse timing and calibration, section Simulator settings). The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The dependence of the pulse charge on V_INT, which sets the linearity, has not been studied yet, and no pulse-charge bench is built.
