@@ -51,12 +51,16 @@ def main(argv=None):
     pulses.add_argument("--spec", default="specs/default.toml")
     pulses.add_argument("--bias", help="bias file with I_sub per corner (default build/KIT/bias.toml)")
     pulses.add_argument("--out", help="timing file (default build/KIT/timing.toml)")
+    pulses.add_argument("--iback", help="a background such as 75n: print the calibrated timing of every corner for it")
+    pulses.add_argument("--corner", help="with --iback, one corner alone")
+    pulses.add_argument("--calibration", help="calibration file (default design/KIT/calibration.toml)")
+    pulses.add_argument("--netlist", help="extracted subtractor (default build/extracted/resub_subtractor.spice)")
 
     trims = commands.add_parser("calibrate", help="measure the pulse charge and trim it with whole frames per corner")
     trims.add_argument("--kit", required=True)
     trims.add_argument("--spec", default="specs/default.toml")
     trims.add_argument("--netlist", help="extracted subtractor (default build/extracted/resub_subtractor.spice)")
-    trims.add_argument("--out", help="calibration file (default build/KIT/calibration.toml)")
+    trims.add_argument("--out", help="calibration file (default design/KIT/calibration.toml)")
     trims.add_argument("--work", help="run folders (default build/KIT/calibration_runs)")
     trims.add_argument("--jobs", type=int, default=6)
 
@@ -147,6 +151,8 @@ def _characterise(arguments):
 def _timing(arguments):
     kit = kits.get(arguments.kit)
     pixel = spec.load(arguments.spec)
+    if arguments.iback:
+        return _calibrated_timing(arguments, kit, pixel)
     bias_path = arguments.bias or f"build/{kit.name}/bias.toml"
     table = design.read_toml(bias_path, timing.TimingError, "no bias file; run make bias")
     try:
@@ -170,22 +176,45 @@ def _timing(arguments):
     return 0
 
 
+def _calibrated_timing(arguments, kit, pixel):
+    iback = benches.parse_value(arguments.iback)
+    timing_path = arguments.out or f"build/{kit.name}/timing.toml"
+    calibration = arguments.calibration or f"design/{kit.name}/calibration.toml"
+    netlist = arguments.netlist or "build/extracted/resub_subtractor.spice"
+    isub, t2_ticks = calibrate.design_timing(timing_path)
+    names = [arguments.corner] if arguments.corner else [corner.name for corner in kit.corners()]
+    print(f"calibrated timing at I_back {iback * 1e9:g} nA from {calibration}, t2 {t2_ticks * timing.TICK * 1e9:g} ns, "
+          f"I_sub {isub * 1e6:g} uA")
+    print(f"{'corner':>8s} {'Q fC':>10s} {'t1 ns':>10s} {'N':>6s} {'first t1 ns':>12s} {'t3 ns':>8s} {'T_INT us':>9s}")
+    for name in names:
+        found = calibrate.load(calibration, netlist, timing_path, name)
+        t1 = timing.solve_t1(iback, found.points(t2_ticks * timing.TICK), t2_ticks * timing.TICK)
+        schedule = timing.schedule(pixel, iback, isub, t2_ticks, charge=iback * (t1 + t2_ticks * timing.TICK))
+        print(f"{name:>8s} {schedule.charge * 1e15:10.4f} {t1 * 1e9:10.2f} {schedule.n:6d} "
+              f"{schedule.t1[0] * 1e9:12.0f} {schedule.t3 * 1e9:8.0f} {schedule.frame * 1e6:9.2f}")
+    return 0
+
+
 def _calibrate(arguments):
     kit = kits.get(arguments.kit)
     pixel = spec.load(arguments.spec)
     netlist = arguments.netlist or "build/extracted/resub_subtractor.spice"
-    out = arguments.out or f"build/{kit.name}/calibration.toml"
+    out = arguments.out or f"design/{kit.name}/calibration.toml"
     work = arguments.work or f"build/{kit.name}/calibration_runs"
     timing_path, bias_path = f"build/{kit.name}/timing.toml", f"build/{kit.name}/bias.toml"
-    results = calibrate.calibrate(kit.name, pixel, netlist, timing_path, bias_path,
-                                  f"design/{kit.name}/subtractor.toml", work, arguments.jobs)
-    calibrate.write(out, kit.name, netlist, timing_path, results, f"resub calibrate --kit {kit.name}")
-    for name, result in results.items():
-        print(f"{name}: pulse charge {result.charge * 1e15:.4f} fC after {len(result.residuals)} frames, "
-              f"residual {result.residuals[-1] * 1e3:+.3f} mV, at reltol {calibrate.CHECK_RELTOL:g} "
-              f"{result.check_residual * 1e3:+.3f} mV")
+    results, errors = calibrate.calibrate(kit.name, pixel, netlist, timing_path, bias_path,
+                                          f"design/{kit.name}/subtractor.toml", work, arguments.jobs)
+    calibrate.write(out, kit.name, netlist, timing_path, results, "make calibrate", f"resub calibrate --kit {kit.name}")
+    for (name, iback), result in results.items():
+        print(f"{name} at {iback * 1e9:g} nA: pulse charge {result.charge * 1e15:.4f} fC after "
+              f"{len(result.residuals)} frames, residual {result.residuals[-1] * 1e3:+.3f} mV, "
+              f"at reltol {calibrate.CHECK_RELTOL:g} {result.check_residual * 1e3:+.3f} mV")
     print(f"wrote {out}")
-    return 0
+    failed = errors + [f"{name} {iback * 1e9:g} nA: {result.failure}" for (name, iback), result in results.items()
+                       if result.failure]
+    for failure in failed:
+        print(f"resub: calibration failed at {failure}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 def _published(arguments):
@@ -241,7 +270,7 @@ def _bdi_bench(arguments):
     print(f"DET settles within {bdi.SETTLE_BAND * 1e6:g} uV of its drift line at most {settle['settle_us']:.1f} us "
           f"after auto-zero ({settle['corner']}, {settle['iback'] * 1e9:g} nA, seed {settle['seed']})")
     raw = [row["offset_mv"] * 1e-3 for row in rows if row["kind"] == "raw"]
-    terms = bdi.offset_terms(kit, bdi.load(arguments.sizes or f"design/{kit.name}/bdi.toml"))
+    terms = bdi.offset_terms(kit, design.load_bdi(arguments.sizes or f"design/{kit.name}/bdi.toml"))
     total = math.sqrt(sum(value ** 2 for value in terms.values()))
     print(f"offset without correction at {kit.typical().name}: sigma of {len(raw)} samples "
           f"{bdi.three_sigma(raw) / 3 * 1e3:.3f} mV against the Pelgrom sum {total * 1e3:.3f} mV ("

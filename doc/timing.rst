@@ -1,0 +1,535 @@
+Pulse timing and calibration
+============================
+
+In every period the subtractor is off for t1 and on for t2. N periods follow
+each other, and a last integration of t3 ends the frame. The charge balance is
+[N (t1 + t2) + t3] I_back = N Q, where Q is the charge that one pulse removes.
+I_sub and t2 are chosen once per design and are the same for every I_back, so
+only t1, t3 and N follow the background. The timing and its calibration are
+built on SKY130 so far.
+
+Pulse timing
+------------
+
+``resub timing`` (run by ``make timing``) chooses t2 as the longest pulse on
+the 10 ns clock whose sawtooth keeps its bottom at or above 0.65 V at the least
+I_back. It takes I_sub of every corner from the bias file, and holds back 5 mV
+of the budget for the charge that the switching itself moves. For the default
+specification that is t2 = 50 ns and Q = I_sub t2 = 164 fC.
+
+Every pulse starts at the ideal start of a balanced sawtooth, k T + t1 / 2 with
+T = Q / I_back, rounded to the clock. This dithers t1 with error feedback, so
+the charge error never exceeds half a clock tick (0.75 fC at 150 nA) after any
+period. The first integration of about t1 / 2 makes the sawtooth straddle V_R.
+The frame T_INT' holds N whole periods and differs from T_INT by less than half
+a period.
+
+``resub timing`` prints the table given under Figures, writes it to
+``build/sky130A/timing.toml``, and writes each pulse train as a PWL source for
+the benches (``build/sky130A/pulses_NNna.spice``). It refuses an I_back outside
+the specification's range, a t1 shorter than one tick, a negative t3, a ripple
+that takes the sawtooth below 0.65 V, and a missing or garbled input.
+
+``tests/test_timing.py`` solves the summed balance with sympy, with the
+dithered t1 of every period as exact rationals. It holds the tool's t3 to that
+solution within half a tick at 50, 100 and 150 nA, and with t1 just above and
+just below a clock edge.
+
+Calibrated timing over the background range
+-------------------------------------------
+
+The charge of a pulse depends on the off-time before it, because the inner
+nodes go on charging from V_INT through the whole of t1. One charge calibrated
+at 100 nA would therefore leave a frame at 150 nA far off V_R. The calibration
+measures Q at 50, 100 and 150 nA, each at the t1 of its own background, and the
+timing for any I_back solves one period's balance
+
+    I_back (t1 + t2) = Q(t1)
+
+with Q on the curve Q(t1) = Q_inf - A exp(-t1 / tau) through the three
+calibrated points. The inner nodes charge toward V_INT during the off-time, so
+Q rises with t1 and levels off, and the calibrated charges do so at all six
+corners. A straight line between the points read the held charge at 75 nA
+0.09 fC low at tt 85 C, while a frame at 75 nA allows 0.02 fC, so the tool fits
+the curve and refuses charges that do not level off. Each calibrated point lies
+at t1 = Q / I_back - t2, so the solution reproduces the calibrated charge at
+50, 100 and 150 nA. I_sub and t2 stay fixed, and only t1, t3 and N follow
+I_back. A background outside the calibrated ones is refused, because Q is not
+extrapolated. ``resub timing --kit sky130A --iback 75n`` prints this timing for
+every corner, and the frame bench builds its pulse train the same way.
+
+``tests/test_timing.py`` solves the one-period balance on the curve with
+sympy and holds the tool's t1 to it at 75 nA, and recovers a curve made by
+hand from its three points. It checks that the three
+calibrated backgrounds give back their own charge, that the points may be
+given in either order, that 50 nA less 1 ppm and 150 nA plus 1 ppm are refused,
+that a frame built on the interpolated charge still closes the summed balance
+within half a tick, and that garbled points and charges that do not level off
+are refused. ``tests/test_residual_forms.py`` holds V_INT at the sawtooth's
+three levels with the calibrated t1 of 75 nA at tt 85 C on the extracted cell.
+The held charge lay 0.0045 fC from the curve through the held charges of the
+three backgrounds, against the 0.02 fC that keeps a frame at 75 nA within
+10 mV. The straight line, 0.09 fC off, stays in that file as a listed miss.
+
+Calibration
+-----------
+
+The charge that a pulse really removes is larger than I_sub t2, because the
+inner nodes X and Y float up while M3 is off and recharge from V_INT after
+every pulse. No hand model reaches the 74 ppm of the background charge that the
+residual row allows. ``resub calibrate`` therefore measures the pulse charge at
+each locked corner on the netlist that ``signoff`` extracts, with the corner's
+nominal models and its res and cap sections. VB is held by a source at the
+corner's replica voltage from the bias file, as the decoupled bias line of the
+array gives it.
+
+The calibration is a design result like the sizes. ``make calibrate`` runs
+outside CI after ``make extract`` (``signoff extract``), and writes
+``design/sky130A/calibration.toml``, which is committed. CI and
+``make signoff`` do not calibrate. They build, extract and sign off on the
+committed calibration. When a change moves the extracted netlist or the timing
+file, you must run ``make calibrate`` again and commit its file, because the
+frame bench refuses a stale calibration.
+
+Every corner is calibrated at 50, 100 and 150 nA, the least, middle and
+greatest background of the specification. At each corner and background the
+calibration takes these steps:
+
+1. It holds V_INT with a source at the bottom, middle and top of the sawtooth
+   for six periods, and integrates the source's current over the last three.
+   The three settled charges must agree within 0.1 %, and their mean is the
+   first estimate.
+2. It runs 100 periods of the free-running sawtooth with that charge and
+   corrects it by the drift of the peaks, because V_INT swings by the whole
+   ripple in every pulse of a frame.
+3. It trims with whole frames at I_s = 0 and the background, at most four,
+   until V_INT - V_R at the end lies within 2 mV, and fails when the last is
+   still outside. A frame that sagged below 0.65 V has met the subtractor's
+   knee, where the end residual no longer measures the charge, so the drift of
+   its early peaks is used instead. Otherwise the correction is the residual
+   over its sensitivity to the pulse charge, first from the held charges' rise
+   with V_INT and then from the last two frames.
+4. It runs the last frame again at reltol 1e-5, whose residual must lie within
+   8 mV.
+5. It holds V_INT at the three levels again, now with the calibrated t1,
+   because the first held bench ran at the nominal t1 of I_sub t2. These held
+   charges are recorded, and the short form of the frame bench measures them
+   again.
+
+The held and the calibrated charges come from separate benches and must agree
+within 1 %. A background that fails step 4 or this agreement is still written
+to the calibration file, with its failure, so that the other backgrounds are
+kept. ``resub calibrate`` then exits with status 1, and the frame bench
+refuses that background in either form.
+
+Simulator settings
+------------------
+
+Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a
+maximum step of 1 us. ngspice's defaults are not accurate enough here. In a
+probe of the first 70 periods of the ff_cold frame, run outside CI on the deck
+that ``resub calibrate`` writes with only its options changed, the default
+chgtol of 10 fC and trtol of 7 drifted as if every pulse took 0.296 fC more
+than the timing's charge. At reltol 1e-6 with chgtol 1e-18 the excess was
+0.250 fC, and the chosen settings gave 0.253 fC. The difference between the
+defaults and the fine settings would move the end of a frame by about 30 mV.
+
+A frame at 150 nA holds about 2,130 pulses, and there the tolerance matters
+more than at 100 nA. The calibration of ff_cold at 150 nA in a ``resub
+calibrate`` run of commit 93aa99e, outside CI, trimmed the residual to
++0.86 mV at reltol 1e-4, while the same frame read +8.62 mV at reltol 1e-5,
+past the check's 8 mV. Its last frame was then run again alone, outside CI,
+with only the options or the maximum step changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - V_INT - V_R at the end
+     - CPU-seconds
+   * - reltol 1e-4, maximum step 1 us (the calibration's)
+     - +0.86 mV
+     - 277
+   * - reltol 1e-4, maximum step 0.1 us
+     - +2.71 mV
+     - 313
+   * - reltol 1e-4, Gear integration of order 2
+     - -5.67 mV
+     - 374
+   * - reltol 1e-5, maximum step 1 us (the check's)
+     - +8.62 mV
+     - 524
+   * - reltol 1e-5, maximum step 0.1 us
+     - +9.20 mV
+     - 562
+   * - reltol 1e-6, maximum step 1 us
+     - +9.73 mV
+     - 996
+
+The frames at reltol 1e-5 and 1e-6 agree within 1.1 mV, while reltol 1e-4
+lies 9 mV from them, so at this point the trim at reltol 1e-4 partly calibrates
+the simulator's own error. A shorter step does not remove it. The check at
+reltol 1e-5 catches this, and the background is recorded as failed. Moving the
+calibration and the frame bench to reltol 1e-5, with the check at 1e-6, would
+double the frames' cost in CI and, by the CPU times above, take roughly 600
+CPU-minutes of calibration, and has not been done.
+
+Calibration file
+----------------
+
+``design/sky130A/calibration.toml`` records these tolerances, the pulse charge
+of every corner, and digests of the extracted netlist and of the timing file.
+The netlist digest maps each of Magic's pieces of a net to its net and sorts
+the elements, because Magic numbers the pieces anew in every extraction. The
+frame bench fails as stale when either digest differs.
+
+Frame bench
+-----------
+
+``subtractor_frame`` runs in ``signoff run`` at the six locked corners and at
+50, 100 and 150 nA, at I_s = 0 on the extracted subtractor with a 2 pF bench
+capacitor and an ideal current source. Its pulse train is the corner's
+calibrated timing for the background. It prints V_INT - V_R at the end of the
+frame, which the project rows ``subtractor_residual`` (at 100 nA) and
+``subtractor_residual_range`` (at 50 and 150 nA) hold within 10 mV. The
+specification's own ``residual`` row waits for the pixel.
+
+The bench has two forms, and the configuration's variable ``form`` chooses
+between them (``-D form=full`` on the command line).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Where it runs
+     - 100 nA
+     - 50 nA and 150 nA
+   * - short
+     - CI and every ``signoff run``
+     - a whole frame
+     - V_INT held at the sawtooth's three levels with the calibrated t1, as
+       in step 5 of the calibration
+   * - full
+     - the release run, ``signoff run --release -D form=full``
+     - a whole frame
+     - a whole frame
+
+The short form turns the held charge into the same figure. A pulse that takes
+dQ more than the calibration's held charge pulls V_INT down by dQ / C_INT, so
+it prints the residual of the calibration's last frame less N dQ / C_INT. It
+also prints the change of the held charge in ppm. The residual row allows
+74 ppm of the summed background charge, so a change of 74 ppm alone would take
+a residual of zero to the limit. The figure follows the whole frame's only
+while the cell, the timing and the simulator are those of the calibration,
+which the digests ensure, and only as closely as the held bench repeats.
+``tests/test_calibration_file.py`` holds the short form's arithmetic against a
+hand calculation for a change of 0.01 fC either way, and
+``tests/test_residual_forms.py`` holds the short form at tt 85 C, where the
+charge moves most with V_INT, against the recorded whole frames within 1 mV.
+At 50 nA the two agreed exactly. At 150 nA the held charge came out 6.6 ppm
+above the calibration's, in a deck that differed only in the netlist's path and
+a hold level 1 uV apart, and the 2,058 pulses turn that into 1.3 mV (-1.06 mV
+against +0.28 mV). That case is a listed miss of the test, and it shows that
+the held bench repeats to a few ppm, not better. Both forms print
+``whole_frames``, 1 for a whole frame and 0 for the held bench, and the least
+and greatest V_INT of a whole frame.
+
+The full form of all 18 points ran as
+``signoff sim signoff/pixel_sky130.toml subtractor_frame -D form=full -j 8`` on
+the tree of commit f95aff5 with only documents and tests changed, outside CI,
+in 8.6 minutes and 49 CPU-minutes. Its figures are committed as
+``tests/cases/residual_full_form.toml`` by ``python3 -m resub.record``. Every
+whole frame printed ``whole_frames = 1``, and the 17 frames ended between
+-1.88 mV (ff_cold, 100 nA) and +1.74 mV (ss_hot, 50 nA) off V_R, with V_INT
+between 0.660 V and 0.749 V. The bench refused ff_cold at 150 nA, whose
+calibration failed.
+
+A background whose calibration failed its checks is refused in either form, so
+its point of the row fails.
+
+Figures
+-------
+
+These are the nominal figures of ``resub timing --kit sky130A``, with
+Q = I_sub t2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - I_back
+     - N
+     - First t1
+     - t1
+     - t3
+     - T_INT'
+     - Least V_INT
+     - Greatest V_INT
+   * - 50 nA
+     - 823
+     - 1610 ns
+     - 3230 ns
+     - 1620 ns
+     - 2699.44 us
+     - 0.6595 V
+     - 0.7403 V
+   * - 100 nA
+     - 1646
+     - 790 ns
+     - 1590 ns
+     - 800 ns
+     - 2699.44 us
+     - 0.6600 V
+     - 0.7395 V
+   * - 150 nA
+     - 2470
+     - 520 ns
+     - 1040 ns to 1050 ns
+     - 520 ns
+     - 2700.53 us
+     - 0.6605 V
+     - 0.7393 V
+
+The file committed in f95aff5 was made by ``resub calibrate --kit sky130A`` on
+commit f4fb998, outside CI, on six cores in 62 minutes and 247 CPU-minutes. The
+held charge is the mean of the three levels, held at the calibrated t1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_back
+     - Calibrated Q
+     - t1
+     - Held at that t1
+     - Frames
+     - Residual at reltol 1e-4
+     - At reltol 1e-5
+   * - tt_cold
+     - 50 nA
+     - 191.279 fC
+     - 3775.6 ns
+     - 191.223 fC
+     - 2
+     - +0.15 mV
+     - +2.80 mV
+   * - tt_cold
+     - 100 nA
+     - 190.041 fC
+     - 1850.4 ns
+     - 189.995 fC
+     - 2
+     - +0.17 mV
+     - +5.41 mV
+   * - tt_cold
+     - 150 nA
+     - 189.315 fC
+     - 1212.1 ns
+     - 189.352 fC
+     - 1
+     - -1.55 mV
+     - +5.51 mV
+   * - tt_hot
+     - 50 nA
+     - 198.695 fC
+     - 3923.9 ns
+     - 197.560 fC
+     - 3
+     - +1.58 mV
+     - +1.76 mV
+   * - tt_hot
+     - 100 nA
+     - 197.687 fC
+     - 1926.9 ns
+     - 196.889 fC
+     - 3
+     - +0.92 mV
+     - +1.17 mV
+   * - tt_hot
+     - 150 nA
+     - 196.992 fC
+     - 1263.3 ns
+     - 196.406 fC
+     - 3
+     - +0.28 mV
+     - +0.64 mV
+   * - ss_cold
+     - 50 nA
+     - 191.657 fC
+     - 3783.1 ns
+     - 191.618 fC
+     - 2
+     - +0.11 mV
+     - +2.92 mV
+   * - ss_cold
+     - 100 nA
+     - 190.383 fC
+     - 1853.8 ns
+     - 190.378 fC
+     - 2
+     - +0.37 mV
+     - +5.55 mV
+   * - ss_cold
+     - 150 nA
+     - 189.639 fC
+     - 1214.3 ns
+     - 189.672 fC
+     - 2
+     - +0.03 mV
+     - +6.91 mV
+   * - ss_hot
+     - 50 nA
+     - 198.728 fC
+     - 3924.6 ns
+     - 197.454 fC
+     - 3
+     - +1.74 mV
+     - +1.82 mV
+   * - ss_hot
+     - 100 nA
+     - 197.849 fC
+     - 1928.5 ns
+     - 196.902 fC
+     - 3
+     - +1.30 mV
+     - +1.43 mV
+   * - ss_hot
+     - 150 nA
+     - 197.204 fC
+     - 1264.7 ns
+     - 196.491 fC
+     - 3
+     - +0.46 mV
+     - +0.69 mV
+   * - ff_cold
+     - 50 nA
+     - 190.939 fC
+     - 3768.8 ns
+     - 190.894 fC
+     - 2
+     - +0.12 mV
+     - +2.81 mV
+   * - ff_cold
+     - 100 nA
+     - 189.726 fC
+     - 1847.3 ns
+     - 189.729 fC
+     - 1
+     - -1.88 mV
+     - +3.39 mV
+   * - ff_cold
+     - 150 nA
+     - 189.030 fC
+     - 1210.2 ns
+     - 188.988 fC
+     - 2
+     - +0.86 mV
+     - +8.62 mV (failed)
+   * - ff_hot
+     - 50 nA
+     - 198.703 fC
+     - 3924.1 ns
+     - 197.704 fC
+     - 3
+     - +1.46 mV
+     - +1.93 mV
+   * - ff_hot
+     - 100 nA
+     - 197.540 fC
+     - 1925.4 ns
+     - 196.886 fC
+     - 3
+     - +0.84 mV
+     - +1.04 mV
+   * - ff_hot
+     - 150 nA
+     - 196.793 fC
+     - 1262.0 ns
+     - 196.272 fC
+     - 3
+     - +0.22 mV
+     - +0.59 mV
+
+The calibration of ff_cold at 150 nA failed its check at reltol 1e-5, so that
+point of ``subtractor_residual_range`` fails and stays in ``signoff/pending``
+(see Simulator settings). At the other 17 points the residual at reltol 1e-4
+lay within 2 mV and the one at reltol 1e-5 within 8 mV. The held charge at the
+calibrated t1 falls by 1.9 fC from 50 nA to 150 nA at the cold corners and by
+1.0 fC to 1.4 fC at the hot ones, so a timing calibrated at 100 nA alone would
+leave a frame at 150 nA several hundred millivolts off V_R.
+
+The first calibration, at 100 nA alone, ran in the clean CI run of commit
+de1a30f, when CI still ran ``make calibrate``. Its calibrated charges and
+residuals equal those above at 100 nA. Its held charge, the mean of the three
+levels, was taken at the nominal t1 of I_sub t2, the refined one comes from
+the 100 free-running periods, and the residuals are V_INT - V_R at the end of
+the last frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_sub t2
+     - Held
+     - Refined
+     - Calibrated
+     - Frames
+     - Residual at reltol 1e-4
+     - At reltol 1e-5
+   * - tt_cold
+     - 164.0 fC
+     - 189.743 fC
+     - 190.032 fC
+     - 190.041 fC
+     - 2
+     - +0.17 mV
+     - +5.41 mV
+   * - tt_hot
+     - 164.0 fC
+     - 196.765 fC
+     - 197.244 fC
+     - 197.687 fC
+     - 3
+     - +0.92 mV
+     - +1.17 mV
+   * - ss_cold
+     - 164.0 fC
+     - 190.066 fC
+     - 190.373 fC
+     - 190.383 fC
+     - 2
+     - +0.37 mV
+     - +5.55 mV
+   * - ss_hot
+     - 164.0 fC
+     - 196.814 fC
+     - 197.294 fC
+     - 197.849 fC
+     - 3
+     - +1.30 mV
+     - +1.43 mV
+   * - ff_cold
+     - 164.0 fC
+     - 189.446 fC
+     - 189.726 fC
+     - 189.726 fC
+     - 1
+     - -1.88 mV
+     - +3.39 mV
+   * - ff_hot
+     - 164.0 fC
+     - 196.699 fC
+     - 197.174 fC
+     - 197.540 fC
+     - 3
+     - +0.84 mV
+     - +1.04 mV
+
+A pulse removes 16 % to 21 % more than I_sub t2, so the timing of each corner
+differs while I_sub and t2 stay the same. At the cold corners the residual
+moves by about 5 mV between reltol 1e-4 and 1e-5, which is why the check at
+reltol 1e-5 allows 8 mV. In this run the held and the calibrated charges agreed within 0.6 %.
+
+In ``signoff run signoff/pixel_sky130.toml`` of the same CI run of commit
+de1a30f, ``subtractor_frame`` gave a least V_INT of 0.662 V to 0.665 V and a
+greatest V_INT of 0.746 V to 0.749 V over the six corners. The worst
+``subtractor_residual`` of that run is in the README, section Sign-off.
