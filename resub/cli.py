@@ -190,8 +190,10 @@ def _calibrated_timing(arguments, kit, pixel):
         found = calibrate.load(calibration, netlist, timing_path, name)
         t1 = timing.solve_t1(iback, found.points(t2_ticks * timing.TICK), t2_ticks * timing.TICK)
         schedule = timing.schedule(pixel, iback, isub, t2_ticks, charge=iback * (t1 + t2_ticks * timing.TICK))
+        failed = [f"{background * 1e9:g} nA" for background, failure in found.failures.items() if failure]
+        note = f"  (its calibration failed at {', '.join(failed)})" if failed else ""
         print(f"{name:>8s} {schedule.charge * 1e15:10.4f} {t1 * 1e9:10.2f} {schedule.n:6d} "
-              f"{schedule.t1[0] * 1e9:12.0f} {schedule.t3 * 1e9:8.0f} {schedule.frame * 1e6:9.2f}")
+              f"{schedule.t1[0] * 1e9:12.0f} {schedule.t3 * 1e9:8.0f} {schedule.frame * 1e6:9.2f}{note}")
     return 0
 
 

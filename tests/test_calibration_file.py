@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from resub import benches, calibrate
+from resub import benches, calibrate, cli
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "sky130A"
@@ -173,3 +173,20 @@ def test_a_missing_calibration_fails(project):
     (root / "design" / KIT / "calibration.toml").unlink()
     with pytest.raises(calibrate.CalibrationError, match="no calibration file"):
         benches.frame(KIT, root)
+
+
+def test_the_timing_command_gives_a_calibrated_t1_between_the_backgrounds(capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["timing", "--kit", KIT, "--iback", "75n", "--corner", "tt_hot"]) == 0
+    row = next(line.split() for line in capsys.readouterr().out.splitlines() if line.split()[:1] == ["tt_hot"])
+    print(row)
+    t1_100 = committed()["corner"]["tt_hot"]["iback_100na"]["t1_ns"]
+    t1_50 = committed()["corner"]["tt_hot"]["iback_50na"]["t1_ns"]
+    assert t1_100 < float(row[2]) < t1_50
+
+
+@pytest.mark.parametrize("iback", ["49.999n", "150.001n"])
+def test_the_timing_command_refuses_a_background_just_outside(capsys, monkeypatch, iback):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["timing", "--kit", KIT, "--iback", iback, "--corner", "tt_hot"]) == 2
+    assert "outside" in capsys.readouterr().err
