@@ -115,9 +115,10 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 | isub_prediction | within 25 % | +12.9 % at ss_cold |
 | isub_vint | at most 1.0 % | 0.60 % at ss_cold |
 | isub_replica (project row) | 3.2 uA to 3.36 uA | 3.270 uA at ss_cold |
-| subtractor_residual (project row) | within 10 mV | -1.88 mV at ff_cold |
+| subtractor_residual (project row), 100 nA | within 10 mV | -1.88 mV at ff_cold |
+| subtractor_residual_range (project row), 50 nA and 150 nA, short form | within 10 mV | +1.74 mV at ss_hot, 50 nA, at 11 of the 12 points; ff_cold at 150 nA is refused because its calibration failed (open) |
 
-These figures come from `signoff run signoff/pixel_sky130.toml` in the clean CI run of commit de1a30f, on the sizes of the last `make size`, with 46.8 fF and 1,284 resistors of extracted wiring. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel.
+These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The timing is calibrated at 50, 100 and 150 nA, the least, middle and greatest background of the specification. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel.
 
 The BDI stage is held to three project rows on its extracted cell. The offset row samples both typical corners, tt -40 C and tt 85 C, and judges the farther end of the mean plus or minus 3 sigma.
 
@@ -127,7 +128,7 @@ The BDI stage is held to three project rows on its extracted cell. The offset ro
 | bdi_det_shift, six corners | at most 10 uV | 1.78 uV at ff_hot, 50 nA |
 | bdi_offset, 40 samples at each typical corner | at most 1.29 mV | 0.42 mV at tt_hot, 150 nA |
 
-These figures come from `signoff run signoff/pixel_sky130.toml` on commit 086db16, started 2026-12-23 at 07:34 UTC on two cores, on the extracted cell with its 433.8 fF and 1,310 resistors of wiring. The same run caught the narrowed gap between the two capacitors of `tests/faults/sky130_mim_spacing.patch` by DRC in `resub_bdi` (cap2m.2a).
+These figures come from `signoff run signoff/pixel_sky130.toml` on commit 086db16, started 2026-12-23 at 07:34 UTC on two cores, on the extracted cell with its 433.8 fF and 1,310 resistors of wiring. The same run caught the narrowed gap between the two capacitors of `tests/faults/sky130_mim_spacing.patch` by DRC in `resub_bdi` (cap2m.2a). The two-core CI runs of commits 216fe33 and a177861, whose BDI benches use KLU, gave the same three worst figures.
 
 ### SG13G2
 
@@ -145,7 +146,7 @@ These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree
 
 ## CI run time
 
-CI must end within 60 minutes on a machine with two cores. A clean clone of commit 216fe33, run on 2026-12-23 as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (so on two of the machine's cores), took the times below, as `.ci/run` prints them.
+CI must end within 60 minutes on a machine with two cores. A clean clone of commit a177861, run on 2026-12-23 as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (so on two of the machine's cores), took the times below, as `.ci/run` prints them.
 
 | step | minutes on two cores |
 |---|---|
@@ -153,23 +154,25 @@ CI must end within 60 minutes on a machine with two cores. A clean clone of comm
 | build of schematics, layouts, biases and timing on both kits | 0.1 |
 | `make extract` | under 0.1 |
 | guard-ring check, both kits | under 0.1 |
-| tests (452 passed, 2 listed misses) | 2.0 |
+| tests (494 passed, 4 listed misses) | 2.5 |
 | `signoff lock` | under 0.1 |
-| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, six benches at six corners, 160 offset samples, four faults) | 20.2 |
+| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, six benches at six corners, 160 offset samples, four faults) | 21.5 |
 | `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, two benches at six corners, three faults) | 0.5 |
-| `.ci/run` in all | 22.9 |
+| `.ci/run` in all | 24.7 |
 
 The benches' ngspice CPU time in that run, from the time that each run records in its folder:
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| `subtractor_frame`, one whole frame at 100 nA per corner | 6 | 17.6 |
-| `bdi_headroom` | 12 | 12.9 |
-| `bdi_offset` | 160 | 7.3 |
+| `subtractor_frame`: a whole frame at 100 nA and the held bench at 50 nA and 150 nA at each corner | 39 | 19.3 |
+| `bdi_headroom` | 12 | 13.0 |
+| `bdi_offset` | 160 | 7.8 |
 | `bdi_loop` | 12 | 0.3 |
 | `isub_gate` and `isub_vint`, both kits | 48 | 0.3 |
-| `isub_gate_m2` under the fourfold-M2 fault, both kits | 24 | 0.1 |
-| in all | 262 | 38.5 |
+| `isub_gate_m2` under the fourfold-M2 fault, both kits | 24 | 0.2 |
+| in all | 295 | 40.9 |
+
+The commit before the timing range, 216fe33, took 22.9 minutes in the same way, with 17.6 CPU-minutes of frames at 100 nA alone. In the run of a177861 the six frames at 100 nA took 18.3 CPU-minutes and the held benches at 50 nA and 150 nA 0.9, where the full form's frames at those backgrounds took 31.3 CPU-minutes outside CI.
 
 Two changes brought CI under the limit. No row, corner, current, sample or fault was dropped, and no tolerance was loosened.
 
