@@ -5,13 +5,14 @@ KITS := sky130A ihp-sg13g2
 CELLS_sky130A := resub_subtractor resub_bdi
 CELLS_ihp-sg13g2 := resub_subtractor
 
-# the pulse timing and its calibration are built on SKY130 so far
+# the pulse timing is built on both kits, its calibration on SKY130 so far
+TIMED_KITS := sky130A ihp-sg13g2
 CALIBRATED_KITS := sky130A
 
 schematics := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/spice/$(cell).spice))
 layouts := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/gds/$(cell).gds))
 biases := $(foreach kit,$(KITS),build/$(kit)/bias.toml)
-timings := $(foreach kit,$(CALIBRATED_KITS),build/$(kit)/timing.toml)
+timings := $(foreach kit,$(TIMED_KITS),build/$(kit)/timing.toml)
 extracted := build/extracted/resub_subtractor.spice
 sources := $(wildcard resub/*.py resub/layout/*.py resub/templates/*.j2 resub/templates/*/*.j2)
 table_files := $(wildcard tables/*/*.csv)
@@ -53,7 +54,7 @@ $(extracted): build/sky130A/spice/resub_subtractor.spice build/sky130A/gds/resub
 
 # The calibration is a design result like the sizes: it runs outside CI and design/KIT/calibration.toml is
 # committed; the frame benches refuse it when the extracted netlist or the timing has changed since.
-calibrate: $(extracted) $(timings)
+calibrate: $(extracted) $(foreach kit,$(CALIBRATED_KITS),build/$(kit)/timing.toml)
 	$(foreach kit,$(CALIBRATED_KITS),$(PYTHON) -m resub calibrate --kit $(kit) --netlist $(extracted) \
 		--out design/$(kit)/calibration.toml --work build/$(kit)/calibration_runs &&) true
 

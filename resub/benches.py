@@ -2,9 +2,10 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
-from resub import calibrate, design, kits, sizing, spec, spice, timing
+from resub import calibrate, design, kits, linearity, sizing, spec, spice, timing
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
@@ -139,3 +140,75 @@ def short_residual(found, iback, schedule, levels):
     change = held - found.held(iback)
     residual = found.entry(iback)["residual_mv"] * 1e-3 - schedule.n * change / schedule.c_int
     return {"vint_error_mv": residual * 1e3, "charge_change_ppm": change / held * 1e6}
+
+
+CHARGES = ("calibrated", "held")
+
+
+def pulse_charge(kit_name, root=".", charge_from="calibrated"):
+    """The held pulse charge over the V_INT window at the t1 of the least, middle and greatest I_back, its line,
+    and the frame sum's linearity and conversion gain on V_INT.
+
+    With charge_from = "calibrated" the pulse trains and the frame sum take the corner's calibrated charge. A kit
+    without a calibration takes "held", where the charge held at V_R on the design timing sets t1 instead.
+    """
+    if charge_from not in CHARGES:
+        raise BenchError(f"unknown charge source {charge_from!r}; use {' or '.join(CHARGES)}")
+    kit = kits.get(kit_name)
+    root = Path(root)
+    corner_name = environment("SIGNOFF_CORNER")
+    netlist = environment("SIGNOFF_NETLIST")
+    corner = kits.Corner(corner_name, environment("SIGNOFF_PROCESS"), parse_value(environment("SIGNOFF_VDD")),
+                         parse_value(environment("SIGNOFF_TEMP")))
+    header = [f".include {environment('SIGNOFF_HEADER')}"]
+    folder = Path(environment("SIGNOFF_DIR"))
+    pixel = spec.load(root / "specs" / "default.toml")
+    timing_path = root / "build" / kit.name / "timing.toml"
+    isub, t2_ticks = calibrate.design_timing(timing_path)
+    t2 = t2_ticks * timing.TICK
+    if charge_from == "calibrated":
+        found = calibrate.load(root / "design" / kit.name / "calibration.toml", netlist, timing_path, corner_name)
+        vb = found.vb
+    else:
+        sizes_path = root / "design" / kit.name / "subtractor.toml"
+        _, vb, _ = load_bias(root / "build" / kit.name / "bias.toml", sizes_path, corner_name)
+
+    def run(hold_schedule, levels, name):
+        return linearity.held_charges(kit, corner, netlist, vb, hold_schedule, levels, folder / name,
+                                      header=header, own_startup=False)
+
+    figures = {}
+    for iback in timing.table_currents(pixel):
+        label = f"{iback * 1e9:g}na"
+        middle = abs(iback - calibrate.IBACK) <= 1e-6 * calibrate.IBACK
+        if charge_from == "calibrated":
+            # a failed background at the range's ends leaves its own figures out, never the rows' at 100 nA
+            try:
+                found.checked_entry(iback)
+            except calibrate.CalibrationError as error:
+                if middle:
+                    raise
+                print(f"pulse charge bench: {error}; no figures at {iback * 1e9:g} nA", file=sys.stderr)
+                continue
+            charge = found.charge(iback, t2)
+            schedule = timing.schedule(pixel, iback, isub, t2_ticks, charge=charge)
+        else:
+            charge, schedule = linearity.balanced_charge(
+                lambda hold, levels, name: run(hold, levels, f"{label}_{name}"), pixel, iback, isub, t2_ticks,
+                pixel.v_r)
+        levels = linearity.levels(schedule.extremes()[0])
+        line = linearity.ChargeLine(tuple(levels), tuple(run(schedule, levels, label)))
+        curve, offset = line, 0.0
+        if charge_from == "calibrated":
+            end = pixel.v_r + found.entry(iback)["residual_mv"] * 1e-3
+            curve, offset = linearity.matched_curve(line, schedule, end)
+        result = linearity.linearity(schedule, curve, linearity.signals(pixel))
+        suffix = "" if middle else f"_{label}"
+        figures.update({f"deviation_ppm{suffix}": abs(line.deviation_ppm()),
+                        f"slope_ppm_per_v{suffix}": line.slope_ppm(), f"linearity_pct{suffix}": abs(result.deviation_pct),
+                        f"gain{suffix}": result.gain, f"charge_fc{suffix}": charge * 1e15,
+                        f"vint_greatest_v{suffix}": result.greatest, f"knee_offset_mv{suffix}": offset * 1e3})
+        for index, (level, held) in enumerate(zip(levels, line.charges)):
+            figures[f"held_{label}_{index:02d}_v"] = level
+            figures[f"held_{label}_{index:02d}_fc"] = held * 1e15
+    return figures

@@ -16,6 +16,13 @@ ERRORS = re.compile(r"^(Error|ERROR)\b|\berror\b.*:|no such vector|could not fin
                     r"singular matrix|Timestep too small|unknown subckt|unable to find definition", re.I | re.M)
 
 
+# An operating point that ngspice finds after a singular matrix, by gmin or source stepping or by its transient
+# operating point, is a valid start; only a singular matrix that no such note follows fails.
+RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n(?:(?!No\. of Data Rows|Initial Transient Solution).*\n)*?"
+                       r"Note: (?:Transient op finished successfully|(?:Dynamic |True )?gmin stepping completed|"
+                       r"Source stepping completed)", re.M | re.I)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -52,9 +59,10 @@ def run(deck, folder, kit, wanted=(), own_startup=True):
     log = (folder / "ngspice.log").read_text()
     if process.returncode != 0:
         raise SimulationError(f"{folder}: ngspice exited with {process.returncode}")
-    found = ERRORS.search(log)
+    found = ERRORS.search(RECOVERED.sub("", log))
     if found:
-        line = log[found.start():log.find("\n", found.start())]
+        text = RECOVERED.sub("", log)
+        line = text[found.start():text.find("\n", found.start())]
         raise SimulationError(f"{folder}: ngspice reported '{line.strip()}'")
     return values(log, wanted, source=folder)
 

@@ -61,3 +61,16 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(benches.BenchError, match="SIGNOFF_CORNER"):
         benches.environment("SIGNOFF_CORNER")
+
+
+def test_an_unknown_charge_source_fails():
+    print("pulse-charge bench with a charge source of 'guessed'")
+    with pytest.raises(benches.BenchError, match="unknown charge source"):
+        benches.pulse_charge("sky130A", charge_from="guessed")
+
+
+def test_the_pulse_charge_bench_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    print("pulse-charge bench run without signoff's environment")
+    with pytest.raises(benches.BenchError, match="SIGNOFF_CORNER"):
+        benches.pulse_charge("sky130A", charge_from="held")

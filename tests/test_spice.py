@@ -32,3 +32,36 @@ def test_ngspice_error_fails(tmp_path):
     deck = "broken\nv1 a 0 2\nx1 a 0 no_such_cell\n.control\nop\nprint v(a)\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path / "run", KIT, wanted=["v(a)"])
+
+
+RECOVERED = """Warning: singular matrix:  check node n.xdut.x0.nsg13_hv_nmos#GP
+
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+
+No. of Data Rows : 1762
+"""
+
+
+def test_a_recovered_operating_point_passes():
+    print("singular matrix, then the transient operating point finished")
+    assert not spice.ERRORS.search(spice.RECOVERED.sub("", RECOVERED))
+
+
+def test_an_unrecovered_singular_matrix_fails():
+    failed = RECOVERED.replace("Note: Transient op finished successfully\n", "")
+    print("singular matrix with no operating point after it")
+    assert spice.ERRORS.search(spice.RECOVERED.sub("", failed))
+
+
+def test_a_recovery_after_the_next_analysis_does_not_count():
+    later = RECOVERED.replace("Note: Transient op finished successfully\n", "") + \
+        "Initial Transient Solution\nNote: Transient op finished successfully\n"
+    print("singular matrix whose analysis ended before a later success note")
+    assert spice.ERRORS.search(spice.RECOVERED.sub("", later))

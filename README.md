@@ -8,10 +8,10 @@ You need the machine's tools on PATH (ngspice 45, Magic, Netgen, KLayout with it
 
 | what | command |
 |---|---|
-| main job: build every schematic, layout, bias and timing file, extract, then sign off on the committed calibration | `python3 -m pip install -e ".[test]" && make signoff` |
-| tests | `python3 -m pip install -e ".[test]" && make test` |
+| main job: build every schematic, layout, bias and timing file, extract, then sign off on the committed calibration | `python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]" && make signoff` |
+| tests | `python3 -m venv .venv && . .venv/bin/activate && pip install -e ".[test]" && make test` |
 
-`.ci/run` does both and prints `signoff/pending`. The packages are the ones the requirements name: numpy, scipy, sympy, jinja2, gdstk and pytest, all served by PyPI.
+Both install into a virtual environment, because a system python3 that is externally managed (Debian's, for one) refuses `pip install` outside one. Keep the environment active while you work, so that the benches that `signoff` starts find its `python3` first on PATH. `.ci/run` does both in the same way and prints `signoff/pending`. The packages are the ones the requirements name: numpy, scipy, sympy, jinja2, gdstk and pytest, all served by PyPI.
 
 ## Flow
 
@@ -30,10 +30,13 @@ You need the machine's tools on PATH (ngspice 45, Magic, Netgen, KLayout with it
 | calibrated timing for any background from 50 nA to 150 nA | `resub timing --kit sky130A --iback 75n` | printed |
 | published operating point (a comparison) | `resub published --kit sky130A` | printed |
 | guard-ring check | `make check-guard-ring` | pass or fail |
+| pulse charge over the V_INT window and the frame sum, both kits | `signoff sim signoff/pixel_sky130.toml pulse_charge` | printed |
+| linearity remedies on schematic cells (outside CI, result committed) | `python3 -m resub.study --kit sky130A` | `design/KIT/linearity_study.toml` |
+| whole frames with a signal current (outside CI, result committed) | `python3 -m resub.signal_frames` | `tests/cases/signal_frames.toml` |
 
 The steps whose result is committed run outside CI. The pulse-charge calibration is a design result like the sizes. `make calibrate` extracts the subtractor first and writes `design/sky130A/calibration.toml`, which records digests of the extracted netlist and of the timing file. The frame bench fails as stale when either differs, so after a change to the subtractor's layout or to the timing you must run `make calibrate` again and commit its file. CI does not run `make calibrate`, and `make signoff` builds, extracts and signs off on the committed calibration.
 
-The design behind each step is described in its own document: Device characterisation (`doc/characterisation.rst`), Subtractor (`doc/subtractor.rst`), BDI stage (`doc/bdi.rst`), Pulse timing and calibration (`doc/timing.rst`) and Layout (`doc/layout.rst`). The findings of the design review are in Design review (`doc/design_review.rst`), the runs where the specification's ranges cross in Corner crossings (`doc/crossings.rst`), and the paper's operating point in Published operating point (`doc/published_point.rst`).
+The design behind each step is described in its own document: Device characterisation (`doc/characterisation.rst`), Subtractor (`doc/subtractor.rst`), BDI stage (`doc/bdi.rst`), Pulse timing and calibration (`doc/timing.rst`), Pulse charge and linearity (`doc/linearity.rst`) and Layout (`doc/layout.rst`). The findings of the design review are in Design review (`doc/design_review.rst`), the runs where the specification's ranges cross in Corner crossings (`doc/crossings.rst`), and the paper's operating point in Published operating point (`doc/published_point.rst`).
 
 ## Commands
 
@@ -66,6 +69,14 @@ With `--iback` it prints the calibrated timing of every corner (or of `--corner`
 `resub published` simulates the suppression paper's operating point on the extracted subtractor as a comparison (Published operating point, section Bench).
 
     resub published --kit sky130A
+
+The `pulse_charge` bench of both configurations holds V_INT on the extracted subtractor at 16 levels from the bottom of the sawtooth to 2.10 V, at the t1 of 50, 100 and 150 nA, and prints the charge of one pulse at each level, its slope and its deviation from a straight line. It then sums the frame's pulses on the tool's own schedule for ten signal currents spaced evenly by 0.11 nA from 0.01 nA to 1.00 nA, and prints the linearity in % of span and the conversion gain on V_INT against T_INT / C_INT (Pulse charge and linearity, sections Pulse-charge bench and Frame sum). SKY130 times it with the calibrated charge and SG13G2, which is not calibrated yet, with the charge held at V_R.
+
+    signoff sim signoff/pixel_ihp.toml pulse_charge --corner tt_hot
+
+`python3 -m resub.study` runs the remedies for the linearity on schematic cells at six corners (a longer M1, less overdrive of M2 and a raised sawtooth), with the four isub rows, the fourfold-M2 fault and the area of each, and writes `design/KIT/linearity_study.toml` (`--out`). `--raise`, `--candidates` and `--corners` run a part of it. `python3 -m resub.signal_frames` runs whole frames of the extracted SKY130 subtractor at I_s = 0.01 nA, 0.5 nA and 1.0 nA at tt -40 C and tt 85 C and writes `tests/cases/signal_frames.toml`, against which the tests hold the frame sum. Both run outside CI, with six jobs unless you give `--jobs`.
+
+    python3 -m resub.study --kit ihp-sg13g2 --jobs 3
 
 `resub bdi` sizes the BDI stage from the characterisation tables, prints VREF, the compensation and storage capacitors and the gm ratio, and writes `design/KIT/bdi.toml`.
 
@@ -117,8 +128,10 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 | isub_replica (project row) | 3.2 uA to 3.36 uA | 3.270 uA at ss_cold |
 | subtractor_residual (project row), 100 nA | within 10 mV | -1.88 mV at ff_cold |
 | subtractor_residual_range (project row), 50 nA and 150 nA, short form | within 10 mV | +1.74 mV at ss_hot, 50 nA, at 11 of the 12 points; ff_cold at 150 nA is refused because its calibration failed (open) |
+| subtractor_linearity (project row), 100 nA | at most 0.5 % | 28.8 % at ss_hot, 1.39 % at best (open) |
+| subtractor_gain (project row), 100 nA | at least 0.8 | 0.170 at ss_hot, met only at ff_cold with 0.801 (open) |
 
-These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The timing is calibrated at 50, 100 and 150 nA, the least, middle and greatest background of the specification. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel.
+These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The timing is calibrated at 50, 100 and 150 nA, the least, middle and greatest background of the specification. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from `signoff sim signoff/pixel_sky130.toml pulse_charge` on the working tree of commit b113dc6 with that bench (Pulse charge and linearity, section Drawn cells).
 
 The BDI stage is held to three project rows on its extracted cell. The offset row samples both typical corners, tt -40 C and tt 85 C, and judges the farther end of the mean plus or minus 3 sigma.
 
@@ -141,8 +154,10 @@ These figures come from `signoff run signoff/pixel_sky130.toml` on commit 086db1
 | isub_prediction | within 25 % | -14.0 % at ff_cold |
 | isub_vint | at most 1.0 % | 0.52 % at ss_hot |
 | isub_replica (project row) | 3.2 uA to 3.36 uA | 3.279 uA at ss_hot |
+| subtractor_linearity (project row), 100 nA | at most 0.5 % | 15.6 % at ss_hot, 1.07 % at best (open) |
+| subtractor_gain (project row), 100 nA | at least 0.8 | 0.551 at ss_hot, missed also at tt_hot (open) |
 
-These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree of commit b9983ce, run on 2026-12-23 with 29.3 fF and 127 resistors of extracted wiring. Its three faults were caught: the fourfold M2 by `isub_gate_m2` at all 12 points (4.31 % to 6.40 %), the M3 short by LVS, and the deleted guard ring by the guard-ring check. The pixel's rows (bsnu, residual, linearity, width and height) wait for the pixel, so the run ends in SIGNOFF FAIL on the rows that `signoff/pending` lists.
+These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree of commit b9983ce, run on 2026-12-23 with 29.3 fF and 127 resistors of extracted wiring. Its three faults were caught: the fourfold M2 by `isub_gate_m2` at all 12 points (4.31 % to 6.40 %), the M3 short by LVS, and the deleted guard ring by the guard-ring check. The pixel's rows (bsnu, residual, linearity, width and height) wait for the pixel, so the run ends in SIGNOFF FAIL on the rows that `signoff/pending` lists. The figures of `subtractor_linearity` and `subtractor_gain` come from `signoff sim signoff/pixel_ihp.toml pulse_charge` on the working tree of commit b113dc6 with that bench.
 
 ## CI run time
 
@@ -185,4 +200,4 @@ Earlier runs, on 8 cores and with the calibration still in CI, are in Run time o
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 100 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports (Pulse timing and calibration, section Simulator settings). The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The dependence of the pulse charge on V_INT, which sets the linearity, has not been studied yet, and no pulse-charge bench is built.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 100 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports (Pulse timing and calibration, section Simulator settings). The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
