@@ -96,19 +96,21 @@ def peak_times(schedule, pulses=DRIFT_PULSES):
     return [schedule.starts[index] * schedule.tick - timing.EDGE for index in pulses if index < schedule.n]
 
 
-def frame_deck(kit, corner, netlist, vb, schedule, reltol, header=None, pulses=DRIFT_PULSES):
+def frame_deck(kit, corner, netlist, vb, schedule, reltol, header=None, pulses=DRIFT_PULSES, step=MAX_STEP,
+               solver=SOLVER, limit=None):
     stop = schedule.frame
     return spice.render("subtractor_frame.sp.j2", title=corner.name, netlist=str(Path(netlist).resolve()),
                         header=header if header is not None else [*kit.model_lines(corner), f".temp {corner.temp:g}"],
-                        options=options(reltol), vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}", hold=None,
+                        options=f"reltol={reltol:g} {solver}", vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}", hold=None,
                         c_int=f"{schedule.c_int:.6g}", iback=f"{schedule.iback:.6g}", v_r=f"{schedule.v_r:g}",
-                        pulses=timing.pwl(schedule, corner.vdd), step=f"{MAX_STEP:g}", stop=f"{stop:.9g}",
+                        pulses=timing.pwl(schedule, corner.vdd), step=step, stop=f"{stop:.9g}", limit=limit,
                         windows=[], peaks=[f"{time:.9g}" for time in peak_times(schedule, pulses)])
 
 
 def run_frame(kit, corner, netlist, vb, schedule, reltol, folder, header=None, own_startup=True,
-              pulses=DRIFT_PULSES):
-    deck = frame_deck(kit, corner, netlist, vb, schedule, reltol, header, pulses)
+              pulses=DRIFT_PULSES, step=MAX_STEP, solver=SOLVER, limit=None):
+    """One whole frame. ngspice takes the print step as its largest step unless limit gives another."""
+    deck = frame_deck(kit, corner, netlist, vb, schedule, reltol, header, pulses, step, solver, limit)
     times = peak_times(schedule, pulses)
     names = ["vend", "vleast", "vgreatest", *(f"peak{index}" for index in range(len(times)))]
     values = spice.run(deck, folder, kit, wanted=names, own_startup=own_startup)

@@ -36,7 +36,7 @@ let charge{{ loop.index0 }} = (end{{ loop.index0 }} - begin{{ loop.index0 }}) * 
 print {% for _ in windows %}charge{{ loop.index0 }} {% endfor %}
 {%- else -%}
 save v(vint)
-tran {{ step }} {{ stop }}
+tran {{ step }} {{ stop }}{% if limit is defined and limit %} 0 {{ limit }}{% endif %}
 meas tran vend find v(vint) at={{ stop }}
 meas tran vleast min v(vint) from=0 to={{ stop }}
 meas tran vgreatest max v(vint) from=0 to={{ stop }}
