@@ -21,17 +21,32 @@ SETTINGS = {
 }
 
 
+# the looser settings' held periods may differ by more than the bench's 10 ppm
+SETTLE_PPM = 200.0
+
+
+def finished_frame(folder):
+    """A frame of this study that ran to its end before, read again instead of simulated"""
+    try:
+        values = spice.values((folder / "ngspice.log").read_text(), wanted=["vend", "vleast", "vgreatest"])
+        return calibrate.Frame(values["vend"], values["vleast"], values["vgreatest"], cpu=spice.cpu_seconds(folder))
+    except (FileNotFoundError, spice.SimulationError):
+        return None
+
+
 def point(kit, pixel, name, iback, setting, folder, netlist, timing_path, calibration_path):
     reltol, step, limit = SETTINGS[setting]
     found = calibrate.load(calibration_path, netlist, timing_path, name)
     corner = kits.find_corner(kit, name)
     isub, t2_ticks = calibrate.design_timing(timing_path)
     schedule = timing.schedule(pixel, iback, isub, t2_ticks, charge=found.charge(iback, t2_ticks * timing.TICK))
-    frame = calibrate.run_frame(kit, corner, netlist, found.vb, schedule, reltol, Path(folder) / "frame", pulses=(),
-                                step=step, limit=limit)
+    frame = finished_frame(Path(folder) / "frame") or calibrate.run_frame(
+        kit, corner, netlist, found.vb, schedule, reltol, Path(folder) / "frame", pulses=(), step=step, limit=limit)
     levels = linearity.levels(schedule.extremes()[0])
+
+    # the looser settings settle less well, so their spread is taken as it is and printed
     charges = linearity.held_charges(kit, corner, netlist, found.vb, schedule, levels, Path(folder) / "held",
-                                     reltol=reltol, step=step)
+                                     reltol=reltol, step=step, settle_ppm=SETTLE_PPM)
     line = linearity.ChargeLine(tuple(levels), tuple(charges))
     return {"residual_mv": (frame.end - pixel.v_r) * 1e3, "frame_cpu_minutes": frame.cpu / 60,
             "held_mean_fc": line.mean * 1e15, "deviation_ppm": line.deviation_ppm(),
