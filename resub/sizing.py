@@ -201,13 +201,13 @@ def evaluate(kit, sizes, iref, dv, folder, jobs=4):
 
 def cell_length(sizes):
     """Longer side of the drawn cell in um, or None where the generator cannot draw it."""
-    from resub.layout import sky130, subtractor, subtractor_sg13g2
+    from resub.layout import sky130, subtractor
 
-    builders = {"sky130A": subtractor.build, "ihp-sg13g2": subtractor_sg13g2.build}
-    if sizes.kit not in builders:
+    kit = subtractor.KITS.get(sizes.kit)
+    if kit is None:
         raise SizingError(f"resub_subtractor is not drawn on {sizes.kit}")
     try:
-        canvas = builders[sizes.kit](sizes)
+        canvas = subtractor.build(kit, sizes)
     except sky130.LayoutError:
         return None
     box = canvas.extent(*canvas.boxes)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from resub import design, kits, linearity, netlist, sizing, spec, spice, timing
-from resub.layout import sky130, subtractor, subtractor_sg13g2
+from resub.layout import sky130, subtractor
 
 IBACK = 100e-9
 
@@ -42,9 +42,8 @@ def candidates(kit_name, sizes):
 
 def area(sizes):
     """Drawn area of the cell in um2, or None where the generator cannot draw it"""
-    build = {"sky130A": subtractor.build, "ihp-sg13g2": subtractor_sg13g2.build}[sizes.kit]
     try:
-        canvas = build(sizes)
+        canvas = subtractor.build(subtractor.KITS[sizes.kit], sizes)
     except sky130.LayoutError:
         return None
     box = canvas.extent(*canvas.boxes)

@@ -12,7 +12,7 @@ import pytest
 
 from resub import design, kits, netlist, sizing
 from resub.layout import __main__ as command
-from resub.layout import sg13g2, subtractor_sg13g2
+from resub.layout import sg13g2, subtractor
 from resub.layout.sg13g2 import Box, Gate, nm
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -29,7 +29,7 @@ def draw(sizes_path, out, kit="ihp-sg13g2"):
 
 
 def two_fingers(canvas, width=1000, length=450):
-    return sg13g2.nmos_row(canvas, 0, 0, width, [Gate(length, "G")] * 2, NETS, nm(subtractor_sg13g2.STRIP_METAL1))
+    return sg13g2.nmos_row(canvas, 0, 0, width, [Gate(length, "G")] * 2, NETS, nm(sg13g2.STRIP_METAL1))
 
 
 def inside(inner, outer, margin=0):
@@ -122,8 +122,8 @@ def test_row_limits_at_the_kit_minimum(width, length, complaint):
 def test_gate_contact_keeps_its_distance_from_the_activ():
     canvas = sg13g2.Drawing("row")
     row = two_fingers(canvas)
-    gap_nm = subtractor_sg13g2.contact_gap()
-    pads = subtractor_sg13g2.gate_contacts(canvas, row, range(2), row.diffusion.y1 + gap_nm)["G"]
+    gap_nm = sg13g2.contact_gap(row.diffusion.height)
+    pads = subtractor.gate_contacts(subtractor.SG13G2, canvas, row, range(2), row.diffusion.y1 + gap_nm)["G"]
     conts = [cont for cont in canvas.boxes[sg13g2.CONT] if cont.y0 > row.diffusion.y1]
     assert len(conts) == 2
     for cont in conts:
@@ -216,7 +216,7 @@ def test_the_cell_fits_the_pitch(drawn_cell):
     cell, _ = drawn_cell
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"cell {x1 - x0:.3f} um x {y1 - y0:.3f} um")
-    assert max(x1 - x0, y1 - y0) <= subtractor_sg13g2.LONGEST_SIDE
+    assert max(x1 - x0, y1 - y0) <= subtractor.LONGEST_SIDE
 
 
 def test_a_cell_just_past_the_limit_is_refused():
@@ -225,7 +225,7 @@ def test_a_cell_just_past_the_limit_is_refused():
         given["m1"][2] += 1
         drawn = sg13g2_cases.sizes({**given, "m1": tuple(given["m1"])})
         try:
-            canvas = subtractor_sg13g2.build(drawn)
+            canvas = subtractor.build(subtractor.SG13G2, drawn)
         except sg13g2.LayoutError as error:
             print(f"{given['m1'][2]} fingers: {error}")
             assert "over 45.0 um" in str(error)
@@ -233,13 +233,13 @@ def test_a_cell_just_past_the_limit_is_refused():
         box = canvas.extent(*canvas.boxes)
         last = box.width
     print(f"last drawn {last / 1000} um")
-    assert nm(subtractor_sg13g2.LONGEST_SIDE) - nm(1.0 + 1.2 + 0.2) < last <= nm(subtractor_sg13g2.LONGEST_SIDE)
+    assert nm(subtractor.LONGEST_SIDE) - nm(1.0 + 1.2 + 0.2) < last <= nm(subtractor.LONGEST_SIDE)
     assert sizing.cell_length(drawn) is None
 
 
 def test_cell_length_dispatches_on_the_kit():
     provisional = sg13g2_cases.sizes(PROVISIONAL)
-    canvas = subtractor_sg13g2.build(provisional)
+    canvas = subtractor.build(subtractor.SG13G2, provisional)
     box = canvas.extent(*canvas.boxes)
     assert sizing.cell_length(provisional) == max(box.width, box.height) / 1000
     with pytest.raises(sizing.SizingError, match="nokit"):
@@ -269,7 +269,7 @@ def test_sky130_sizes_are_refused(tmp_path, capsys):
 
 def test_m2_not_in_two_fingers_is_refused():
     with pytest.raises(sg13g2.LayoutError, match="2 fingers"):
-        subtractor_sg13g2.build(sg13g2_cases.sizes({**PROVISIONAL, "m2": (1.0, 8.2, 4)}))
+        subtractor.build(subtractor.SG13G2, sg13g2_cases.sizes({**PROVISIONAL, "m2": (1.0, 8.2, 4)}))
 
 
 @pytest.mark.parametrize("key", sorted(sg13g2_cases.SKY130_SIZES))

@@ -2,13 +2,15 @@
 
 import argparse
 import sys
+from functools import partial
 from pathlib import Path
 
 from resub import design, kits
-from resub.layout import bdi, sky130, subtractor, subtractor_sg13g2
+from resub.layout import bdi, sky130, subtractor
 
-GENERATORS = {("sky130A", subtractor.CELL): subtractor.write, ("sky130A", bdi.CELL): bdi.write,
-              ("ihp-sg13g2", subtractor.CELL): subtractor_sg13g2.write}
+GENERATORS = {("sky130A", subtractor.CELL): partial(subtractor.write, subtractor.SKY130),
+              ("sky130A", bdi.CELL): bdi.write,
+              ("ihp-sg13g2", subtractor.CELL): partial(subtractor.write, subtractor.SG13G2)}
 
 
 def main(argv=None):

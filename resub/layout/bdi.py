@@ -43,8 +43,6 @@ DEFAULT_FINGER_LIMIT = 5.0
 MOST_FINGERS = 40
 
 # routing: metal 2 tracks in the channels between rows, joined across rows by metal 3 verticals at the right
-STRIP_MET1 = subtractor.STRIP_MET1
-GATE_MET1 = subtractor.GATE_MET1
 BUS_WIDTH = 0.28
 BUS_PITCH = 0.42
 GROUP_PITCH = 0.46
@@ -371,7 +369,7 @@ def draw_row(canvas, sizes, row):
                 x += nm(SEGMENT_GAP)
         gates = [Gate(nm(round(unit.length, 6)), unit.gate) for unit in segment.units]
         draw = sky130.pmos_row if segment.well else sky130.nmos_row
-        placed.append((segment, draw(canvas, x, 0, nm(segment.width), gates, segment.strips, nm(STRIP_MET1))))
+        placed.append((segment, draw(canvas, x, 0, nm(segment.width), gates, segment.strips, nm(sky130.STRIP_MET1))))
         x = placed[-1][1].diffusion.x1
 
         # lengthen the metal 1 of a narrow strip towards its pins, where a strip left unwired still needs the area
@@ -385,12 +383,13 @@ def draw_row(canvas, sizes, row):
     # contact every gate above its row
     pins = []
     for segment, drawing in placed:
-        gap = subtractor.contact_gap(drawing.diffusion.height)
+        gap = sky130.contact_gap(drawing.diffusion.height)
         if segment.well:
             gap = max(gap, nm(PMOS_CONTACT_GAP))
-        pads = subtractor.gate_contacts(canvas, drawing, range(len(drawing.gates)), drawing.diffusion.y1 + gap)
+        pads = subtractor.gate_contacts(subtractor.SKY130, canvas, drawing, range(len(drawing.gates)),
+                                        drawing.diffusion.y1 + gap)
         for net, boxes in pads.items():
-            pins += [Pin(net, box.cx, box.y1, nm(GATE_MET1), True) for box in boxes]
+            pins += [Pin(net, box.cx, box.y1, nm(sky130.GATE_MET1), True) for box in boxes]
 
     # find the tap columns: between and beside the top row's segments, and left of M_INT
     columns = []
@@ -410,18 +409,18 @@ def draw_row(canvas, sizes, row):
     for net, box in columns:
         tap, stack = tap_column(canvas, box)
         stacks.append((net, tap, stack))
-        pins.append(Pin(net, stack.met1.cx, stack.met1.y1, nm(GATE_MET1), True))
+        pins.append(Pin(net, stack.met1.cx, stack.met1.y1, nm(sky130.GATE_MET1), True))
 
     # Join the strips across every shorted dummy with metal 1, tie an end strip on a tap's net to the tap beside
     # it with li, and bring one strip of each other run down.
-    half = nm(STRIP_MET1) // 2
+    half = nm(sky130.STRIP_MET1) // 2
     for segment, drawing in placed:
         runs = [[0]]
         for index, unit in enumerate(segment.units):
             if unit.device == "dummy" and segment.strips[index] == segment.strips[index + 1]:
                 runs[-1].append(index + 1)
                 left, right = drawing.strips[index].contacts.met1, drawing.strips[index + 1].contacts.met1
-                canvas.rect(sky130.MET1, Box(left.x0, left.cy - half, right.x1, left.cy - half + nm(STRIP_MET1)))
+                canvas.rect(sky130.MET1, Box(left.x0, left.cy - half, right.x1, left.cy - half + nm(sky130.STRIP_MET1)))
             else:
                 runs.append([index + 1])
         for strips in runs:
@@ -439,7 +438,7 @@ def draw_row(canvas, sizes, row):
             if not tied:
                 inner = strips[-1] if strips[0] == 0 else strips[0]
                 met1 = drawing.strips[inner].contacts.met1
-                pins.append(Pin(segment.strips[inner], met1.cx, met1.y0, nm(STRIP_MET1), False))
+                pins.append(Pin(segment.strips[inner], met1.cx, met1.y0, nm(sky130.STRIP_MET1), False))
 
     # run a tap along the strip side of the rows that ask, linked under a riser of the well's net
     taps = [(net, tap) for net, tap, _ in stacks]
@@ -711,7 +710,7 @@ def build(sizes):
                 continue
             level = levels[channel_index].get((pin.net, side), levels[channel_index].get((pin.net, "both")))
             x = pin.x + xs[index]
-            subtractor.riser(canvas, x, view.real_y(pin.y), level, pin.width)
+            subtractor.riser(subtractor.SKY130, canvas, x, view.real_y(pin.y), level, pin.width)
             sky130.via1(canvas, x, level)
             landings.setdefault((pin.net, level), []).append(x)
 
@@ -740,7 +739,7 @@ def build(sizes):
                 via2_on(canvas, vertical_x[net], level)
 
     # draw the guard ring around the devices and the wells
-    keep = subtractor.ring_clearance(canvas)
+    keep = sky130.ring_clearance(canvas)
     for box in canvas.boxes[sky130.NWELL]:
         keep = keep.union(box.grow(nm(0.43)))
     ring = keep.grow(nm(RING_WIDTH))

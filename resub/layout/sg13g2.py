@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import gdstk
 
-from resub.layout.sky130 import (Box, Canvas, Gate, LayoutError, Row, Strip, centred, cuts, down, extent_of, nm,
-                                 positions, up, whole, write_gds)
+from resub.layout.sky130 import (Box, Canvas, Gate, LayoutError, Row, Strip, centred, cuts, down, extent_of,
+                                 kept_clear, nm, positions, up, whole, write_gds)
 
 # GDS layer and datatype of each drawn layer, from the kit's sg13g2.lyp
 ACTIV = (1, 0)
@@ -75,6 +75,10 @@ METAL2_AREA = 0.144                 # M2.d
 # substrate ties
 TAP_WIDTH = CONT_SIZE + 2 * CONT_ACTIV_ENCLOSURE
 TAP_REACH = 20.0                    # LU.b
+
+# metal 1 over a strip's contacts takes a via without widening, and over a gate contact just covers it
+STRIP_METAL1 = VIA1_SIZE + 2 * METAL1_VIA1_ENCLOSURE
+GATE_METAL1 = CONT_SIZE
 
 
 class Drawing(Canvas):
@@ -180,6 +184,24 @@ def nmos_row(canvas, x0, y0, width, gates, strip_nets, metal_width):
     return Row(diffusion, list(gates), poly, strips)
 
 
+def contact_gap(width):
+    """Distance from a row's activ edge to the gate contacts beside it, the same at every width"""
+    return up(max(nm(POLY_CONT_TO_ACTIV), nm(POLY_TO_ACTIV) + nm(CONT_POLY_ENCLOSURE)))
+
+
+def dummy_tie(canvas, row, index, x, cont_y):
+    """Run a poly bar from a dummy gate out past its row's end to a contact at x.
+
+    Returns the contact, which a metal 1 drop must cover.
+    """
+    size, enclosure = nm(CONT_SIZE), nm(CONT_POLY_ENCLOSURE)
+    gate = row.poly[index]
+    canvas.rect(GATPOLY, Box(gate.x0, cont_y - enclosure, gate.x1, gate.y0 + nm(POLY_ENDCAP)))
+    canvas.rect(GATPOLY, Box(min(gate.x0, x - size // 2 - enclosure), cont_y - enclosure,
+                             max(gate.x1, x - size // 2 + size + enclosure), cont_y + size + enclosure))
+    return canvas.rect(CONT, Box(x - size // 2, cont_y, x - size // 2 + size, cont_y + size))
+
+
 def area_side(area):
     """Side of the smallest square on the grid that meets an area rule in um2"""
     return up(math.isqrt(round(area * 1e6) - 1) + 1)
@@ -223,6 +245,26 @@ def substrate_tap(canvas, box):
     tap = canvas.rect(ACTIV, box)
     canvas.rect(PSD, psd_box(tap))
     return tap_contacts(canvas, tap)
+
+
+def tap_line_top(canvas, width):
+    """Highest top edge of a metal 1 line of a width over substrate ties centred on it, that passes under all the
+    metal 1 drawn and keeps the ties' pSD clear of every gate
+    """
+    side = tap_side()
+    psd_reach = psd_box(Box(0, 0, side, side)).height // 2
+    activ_low = canvas.extent(ACTIV).y0 - nm(PSD_TO_GATE_HV) - psd_reach
+    return min(canvas.extent(METAL1).y0 - nm(METAL1_SPACE), activ_low + width // 2)
+
+
+def ring_clearance(canvas):
+    """Smallest box that the guard ring's inner edge may enclose, from every layer already drawn"""
+    # Keep the ring's pSD from every n+ activ and gate, and its metal 1 from the cell's.
+    psd = nm(PSD_ENCLOSURE)
+    keep = {ACTIV: max(nm(ACTIV_SPACE), nm(PSD_TO_GATE_HV) + psd), PSD: nm(PSD_SPACE) + psd,
+            GATPOLY: nm(POLY_TO_ACTIV),
+            METAL1: nm(METAL1_SPACE) + nm(CONT_ACTIV_ENCLOSURE) - nm(METAL1_CONT_ENCLOSURE_END)}
+    return kept_clear(canvas, keep)
 
 
 def guard_ring(canvas, outer, width):

@@ -145,6 +145,10 @@ MIM_EDGE_GROWTH = 0.15            # um, sw_cap_mim_dw
 TAP_REACH = 15.0                  # LU.2
 NTAP_REACH = 15.0                 # LU.3
 
+# metal 1 over a strip's contacts takes a via without widening, and over a poly contact just covers its mcon
+STRIP_MET1 = VIA1_SIZE + 2 * MET1_VIA1_ENCLOSURE
+GATE_MET1 = MCON_SIZE + 2 * MET1_MCON_ENCLOSURE
+
 
 class LayoutError(ValueError):
     pass
@@ -479,6 +483,34 @@ def pmos_row(canvas, x0, y0, width, gates, strip_nets, met1_width):
     return replace(row, well=well)
 
 
+def contact_gap(width):
+    """Distance from a row's diffusion edge to the poly contacts beside it"""
+    size, end = nm(LICON_SIZE), nm(LICON_DIFF_ENCLOSURE_END)
+    licons = positions(end, width - end, size, nm(LICON_SPACE))
+    inset = min(licons[0], width - licons[-1] - size)
+    li_reach = nm(LI_ENCLOSURE_END) - inset
+    return up(max(nm(POLY_LICON_TO_DIFF),
+                  nm(POLY_TO_DIFF) + nm(LICON_POLY_ENCLOSURE_END),
+                  nm(NPC_TO_GATE) + nm(NPC_ENCLOSURE),
+                  nm(NPC_TO_DIFF_LICON) + nm(NPC_ENCLOSURE) - inset,
+                  li_reach + nm(LI_SPACE) + nm(LI_ENCLOSURE_END)))
+
+
+def dummy_tie(canvas, row, index, x, licon_y):
+    """Contact a dummy gate below its row and run li out past the row's end to a mcon at x.
+
+    Returns the mcon, which a metal 1 drop must cover.
+    """
+    size, end = nm(LICON_SIZE), nm(LICON_POLY_ENCLOSURE_END)
+    gate = row.poly[index]
+    canvas.rect(POLY, Box(gate.x0, licon_y - end, gate.x1, gate.y0 + nm(POLY_ENDCAP)))
+    stack = poly_contact(canvas, gate.cx, licon_y)
+    canvas.rect(LI, Box(min(stack.li.x0, x - size // 2), stack.li.y0, max(stack.li.x1, x - size // 2 + size),
+                        stack.li.y1))
+    return canvas.rect(MCON, Box(x - size // 2, stack.li.cy - size // 2, x - size // 2 + size,
+                                 stack.li.cy - size // 2 + size))
+
+
 def tap_contacts(canvas, tap):
     """Licons over a tap, joined by li and mcons up to metal 1"""
     licons = cuts(canvas, LICON, tap.grow(-nm(LICON_TAP_ENCLOSURE)), nm(LICON_SIZE), nm(LICON_SPACE))
@@ -498,6 +530,14 @@ def substrate_tap(canvas, box):
     return tap_contacts(canvas, tap)
 
 
+def tap_line_top(canvas, width):
+    """Highest top edge of a metal 1 line over substrate taps that passes under all the metal 1 drawn.
+
+    Only the metal 1 spacing sets it here, whatever the line's width.
+    """
+    return canvas.extent(MET1).y0 - nm(MET1_SPACE)
+
+
 def nwell_tap(canvas, box):
     """Contacted n+ tap in its own HV n-well, joined up to metal 1; a long box makes a tap row"""
     if min(box.width, box.height) < nm(TAP_WIDTH):
@@ -506,6 +546,26 @@ def nwell_tap(canvas, box):
     canvas.rect(NSDM, tap.grow(nm(IMPLANT_ENCLOSURE)))
     nwell(canvas, tap.grow(nm(NTAP_NWELL_ENCLOSURE_HV)))
     return tap_contacts(canvas, tap)
+
+
+def ring_clearance(canvas):
+    """Smallest box that a substrate ring's inner edge may enclose, from every layer already drawn"""
+    li_inset = nm(LICON_TAP_ENCLOSURE) - nm(LI_ENCLOSURE_END)
+    met1_inset = nm(LICON_TAP_ENCLOSURE) - nm(MET1_MCON_ENCLOSURE_END)
+    keep = {DIFF: nm(NDIFF_TO_PTAP_HV), HVNTM: nm(HVNTM_TO_PTAP), NSDM: nm(IMPLANT_TO_OPPOSITE), POLY: nm(POLY_TO_TAP),
+            TAP: nm(DIFFTAP_SPACE), PSDM: nm(IMPLANT_SPACE) + nm(IMPLANT_ENCLOSURE), LI: nm(LI_SPACE) + li_inset,
+            MET1: nm(MET1_SPACE) + met1_inset}
+    return kept_clear(canvas, keep)
+
+
+def kept_clear(canvas, keep):
+    """Smallest box that holds every drawn layer of a table grown by its distance in nanometres"""
+    inner = None
+    for layer, distance in keep.items():
+        if canvas.boxes[layer]:
+            box = canvas.extent(layer).grow(up(distance))
+            inner = box if inner is None else inner.union(box)
+    return inner
 
 
 def guard_ring(canvas, outer, width):

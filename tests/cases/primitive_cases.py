@@ -60,17 +60,17 @@ def pmos_fingers(canvas, count=PMOS_FINGERS):
     width = nm(PMOS_WIDTH)
     nets = ["S", "D"] * (count // 2) + ["S"]
     gates = [Gate(nm(PMOS_LENGTH), "G")] * count
-    row = sky130.pmos_row(canvas, 0, 0, width, gates, nets, nm(subtractor.STRIP_MET1))
+    row = sky130.pmos_row(canvas, 0, 0, width, gates, nets, nm(sky130.STRIP_MET1))
 
     # contact the gates above the row
-    gap = subtractor.contact_gap(width)
-    pads = subtractor.gate_contacts(canvas, row, range(count), width + gap)["G"]
+    gap = sky130.contact_gap(width)
+    pads = subtractor.gate_contacts(subtractor.SKY130, canvas, row, range(count), width + gap)["G"]
 
     # join the strips of each net
     buses = {}
     for net, offset in (("S", -nm(BUS_PITCH) // 2), ("D", nm(BUS_PITCH) // 2)):
         landings = [strip.contacts.met1.cx for strip in row.strips if strip.net == net]
-        buses[net] = subtractor.bus(canvas, row.diffusion.cy + offset, landings)
+        buses[net] = subtractor.bus(subtractor.SKY130, canvas, row.diffusion.cy + offset, landings)
 
     # label the device's ports
     for net in ("S", "D"):

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 from resub import design, kits, netlist
-from resub.layout import sky130, subtractor_sg13g2
+from resub.layout import sky130, subtractor
 
 KIT = "ihp-sg13g2"
 
@@ -68,7 +68,7 @@ def write_cell(name, given, folder):
     """Draw one SG13G2 subtractor under a cell name of its own and write its GDS and schematic"""
     folder = Path(folder)
     drawn = sizes(given)
-    canvas = subtractor_sg13g2.build(drawn)
+    canvas = subtractor.build(subtractor.SG13G2, drawn)
     canvas.cell.name = name
     sky130.write_gds(canvas, folder / f"{name}.gds")
     text = netlist.render_subtractor(kits.get(KIT), drawn)
