@@ -1,7 +1,6 @@
 """Pulse charge against V_INT and the frame's linearity"""
 
 import dataclasses
-import math
 from pathlib import Path
 
 import numpy
@@ -261,9 +260,6 @@ def whole_frame(kit, corner, netlist, vb, schedule, signal, reltol, folder, head
     return calibrate.run_frame(kit, corner, netlist, vb, with_signal, reltol, folder, header=header,
                                own_startup=own_startup, pulses=())
 
-
-def describe_gain(gain):
-    return f"{gain:.3f}" if math.isfinite(gain) else "none"
 
 
 def balanced_charge(hold, spec, iback, isub, t2_ticks, level, rounds=2):
