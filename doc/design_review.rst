@@ -5,7 +5,7 @@ The architecture was reviewed before design work by reviewers who read only
 the requirements and the architecture. A second review added three cases
 later, and a third (RA1 to RA5) reviewed the replica bias, the longer M1 and
 the auto-zero input. A fourth review of the pulse-charge change gave PC1 to
-PC5, and the pulse-charge finding (Q1) before them. PC1 to PC4 are fixed, PC5 needs no fix while no thin-oxide M2 is taken, and Q1 has its decision but not its fix. Each finding below gives the failing case, its severity, the fix, and
+PC5, and the pulse-charge finding (Q1) before them. PC1 to PC4 are fixed, PC5 needs no fix while no thin-oxide M2 is taken, and Q1 has its decision but not its fix. A fifth review of the window's budget and of the converged calibration gave WC1 to WC7. Each finding below gives the failing case, its severity, the fix, and
 the test or run that covers it. Where the covering bench is not built yet,
 the finding says so and its item stays in ``signoff/pending``.
 
@@ -309,3 +309,65 @@ the finding says so and its item stays in ``signoff/pending``.
        the knee follows M2's overdrive, which the M2 row holds at 0.5 V or
        more whatever the device (Pulse charge and linearity, section
        Remedies).
+   * - WC1
+     - The frames were priced only at reltol 1e-4. ff -40 C at 150 nA moved
+       1.11 mV between reltol 1e-5 and 1e-6, and a frame at tt -40 C took
+       3.6 CPU-minutes at 1e-4 and 10.1 at 1e-6, so twelve converged pixel
+       frames do not fit two cores.
+     - high
+     - Find the cheapest setting that passes the convergence test, with
+       breakpoints on every edge and a step limit only around them, and
+       price the frame at it. Never loosen the tolerance or drop corners.
+     - The convergence table of Pulse timing and calibration, section
+       Convergence, from ``python3 -m resub.convergence``. The calibration
+       has not been made again at the chosen setting.
+   * - WC2
+     - The ripple is 0.096 V, not 0.08 V, and the knee must be placed at
+       the subtractor's 50 ppm, so VREF must reach 2.40 V cold and 2.50 V
+       hot, against 2.19 V to 2.26 V at ss -40 C.
+     - high
+     - Recompute the budget per corner and expect a BDI input stage that
+       raises VREF on SKY130 unless the study finds a lower knee when cold.
+     - Pulse charge and linearity, section Decision: the raised window puts
+       the top of V_INT at 2.30 V cold and 2.42 V hot on SKY130, which needs
+       VREF of 2.40 V and 2.52 V. The input stage is not built, and
+       ``subtractor_linearity`` stays in ``signoff/pending``.
+   * - WC3
+     - SKY130 already predicts 13 % high, so the sizer's 15 % leaves
+       degeneration of M2 only about 2 % of its overdrive.
+     - low
+     - Degeneration is not counted in the window's budget.
+     - The study did not try degeneration.
+   * - WC4
+     - 27 fC to 34 fC of each pulse does not scale with t2, so halving t2
+       halves the allowance per pulse and leaves the knee.
+     - low
+     - Judge every candidate by its deviation times N and by its frame's
+       cost.
+     - The study did not try a shorter t2. Its candidates are judged by the
+       frame sum, which carries N.
+   * - WC5
+     - Folding interpolated backgrounds into the locked residual row would
+       change its meaning.
+     - low
+     - The locked row stays at 100 nA, and the release run adds the
+       project's own check of a whole frame at the midpoint of every
+       calibrated interval at every corner, held to 10 mV.
+     - Not built yet.
+   * - WC6
+     - At ff -40 C and 150 nA the residual shifts by -8.87 mV from reltol
+       1e-6 to 1e-4, so a converged calibration can fail a check at 1e-4.
+     - low
+     - Replace the check at reltol 1e-5 with the convergence test.
+     - Not done yet. ``resub calibrate`` still checks its last frame at
+       reltol 1e-5 against 8 mV.
+   * - WC7
+     - Between 1e-4 and 1e-6 the frame moved 44 ppm per pulse, the size of
+       what the held bench decides.
+     - low
+     - The held bench passes the same test, with its deviation and slope
+       within 5 ppm of the next tighter setting.
+     - ``test_the_held_bench_resolves_ten_ppm`` in
+       ``tests/test_frame_sum.py`` (reltol 1e-6 and half the step against
+       1e-5, a listed miss by 1.2 ppm at the bottom of the sawtooth), and
+       the held columns of the convergence table.

@@ -6,6 +6,15 @@ the project's own primitives for each kit (``resub/layout/sky130.py`` and
 ``resub/layout/sg13g2.py``), whose rule values carry the names of the kit's
 rules. ``resub_subtractor`` is drawn on both kits and ``resub_bdi`` on SKY130.
 
+One generator, ``resub/layout/subtractor.py``, draws ``resub_subtractor`` on
+either kit. A table per kit gives it the kit's primitives, layers and the rule
+values it routes by, and each kit's module supplies the few pieces that differ
+in kind (the contact gap above a row, the dummies' tie, the clearance to the
+ring and the top of the VSS line). When the two generators of each kit were
+folded into this one, a KLayout XOR of the old and new GDS found no difference
+on any layer, for the committed sizes of both kits, for ``resub_bdi``, for
+the sizes of the linearity study's candidates and for the four planted faults.
+
 Subtractor on SKY130
 --------------------
 
