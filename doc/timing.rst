@@ -174,6 +174,25 @@ calibration and the frame bench to reltol 1e-5, with the check at 1e-6, would
 double the frames' cost in CI and, by the CPU times above, take roughly 600
 CPU-minutes of calibration, and has not been done.
 
+Convergence
+-----------
+
+``python3 -m resub.convergence`` runs the calibrated frame and the held
+pulse-charge bench of ff -40 C at 150 nA and of tt -40 C at 100 nA on the
+extracted subtractor at each setting below, outside CI, and writes
+``design/sky130A/convergence.toml``. The held bench is that of Pulse charge
+and linearity, section Pulse-charge bench, at 16 levels with the calibrated
+t1. "Edges only" lifts the global step limit to 100 us, so that only the
+breakpoints at the pulse edges and the truncation error set the steps.
+
+CONVERGENCE_TABLE
+
+The step limit is not what sets the error. Half the step and no global limit
+moved the frames by at most 3 uV and the held figures by nothing, because the
+breakpoints of every pulse already keep the steps far below 1 us. The
+tolerance sets it. CONVERGENCE_TEXT
+
+
 Calibration file
 ----------------
 

@@ -96,3 +96,26 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def table(path):
+    """The study's figures as an RST list-table, a row per point and setting"""
+    import tomllib
+
+    found = tomllib.loads(Path(path).read_text())
+    titles = ("Point", "Setting", "End residual, mV", "Frame, CPU-minutes", "Held mean, fC", "Deviation, ppm",
+              "Slope, ppm/V", "Held, CPU-minutes")
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines += [f"   {'*' if index == 0 else ' '} - {title}" for index, title in enumerate(titles)]
+    for point_name, settings in found.items():
+        if not isinstance(settings, dict):
+            continue
+        for setting in SETTINGS:
+            if setting not in settings:
+                continue
+            figures = settings[setting]
+            cells = (point_name, setting, f"{figures['residual_mv']:+.2f}", f"{figures['frame_cpu_minutes']:.1f}",
+                     f"{figures['held_mean_fc']:.3f}", f"{figures['deviation_ppm']:+.1f}",
+                     f"{figures['slope_ppm_per_v']:.1f}", f"{figures['held_cpu_minutes']:.2f}")
+            lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
+    return "\n".join(lines)
