@@ -33,6 +33,7 @@ Both install into a virtual environment, because a system python3 that is extern
 | pulse charge over the V_INT window and the frame sum, both kits | `signoff sim signoff/pixel_sky130.toml pulse_charge` | printed |
 | linearity remedies on schematic cells (outside CI, result committed) | `python3 -m resub.study --kit sky130A` | `design/KIT/linearity_study.toml` |
 | whole frames with a signal current (outside CI, result committed) | `python3 -m resub.signal_frames` | `tests/cases/signal_frames.toml` |
+| convergence of the calibrated frame and the held bench against ngspice's settings (outside CI, result committed) | `python3 -m resub.convergence` | `design/sky130A/convergence.toml` |
 
 The steps whose result is committed run outside CI. The pulse-charge calibration is a design result like the sizes. `make calibrate` extracts the subtractor first and writes `design/sky130A/calibration.toml`, which records digests of the extracted netlist and of the timing file. The frame bench fails as stale when either differs, so after a change to the subtractor's layout or to the timing you must run `make calibrate` again and commit its file. CI does not run `make calibrate`, and `make signoff` builds, extracts and signs off on the committed calibration.
 
