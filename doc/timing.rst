@@ -185,12 +185,154 @@ and linearity, section Pulse-charge bench, at 16 levels with the calibrated
 t1. "Edges only" lifts the global step limit to 100 us, so that only the
 breakpoints at the pulse edges and the truncation error set the steps.
 
-CONVERGENCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Setting
+     - End residual, mV
+     - Frame, CPU-minutes
+     - Held mean, fC
+     - Deviation, ppm
+     - Slope, ppm/V
+     - Held, CPU-minutes
+   * - ff_cold 150 nA
+     - reltol 1e-4
+     - +0.87
+     - 5.6
+     - 189.432
+     - -650.3
+     - 2889.0
+     - 0.30
+   * - ff_cold 150 nA
+     - reltol 1e-5
+     - +8.62
+     - 12.0
+     - 189.423
+     - -624.7
+     - 2895.6
+     - 0.40
+   * - ff_cold 150 nA
+     - reltol 1e-6
+     - +9.73
+     - 20.8
+     - 189.422
+     - -624.4
+     - 2896.2
+     - 0.63
+   * - ff_cold 150 nA
+     - reltol 1e-6, half step
+     - +9.73
+     - 20.8
+     - 189.422
+     - -624.4
+     - 2896.2
+     - 0.62
+   * - ff_cold 150 nA
+     - reltol 1e-5, edges only
+     - +8.62
+     - 12.0
+     - 189.423
+     - -624.7
+     - 2895.6
+     - 0.41
+   * - ff_cold 150 nA
+     - reltol 1e-6, edges only
+     - +9.74
+     - 20.8
+     - 189.422
+     - -624.4
+     - 2896.2
+     - 0.73
+   * - ff_cold 150 nA
+     - reltol 1e-7
+     - +10.59
+     - 33.1
+     - 189.420
+     - -623.5
+     - 2896.2
+     - 1.00
+   * - tt_cold 100 nA
+     - reltol 1e-4
+     - +0.17
+     - 4.0
+     - 190.511
+     - -738.1
+     - 3359.8
+     - 0.30
+   * - tt_cold 100 nA
+     - reltol 1e-5
+     - +5.41
+     - 7.9
+     - 190.501
+     - -748.4
+     - 3356.2
+     - 0.42
+   * - tt_cold 100 nA
+     - reltol 1e-6
+     - +6.30
+     - 14.1
+     - 190.500
+     - -748.9
+     - 3357.0
+     - 0.64
+   * - tt_cold 100 nA
+     - reltol 1e-6, half step
+     - +6.30
+     - 13.6
+     - 190.500
+     - -748.9
+     - 3357.0
+     - 0.64
+   * - tt_cold 100 nA
+     - reltol 1e-5, edges only
+     - +5.41
+     - 8.1
+     - 190.501
+     - -748.4
+     - 3356.2
+     - 0.42
+   * - tt_cold 100 nA
+     - reltol 1e-6, edges only
+     - +6.27
+     - 13.7
+     - 190.500
+     - -748.9
+     - 3357.0
+     - 0.71
+   * - tt_cold 100 nA
+     - reltol 1e-7
+     - +7.32
+     - 23.6
+     - 190.498
+     - -747.2
+     - 3356.5
+     - 1.00
+
+The CPU times were taken with four such runs in parallel on a machine whose
+other cores were busy, so they compare settings rather than price a run.
 
 The step limit is not what sets the error. Half the step and no global limit
-moved the frames by at most 3 uV and the held figures by nothing, because the
-breakpoints of every pulse already keep the steps far below 1 us. The
-tolerance sets it. CONVERGENCE_TEXT
+moved the frames by at most 0.04 mV and the held figures by nothing, because
+the breakpoints of every pulse already keep the steps far below 1 us, so no
+cheaper step control was found there. The tolerance sets it. The end residual
+moved by 7.8 mV and 5.2 mV from reltol 1e-4 to 1e-5, and then by about 1 mV
+for every further decade (1.11 mV and 0.86 mV at ff -40 C, 0.89 mV and
+1.02 mV at tt -40 C). A frame at reltol 1e-6 therefore lies within 1 mV of
+reltol 1e-7 at ff -40 C but not at tt -40 C, and no setting of this table
+passes the 1 mV test at both points. The steady millivolt per decade points
+to an error that reltol does not govern, such as the absolute charge
+tolerance chgtol of 1e-16 C. CHGTOL_TEXT
+
+The held bench converges much sooner. Its deviation and slope at reltol 1e-5
+lie within 0.5 ppm and 0.8 ppm of reltol 1e-6, and those at 1e-6 within
+1.7 ppm and 0.5 ppm of 1e-7, against the 5 ppm that the test allows, so the
+held bench keeps reltol 1e-5. Its mean charge moved by 0.01 fC at most.
+
+The calibration has not been made again at a converged setting. Until it is,
+``resub calibrate`` keeps its check of the last frame at reltol 1e-5, the
+calibration file stays as committed, and the residual rows carry the residuals
+at reltol 1e-4.
 
 
 Calibration file

@@ -132,7 +132,7 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 | subtractor_linearity (project row), 100 nA | at most 0.5 % | 28.8 % at ss_hot, 1.39 % at best (open) |
 | subtractor_gain (project row), 100 nA | at least 0.8 | 0.170 at ss_hot, met only at ff_cold with 0.801 (open) |
 
-These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The timing is calibrated at 50, 100 and 150 nA, the least, middle and greatest background of the specification. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI run of commit e639c7a, and equal those of Pulse charge and linearity, section Drawn cells.
+These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The timing is calibrated at 50, 100 and 150 nA, the least, middle and greatest background of the specification. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI runs of commits e639c7a and 9b51861, and equal those of Pulse charge and linearity, section Drawn cells.
 
 The BDI stage is held to three project rows on its extracted cell. The offset row samples both typical corners, tt -40 C and tt 85 C, and judges the farther end of the mean plus or minus 3 sigma.
 
@@ -158,37 +158,38 @@ These figures come from `signoff run signoff/pixel_sky130.toml` on commit 086db1
 | subtractor_linearity (project row), 100 nA | at most 0.5 % | 15.6 % at ss_hot, 1.07 % at best (open) |
 | subtractor_gain (project row), 100 nA | at least 0.8 | 0.551 at ss_hot, missed also at tt_hot (open) |
 
-These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree of commit b9983ce, run on 2026-12-23 with 29.3 fF and 127 resistors of extracted wiring. Its three faults were caught: the fourfold M2 by `isub_gate_m2` at all 12 points (4.31 % to 6.40 %), the M3 short by LVS, and the deleted guard ring by the guard-ring check. The pixel's rows (bsnu, residual, linearity, width and height) wait for the pixel, so the run ends in SIGNOFF FAIL on the rows that `signoff/pending` lists. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI run of commit e639c7a.
+These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree of commit b9983ce, run on 2026-12-23 with 29.3 fF and 127 resistors of extracted wiring. Its three faults were caught: the fourfold M2 by `isub_gate_m2` at all 12 points (4.31 % to 6.40 %), the M3 short by LVS, and the deleted guard ring by the guard-ring check. The pixel's rows (bsnu, residual, linearity, width and height) wait for the pixel, so the run ends in SIGNOFF FAIL on the rows that `signoff/pending` lists. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI runs of commits e639c7a and 9b51861.
 
 ## CI run time
 
-CI must end within 60 minutes on a machine with two cores. A clean clone of commit e639c7a, run on 2026-12-23 as `taskset -c 0,1 env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME=/tmp/cihome CI=true bash .ci/run` (so on two of the machine's cores, from the system's PATH and an empty HOME, with the system's externally managed python3), took the times below, as `.ci/run` prints them. The machine's other six cores were busy with simulations of the convergence study and the signal frames during that run, which made its CPU times longer than on an idle machine.
+CI must end within 60 minutes on a machine with two cores. A clean clone of commit 9b51861, run on 2026-12-23 as `taskset -c 0,1 env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME=/tmp/cihome3 CI=true bash .ci/run` (so on two of the machine's cores, from the system's PATH and an empty HOME, with the system's externally managed python3), took the times below, as `.ci/run` prints them. The machine's other six cores were busy with simulations of the convergence study during that run, which makes its CPU times longer than on an idle machine.
 
 | step | minutes on two cores |
 |---|---|
 | install into `.venv` | 0.4 |
-| build of schematics, layouts, biases and timing on both kits | 0.2 |
+| build of schematics, layouts, biases and timing on both kits | 0.1 |
 | `make extract` | under 0.1 |
 | guard-ring check, both kits | under 0.1 |
-| tests (569 passed, 7 listed misses) | 4.6 |
+| tests (569 passed, 7 listed misses) | 4.2 |
 | `signoff lock` | under 0.1 |
-| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, seven benches at six corners, 160 offset samples, four faults) | 31.1 |
-| `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, three benches at six corners, three faults) | 3.3 |
-| `.ci/run` in all | 39.5 |
+| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, seven benches at six corners, 160 offset samples, four faults) | 28.4 |
+| `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, three benches at six corners, three faults) | 3.0 |
+| `.ci/run` in all | 36.1 |
 
 The benches' ngspice CPU time in that run, from the time that each run records in its folder:
 
 | bench | ngspice runs | CPU-minutes |
 |---|---|---|
-| `subtractor_frame`: a whole frame at 100 nA and the held bench at 50 nA and 150 nA at each corner | 39 | 23.7 |
-| `bdi_headroom` | 12 | 16.9 |
-| `bdi_offset` | 160 | 10.0 |
-| `pulse_charge`, SKY130 (16 levels at three backgrounds a corner, ff_cold at 150 nA refused) | 17 | 7.2 |
-| `pulse_charge`, SG13G2 (the same, with two balancing holds at each background) | 54 | 5.3 |
-| `bdi_loop` | 12 | 0.5 |
-| `isub_gate` and `isub_vint`, both kits | 48 | 0.2 |
-| in all | 342 | 63.8 |
+| `subtractor_frame`: a whole frame at 100 nA and the held bench at 50 nA and 150 nA at each corner | 39 | 23.0 |
+| `bdi_headroom` | 12 | 15.5 |
+| `bdi_offset` | 160 | 8.7 |
+| `pulse_charge`, SKY130 (16 levels at three backgrounds a corner, ff_cold at 150 nA refused) | 17 | 6.5 |
+| `pulse_charge`, SG13G2 (the same, with two balancing holds at each background) | 54 | 4.6 |
+| `bdi_loop` | 12 | 0.4 |
+| `isub_gate` and `isub_vint`, both kits | 48 | 0.3 |
+| in all | 342 | 59.0 |
 
+The same run of commit e639c7a, before the two subtractor generators were folded into one, took 39.5 minutes with the other cores busier.
 The clean two-core run of commit a177861, before the pulse-charge bench, was run as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` from the session's PATH and took 24.7 minutes, with 40.9 CPU-minutes of benches.
 
 The commit before the timing range, 216fe33, took 22.9 minutes in the same way, with 17.6 CPU-minutes of frames at 100 nA alone. In the run of a177861 the six frames at 100 nA took 18.3 CPU-minutes and the held benches at 50 nA and 150 nA 0.9, where the full form's frames at those backgrounds took 31.3 CPU-minutes outside CI.
