@@ -31,6 +31,12 @@ def environment(name):
     return value
 
 
+def signoff_corner(name):
+    """The corner that signoff runs a bench at, from its environment"""
+    return kits.Corner(name, environment("SIGNOFF_PROCESS"), parse_value(environment("SIGNOFF_VDD")),
+                       parse_value(environment("SIGNOFF_TEMP")))
+
+
 def load_bias(path, sizes_path, corner):
     """The bias step's entry for one corner; a bias file older than the sizes fails."""
     table = design.read_toml(path, BenchError, "no bias file; run make")
@@ -52,8 +58,7 @@ def subtractor(kind, kit_name, root="."):
     corner_name = environment("SIGNOFF_CORNER")
     iref, vb_expected, vt2 = load_bias(root / "build" / kit.name / "bias.toml", sizes_path, corner_name)
     folder = Path(environment("SIGNOFF_DIR"))
-    corner = kits.Corner(corner_name, environment("SIGNOFF_PROCESS"), parse_value(environment("SIGNOFF_VDD")),
-                         parse_value(environment("SIGNOFF_TEMP")))
+    corner = signoff_corner(corner_name)
 
     # one sign of the gate step per run, as the row's points give it
     dv = parse_value(os.environ.get("SIGNOFF_DVGATE", "10m"))
@@ -104,8 +109,7 @@ def frame(kit_name, root=".", form="short"):
     found = calibrate.load(root / "design" / kit.name / "calibration.toml", netlist, timing_path, corner_name)
     isub, t2_ticks = calibrate.design_timing(timing_path)
     pixel = spec.load(root / "specs" / "default.toml")
-    corner = kits.Corner(corner_name, environment("SIGNOFF_PROCESS"), parse_value(environment("SIGNOFF_VDD")),
-                         parse_value(environment("SIGNOFF_TEMP")))
+    corner = signoff_corner(corner_name)
     charge = found.charge(iback, t2_ticks * timing.TICK)
     schedule = timing.schedule(pixel, iback, isub, t2_ticks, charge=charge)
     header = [f".include {environment('SIGNOFF_HEADER')}"]
@@ -158,8 +162,7 @@ def pulse_charge(kit_name, root=".", charge_from="calibrated"):
     root = Path(root)
     corner_name = environment("SIGNOFF_CORNER")
     netlist = environment("SIGNOFF_NETLIST")
-    corner = kits.Corner(corner_name, environment("SIGNOFF_PROCESS"), parse_value(environment("SIGNOFF_VDD")),
-                         parse_value(environment("SIGNOFF_TEMP")))
+    corner = signoff_corner(corner_name)
     header = [f".include {environment('SIGNOFF_HEADER')}"]
     folder = Path(environment("SIGNOFF_DIR"))
     pixel = spec.load(root / "specs" / "default.toml")
