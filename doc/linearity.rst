@@ -145,7 +145,8 @@ Drawn cells
 These figures come from ``signoff sim signoff/pixel_sky130.toml pulse_charge``
 and ``signoff sim signoff/pixel_ihp.toml pulse_charge`` on the working tree of
 commit b113dc6 with this bench, run on 2026-12-23, on the extracted cells. The
-bench took 45 to 69 CPU-seconds per corner on SKY130 and 39 to 56 on SG13G2.
+bench took 45 to 69 CPU-seconds per corner on SKY130 and 39 to 56 on SG13G2. The clean two-core CI runs of commits e639c7a and 9b51861 gave the same
+figures for the two rows.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +244,7 @@ corners, outside CI, and wrote ``design/sky130A/linearity_study.toml`` and
 ``design/ihp-sg13g2/linearity_study.toml``. Each candidate gets the four
 isub rows and the fourfold-M2 fault from the sizer's operating-point deck,
 and the held pulse charge at 16 levels at 100 nA, on a schedule timed for the
-charge held at V_R. The schematic cells have no wiring, so their figures are
+charge held at V_R, held twice so that the timing follows its own charge. The schematic cells have no wiring, so their figures are
 lower than the extracted ones above. Three remedies were simulated.
 
 - Longer M1: 24 x 1.15/2 um on SKY130, the most fingers that keep the cell
