@@ -31,11 +31,19 @@ SETTLE_PPM = 200.0
 
 
 def finished_frame(folder):
-    """A frame of this study that ran to its end before, read again instead of simulated"""
+    """A frame of this study that ran to its end before, read again instead of simulated; one that ngspice aborted
+    fails again as it did"""
     try:
-        values = spice.values((folder / "ngspice.log").read_text(), wanted=["vend", "vleast", "vgreatest"])
+        log = (folder / "ngspice.log").read_text()
+    except FileNotFoundError:
+        return None
+    if "simulation(s) aborted" in log and (folder / "cpu_seconds").exists():
+        reason = next((line.strip() for line in log.splitlines() if "Timestep too small" in line), "no reason given")
+        raise spice.SimulationError(f"{folder}: ngspice aborted the frame ({reason})")
+    try:
+        values = spice.values(log, wanted=["vend", "vleast", "vgreatest"])
         return calibrate.Frame(values["vend"], values["vleast"], values["vgreatest"], cpu=spice.cpu_seconds(folder))
-    except (FileNotFoundError, spice.SimulationError):
+    except spice.SimulationError:
         return None
 
 
@@ -83,7 +91,13 @@ def main(argv=None):
                        for key in sorted(work, key=lambda key: -SETTINGS[key[2]][0])}
             results = {}
             for key, future in futures.items():
-                results[key] = future.result()
+                # a setting that ngspice cannot finish is a result of the study, recorded with its message
+                try:
+                    results[key] = future.result()
+                except spice.SimulationError as error:
+                    results[key] = {"failed": str(error).split(": ", 1)[-1]}
+                    print(f"{key[0]} {key[1] * 1e9:g} nA, {key[2]}: failed, {results[key]['failed']}", flush=True)
+                    continue
                 print(f"{key[0]} {key[1] * 1e9:g} nA, {key[2]}: " + ", ".join(
                     f"{name} {value:.5g}" for name, value in results[key].items()), flush=True)
     except (calibrate.CalibrationError, spice.SimulationError, timing.TimingError, linearity.LinearityError) as error:
@@ -95,7 +109,8 @@ def main(argv=None):
              f'calibration_digest = "{calibrate.file_digest(calibration_path)}"', f'solver = "{calibrate.SOLVER}"', ""]
     for (name, iback, setting), figures in sorted(results.items()):
         lines.append(f'["{name} {iback * 1e9:g} nA"."{setting}"]')
-        lines += [f"{key} = {value:.6g}" for key, value in figures.items()]
+        lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:.6g}"
+                  for key, value in figures.items()]
         lines.append("")
     Path(arguments.out).write_text("\n".join(lines))
     print(f"wrote {arguments.out}")
@@ -122,6 +137,10 @@ def table(path):
             if setting not in settings:
                 continue
             figures = settings[setting]
+            if "failed" in figures:
+                cells = (point_name, setting, f"failed: {figures['failed']}", "", "", "", "", "")
+                lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
+                continue
             cells = (point_name, setting, f"{figures['residual_mv']:+.2f}", f"{figures['frame_cpu_minutes']:.1f}",
                      f"{figures['held_mean_fc']:.3f}", f"{figures['deviation_ppm']:+.1f}",
                      f"{figures['slope_ppm_per_v']:.1f}", f"{figures['held_cpu_minutes']:.2f}")

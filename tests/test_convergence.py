@@ -1,6 +1,8 @@
 """Convergence study helpers"""
 
-from resub import convergence
+import pytest
+
+from resub import convergence, spice
 
 
 def test_a_finished_frame_is_read_again(tmp_path):
@@ -18,6 +20,15 @@ def test_an_unfinished_frame_is_run_again(tmp_path):
     (tmp_path / "cut" / "cpu_seconds").write_text("12\n")
     assert convergence.finished_frame(tmp_path / "cut") is None
     assert convergence.finished_frame(tmp_path / "none") is None
+
+
+def test_an_aborted_frame_fails_again(tmp_path):
+    (tmp_path / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 0.00075\n"
+                                          "tran simulation(s) aborted\n")
+    (tmp_path / "cpu_seconds").write_text("437\n")
+    print("a frame that ngspice aborted")
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        convergence.finished_frame(tmp_path)
 
 
 def test_the_table_keeps_the_settings_order(tmp_path):
