@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import sys
 from pathlib import Path
 
@@ -109,7 +110,7 @@ def main(argv=None):
              f'calibration_digest = "{calibrate.file_digest(calibration_path)}"', f'solver = "{calibrate.SOLVER}"', ""]
     for (name, iback, setting), figures in sorted(results.items()):
         lines.append(f'["{name} {iback * 1e9:g} nA"."{setting}"]')
-        lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:.6g}"
+        lines += [f"{key} = {json.dumps(value)}" if isinstance(value, str) else f"{key} = {value:.6g}"
                   for key, value in figures.items()]
         lines.append("")
     Path(arguments.out).write_text("\n".join(lines))
