@@ -320,9 +320,16 @@ moved by 7.8 mV and 5.2 mV from reltol 1e-4 to 1e-5, and then by about 1 mV
 for every further decade (1.11 mV and 0.86 mV at ff -40 C, 0.89 mV and
 1.02 mV at tt -40 C). A frame at reltol 1e-6 therefore lies within 1 mV of
 reltol 1e-7 at ff -40 C but not at tt -40 C, and no setting of this table
-passes the 1 mV test at both points. The steady millivolt per decade points
-to an error that reltol does not govern, such as the absolute charge
-tolerance chgtol of 1e-16 C. CHGTOL_TEXT
+passes the 1 mV test at both points. The absolute charge tolerance is not the
+cause either. ``python3 -m resub.convergence --settings 'reltol 1e-5, chgtol
+1e-18' 'reltol 1e-6, chgtol 1e-18'`` (``design/sky130A/convergence_chgtol.toml``)
+moved the frames at reltol 1e-5 by 0.02 mV, to +8.64 mV and +5.43 mV, and the
+held figures by less than 1 ppm. At reltol 1e-6 with chgtol 1e-18 both frames
+stopped with a time step too small, at 0.75 ms and 2.26 ms. The frames
+therefore converge slowly in reltol itself, and a setting that passes the
+1 mV test at both points may need reltol 1e-7 against 1e-8, whose frames cost
+over 30 CPU-minutes each at 150 nA. That search, and the calibration at its
+result, are not done.
 
 The held bench converges much sooner. Its deviation and slope at reltol 1e-5
 lie within 0.5 ppm and 0.8 ppm of reltol 1e-6, and those at 1e-6 within
