@@ -319,8 +319,10 @@ the finding says so and its item stays in ``signoff/pending``.
        breakpoints on every edge and a step limit only around them, and
        price the frame at it. Never loosen the tolerance or drop corners.
      - The convergence table of Pulse timing and calibration, section
-       Convergence, from ``python3 -m resub.convergence``. The calibration
-       has not been made again at the chosen setting.
+       Convergence, from ``python3 -m resub.convergence``. No step control
+       was cheaper, chgtol was not the cause, and the frames still moved by
+       about 1 mV per decade of reltol up to 1e-7, so no setting passed at
+       both points. The calibration has not been made again.
    * - WC2
      - The ripple is 0.096 V, not 0.08 V, and the knee must be placed at
        the subtractor's 50 ppm, so VREF must reach 2.40 V cold and 2.50 V

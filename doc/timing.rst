@@ -327,8 +327,8 @@ moved the frames at reltol 1e-5 by 0.02 mV, to +8.64 mV and +5.43 mV, and the
 held figures by less than 1 ppm. At reltol 1e-6 with chgtol 1e-18 both frames
 stopped with a time step too small, at 0.75 ms and 2.26 ms. The frames
 therefore converge slowly in reltol itself, and a setting that passes the
-1 mV test at both points may need reltol 1e-7 against 1e-8, whose frames cost
-over 30 CPU-minutes each at 150 nA. That search, and the calibration at its
+1 mV test at both points may need reltol 1e-7 against 1e-8, and the frame at
+reltol 1e-7 alone took 33 CPU-minutes at 150 nA. That search, and the calibration at its
 result, are not done.
 
 The held bench converges much sooner. Its deviation and slope at reltol 1e-5
