@@ -87,7 +87,8 @@ of that line over T_INT / C_INT (``gain``). The same figures at 50 nA and
 On SKY130 the held line is moved along V_INT until the sum at I_s = 0 ends
 where the calibration's whole frame ended (``knee_offset_mv``). A shift of the
 charge itself, the same for every pulse, was tried first. It pinned V_INT in
-the knee at 85 C and read the swing at 1 nA 73 % low. The knee's move came to
+the knee at 85 C and read the swing at 1 nA 73 % low on a flat hold and 44 %
+low on the hold with the ripple. The knee's move came to
 +35.6 mV at tt -40 C and +17.7 mV at tt 85 C.
 
 The sum is held against whole frames of the extracted cell with a signal

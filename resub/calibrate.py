@@ -61,8 +61,8 @@ class Frame:
         return -c_int * self.drift
 
 
-def options(reltol):
-    return f"reltol={reltol:g} {SOLVER}"
+def options(reltol, solver=SOLVER):
+    return f"reltol={reltol:g} {solver}"
 
 
 def netlist_digest(path):
@@ -101,7 +101,7 @@ def frame_deck(kit, corner, netlist, vb, schedule, reltol, header=None, pulses=D
     stop = schedule.frame
     return spice.render("subtractor_frame.sp.j2", title=corner.name, netlist=str(Path(netlist).resolve()),
                         header=header if header is not None else [*kit.model_lines(corner), f".temp {corner.temp:g}"],
-                        options=f"reltol={reltol:g} {solver}", vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}", hold=None,
+                        options=options(reltol, solver), vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}", hold=None,
                         c_int=f"{schedule.c_int:.6g}", iback=f"{schedule.iback:.6g}", v_r=f"{schedule.v_r:g}",
                         pulses=timing.pwl(schedule, corner.vdd), step=step, stop=f"{stop:.9g}", limit=limit,
                         windows=[], peaks=[f"{time:.9g}" for time in peak_times(schedule, pulses)])

@@ -102,7 +102,7 @@ def held_deck(kit, corner, netlist, vb, schedule, hold_levels, reltol=RELTOL, st
                         netlist=str(Path(netlist).resolve()),
                         header=header if header is not None else [*kit.model_lines(corner),
                                                                   f".temp {corner.temp:g}"],
-                        options=f"reltol={reltol:g} {solver}", vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}",
+                        options=calibrate.options(reltol, solver), vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}",
                         levels=[f"{level:.6f}" for level in hold_levels], pulses=timing.pwl(short, corner.vdd),
                         ripple=ripple_source(short, stop, amplitude),
                         network=[f"{value:.6g}" for value in network] if network else None,
@@ -189,8 +189,8 @@ def frame_end(schedule, charge_at, signal=0.0, start=None):
     c_int = schedule.c_int
     vint, time = schedule.v_r if start is None else start, 0.0
     least = greatest = vint
-    for start in schedule.starts:
-        begin = start * schedule.tick
+    for pulse in schedule.starts:
+        begin = pulse * schedule.tick
         vint += current * (begin - time) / c_int
         greatest = max(greatest, vint)
         after = vint
