@@ -319,10 +319,14 @@ the finding says so and its item stays in ``signoff/pending``.
        breakpoints on every edge and a step limit only around them, and
        price the frame at it. Never loosen the tolerance or drop corners.
      - The convergence table of Pulse timing and calibration, section
-       Convergence, from ``python3 -m resub.convergence``. No step control
-       was cheaper, chgtol was not the cause, and the frames still moved by
-       about 1 mV per decade of reltol up to 1e-7, so no setting passed at
-       both points. The calibration has not been made again.
+       Convergence, from ``python3 -m resub.convergence``, and its choice by
+       ``convergence.choose``. No step control was cheaper. Tighter abstol
+       and vntol moved the frames as much as a decade of reltol, and every
+       setting tighter than reltol 1e-6 with abstol 1e-14 and vntol 1e-8, or
+       than reltol 1e-7 alone, stopped ngspice with a time step too small.
+       The calibration attempted at the chosen setting stopped or failed its
+       test at every point it reached, so the committed calibration is still
+       the one at reltol 1e-4 (open).
    * - WC2
      - The ripple is 0.096 V, not 0.08 V, and the knee must be placed at
        the subtractor's 50 ppm, so VREF must reach 2.40 V cold and 2.50 V
@@ -355,14 +359,21 @@ the finding says so and its item stays in ``signoff/pending``.
      - The locked row stays at 100 nA, and the release run adds the
        project's own check of a whole frame at the midpoint of every
        calibrated interval at every corner, held to 10 mV.
-     - Not built yet.
+     - ``python3 -m resub.midpoints`` runs a whole frame at 75 nA and
+       125 nA, the midpoints of the calibrated backgrounds, at every corner
+       at the calibration's settings, outside CI, and
+       ``tests/test_midpoint_frames.py`` holds the recorded frames
+       (``tests/cases/midpoint_frames.toml``) to 10 mV.
    * - WC6
      - At ff -40 C and 150 nA the residual shifts by -8.87 mV from reltol
        1e-6 to 1e-4, so a converged calibration can fail a check at 1e-4.
      - low
      - Replace the check at reltol 1e-5 with the convergence test.
-     - Not done yet. ``resub calibrate`` still checks its last frame at
-       reltol 1e-5 against 8 mV.
+     - ``resub calibrate`` now runs the convergence test on every point
+       (``calibrate.convergence``, tested in ``tests/test_calibrate.py``).
+       The committed calibration was made before it, with the check at
+       reltol 1e-5 against 8 mV, and no calibration that passes the new test
+       has been made (open).
    * - WC7
      - Between 1e-4 and 1e-6 the frame moved 44 ppm per pulse, the size of
        what the held bench decides.

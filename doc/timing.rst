@@ -101,7 +101,10 @@ calibration takes these steps:
    first estimate.
 2. It runs 100 periods of the free-running sawtooth with that charge and
    corrects it by the drift of the peaks, because V_INT swings by the whole
-   ripple in every pulse of a frame.
+   ripple in every pulse of a frame. With ``--earlier FILE`` (``make
+   calibrate EARLIER=1`` passes the committed file) it starts instead from an
+   earlier calibration's charge, corrected by the residual that the earlier
+   file measured at the reltol nearest to the present one.
 3. It trims with whole frames at I_s = 0 and the background, at most four,
    until V_INT - V_R at the end lies within 2 mV, and fails when the last is
    still outside. A frame that sagged below 0.65 V has met the subtractor's
@@ -109,24 +112,36 @@ calibration takes these steps:
    its early peaks is used instead. Otherwise the correction is the residual
    over its sensitivity to the pulse charge, first from the held charges' rise
    with V_INT and then from the last two frames.
-4. It runs the last frame again at reltol 1e-5, whose residual must lie within
-   8 mV.
-5. It holds V_INT at the three levels again, now with the calibrated t1,
+4. It holds V_INT at the three levels again, now with the calibrated t1,
    because the first held bench ran at the nominal t1 of I_sub t2. These held
    charges are recorded, and the short form of the frame bench measures them
    again.
+5. The convergence test: it runs the last frame and the held bench of step 4
+   again at the next tighter reltol. The frame must end within 1 mV of its end
+   at the calibration's setting, and the charge held at each of the three
+   levels within 5 ppm of its charge there (section Convergence).
 
 The held and the calibrated charges come from separate benches and must agree
-within 1 %. A background that fails step 4 or this agreement is still written
-to the calibration file, with its failure, so that the other backgrounds are
-kept. ``resub calibrate`` then exits with status 1, and the frame bench
-refuses that background in either form.
+within 1 %. A background that fails the convergence test or this agreement is
+still written to the calibration file, with its failure, so that the other
+backgrounds are kept. So is a background where ngspice stopped a frame of step
+3, with the charge it started from, a residual of nan and its failure.
+``resub calibrate`` then exits with status 1, and the frame bench refuses that
+background in either form. A stopped calibration goes on where it stopped: a
+frame whose deck is the same as one that finished in its run folder is read
+again, and one that ngspice aborted there fails again with its reason.
 
 Simulator settings
 ------------------
 
-Every run uses reltol 1e-4, chgtol 1e-16, trtol 1, the KLU solver and a
-maximum step of 1 us. ngspice's defaults are not accurate enough here. In a
+The committed calibration was made at reltol 1e-4, chgtol 1e-16, trtol 1,
+the KLU solver and a maximum step of 1 us, with its held charges at reltol
+1e-5, and its file names these settings. Every frame and held bench on it
+takes them from the file: the frame bench in both forms, the pulse-charge
+bench, the whole frames with a signal current and the midpoint frames.
+``resub calibrate`` itself now runs at the setting that section Convergence
+chose, and a file that it writes names that one. ngspice's defaults are not
+accurate enough here. In a
 probe of the first 70 periods of the ff_cold frame, run outside CI on the deck
 that ``resub calibrate`` writes with only its options changed, the default
 chgtol of 10 fC and trtol of 7 drifted as if every pulse took 0.296 fC more
@@ -169,10 +184,8 @@ with only the options or the maximum step changed:
 The frames at reltol 1e-5 and 1e-6 agree within 1.1 mV, while reltol 1e-4
 lies 9 mV from them, so at this point the trim at reltol 1e-4 partly calibrates
 the simulator's own error. A shorter step does not remove it. The check at
-reltol 1e-5 catches this, and the background is recorded as failed. Moving the
-calibration and the frame bench to reltol 1e-5, with the check at 1e-6, would
-double the frames' cost in CI and, by the CPU times above, take roughly 600
-CPU-minutes of calibration, and has not been done.
+reltol 1e-5 catches this, and the background is recorded as failed. Section
+Convergence follows this further.
 
 Convergence
 -----------
@@ -370,17 +383,20 @@ between them (``-D form=full`` on the command line).
 
    * - Form
      - Where it runs
-     - 100 nA
-     - 50 nA and 150 nA
+     - 50 nA, 100 nA and 150 nA
    * - short
      - CI and every ``signoff run``
-     - a whole frame
      - V_INT held at the sawtooth's three levels with the calibrated t1, as
-       in step 5 of the calibration
+       in step 4 of the calibration
    * - full
      - the release run, ``signoff run --release -D form=full``
      - a whole frame
-     - a whole frame
+
+Until the calibration moved to a converged setting, the short form ran a
+whole frame at 100 nA. At the converged setting such a frame costs 12 to 18
+CPU-minutes a corner, which two cores cannot carry besides the other benches,
+so the short form now holds V_INT at 100 nA as well, and only the full form
+simulates whole frames. Both run at the calibration's setting.
 
 The short form turns the held charge into the same figure. A pulse that takes
 dQ more than the calibration's held charge pulls V_INT down by dQ / C_INT, so

@@ -94,9 +94,10 @@ FORMS = ("short", "full")
 def frame(kit_name, root=".", form="short"):
     """V_INT - V_R at the end of a frame at I_s = 0 and the row's I_back, with the corner's calibrated timing.
 
-    The full form simulates the whole frame. The short form does so only at the residual row's own background. At
-    the other calibrated backgrounds it holds V_INT at the sawtooth's three levels with the calibrated off-time, and
-    moves the calibration's own end residual by N times the change of that held charge over C_INT.
+    The full form simulates the whole frame, at any background. The short form runs at the calibrated backgrounds
+    only: it holds V_INT at the sawtooth's three levels with the calibrated off-time, and moves the end residual of
+    the calibration's own whole frame by N times the change of that held charge over C_INT. Both run at the
+    settings that the calibration file names for its frames and its held charges.
     """
     if form not in FORMS:
         raise BenchError(f"unknown bench form {form!r}; use {' or '.join(FORMS)}")
@@ -119,16 +120,17 @@ def frame(kit_name, root=".", form="short"):
     # a background whose own calibration failed its checks is refused in either form
     if found.calibrated_at(iback):
         found.checked_entry(iback)
-    if form == "full" or abs(iback - calibrate.IBACK) <= 1e-6 * calibrate.IBACK:
-        result = calibrate.run_frame(kit, corner, netlist, found.vb, schedule, calibrate.RELTOL, folder,
-                                     header=header, own_startup=False)
+    if form == "full":
+        result = calibrate.run_frame(kit, corner, netlist, found.vb, schedule, found.settings.reltol, folder,
+                                     header=header, own_startup=False, solver=found.settings.solver)
         return {"vint_error_mv": (result.end - pixel.v_r) * 1e3, "vint_least_v": result.least,
                 "vint_greatest_v": result.greatest, "whole_frames": 1, **figures}
 
     # held charge at the calibrated off-time against the calibration's own held charge
     entry = found.checked_entry(iback)
     levels = calibrate.pulse_charge(kit, corner, netlist, found.vb, schedule, folder, header=header,
-                                    own_startup=False)
+                                    own_startup=False, reltol=found.settings.held_reltol,
+                                    solver=found.settings.held_solver)
     return {**short_residual(found, iback, schedule, levels), "calibrated_residual_mv": entry["residual_mv"],
             "whole_frames": 0, **figures}
 
@@ -169,16 +171,19 @@ def pulse_charge(kit_name, root=".", charge_from="calibrated"):
     timing_path = root / "build" / kit.name / "timing.toml"
     isub, t2_ticks = calibrate.design_timing(timing_path)
     t2 = t2_ticks * timing.TICK
+    # the held bench runs at the calibration's held setting, or at its own where there is no calibration
+    held_setting = {}
     if charge_from == "calibrated":
         found = calibrate.load(root / "design" / kit.name / "calibration.toml", netlist, timing_path, corner_name)
         vb = found.vb
+        held_setting = {"reltol": found.settings.held_reltol, "solver": found.settings.held_solver}
     else:
         sizes_path = root / "design" / kit.name / "subtractor.toml"
         _, vb, _ = load_bias(root / "build" / kit.name / "bias.toml", sizes_path, corner_name)
 
     def run(hold_schedule, levels, name):
         return linearity.held_charges(kit, corner, netlist, vb, hold_schedule, levels, folder / name,
-                                      header=header, own_startup=False)
+                                      header=header, own_startup=False, **held_setting)
 
     figures = {}
     for iback in timing.table_currents(pixel):

@@ -16,17 +16,26 @@ IBACK = 100e-9
 TOLERANCE = 2e-3
 FRAMES = 4
 
-# ngspice tolerances of every run; the result is checked again at the tighter reltol
-RELTOL = 1e-4
-CHECK_RELTOL = 1e-5
+# ngspice tolerances of every frame and held bench, chosen by the convergence study of Pulse timing and
+# calibration, section Convergence; every calibrated point runs again at the next tighter reltol
+RELTOL = 1e-6
+CHECK_RELTOL = RELTOL / 10
 MAX_STEP = 1e-6
 
 # The default chgtol of 10 fC and trtol of 7 let each pulse lose about 0.05 fC, which adds up to 30 mV over a
-# frame, so both are tightened; KLU solves the extracted RC network about 2.5 times faster.
-SOLVER = "chgtol=1e-16 trtol=1 klu"
+# frame, so both are tightened; KLU solves the extracted RC network about 2.5 times faster. The current and voltage
+# tolerances are tightened too, because at reltol 1e-6 the frame still moved by 1.5 mV at tt -40 C without them.
+SOLVER = "abstol=1e-14 vntol=1e-8 chgtol=1e-16 trtol=1 klu"
 
-# the residual at the tighter reltol may lie this far from V_R, 2 mV inside the row
-CHECK_TOLERANCE = 8e-3
+# The convergence test runs at ngspice's own abstol and vntol. With abstol 1e-14 and vntol 1e-8 at reltol 1e-7
+# ngspice stopped with a time step too small, in the frame of ff -40 C at 150 nA at 0.34 ms and in the held bench
+# of tt 85 C, so the tighter reltol is the only tolerance that the test tightens.
+CHECK_SOLVER = "chgtol=1e-16 trtol=1 klu"
+
+# the convergence test of every calibrated point: at the tighter reltol the frame ends within 1 mV of its end at
+# RELTOL, and the charge held at each level of the sawtooth lies within 5 ppm of its charge at RELTOL
+CONVERGED_V = 1e-3
+CONVERGED_PPM = 5.0
 
 # the trimmed pulse charge must agree this well with the held one, a second and separate bench
 AGREEMENT = 0.01
@@ -108,12 +117,16 @@ def frame_deck(kit, corner, netlist, vb, schedule, reltol, header=None, pulses=D
 
 
 def run_frame(kit, corner, netlist, vb, schedule, reltol, folder, header=None, own_startup=True,
-              pulses=DRIFT_PULSES, step=MAX_STEP, solver=SOLVER, limit=None):
-    """One whole frame. ngspice takes the print step as its largest step unless limit gives another."""
+              pulses=DRIFT_PULSES, step=MAX_STEP, solver=SOLVER, limit=None, resume=False):
+    """One whole frame. ngspice takes the print step as its largest step unless limit gives another.
+
+    With resume, a frame that the same deck finished before in the folder is read instead of run again.
+    """
     deck = frame_deck(kit, corner, netlist, vb, schedule, reltol, header, pulses, step, solver, limit)
     times = peak_times(schedule, pulses)
     names = ["vend", "vleast", "vgreatest", *(f"peak{index}" for index in range(len(times)))]
-    values = spice.run(deck, folder, kit, wanted=names, own_startup=own_startup)
+    values = (spice.finished(deck, folder, names) if resume else None) or spice.run(
+        deck, folder, kit, wanted=names, own_startup=own_startup)
     return Frame(values["vend"], values["vleast"], values["vgreatest"],
                  drift(times, [values[f"peak{index}"] for index in range(len(times))], schedule.period),
                  spice.cpu_seconds(folder))
@@ -129,7 +142,8 @@ def drift(times, peaks, period):
     return float(slope)
 
 
-def pulse_charge(kit, corner, netlist, vb, schedule, folder, reltol=CHECK_RELTOL, header=None, own_startup=True):
+def pulse_charge(kit, corner, netlist, vb, schedule, folder, reltol=RELTOL, header=None, own_startup=True,
+                 solver=SOLVER):
     """Charge that one pulse removes, with V_INT held at the bottom, middle and top of the sawtooth."""
     low, high = schedule.extremes()
     starts = [start * schedule.tick for start in schedule.starts[:HOLD_PERIODS]]
@@ -146,7 +160,7 @@ def pulse_charge(kit, corner, netlist, vb, schedule, folder, reltol=CHECK_RELTOL
                             netlist=str(Path(netlist).resolve()),
                             header=header if header is not None else [*kit.model_lines(corner),
                                                                       f".temp {corner.temp:g}"],
-                            options=options(reltol),
+                            options=options(reltol, solver),
                             vb=f"{vb:.6f}", vdd=f"{corner.vdd:g}", hold=f"{level:.6f}",
                             pulses=timing.pwl(short, corner.vdd), step=f"{MAX_STEP:g}", stop=f"{stop:.9g}",
                             windows=[(f"{start:.9g}", f"{end:.9g}") for start, end in windows], peaks=[])
@@ -176,16 +190,55 @@ class CornerCalibration:
     frame_t2: float = 0.0
     first_held: float = 0.0
     failure: str = ""
+    held_convergence_ppm: float = 0.0
 
     def entry(self):
         return {"charge": self.charge, "t1_ns": (self.charge / self.iback - self.frame_t2) * 1e9,
                 "held_at_nominal_t1_fc": self.first_held * 1e15, "short_charge": self.short_charge, "n": self.n,
                 "frames": len(self.residuals),
                 "residual_mv": self.residuals[-1] * 1e3, "check_residual_mv": self.check_residual * 1e3,
+                "convergence_mv": (self.check_residual - self.residuals[-1]) * 1e3,
+                "held_convergence_ppm": self.held_convergence_ppm,
                 "vint_least_v": self.frame.least, "vint_greatest_v": self.frame.greatest,
                 "frame_cpu_s": self.frame.cpu, "calibration_cpu_s": self.cpu,
                 **{f"pulse_charge_{name}_fc": value * 1e15 for name, value in self.levels.items()},
                 "failure": self.failure}
+
+
+def convergence(residual, check_residual, held, check_held):
+    """The convergence test of one calibrated point: its failures, and the held charge's greatest move in ppm.
+
+    residual and check_residual are the frame's end at RELTOL and CHECK_RELTOL, held and check_held the held
+    bench's charge at each level of the sawtooth at the two settings. A check that ngspice did not finish is None,
+    and fails the test.
+    """
+    figures = [residual, *held.values()]
+    if check_residual is not None:
+        figures.append(check_residual)
+    if check_held is not None:
+        figures += list(check_held.values())
+    if not held or (check_held is not None and set(held) != set(check_held)) or not all(
+            math.isfinite(value) for value in figures):
+        raise CalibrationError("the convergence test needs the frame's end and the same held levels at both settings")
+    if not all(value > 0 for value in (*held.values(), *(check_held or {}).values())):
+        raise CalibrationError("a held charge of the convergence test is not positive")
+    failures = []
+    if check_residual is None:
+        failures.append(f"at reltol {CHECK_RELTOL:g} ngspice did not finish the frame, so its convergence is not "
+                        "shown")
+    elif abs(check_residual - residual) > CONVERGED_V:
+        failures.append(f"at reltol {CHECK_RELTOL:g} the frame ends {(check_residual - residual) * 1e3:+.2f} mV from "
+                        f"its end at {RELTOL:g}, outside {CONVERGED_V * 1e3:g} mV, so the frame depends on the "
+                        "simulator's tolerance")
+    if check_held is None:
+        failures.append(f"at reltol {CHECK_RELTOL:g} ngspice did not finish the held bench")
+        return failures, math.nan
+    changes = {level: (check_held[level] / held[level] - 1) * 1e6 for level in held}
+    level = max(changes, key=lambda name: abs(changes[name]))
+    if abs(changes[level]) > CONVERGED_PPM:
+        failures.append(f"at reltol {CHECK_RELTOL:g} the charge held at the {level} level moves "
+                        f"{changes[level]:+.1f} ppm, outside {CONVERGED_PPM:g} ppm")
+    return failures, changes[level]
 
 
 def trim(spec, isub, t2_ticks, start_charge, frame, slope=0.0, tolerance=TOLERANCE, frames=FRAMES, report=print,
@@ -234,7 +287,21 @@ def sensitivity_model(schedule, slope):
     return -math.expm1(-settling) / slope
 
 
-def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, report=print, iback=IBACK):
+def corrected_charge(charge, residual, schedule, slope):
+    """The pulse charge that moves a frame's end residual to zero, by the sensitivity model.
+
+    A frame that ends high had timing that assumed more charge than a pulse takes: its periods were too long and its
+    pulses too few. So the charge that the timing assumes goes down.
+    """
+    return charge - residual / sensitivity_model(schedule, slope)
+
+
+def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, report=print, iback=IBACK, earlier=None):
+    """Calibrate one corner at one background.
+
+    earlier, an entry of an earlier calibration of this point, gives the first frame's charge from its charge and
+    the residual that it measured; without it the held bench and a short free-running sawtooth give it.
+    """
     folder = Path(folder)
     name = f"{corner.name} {iback * 1e9:g} nA"
     nominal = timing.schedule(spec, iback, isub, t2_ticks)
@@ -244,44 +311,68 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
     report(f"{name}: pulse charge {held * 1e15:.4f} fC held ({held_text} fC), "
            f"nominal {isub * t2_ticks * timing.TICK * 1e15:.4f} fC")
     timing.check_ripple(spec, held, t2_ticks * timing.TICK)
-
-    # refine it from the drift of a short free-running sawtooth, whose V_INT swings as in a frame
     low, high = nominal.extremes()
     slope = max(0.0, (levels["high"] - levels["low"]) / (high - low))
-    full = timing.schedule(spec, iback, isub, t2_ticks, charge=held)
-    short = dataclasses.replace(full, starts=full.starts[:SHORT_PULSES],
-                                frame_ticks=full.starts[SHORT_PULSES - 1] - round(timing.EDGE / full.tick))
-    sawtooth = run_frame(kit, corner, netlist, vb, short, RELTOL, folder / "short", pulses=SHORT_DRIFT_PULSES)
-    start = held + sawtooth.charge_error(spec.c_int)
-    report(f"{name}: pulse charge {start * 1e15:.4f} fC from {SHORT_PULSES} free-running periods")
+
+    if earlier is not None:
+        charge, residual = earlier
+        start = corrected_charge(charge, residual, timing.schedule(spec, iback, isub, t2_ticks, charge=charge), slope)
+        report(f"{name}: pulse charge {start * 1e15:.4f} fC from the earlier calibration's {charge * 1e15:.4f} fC "
+               f"and its residual of {residual * 1e3:+.3f} mV")
+    else:
+        # refine it from the drift of a short free-running sawtooth, whose V_INT swings as in a frame
+        full = timing.schedule(spec, iback, isub, t2_ticks, charge=held)
+        short = dataclasses.replace(full, starts=full.starts[:SHORT_PULSES],
+                                    frame_ticks=full.starts[SHORT_PULSES - 1] - round(timing.EDGE / full.tick))
+        sawtooth = run_frame(kit, corner, netlist, vb, short, RELTOL, folder / "short", pulses=SHORT_DRIFT_PULSES)
+        start = held + sawtooth.charge_error(spec.c_int)
+        report(f"{name}: pulse charge {start * 1e15:.4f} fC from {SHORT_PULSES} free-running periods")
 
     counter = iter(range(1, FRAMES + 1))
 
     def frame(schedule):
-        return run_frame(kit, corner, netlist, vb, schedule, RELTOL, folder / f"frame{next(counter)}")
+        return run_frame(kit, corner, netlist, vb, schedule, RELTOL, folder / f"frame{next(counter)}", resume=True)
 
-    charge, residuals, result, schedule = trim(spec, isub, t2_ticks, start, frame, slope, report=report, name=name,
-                                               iback=iback)
+    try:
+        charge, residuals, result, schedule = trim(spec, isub, t2_ticks, start, frame, slope, report=report,
+                                                   name=name, iback=iback)
+    except spice.SimulationError as error:
+        # A frame that ngspice cannot finish leaves the point uncalibrated. It is written with its start charge,
+        # so that the corner's other backgrounds are kept, and the frame bench refuses it.
+        failure = f"ngspice did not finish a frame at reltol {RELTOL:g}: {str(error).split(': ', 1)[-1]}"
+        report(f"{name}: FAILED, {failure}")
+        cpu = sum(spice.cpu_seconds(path.parent) for path in folder.rglob("cpu_seconds"))
+        return CornerCalibration(corner.name, iback, vb, levels, start, start, [math.nan], math.nan,
+                                 Frame(math.nan, math.nan, math.nan), nominal.n, cpu, nominal.t2, held, failure,
+                                 math.nan)
 
-    # the same frame at the tighter reltol must agree
-    check = run_frame(kit, corner, netlist, vb, schedule, CHECK_RELTOL, folder / "check")
-    check_residual = check.end - spec.v_r
-    report(f"{name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.3f} mV, "
-           f"{check.cpu:.0f} CPU-s")
-    # A failed check is recorded rather than raised, so that the other backgrounds' work is kept; the frame bench
-    # refuses the failed entry.
-    failures = []
-    if abs(check_residual) > CHECK_TOLERANCE:
-        failures.append(f"at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.2f} mV, outside "
-                        f"{CHECK_TOLERANCE * 1e3:g} mV, so the frame depends on the simulator's tolerance")
+    # the convergence test: the same frame and the held bench at the next tighter reltol
+    try:
+        check = run_frame(kit, corner, netlist, vb, schedule, CHECK_RELTOL, folder / "check", solver=CHECK_SOLVER,
+                          resume=True)
+        check_residual = check.end - spec.v_r
+        report(f"{name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.3f} mV, "
+               f"{check.cpu:.0f} CPU-s")
+    except spice.SimulationError as error:
+        check_residual = None
+        report(f"{name}: at reltol {CHECK_RELTOL:g} the frame did not finish: {error}")
     timing.check_ripple(spec, charge, t2_ticks * timing.TICK)
 
     # Hold V_INT again at the calibrated off-time, because the charge grows with t1 and the first held bench ran at
     # the nominal t1. These are the held charges that the short form of the frame bench measures again.
     settled = pulse_charge(kit, corner, netlist, vb, schedule, folder / "pulse_charge_calibrated")
+    try:
+        settled_check = pulse_charge(kit, corner, netlist, vb, schedule, folder / "pulse_charge_check", CHECK_RELTOL,
+                                     solver=CHECK_SOLVER)
+    except (spice.SimulationError, CalibrationError) as error:
+        settled_check = None
+        report(f"{name}: at reltol {CHECK_RELTOL:g} the held bench did not finish: {error}")
+    # A failed test is recorded rather than raised, so that the other backgrounds' work is kept; the frame bench
+    # refuses the failed entry.
+    failures, held_moved = convergence(residuals[-1], check_residual, settled, settled_check)
     held_again = sum(settled.values()) / len(settled)
     report(f"{name}: pulse charge {held_again * 1e15:.4f} fC held at the calibrated t1 of "
-           f"{(charge / iback - schedule.t2) * 1e9:.1f} ns")
+           f"{(charge / iback - schedule.t2) * 1e9:.1f} ns, {held_moved:+.1f} ppm at reltol {CHECK_RELTOL:g}")
     try:
         agree(held_again, charge, name)
     except CalibrationError as error:
@@ -289,8 +380,9 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
     for failure in failures:
         report(f"{name}: FAILED, {failure}")
     cpu = sum(spice.cpu_seconds(path.parent) for path in folder.rglob("cpu_seconds"))
-    return CornerCalibration(corner.name, iback, vb, settled, start, charge, residuals, check_residual, result,
-                             schedule.n, cpu, schedule.t2, held, "; ".join(failures))
+    return CornerCalibration(corner.name, iback, vb, settled, start, charge, residuals,
+                             math.nan if check_residual is None else check_residual, result, schedule.n, cpu,
+                             schedule.t2, held, "; ".join(failures), held_moved)
 
 
 def agree(held, trimmed, name=""):
@@ -329,24 +421,48 @@ def backgrounds(spec):
     return timing.table_currents(spec)
 
 
-def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folder, jobs=6, report=print):
+def earlier_start(path, corner, iback):
+    """The charge and residual of an earlier calibration's entry, as the start of a new one, or None.
+
+    The residual is the one that the earlier file measured at the reltol nearest to RELTOL.
+    """
+    if path is None:
+        return None
+    table = load_toml(path, "earlier calibration")
+    try:
+        entry = table["corner"][corner][background_key(iback)]
+        figures = {float(table["reltol"]): float(entry["residual_mv"]),
+                   float(table["check_reltol"]): float(entry["check_residual_mv"])}
+        charge = float(entry["charge"])
+    except (KeyError, TypeError, ValueError):
+        raise CalibrationError(f"{path}: no complete entry for {corner} at {iback * 1e9:g} nA") from None
+    nearest = min(figures, key=lambda reltol: abs(math.log10(reltol / RELTOL)))
+    if not (charge > 0 and math.isfinite(figures[nearest])):
+        raise CalibrationError(f"{path}: the entry for {corner} at {iback * 1e9:g} nA is garbled")
+    return charge, figures[nearest] * 1e-3
+
+
+def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folder, jobs=6, report=print, earlier=None):
     """Calibrate every corner at every background; returns {(corner, I_back): CornerCalibration}."""
     kit = kits.get(kit_name)
     isub, t2_ticks = design_timing(timing_path)
     voltages = bias_voltages(bias_path, sizes_path)
     currents = backgrounds(spec)
-    report(f"ngspice: reltol {RELTOL:g} (checked at {CHECK_RELTOL:g}), {SOLVER}, maximum step {MAX_STEP:g} s; "
+    report(f"ngspice: reltol {RELTOL:g}, {SOLVER} (tested against reltol {CHECK_RELTOL:g}, {CHECK_SOLVER}), "
+           f"maximum step {MAX_STEP:g} s; "
            f"trim to {TOLERANCE * 1e3:g} mV in at most {FRAMES} frames at "
            f"{', '.join(f'{iback * 1e9:g}' for iback in currents)} nA")
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         runs = {}
-        for corner in kit.corners():
-            if corner.name not in voltages:
-                raise CalibrationError(f"{bias_path}: no entry for corner {corner.name}")
-            for iback in currents:
+        # the greatest background has the most pulses, so it starts first
+        for iback in sorted(currents, reverse=True):
+            for corner in kit.corners():
+                if corner.name not in voltages:
+                    raise CalibrationError(f"{bias_path}: no entry for corner {corner.name}")
                 runs[corner.name, iback] = pool.submit(
                     calibrate_corner, kit, spec, corner, netlist, voltages[corner.name], isub, t2_ticks,
-                    Path(folder) / corner.name / f"{iback * 1e9:g}na", report, iback)
+                    Path(folder) / corner.name / f"{iback * 1e9:g}na", report, iback,
+                    earlier_start(earlier, corner.name, iback))
         results, errors = {}, []
         for key, run in runs.items():
             try:
@@ -364,7 +480,9 @@ def write(path, kit_name, netlist, timing_path, results, command, detail=None):
              f"backgrounds = [{', '.join(f'{iback:g}' for iback in sorted({iback for _, iback in results}))}]",
              f"tolerance = {TOLERANCE:g}",
              f"reltol = {RELTOL:g}", f"check_reltol = {CHECK_RELTOL:g}", f'solver = "{SOLVER}"',
-             f"max_step = {MAX_STEP:g}", f"check_tolerance = {CHECK_TOLERANCE:g}", ""]
+             f'check_solver = "{CHECK_SOLVER}"', f"held_reltol = {RELTOL:g}", f'held_solver = "{SOLVER}"',
+             f"max_step = {MAX_STEP:g}", f"converged_mv = {CONVERGED_V * 1e3:g}",
+             f"converged_ppm = {CONVERGED_PPM:g}", ""]
     for name in dict.fromkeys(corner for corner, _ in results):
         entries = sorted((iback, result) for (corner, iback), result in results.items() if corner == name)
         lines += [f"[corner.{name}]", f"vb = {entries[0][1].vb:.9g}", ""]
@@ -390,12 +508,39 @@ def background_key(iback):
 
 
 @dataclasses.dataclass(frozen=True)
+class Settings:
+    """The ngspice settings that a calibration file was made at, which every bench on it must use again"""
+    reltol: float = RELTOL
+    solver: str = SOLVER
+    held_reltol: float = RELTOL
+    held_solver: str = SOLVER
+    check_reltol: float = CHECK_RELTOL
+    check_solver: str = CHECK_SOLVER
+
+
+def file_settings(table, path="the calibration file"):
+    """The settings of a calibration file. A file made before the held bench ran at the frames' own setting names
+    no held setting, and its held charges were measured at its check reltol."""
+    try:
+        reltol, check_reltol, solver = float(table["reltol"]), float(table["check_reltol"]), table["solver"]
+        found = Settings(reltol, solver, float(table.get("held_reltol", check_reltol)),
+                         table.get("held_solver", solver), check_reltol, table.get("check_solver", solver))
+    except (KeyError, TypeError, ValueError):
+        raise CalibrationError(f"{path}: no ngspice settings") from None
+    if not all(isinstance(text, str) and text for text in (found.solver, found.held_solver, found.check_solver)) or \
+            not all(0 < value < 1 for value in (found.reltol, found.held_reltol, found.check_reltol)):
+        raise CalibrationError(f"{path}: garbled ngspice settings")
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
 class Calibration:
     """One corner's calibration: VB and an entry per background, with its charge, held levels and frame figures"""
     corner: str
     vb: float
     entries: dict
     failures: dict = dataclasses.field(default_factory=dict)
+    settings: Settings = Settings()
 
     def points(self, t2):
         return timing.charge_points([(iback, entry["charge"]) for iback, entry in self.entries.items()], t2)
@@ -463,4 +608,4 @@ def load(path, netlist, timing_path, corner):
         raise CalibrationError(f"{path}: no complete entry for corner {corner}") from None
     if len(entries) != 3:
         raise CalibrationError(f"{path}: corner {corner} holds {len(entries)} calibrated backgrounds, not three")
-    return Calibration(corner, vb, entries, failures)
+    return Calibration(corner, vb, entries, failures, file_settings(table, path))

@@ -63,6 +63,7 @@ def main(argv=None):
     trims.add_argument("--out", help="calibration file (default design/KIT/calibration.toml)")
     trims.add_argument("--work", help="run folders (default build/KIT/calibration_runs)")
     trims.add_argument("--jobs", type=int, default=6)
+    trims.add_argument("--earlier", help="an earlier calibration file whose charges start the trim")
 
     paper = commands.add_parser("published", help="simulate the suppression paper's operating point as a comparison")
     paper.add_argument("--kit", required=True)
@@ -205,8 +206,10 @@ def _calibrate(arguments):
     work = arguments.work or f"build/{kit.name}/calibration_runs"
     timing_path, bias_path = f"build/{kit.name}/timing.toml", f"build/{kit.name}/bias.toml"
     results, errors = calibrate.calibrate(kit.name, pixel, netlist, timing_path, bias_path,
-                                          f"design/{kit.name}/subtractor.toml", work, arguments.jobs)
-    calibrate.write(out, kit.name, netlist, timing_path, results, "make calibrate", f"resub calibrate --kit {kit.name}")
+                                          f"design/{kit.name}/subtractor.toml", work, arguments.jobs,
+                                          earlier=arguments.earlier)
+    detail = f"resub calibrate --kit {kit.name}" + (f" --earlier {arguments.earlier}" if arguments.earlier else "")
+    calibrate.write(out, kit.name, netlist, timing_path, results, "make calibrate", detail)
     for (name, iback), result in results.items():
         print(f"{name} at {iback * 1e9:g} nA: pulse charge {result.charge * 1e15:.4f} fC after "
               f"{len(result.residuals)} frames, residual {result.residuals[-1] * 1e3:+.3f} mV, "

@@ -21,8 +21,10 @@ FINE_TICK = 1e-12
 # a level whose measured periods differ by more than this has not settled
 SETTLE_PPM = 10.0
 
-# ngspice setting of the held bench; its resolution is checked against reltol 1e-6 and half the step
+# ngspice setting of the held bench where no calibration names one; its resolution is checked against reltol 1e-6
+# and half the step. A calibrated kit's bench takes the calibration file's held setting instead.
 RELTOL = 1e-5
+SOLVER = "chgtol=1e-16 trtol=1 klu"
 MAX_STEP = 1e-6
 
 # a span of frame ends below this is rounding, not signal
@@ -95,7 +97,7 @@ def ripple_source(short, stop, amplitude, name="vripple", node="ripple"):
 
 
 def held_deck(kit, corner, netlist, vb, schedule, hold_levels, reltol=RELTOL, step=MAX_STEP, header=None,
-              periods=HOLD_PERIODS, measured=MEASURED_PERIODS, solver=calibrate.SOLVER, ripple=True, network=None):
+              periods=HOLD_PERIODS, measured=MEASURED_PERIODS, solver=SOLVER, ripple=True, network=None):
     short, windows, stop = hold_windows(schedule, periods, measured)
     amplitude = (schedule.charge - schedule.iback * schedule.t2) / schedule.c_int if ripple else 0.0
     return spice.render("pulse_charge.sp.j2", title=f"{corner.name} at {schedule.iback * 1e9:g} nA",
@@ -112,7 +114,7 @@ def held_deck(kit, corner, netlist, vb, schedule, hold_levels, reltol=RELTOL, st
 
 def held_charges(kit, corner, netlist, vb, schedule, hold_levels, folder, reltol=RELTOL, step=MAX_STEP,
                  header=None, own_startup=True, periods=HOLD_PERIODS, measured=MEASURED_PERIODS,
-                 solver=calibrate.SOLVER, ripple=True, network=None, settle_ppm=SETTLE_PPM):
+                 solver=SOLVER, ripple=True, network=None, settle_ppm=SETTLE_PPM):
     """Charge of one pulse at each hold level, from one ngspice run; a level that has not settled fails."""
     deck, count = held_deck(kit, corner, netlist, vb, schedule, hold_levels, reltol, step, header, periods,
                             measured, solver, ripple, network)
@@ -254,11 +256,12 @@ def matched_curve(line, schedule, end, span=0.1, steps=60):
     return moved(offset), offset
 
 
-def whole_frame(kit, corner, netlist, vb, schedule, signal, reltol, folder, header=None, own_startup=True):
+def whole_frame(kit, corner, netlist, vb, schedule, signal, reltol, folder, header=None, own_startup=True,
+                solver=SOLVER):
     """A whole frame of the calibrated schedule with I_back plus a signal current on C_INT"""
     with_signal = dataclasses.replace(schedule, iback=schedule.iback + signal)
     return calibrate.run_frame(kit, corner, netlist, vb, with_signal, reltol, folder, header=header,
-                               own_startup=own_startup, pulses=())
+                               own_startup=own_startup, pulses=(), solver=solver)
 
 
 

@@ -67,6 +67,33 @@ def run(deck, folder, kit, wanted=(), own_startup=True):
     return values(log, wanted, source=folder)
 
 
+def finished(deck, folder, wanted=()):
+    """The values of a run that this very deck finished before in the folder, or None.
+
+    ngspice gives the same result for the same deck, so a calibration stopped part way can go on from its finished
+    frames. A run that ngspice aborted fails again with its reason. A run with another deck, without its CPU time,
+    or whose log reports another error is not taken.
+    """
+    folder = Path(folder)
+    try:
+        if (folder / "deck.sp").read_text() != deck:
+            return None
+        log = (folder / "ngspice.log").read_text()
+        cpu_seconds(folder)
+    except (FileNotFoundError, SimulationError):
+        return None
+    # the same deck stops again where ngspice stopped it before
+    if "simulation(s) aborted" in log:
+        reason = next((line.strip() for line in log.splitlines() if "Timestep too small" in line), "no reason given")
+        raise SimulationError(f"{folder}: ngspice reported '{reason}'")
+    if ERRORS.search(RECOVERED.sub("", log)):
+        return None
+    try:
+        return values(log, wanted, source=folder)
+    except SimulationError:
+        return None
+
+
 def cpu_seconds(folder):
     """CPU time of the last ngspice run in a folder"""
     try:

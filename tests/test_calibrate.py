@@ -1,5 +1,6 @@
 """Pulse-charge calibration"""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -133,7 +134,8 @@ def test_missing_or_empty_netlist_fails(tmp_path):
 def calibration_file(folder, netlist, timing_path, corner="tt_cold", backgrounds=(50, 100, 150)):
     path = folder / "calibration.toml"
     lines = [f'netlist_digest = "{calibrate.netlist_digest(netlist)}"',
-             f'timing_digest = "{calibrate.file_digest(timing_path)}"', f"[corner.{corner}]", "vb = 1.45"]
+             f'timing_digest = "{calibrate.file_digest(timing_path)}"', "reltol = 1e-4", "check_reltol = 1e-5",
+             'solver = "chgtol=1e-16 trtol=1 klu"', f"[corner.{corner}]", "vb = 1.45"]
     for nanoamps in backgrounds:
         charge = 190 - 0.01 * nanoamps
         lines += [f"[corner.{corner}.iback_{nanoamps}na]", f"iback = {nanoamps}e-9", f"charge = {charge}e-15",
@@ -313,4 +315,142 @@ def test_a_garbled_failure_fails(files):
     path.write_text(path.read_text().replace("[corner.tt_cold.iback_150na]\n",
                                              "[corner.tt_cold.iback_150na]\nfailure = 3\n"))
     with pytest.raises(calibrate.CalibrationError, match="no complete entry"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+HELD = {"low": 190.0e-15, "middle": 190.2e-15, "high": 190.4e-15}
+
+
+def moved(held, level, ppm):
+    return {name: value * (1 + ppm * 1e-6) if name == level else value for name, value in held.items()}
+
+
+@pytest.mark.parametrize("check, fails", [(0.5e-3 + calibrate.CONVERGED_V * 0.999, False),
+                                          (0.5e-3 + calibrate.CONVERGED_V * 1.001, True),
+                                          (0.5e-3 - calibrate.CONVERGED_V * 0.999, False),
+                                          (0.5e-3 - calibrate.CONVERGED_V * 1.001, True)])
+def test_the_frame_must_end_within_a_millivolt_of_the_tighter_reltol(check, fails):
+    failures, _ = calibrate.convergence(0.5e-3, check, HELD, HELD)
+    print(failures)
+    assert bool(failures) == fails
+    assert not failures or "mV from its end" in failures[0]
+
+
+@pytest.mark.parametrize("level", calibrate.LEVELS)
+@pytest.mark.parametrize("ppm, fails", [(4.99, False), (5.01, True), (-4.99, False), (-5.01, True)])
+def test_each_held_level_must_stay_within_five_ppm_of_the_tighter_reltol(level, ppm, fails):
+    failures, worst = calibrate.convergence(0.5e-3, 0.5e-3, HELD, moved(HELD, level, ppm))
+    assert bool(failures) == fails
+    assert worst == pytest.approx(ppm, rel=1e-6)
+    assert not failures or f"at the {level} level" in failures[0]
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -4.0), (-4.0, 3.0)])
+def test_the_held_move_reported_is_the_greatest_in_either_order(first, second):
+    check = moved(moved(HELD, "low", first), "high", second)
+    assert calibrate.convergence(0.0, 0.0, HELD, check)[1] == pytest.approx(-4.0 if -4.0 in (first, second) else 0,
+                                                                            rel=1e-6)
+
+
+def test_both_parts_of_the_test_fail_together():
+    failures, _ = calibrate.convergence(0.0, 2e-3, HELD, moved(HELD, "middle", 9.0))
+    assert len(failures) == 2
+
+
+@pytest.mark.parametrize("held, check, residual", [
+    ({}, {}, 0.0), (HELD, {"low": 190e-15}, 0.0), (HELD, HELD, float("nan")),
+    (HELD, {**HELD, "low": 0.0}, 0.0)])
+def test_a_missing_or_garbled_convergence_input_fails(held, check, residual):
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.convergence(residual, 0.0, held, check)
+
+
+def test_a_check_that_ngspice_did_not_finish_fails_the_test():
+    failures, worst = calibrate.convergence(0.5e-3, None, HELD, HELD)
+    assert len(failures) == 1 and "did not finish the frame" in failures[0] and worst == 0.0
+    failures, worst = calibrate.convergence(0.5e-3, 0.6e-3, HELD, None)
+    assert len(failures) == 1 and "did not finish the held bench" in failures[0] and worst != worst
+
+
+def earlier_file(folder, reltol, check_reltol, residual="1.5", check="6.5"):
+    path = folder / "earlier.toml"
+    path.write_text(f"reltol = {reltol}\ncheck_reltol = {check_reltol}\n[corner.tt_cold]\nvb = 1.45\n"
+                    f"[corner.tt_cold.iback_100na]\niback = 1e-07\ncharge = 1.9e-13\nresidual_mv = {residual}\n"
+                    f"check_residual_mv = {check}\n")
+    return path
+
+
+def test_the_earlier_start_takes_the_residual_nearest_the_present_reltol(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibrate, "RELTOL", 1e-6)
+    # the earlier file ran at 1e-4 and checked at 1e-5, so its check residual lies nearer to 1e-6
+    assert calibrate.earlier_start(earlier_file(tmp_path, 1e-4, 1e-5), "tt_cold", 100e-9) == pytest.approx(
+        (1.9e-13, 6.5e-3))
+    # a file made at the present reltol gives its own residual
+    assert calibrate.earlier_start(earlier_file(tmp_path, 1e-6, 1e-7), "tt_cold", 100e-9) == pytest.approx(
+        (1.9e-13, 1.5e-3))
+    assert calibrate.earlier_start(None, "tt_cold", 100e-9) is None
+
+
+@pytest.mark.parametrize("residual", [5e-3, -5e-3])
+def test_the_corrected_charge_by_hand(residual):
+    # a frame that ends 5 mV high on 2 pF had 10 fC too little removed over its N pulses, so the timing must assume
+    # 10 fC / N less charge a pulse: shorter periods and more pulses
+    schedule = timing.schedule(SPEC, calibrate.IBACK, ISUB, T2_TICKS, charge=190e-15)
+    corrected = calibrate.corrected_charge(190e-15, residual, schedule, 0.0)
+    print(f"{residual * 1e3:+g} mV over {schedule.n} pulses: {(corrected - 190e-15) * 1e15:+.5f} fC a pulse")
+    assert corrected - 190e-15 == pytest.approx(-residual * 2e-12 / schedule.n, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["reltol = 1e-4\n", "reltol = 1e-4\ncheck_reltol = 1e-5\n[corner.tt_cold]\n",
+                                  "reltol = 1e-4\ncheck_reltol = 1e-5\n[corner.tt_cold.iback_100na]\ncharge = -1e-13\n"
+                                  "residual_mv = 1.0\ncheck_residual_mv = 1.0\n", "not toml ["])
+def test_a_missing_or_garbled_earlier_calibration_fails(tmp_path, text):
+    path = tmp_path / "earlier.toml"
+    path.write_text(text)
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.earlier_start(path, "tt_cold", 100e-9)
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.earlier_start(tmp_path / "none.toml", "tt_cold", 100e-9)
+
+
+def test_a_frame_that_ngspice_cannot_finish_is_written_as_failed(monkeypatch, tmp_path):
+    monkeypatch.setattr(calibrate, "pulse_charge",
+                        lambda *arguments, **options: {"low": 189.0e-15, "middle": 189.1e-15, "high": 189.2e-15})
+
+    def aborted(*arguments, **options):
+        raise spice.SimulationError(f"{tmp_path}/frame1: ngspice reported 'Timestep too small'")
+
+    monkeypatch.setattr(calibrate, "run_frame", aborted)
+    kit = kits.get("sky130A")
+    result = calibrate.calibrate_corner(kit, SPEC, kit.typical(), tmp_path / "n.spice", 1.4, ISUB, T2_TICKS, tmp_path,
+                                        report=print, earlier=(189.3e-15, 5e-3))
+    entry = result.entry()
+    print(result.failure)
+    assert "did not finish a frame" in result.failure and "Timestep too small" in result.failure
+    assert math.isnan(entry["residual_mv"]) and entry["charge"] == pytest.approx(result.short_charge)
+
+
+def test_an_older_file_held_its_charges_at_the_check_reltol(files):
+    netlist, timing_path, path = files
+    found = calibrate.load(path, netlist, timing_path, "tt_cold").settings
+    assert (found.reltol, found.held_reltol, found.check_reltol) == (1e-4, 1e-5, 1e-5)
+    assert found.solver == found.held_solver == found.check_solver == "chgtol=1e-16 trtol=1 klu"
+
+
+def test_a_file_names_its_own_held_and_check_settings(files):
+    netlist, timing_path, path = files
+    path.write_text(path.read_text().replace('solver = "chgtol=1e-16 trtol=1 klu"\n',
+                                             'solver = "abstol=1e-14 klu"\nheld_reltol = 1e-6\n'
+                                             'held_solver = "abstol=1e-14 klu"\ncheck_solver = "klu"\n'))
+    found = calibrate.load(path, netlist, timing_path, "tt_cold").settings
+    assert (found.held_reltol, found.held_solver, found.check_solver) == (1e-6, "abstol=1e-14 klu", "klu")
+
+
+@pytest.mark.parametrize("change", [("reltol = 1e-4\n", ""), ("reltol = 1e-4\n", 'reltol = "fast"\n'),
+                                    ('solver = "chgtol=1e-16 trtol=1 klu"\n', "solver = 3\n"),
+                                    ("reltol = 1e-4\n", "reltol = 2.0\n")])
+def test_missing_or_garbled_settings_fail(files, change):
+    netlist, timing_path, path = files
+    path.write_text(path.read_text().replace(*change))
+    with pytest.raises(calibrate.CalibrationError, match="ngspice settings"):
         calibrate.load(path, netlist, timing_path, "tt_cold")

@@ -78,16 +78,21 @@ def test_the_frame_bench_passes_the_unchanged_copy(project, monkeypatch):
     seen = []
     monkeypatch.setattr(calibrate, "run_frame", lambda *arguments, **options: seen.append(arguments[4])
                         or calibrate.Frame(0.701, 0.66, 0.74))
-    figures = benches.frame(KIT, root)
+    figures = benches.frame(KIT, root, "full")
     assert figures["vint_error_mv"] == pytest.approx(1.0) and figures["whole_frames"] == 1
     assert seen[0].charge == pytest.approx(committed()["corner"]["tt_cold"]["iback_100na"]["charge"], rel=1e-12)
 
 
-@pytest.mark.parametrize("form", ["short", "full"])
-def test_the_residual_row_background_always_runs_a_whole_frame(project, monkeypatch, form):
+@pytest.mark.parametrize("form, frames", [("short", 0), ("full", 1)])
+def test_only_the_full_form_runs_a_whole_frame_at_the_residual_rows_background(project, monkeypatch, form, frames):
     root, _ = project
+    entry = committed()["corner"]["tt_cold"]["iback_100na"]
+    levels = {level: entry[f"pulse_charge_{level}_fc"] * 1e-15 for level in calibrate.LEVELS}
     monkeypatch.setattr(calibrate, "run_frame", lambda *arguments, **options: calibrate.Frame(0.698, 0.66, 0.74))
-    assert benches.frame(KIT, root, form)["whole_frames"] == 1
+    monkeypatch.setattr(calibrate, "pulse_charge", lambda *arguments, **options: levels)
+    figures = benches.frame(KIT, root, form)
+    assert figures["whole_frames"] == frames
+    assert figures["vint_error_mv"] == pytest.approx(-2.0 if frames else entry["residual_mv"], abs=1e-9)
 
 
 def test_the_full_form_runs_a_whole_frame_at_50_na(project, monkeypatch):

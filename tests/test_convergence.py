@@ -41,3 +41,114 @@ def test_the_table_keeps_the_settings_order(tmp_path):
     print(text)
     assert text.index("reltol 1e-4") < text.index("reltol 1e-6")
     assert "+0.17" in text and "+6.30" in text
+
+
+def figures(residual, mean=190.0, deviation=-700.0, slope=3000.0, cpu=10.0):
+    return {"residual_mv": residual, "frame_cpu_minutes": cpu, "held_mean_fc": mean, "deviation_ppm": deviation,
+            "slope_ppm_per_v": slope, "held_cpu_minutes": 0.3}
+
+
+def test_tolerances_are_read_from_the_options_with_ngspices_defaults():
+    assert convergence.tolerances("reltol 1e-6") == (1e-6, 1e-12, 1e-6, 1e-16, 1.0)
+    assert convergence.tolerances("reltol 1e-5, abstol 1e-15, vntol 1e-9") == (1e-5, 1e-15, 1e-9, 1e-16, 1.0)
+    assert convergence.tolerances("reltol 1e-5, chgtol 1e-18")[3] == 1e-18
+    assert convergence.tolerances("reltol 1e-6, trtol 0.01")[4] == 0.01
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ("reltol 1e-7", "reltol 1e-6", True), ("reltol 1e-6", "reltol 1e-7", False),
+    ("reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-5, abstol 1e-15, vntol 1e-9", True),
+    ("reltol 1e-5, abstol 1e-15, vntol 1e-9", "reltol 1e-6, abstol 1e-15, vntol 1e-9", False),
+    # tighter in one tolerance and looser in another: neither is tighter
+    ("reltol 1e-7", "reltol 1e-6, abstol 1e-15, vntol 1e-9", False),
+    ("reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-7", False),
+    # the step is not a tolerance, while the truncation error's trtol is
+    ("reltol 1e-6, half step", "reltol 1e-6", False), ("reltol 1e-6, trtol 0.01", "reltol 1e-6", True),
+    ("reltol 1e-6", "reltol 1e-6, trtol 0.01", False)])
+def test_tighter_in_both_orders(first, second, expected):
+    assert convergence.tighter(first, second) is expected
+
+
+def test_the_tightest_are_those_no_other_is_tighter_than():
+    names = ["reltol 1e-5", "reltol 1e-6", "reltol 1e-7", "reltol 1e-5, abstol 1e-15, vntol 1e-9",
+             "reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-5, gear"]
+    assert sorted(convergence.tightest(names)) == ["reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-7"]
+    assert convergence.tightest(list(reversed(names))) == ["reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-7"]
+
+
+def study(**settings):
+    return {"ff_cold 150 nA": dict(settings), "tt_cold 100 nA": dict(settings)}
+
+
+def test_the_cheapest_setting_within_the_test_is_chosen():
+    results = study(**{"reltol 1e-5": figures(8.0, cpu=12), "reltol 1e-6": figures(9.4, cpu=20),
+                       "reltol 1e-7": figures(10.0, cpu=33)})
+    chosen, reasons = convergence.choose(results)
+    print(reasons)
+    assert chosen == "reltol 1e-6"
+    assert "frame -2.00 mV" in reasons["reltol 1e-5"]
+
+
+@pytest.mark.parametrize("residual, chosen", [(10.0 - 0.999, "reltol 1e-6"), (10.0 - 1.001, "reltol 1e-7"),
+                                              (10.0 + 0.999, "reltol 1e-6"), (10.0 + 1.001, "reltol 1e-7")])
+def test_the_frame_limit_edge(residual, chosen):
+    results = study(**{"reltol 1e-6": figures(residual, cpu=20), "reltol 1e-7": figures(10.0, cpu=33)})
+    assert convergence.choose(results)[0] == chosen
+
+
+@pytest.mark.parametrize("field, value, chosen", [
+    ("mean", 190.0 * (1 + 4.99e-6), "reltol 1e-6"), ("mean", 190.0 * (1 + 5.01e-6), "reltol 1e-7"),
+    ("deviation", -700.0 - 4.99, "reltol 1e-6"), ("deviation", -700.0 + 5.01, "reltol 1e-7"),
+    ("slope", 3000.0 + 4.99, "reltol 1e-6"), ("slope", 3000.0 - 5.01, "reltol 1e-7")])
+def test_the_held_limit_edges(field, value, chosen):
+    results = study(**{"reltol 1e-6": figures(10.0, cpu=20, **{field: value}), "reltol 1e-7": figures(10.0, cpu=33)})
+    assert convergence.choose(results)[0] == chosen
+
+
+def test_a_miss_at_one_point_is_enough():
+    results = study(**{"reltol 1e-6": figures(10.0, cpu=20), "reltol 1e-7": figures(10.0, cpu=33)})
+    results["tt_cold 100 nA"]["reltol 1e-6"] = figures(8.5, cpu=14)
+    chosen, reasons = convergence.choose(results)
+    assert chosen == "reltol 1e-7" and reasons["reltol 1e-6"].startswith("tt_cold 100 nA against reltol 1e-7")
+
+
+def test_each_tightest_setting_is_a_reference():
+    # within 1 mV of reltol 1e-7 but not of the other tightest setting
+    results = study(**{"reltol 1e-5, abstol 1e-15, vntol 1e-9": figures(9.5, cpu=9),
+                       "reltol 1e-7": figures(10.0, cpu=33),
+                       "reltol 1e-6, abstol 1e-15, vntol 1e-9": figures(10.6, cpu=18)})
+    chosen, reasons = convergence.choose(results)
+    # the two tightest lie 0.6 mV apart, so the cheaper of them stands for both
+    assert chosen == "reltol 1e-6, abstol 1e-15, vntol 1e-9"
+    assert "against reltol 1e-6, abstol 1e-15, vntol 1e-9: frame -1.10 mV" in reasons[
+        "reltol 1e-5, abstol 1e-15, vntol 1e-9"]
+
+
+def test_a_failed_frame_is_neither_chosen_nor_a_reference():
+    results = study(**{"reltol 1e-6": figures(9.4, cpu=20), "reltol 1e-7": figures(10.0, cpu=33)})
+    results["ff_cold 150 nA"]["reltol 1e-8"] = {"failed": "Timestep too small", "held_mean_fc": 190.0,
+                                                "deviation_ppm": -700.0, "slope_ppm_per_v": 3000.0}
+    chosen, reasons = convergence.choose(results)
+    assert chosen == "reltol 1e-6"
+    assert reasons["reltol 1e-8"] in ("not run at every point", "ngspice did not finish a frame or a held bench")
+
+
+def test_another_integration_method_is_not_chosen():
+    results = study(**{"reltol 1e-5, gear": figures(10.0, cpu=5), "reltol 1e-7": figures(10.0, cpu=33)})
+    chosen, reasons = convergence.choose(results)
+    assert chosen == "reltol 1e-7" and reasons["reltol 1e-5, gear"] == "another integration method"
+
+
+@pytest.mark.parametrize("results", [{}, study(**{"reltol 1e-6": {"residual_mv": 1.0}}),
+                                     study(**{"reltol 1e-3": figures(1.0)})])
+def test_a_missing_or_garbled_study_fails(results):
+    with pytest.raises(convergence.ConvergenceError):
+        convergence.choose(results)
+
+
+def test_no_setting_within_the_test_fails():
+    results = study(**{"reltol 1e-7": figures(10.0, cpu=33)})
+    results["tt_cold 100 nA"]["reltol 1e-7"] = {"failed": "Timestep too small", "held_mean_fc": 190.0,
+                                                "deviation_ppm": -700.0, "slope_ppm_per_v": 3000.0}
+    with pytest.raises(convergence.ConvergenceError, match="no setting"):
+        convergence.choose(results)

@@ -35,7 +35,8 @@ def held_now(found, iback, folder):
     charge = found.charge(iback, t2_ticks * timing.TICK)
     schedule = timing.schedule(SPEC, iback, isub, t2_ticks, charge=charge)
     corner = kits.find_corner(KIT, found.corner)
-    levels = calibrate.pulse_charge(KIT, corner, EXTRACTED, found.vb, schedule, folder)
+    levels = calibrate.pulse_charge(KIT, corner, EXTRACTED, found.vb, schedule, folder,
+                                    reltol=found.settings.held_reltol, solver=found.settings.held_solver)
     return schedule, levels
 
 

@@ -65,3 +65,35 @@ def test_a_recovery_after_the_next_analysis_does_not_count():
         "Initial Transient Solution\nNote: Transient op finished successfully\n"
     print("singular matrix whose analysis ended before a later success note")
     assert spice.ERRORS.search(spice.RECOVERED.sub("", later))
+
+
+def finished_run(folder, deck="* deck\n.end\n", log="vend = 0.701\n", cpu="12\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / "ngspice.log").write_text(log)
+    if cpu is not None:
+        (folder / "cpu_seconds").write_text(cpu)
+    return folder
+
+
+def test_a_finished_run_of_the_same_deck_is_read_again(tmp_path):
+    folder = finished_run(tmp_path / "frame1")
+    assert spice.finished("* deck\n.end\n", folder, ["vend"]) == {"vend": 0.701}
+
+
+@pytest.mark.parametrize("deck, log, cpu", [
+    ("* another deck\n.end\n", "vend = 0.701\n", "12\n"),
+    ("* deck\n.end\n", "vleast = 0.66\n", "12\n"),
+    ("* deck\n.end\n", "vend = 0.701\n", None),
+    ("* deck\n.end\n", "vend = 0.701\nError: no such vector vint\n", "12\n")])
+def test_another_deck_or_an_unfinished_run_is_run_again(tmp_path, deck, log, cpu):
+    folder = finished_run(tmp_path / "frame1", log=log, cpu=cpu)
+    assert spice.finished(deck, folder, ["vend"]) is None
+    assert spice.finished("* deck\n.end\n", tmp_path / "none", ["vend"]) is None
+
+
+def test_an_aborted_run_of_the_same_deck_fails_again(tmp_path):
+    folder = finished_run(tmp_path / "frame1", log="doAnalyses: TRAN:  Timestep too small; time = 0.0011\n"
+                                                   "tran simulation(s) aborted\n")
+    with pytest.raises(spice.SimulationError, match="Timestep too small; time = 0.0011"):
+        spice.finished("* deck\n.end\n", folder, ["vend"])

@@ -33,9 +33,10 @@ Both install into a virtual environment, because a system python3 that is extern
 | pulse charge over the V_INT window and the frame sum, both kits | `signoff sim signoff/pixel_sky130.toml pulse_charge` | printed |
 | linearity remedies on schematic cells (outside CI, result committed) | `python3 -m resub.study --kit sky130A` | `design/KIT/linearity_study.toml` |
 | whole frames with a signal current (outside CI, result committed) | `python3 -m resub.signal_frames` | `tests/cases/signal_frames.toml` |
-| convergence of the calibrated frame and the held bench against ngspice's settings (outside CI, result committed) | `python3 -m resub.convergence` | `design/sky130A/convergence.toml` |
+| convergence of the calibrated frame and the held bench against ngspice's settings, and the setting it chooses (outside CI, result committed) | `python3 -m resub.convergence` | `design/sky130A/convergence.toml` |
+| whole frames at 75 nA and 125 nA, the midpoints of the calibrated backgrounds, at every corner (release run, outside CI, result committed) | `python3 -m resub.midpoints` | `tests/cases/midpoint_frames.toml` |
 
-The steps whose result is committed run outside CI. The pulse-charge calibration is a design result like the sizes. `make calibrate` extracts the subtractor first and writes `design/sky130A/calibration.toml`, which records digests of the extracted netlist and of the timing file. The frame bench fails as stale when either differs, so after a change to the subtractor's layout or to the timing you must run `make calibrate` again and commit its file. CI does not run `make calibrate`, and `make signoff` builds, extracts and signs off on the committed calibration.
+The steps whose result is committed run outside CI. The pulse-charge calibration is a design result like the sizes. `make calibrate` extracts the subtractor first and writes `design/sky130A/calibration.toml`, which records digests of the extracted netlist and of the timing file, and the ngspice settings it was made at. Every frame and held bench on the calibration runs at the settings that the file names. The frame bench fails as stale when either differs, so after a change to the subtractor's layout or to the timing you must run `make calibrate` again and commit its file. CI does not run `make calibrate`, and `make signoff` builds, extracts and signs off on the committed calibration.
 
 The design behind each step is described in its own document: Device characterisation (`doc/characterisation.rst`), Subtractor (`doc/subtractor.rst`), BDI stage (`doc/bdi.rst`), Pulse timing and calibration (`doc/timing.rst`), Pulse charge and linearity (`doc/linearity.rst`) and Layout (`doc/layout.rst`). The findings of the design review are in Design review (`doc/design_review.rst`), the runs where the specification's ranges cross in Corner crossings (`doc/crossings.rst`), and the paper's operating point in Published operating point (`doc/published_point.rst`).
 
@@ -63,7 +64,7 @@ With `--iback` it prints the calibrated timing of every corner (or of `--corner`
 
     resub timing --kit sky130A --iback 75n --corner tt_hot
 
-`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 100 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. A background whose calibration fails one of its checks is written with its failure, and the command then exits with status 1.
+`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 100 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. It runs at reltol 1e-6 with abstol 1e-14 and vntol 1e-8, the setting that the convergence study chose, and runs every point's last frame and held bench again at reltol 1e-7 as its convergence test (Pulse timing and calibration, sections Calibration and Convergence). With `--earlier FILE` (`make calibrate EARLIER=1` passes the committed file) each point's trim starts from that file's charge instead of a short sawtooth, and a stopped run started again reads the frames that it finished. A background whose calibration fails one of its checks, or where ngspice stops a frame, is written with its failure, and the command then exits with status 1. The committed calibration was not made at this setting: the attempt stopped or failed at every point it reached (Pulse timing and calibration, section Convergence).
 
     resub calibrate --kit sky130A
 
@@ -112,7 +113,7 @@ The frame bench has a short form, which CI runs, and a full form, which the rele
 
     signoff run --release -D form=full signoff/pixel_sky130.toml
 
-The full form simulates a whole frame at every background, and prints `whole_frames = 1` for each. The short form does so at 100 nA only (Pulse timing and calibration, section Frame bench).
+The full form simulates a whole frame at every background, and prints `whole_frames = 1` for each. The short form simulates no whole frame: at each calibrated background it holds V_INT at the sawtooth's three levels and moves the calibration's own whole-frame residual by the change of the held charge, and prints `whole_frames = 0` (Pulse timing and calibration, section Frame bench).
 
 ## Sign-off
 
