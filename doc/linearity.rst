@@ -43,7 +43,9 @@ both in ppm of the mean charge.
    * - Ripple
      - the frame's sawtooth, (Q - I_back t2) / C_INT, about the hold level
    * - ngspice
-     - reltol 1e-5, chgtol 1e-16, trtol 1, KLU, maximum step 1 us
+     - reltol 1e-5, chgtol 1e-16, trtol 1, KLU, maximum step 1 us; on
+       SKY130 the calibration file's held setting, which for the committed
+       file is the same
    * - Timing on SKY130
      - the corner's calibrated charge from ``design/sky130A/calibration.toml``
    * - Timing on SG13G2

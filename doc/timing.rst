@@ -193,10 +193,18 @@ Convergence
 ``python3 -m resub.convergence`` runs the calibrated frame and the held
 pulse-charge bench of ff -40 C at 150 nA and of tt -40 C at 100 nA on the
 extracted subtractor at each setting below, outside CI, and writes
-``design/sky130A/convergence.toml``. The held bench is that of Pulse charge
-and linearity, section Pulse-charge bench, at 16 levels with the calibrated
-t1. "Edges only" lifts the global step limit to 100 us, so that only the
-breakpoints at the pulse edges and the truncation error set the steps.
+``design/sky130A/convergence.toml``. Its frames take their timing from the
+calibration of commit 8945813, which is the committed one
+(``--calibration``). The held bench is that of Pulse charge and linearity,
+section Pulse-charge bench, at 16 levels with the calibrated t1, and its mean
+charge is given to 0.1 aC. "Edges only" lifts the global step limit to 100 us,
+so that only the breakpoints at the pulse edges and the truncation error set
+the steps. A setting where ngspice stopped the frame with a time step too
+small gives the time at which it stopped, and its held bench was not run. The
+table comes from the runs of 2026-12-23 and 2026-12-24, on the trees of
+commits 52a0839 to d24a0b8, whose frame and held decks are the same; the
+CPU-minutes were taken with four to nine runs in parallel on eight cores, so
+they compare settings rather than price a run.
 
 .. list-table::
    :header-rows: 1
@@ -213,146 +221,412 @@ breakpoints at the pulse edges and the truncation error set the steps.
      - reltol 1e-4
      - +0.87
      - 5.6
-     - 189.432
+     - 189.4325
      - -650.3
      - 2889.0
-     - 0.30
+     - 0.19
    * - ff_cold 150 nA
      - reltol 1e-5
      - +8.62
      - 12.0
-     - 189.423
+     - 189.4228
      - -624.7
      - 2895.6
-     - 0.40
+     - 0.33
    * - ff_cold 150 nA
      - reltol 1e-6
      - +9.73
      - 20.8
-     - 189.422
-     - -624.4
-     - 2896.2
-     - 0.63
-   * - ff_cold 150 nA
-     - reltol 1e-6, half step
-     - +9.73
-     - 20.8
-     - 189.422
+     - 189.4218
      - -624.4
      - 2896.2
      - 0.62
    * - ff_cold 150 nA
+     - reltol 1e-6, half step
+     - +9.73
+     - 20.8
+     - 189.4218
+     - -624.4
+     - 2896.2
+     - 0.60
+   * - ff_cold 150 nA
      - reltol 1e-5, edges only
      - +8.62
      - 12.0
-     - 189.423
+     - 189.4228
      - -624.7
      - 2895.6
-     - 0.41
+     - 0.33
    * - ff_cold 150 nA
      - reltol 1e-6, edges only
      - +9.74
      - 20.8
-     - 189.422
+     - 189.4218
      - -624.4
      - 2896.2
-     - 0.73
+     - 0.58
    * - ff_cold 150 nA
      - reltol 1e-7
      - +10.59
      - 33.1
-     - 189.420
+     - 189.4205
      - -623.5
      - 2896.2
      - 1.00
+   * - ff_cold 150 nA
+     - reltol 1e-5, chgtol 1e-18
+     - +8.64
+     - 14.3
+     - 189.4229
+     - -623.9
+     - 2895.4
+     - 0.46
+   * - ff_cold 150 nA
+     - reltol 1e-6, chgtol 1e-18
+     - stopped at 0.752 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - ff_cold 150 nA
+     - reltol 1e-4, abstol 1e-15, vntol 1e-9
+     - +3.66
+     - 5.0
+     - 189.4330
+     - -604.9
+     - 2915.3
+     - 0.18
+   * - ff_cold 150 nA
+     - reltol 1e-5, abstol 1e-15, vntol 1e-9
+     - +10.32
+     - 9.6
+     - 189.4217
+     - -629.1
+     - 2897.5
+     - 0.35
+   * - ff_cold 150 nA
+     - reltol 1e-6, abstol 1e-15, vntol 1e-9
+     - stopped at 0.996 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - ff_cold 150 nA
+     - reltol 1e-5, gear
+     - +6.28
+     - 11.5
+     - 189.4274
+     - -625.5
+     - 2895.6
+     - 0.42
+   * - ff_cold 150 nA
+     - reltol 1e-8
+     - stopped at 0.000609 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - ff_cold 150 nA
+     - reltol 1e-5, abstol 1e-14, vntol 1e-8
+     - +10.26
+     - 9.3
+     - 189.4218
+     - -629.6
+     - 2897.3
+     - 0.34
+   * - ff_cold 150 nA
+     - reltol 1e-6, abstol 1e-14, vntol 1e-8
+     - +11.30
+     - 18.0
+     - 189.4196
+     - -623.9
+     - 2896.4
+     - 0.63
+   * - ff_cold 150 nA
+     - reltol 1e-7, abstol 1e-15, vntol 1e-9
+     - stopped at 0.00313 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - ff_cold 150 nA
+     - reltol 1e-7, abstol 1e-14, vntol 1e-8
+     - stopped at 0.336 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - ff_cold 150 nA
+     - reltol 1e-6, trtol 0.01
+     - stopped at 0.00187 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - ff_cold 150 nA
+     - reltol 1e-7, trtol 0.01
+     - stopped at 0.000609 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
    * - tt_cold 100 nA
      - reltol 1e-4
      - +0.17
      - 4.0
-     - 190.511
+     - 190.5112
      - -738.1
      - 3359.8
-     - 0.30
+     - 0.18
    * - tt_cold 100 nA
      - reltol 1e-5
      - +5.41
      - 7.9
-     - 190.501
+     - 190.5006
      - -748.4
      - 3356.2
-     - 0.42
+     - 0.34
    * - tt_cold 100 nA
      - reltol 1e-6
      - +6.30
      - 14.1
-     - 190.500
+     - 190.4999
      - -748.9
      - 3357.0
-     - 0.64
+     - 0.58
    * - tt_cold 100 nA
      - reltol 1e-6, half step
      - +6.30
      - 13.6
-     - 190.500
+     - 190.4999
      - -748.9
      - 3357.0
-     - 0.64
+     - 0.59
    * - tt_cold 100 nA
      - reltol 1e-5, edges only
      - +5.41
      - 8.1
-     - 190.501
+     - 190.5006
      - -748.4
      - 3356.2
-     - 0.42
+     - 0.34
    * - tt_cold 100 nA
      - reltol 1e-6, edges only
      - +6.27
      - 13.7
-     - 190.500
+     - 190.4999
      - -748.9
      - 3357.0
-     - 0.71
+     - 0.59
    * - tt_cold 100 nA
      - reltol 1e-7
      - +7.32
      - 23.6
-     - 190.498
+     - 190.4979
      - -747.2
      - 3356.5
      - 1.00
+   * - tt_cold 100 nA
+     - reltol 1e-5, chgtol 1e-18
+     - +5.43
+     - 9.4
+     - 190.5007
+     - -748.4
+     - 3357.0
+     - 0.49
+   * - tt_cold 100 nA
+     - reltol 1e-6, chgtol 1e-18
+     - stopped at 2.26 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - tt_cold 100 nA
+     - reltol 1e-4, abstol 1e-15, vntol 1e-9
+     - +2.34
+     - 3.4
+     - 190.5084
+     - -748.6
+     - 3370.4
+     - 0.18
+   * - tt_cold 100 nA
+     - reltol 1e-5, abstol 1e-15, vntol 1e-9
+     - +7.17
+     - 6.7
+     - 190.4990
+     - -750.8
+     - 3356.9
+     - 0.36
+   * - tt_cold 100 nA
+     - reltol 1e-6, abstol 1e-15, vntol 1e-9
+     - +7.98
+     - 12.6
+     - 190.4969
+     - -748.5
+     - 3357.4
+     - 0.65
+   * - tt_cold 100 nA
+     - reltol 1e-5, gear
+     - +3.22
+     - 7.6
+     - 190.5067
+     - -748.7
+     - 3356.2
+     - 0.44
+   * - tt_cold 100 nA
+     - reltol 1e-8
+     - stopped at 0.00473 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - tt_cold 100 nA
+     - reltol 1e-5, abstol 1e-14, vntol 1e-8
+     - +7.13
+     - 6.3
+     - 190.4991
+     - -753.4
+     - 3357.8
+     - 0.37
+   * - tt_cold 100 nA
+     - reltol 1e-6, abstol 1e-14, vntol 1e-8
+     - +7.86
+     - 11.8
+     - 190.4969
+     - -747.7
+     - 3357.2
+     - 0.65
+   * - tt_cold 100 nA
+     - reltol 1e-7, abstol 1e-15, vntol 1e-9
+     - stopped at 0.13 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - tt_cold 100 nA
+     - reltol 1e-7, abstol 1e-14, vntol 1e-8
+     - stopped at 1.82 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - tt_cold 100 nA
+     - reltol 1e-6, trtol 0.01
+     - stopped at 0.000929 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - tt_cold 100 nA
+     - reltol 1e-7, trtol 0.01
+     - stopped at 0.000929 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
 
-The CPU times were taken with four such runs in parallel on a machine whose
-other cores were busy, so they compare settings rather than price a run.
 
 The step limit is not what sets the error. Half the step and no global limit
 moved the frames by at most 0.04 mV and the held figures by nothing, because
 the breakpoints of every pulse already keep the steps far below 1 us, so no
-cheaper step control was found there. The tolerance sets it. The end residual
-moved by 7.8 mV and 5.2 mV from reltol 1e-4 to 1e-5, and then by about 1 mV
-for every further decade (1.11 mV and 0.86 mV at ff -40 C, 0.89 mV and
-1.02 mV at tt -40 C). A frame at reltol 1e-6 therefore lies within 1 mV of
-reltol 1e-7 at ff -40 C but not at tt -40 C, and no setting of this table
-passes the 1 mV test at both points. The absolute charge tolerance is not the
-cause either. ``python3 -m resub.convergence --settings 'reltol 1e-5, chgtol
-1e-18' 'reltol 1e-6, chgtol 1e-18'`` (``design/sky130A/convergence_chgtol.toml``)
-moved the frames at reltol 1e-5 by 0.02 mV, to +8.64 mV and +5.43 mV, and the
-held figures by less than 1 ppm. At reltol 1e-6 with chgtol 1e-18 both frames
-stopped with a time step too small, at 0.75 ms and 2.26 ms. The frames
-therefore converge slowly in reltol itself, and a setting that passes the
-1 mV test at both points may need reltol 1e-7 against 1e-8, and the frame at
-reltol 1e-7 alone took 33 CPU-minutes at 150 nA. That search, and the calibration at its
-result, are not done.
+cheaper step control was found there.
 
-The held bench converges much sooner. Its deviation and slope at reltol 1e-5
-lie within 0.5 ppm and 0.8 ppm of reltol 1e-6, and those at 1e-6 within
-1.7 ppm and 0.5 ppm of 1e-7, against the 5 ppm that the test allows, so the
-held bench keeps reltol 1e-5. Its mean charge moved by 0.01 fC at most.
+The tolerances set it, and no tolerance brought the frame to rest before
+ngspice stopped:
 
-The calibration has not been made again at a converged setting. Until it is,
-``resub calibrate`` keeps its check of the last frame at reltol 1e-5, the
-calibration file stays as committed, and the residual rows carry the residuals
-at reltol 1e-4.
+- Reltol alone moved the frames by +7.75 mV and +5.24 mV from 1e-4 to 1e-5,
+  and then by about 1 mV a decade: +1.11 mV and +0.86 mV at ff -40 C and
+  +0.89 mV and +1.02 mV at tt -40 C up to 1e-7. The held mean fell by 5.7 ppm
+  and 6.7 ppm, and by 3.7 ppm and 10.5 ppm, in the same decades. At reltol
+  1e-8 ngspice stopped both frames within the first pulses, at 0.61 us and
+  4.7 us.
+- An abstol of 1e-14 or 1e-15 with a vntol of 1e-8 or 1e-9 moved the frames as
+  far as one or two decades of reltol, at less cost. At reltol 1e-5 with
+  abstol 1e-14 and vntol 1e-8 the frames ended at +10.26 mV and +7.13 mV in
+  9.3 and 6.3 CPU-minutes, against +10.59 mV and +7.32 mV at reltol 1e-7 in
+  33.1 and 23.6. One decade of reltol further they moved again, by +1.04 mV
+  and +0.73 mV. Every such setting at reltol 1e-7, and abstol 1e-15 with vntol
+  1e-9 at reltol 1e-6 at ff -40 C, stopped with a time step too small. Eight
+  of the table's thirteen stops name the branch of the VB source.
+- A chgtol of 1e-18 moved the frames at reltol 1e-5 by 0.02 mV and stopped
+  both at reltol 1e-6. A trtol of 0.01, which tightens only the truncation
+  error, stopped all four of its frames within 2 us. Two more runs, reltol 1e-5
+  with trtol 0.01 at ff -40 C and reltol 1e-6 with trtol 0.1 at both points,
+  were stopped unfinished to free the cores, and are not in the table.
+- Gear integration of order 2 at reltol 1e-5 ended 2.3 mV and 2.2 mV below
+  the trapezoidal rule, further from the tighter settings.
+
+``convergence.choose`` applies the rule of this study: the cheapest setting
+whose frame ends within 1 mV of each tightest setting at both points and whose
+held mean, deviation and slope lie within 5 ppm (ppm/V for the slope) of it.
+The tightest settings are those at the least reltol whose frames finished, and
+among them the ones that no other one is tighter than in every tolerance; that
+is reltol 1e-7 at both points. It chose reltol 1e-7 itself (``chosen`` in the
+file). No cheaper setting passed. The nearest were reltol 1e-6 with abstol
+1e-14 and vntol 1e-8, whose frames lay 0.71 mV and 0.54 mV from reltol 1e-7
+but whose held mean lay 4.8 ppm and 5.3 ppm below it, and reltol 1e-6 alone,
+1.02 mV off at tt -40 C with its held mean 6.7 ppm and 10.5 ppm off.
+
+The chosen setting cannot pass its own test. The test runs every calibrated
+point again at the next tighter reltol, 1e-8, where ngspice stops within the
+first pulses. ``resub calibrate`` now runs at reltol 1e-7 with the test at
+1e-8, so a calibration that it writes fails the test at every point, and none
+has been made at it.
+
+A calibration was attempted at the nearest setting, reltol 1e-6 with abstol
+1e-14 and vntol 1e-8, with its test at reltol 1e-7 and ngspice's own abstol
+and vntol, which had finished both frames of the study. Its printed report is
+``design/sky130A/calibration_attempt.txt``. It started from the committed
+calibration's charges and was stopped once 9 of its 18 points had ended:
+
+- Every trim that ngspice finished ended within 2 mV in one or two frames.
+  The first frames at -40 C ended +1.4 mV to +2.5 mV from V_R, so tt and ff
+  -40 C at 100 nA took a second one.
+- ngspice stopped the first frame of ss -40 C, ff -40 C and ss 85 C at 150 nA
+  with a time step too small at the VB source, at 2.32 ms, 1.82 ms and 1.14 ms.
+- At reltol 1e-7 the frame of tt -40 C at 100 nA, ss -40 C at 100 nA and
+  tt 85 C at 150 nA stopped too. Where it finished, at tt 85 C and ss 85 C at
+  100 nA and ff 85 C at 150 nA, it ended 0.055 mV, 0.036 mV and 0.091 mV from
+  the frame at the calibration's setting, well inside 1 mV.
+- The charge held at the three levels of the sawtooth moved by 10.2 ppm to
+  13.2 ppm in magnitude at reltol 1e-7 at all six points where the test ran,
+  outside 5 ppm, although the frames moved by less than 0.1 mV, under 1 ppm
+  of a frame's charge. The flat hold at one level is thus more sensitive to
+  the tolerances than the frame that sweeps V_INT across the levels.
+
+So no point of that attempt passed its test. The four points at 100 nA that
+ended all failed it, and the subtractor_residual row needs all six to pass in
+CI. The committed calibration
+therefore stays the one made at reltol 1e-4, with its check at reltol 1e-5
+against 8 mV, and the frame bench and the other benches on it run at the
+settings that its file names. Its figures are not converged. At the two points
+of the study, reltol 1e-7 ends the committed calibration's frames +10.59 mV
+and +7.32 mV from V_R, where CI's short form reads the calibration's own
+residuals at reltol 1e-4 (ff -40 C at 150 nA failed its check and is refused;
+tt -40 C at 100 nA reads +0.17 mV). The subtractor_residual row at 100 nA
+passes in CI on that unconverged figure, and
+``pixel_sky130:spec:subtractor_residual_range*`` in ``signoff/pending`` gives
+the range's misses and this study.
+
+Three ways remain open. A bench whose VB and hold sources do not stop ngspice
+at tight tolerances, for example each source behind the resistance of its
+line, could let reltol 1e-8 finish. A held bench that sweeps V_INT as the frame
+does could test the held charge without the flat hold's extra sensitivity. And
+a simulator run in higher precision could show where the frame comes to rest.
+None of them has been tried.
 
 
 Calibration file
@@ -430,6 +704,61 @@ calibration failed.
 
 A background whose calibration failed its checks is refused in either form, so
 its point of the row fails.
+
+Midpoint frames
+---------------
+
+The residual rows hold the frame at the three calibrated backgrounds, where
+the calibration was fitted. Between them the timing takes its charge from the
+curve in t1 through the three points. The release run therefore adds the
+project's own check: ``python3 -m resub.midpoints`` runs a whole frame at the
+midpoint of each calibrated interval, 75 nA and 125 nA as the calibration
+file's backgrounds give them, at every corner, on the calibrated timing and at
+the settings that the file names. It runs tt -40 C at 75 nA again at the
+file's check setting. It ran outside CI on the tree of commit d24a0b8 with the
+committed calibration, in 39.8 CPU-minutes, and its figures are committed as
+``tests/cases/midpoint_frames.toml``. ``tests/test_midpoint_frames.py`` holds
+each frame to the row's 10 mV, checks that the recorded frames ran the timing
+that the committed calibration gives now and that their pulses equal
+I_back T_INT / Q within one, and holds the checked frame to the convergence
+test's 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_INT - V_R at 75 nA
+     - V_INT - V_R at 125 nA
+   * - tt -40 C
+     - +10.51 mV (+14.50 mV at reltol 1e-5)
+     - -5.58 mV
+   * - tt 85 C
+     - +2.29 mV
+     - +0.09 mV
+   * - ss -40 C
+     - +9.74 mV
+     - -4.83 mV
+   * - ss 85 C
+     - +2.68 mV
+     - +0.29 mV
+   * - ff -40 C
+     - +8.25 mV
+     - -5.77 mV
+   * - ff 85 C
+     - +2.45 mV
+     - -0.30 mV
+
+tt -40 C at 75 nA misses the row by 0.51 mV, and the checked frame moves by
+3.99 mV to reltol 1e-5. Both are listed misses of the test, and the first is
+given in ``signoff/pending``. At the three cold corners the frame ends high at
+75 nA and low at 125 nA, so the charge that the curve gives lies below the
+charge that a frame would trim to at 75 nA and above it at 125 nA. The trim
+that whole frames add to the held charge does not follow a smooth curve in t1
+to the 0.01 fC that the row needs. More calibrated backgrounds, or a model of
+the frame's error as a part per pulse and a part per frame, are the two ways
+left; neither is built, and both need the calibration at a
+converged setting first, because at reltol 1e-4 the frames themselves lie 5 mV
+to 10 mV from the tighter settings.
 
 Figures
 -------

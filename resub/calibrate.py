@@ -16,21 +16,18 @@ IBACK = 100e-9
 TOLERANCE = 2e-3
 FRAMES = 4
 
-# ngspice tolerances of every frame and held bench, chosen by the convergence study of Pulse timing and
-# calibration, section Convergence; every calibrated point runs again at the next tighter reltol
-RELTOL = 1e-6
+# ngspice tolerances of a new calibration's frames and held benches: the setting that the convergence study of
+# Pulse timing and calibration, section Convergence, chose. Every calibrated point runs again at the next tighter
+# reltol. At reltol 1e-8 ngspice stopped within the first pulse at both points of the study, so a calibration at
+# this setting fails its convergence test; the benches on a calibration take the settings that its file names.
+RELTOL = 1e-7
 CHECK_RELTOL = RELTOL / 10
 MAX_STEP = 1e-6
 
 # The default chgtol of 10 fC and trtol of 7 let each pulse lose about 0.05 fC, which adds up to 30 mV over a
-# frame, so both are tightened; KLU solves the extracted RC network about 2.5 times faster. The current and voltage
-# tolerances are tightened too, because at reltol 1e-6 the frame still moved by 1.5 mV at tt -40 C without them.
-SOLVER = "abstol=1e-14 vntol=1e-8 chgtol=1e-16 trtol=1 klu"
-
-# The convergence test runs at ngspice's own abstol and vntol. With abstol 1e-14 and vntol 1e-8 at reltol 1e-7
-# ngspice stopped with a time step too small, in the frame of ff -40 C at 150 nA at 0.34 ms and in the held bench
-# of tt 85 C, so the tighter reltol is the only tolerance that the test tightens.
-CHECK_SOLVER = "chgtol=1e-16 trtol=1 klu"
+# frame, so both are tightened; KLU solves the extracted RC network about 2.5 times faster.
+SOLVER = "chgtol=1e-16 trtol=1 klu"
+CHECK_SOLVER = SOLVER
 
 # the convergence test of every calibrated point: at the tighter reltol the frame ends within 1 mV of its end at
 # RELTOL, and the charge held at each level of the sawtooth lies within 5 ppm of its charge at RELTOL

@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import json
+import re
 import shlex
 import sys
 from pathlib import Path
@@ -131,8 +132,16 @@ def tighter(first, second):
 
 
 def tightest(names):
-    """The trapezoidal settings among names that no other one of them is tighter than"""
+    """The trapezoidal settings among names at their least reltol that no other one of them is tighter than.
+
+    The least reltol comes first: a looser reltol with one other tolerance tightened, such as chgtol 1e-18 at reltol
+    1e-5, is no reference for a frame that moves by a millivolt a decade of reltol.
+    """
     names = [name for name in names if trapezoidal(name)]
+    if not names:
+        return []
+    least = min(SETTINGS[name][0] for name in names)
+    names = [name for name in names if SETTINGS[name][0] == least]
     return [name for name in names if not any(tighter(other, name) for other in names if other != name)]
 
 
@@ -262,6 +271,12 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
+def stopped(message):
+    """A failed run's cell: where ngspice stopped it with a time step too small, or its message"""
+    match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", message)
+    return f"stopped at {float(match[1]) * 1e3:.3g} ms, time step too small" if match else f"failed: {message}"
+
+
 def table(path):
     """The study's figures as an RST list-table, a row per point and setting"""
     import tomllib
@@ -278,9 +293,9 @@ def table(path):
             if setting not in settings:
                 continue
             figures = settings[setting]
-            frame = (f"failed: {figures['failed']}", "") if "residual_mv" not in figures else (
+            frame = (stopped(figures["failed"]), "") if "residual_mv" not in figures else (
                 f"{figures['residual_mv']:+.2f}", f"{figures['frame_cpu_minutes']:.1f}")
-            held = (f"failed: {figures['failed']}" if "residual_mv" in figures else "", "", "", "") \
+            held = (stopped(figures["failed"]) if "residual_mv" in figures else "", "", "", "") \
                 if "held_mean_fc" not in figures else (
                 f"{figures['held_mean_fc']:.4f}", f"{figures['deviation_ppm']:+.1f}",
                 f"{figures['slope_ppm_per_v']:.1f}", f"{figures['held_cpu_minutes']:.2f}")

@@ -72,8 +72,12 @@ def test_tighter_in_both_orders(first, second, expected):
 def test_the_tightest_are_those_no_other_is_tighter_than():
     names = ["reltol 1e-5", "reltol 1e-6", "reltol 1e-7", "reltol 1e-5, abstol 1e-15, vntol 1e-9",
              "reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-5, gear"]
-    assert sorted(convergence.tightest(names)) == ["reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-7"]
-    assert convergence.tightest(list(reversed(names))) == ["reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-7"]
+    assert convergence.tightest(names) == ["reltol 1e-7"]
+    assert convergence.tightest(list(reversed(names))) == ["reltol 1e-7"]
+    # at one reltol, the settings that no other one there is tighter than
+    same = ["reltol 1e-6", "reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-6, chgtol 1e-18", "reltol 1e-5"]
+    assert sorted(convergence.tightest(same)) == ["reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-6, chgtol 1e-18"]
+    assert convergence.tightest(["reltol 1e-5, gear"]) == []
 
 
 def study(**settings):
@@ -113,15 +117,19 @@ def test_a_miss_at_one_point_is_enough():
 
 
 def test_each_tightest_setting_is_a_reference():
-    # within 1 mV of reltol 1e-7 but not of the other tightest setting
-    results = study(**{"reltol 1e-5, abstol 1e-15, vntol 1e-9": figures(9.5, cpu=9),
-                       "reltol 1e-7": figures(10.0, cpu=33),
-                       "reltol 1e-6, abstol 1e-15, vntol 1e-9": figures(10.6, cpu=18)})
+    # at reltol 1e-6, both settings are tightest, and the plain one lies 1.1 mV from the other
+    results = study(**{"reltol 1e-6, abstol 1e-15, vntol 1e-9": figures(10.6, cpu=18),
+                       "reltol 1e-6, chgtol 1e-18": figures(9.5, cpu=25), "reltol 1e-5": figures(10.0, cpu=9)})
     chosen, reasons = convergence.choose(results)
-    # the two tightest lie 0.6 mV apart, so the cheaper of them stands for both
-    assert chosen == "reltol 1e-6, abstol 1e-15, vntol 1e-9"
-    assert "against reltol 1e-6, abstol 1e-15, vntol 1e-9: frame -1.10 mV" in reasons[
-        "reltol 1e-5, abstol 1e-15, vntol 1e-9"]
+    print(reasons)
+    assert "against reltol 1e-6, abstol 1e-15, vntol 1e-9: frame -1.10 mV" in reasons["reltol 1e-6, chgtol 1e-18"]
+    assert chosen == "reltol 1e-5"
+
+
+def test_a_looser_reltol_with_a_tighter_chgtol_is_no_reference():
+    results = study(**{"reltol 1e-5, chgtol 1e-18": figures(8.0, cpu=12), "reltol 1e-6": figures(9.4, cpu=20),
+                       "reltol 1e-7": figures(10.0, cpu=33)})
+    assert convergence.choose(results)[0] == "reltol 1e-6"
 
 
 def test_a_failed_frame_is_neither_chosen_nor_a_reference():
@@ -152,3 +160,10 @@ def test_no_setting_within_the_test_fails():
                                                 "deviation_ppm": -700.0, "slope_ppm_per_v": 3000.0}
     with pytest.raises(convergence.ConvergenceError, match="no setting"):
         convergence.choose(results)
+
+
+def test_a_stopped_run_names_where_it_stopped():
+    message = ("ngspice aborted the frame (doAnalyses: TRAN:  Timestep too small; time = 0.000996159, timestep = "
+               "1.25e-18: trouble with node \"vb#branch\")")
+    assert convergence.stopped(message) == "stopped at 0.996 ms, time step too small"
+    assert convergence.stopped("ngspice exited with 1") == "failed: ngspice exited with 1"

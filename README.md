@@ -64,7 +64,7 @@ With `--iback` it prints the calibrated timing of every corner (or of `--corner`
 
     resub timing --kit sky130A --iback 75n --corner tt_hot
 
-`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 100 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. It runs at reltol 1e-6 with abstol 1e-14 and vntol 1e-8, the setting that the convergence study chose, and runs every point's last frame and held bench again at reltol 1e-7 as its convergence test (Pulse timing and calibration, sections Calibration and Convergence). With `--earlier FILE` (`make calibrate EARLIER=1` passes the committed file) each point's trim starts from that file's charge instead of a short sawtooth, and a stopped run started again reads the frames that it finished. A background whose calibration fails one of its checks, or where ngspice stops a frame, is written with its failure, and the command then exits with status 1. The committed calibration was not made at this setting: the attempt stopped or failed at every point it reached (Pulse timing and calibration, section Convergence).
+`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 100 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. It runs at reltol 1e-7, the setting that the convergence study chose, and runs every point's last frame and held bench again at reltol 1e-8 as its convergence test, where ngspice stops within the first pulses, so a file that it writes now fails that test at every point (Pulse timing and calibration, sections Calibration and Convergence). With `--earlier FILE` (`make calibrate EARLIER=1` passes the committed file) each point's trim starts from that file's charge instead of a short sawtooth, and a stopped run started again reads the frames that it finished. A background whose calibration fails one of its checks, or where ngspice stops a frame, is written with its failure, and the command then exits with status 1. The committed calibration was made at reltol 1e-4 with a check at reltol 1e-5 against 8 mV, before the convergence test, and a calibration attempted at the nearest cheaper setting stopped or failed its test at every point it reached (Pulse timing and calibration, section Convergence).
 
     resub calibrate --kit sky130A
 
