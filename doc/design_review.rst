@@ -324,9 +324,10 @@ the finding says so and its item stays in ``signoff/pending``.
        and vntol moved the frames as much as a decade of reltol, and every
        setting tighter than reltol 1e-6 with abstol 1e-14 and vntol 1e-8, or
        than reltol 1e-7 alone, stopped ngspice with a time step too small.
-       The calibration attempted at the chosen setting stopped or failed its
-       test at every point it reached, so the committed calibration is still
-       the one at reltol 1e-4 (open).
+       The rule chose reltol 1e-7, whose test at 1e-8 ngspice cannot finish,
+       and a calibration attempted at the nearest cheaper setting stopped or
+       failed its test at every point that ended, so the committed
+       calibration is still the one at reltol 1e-4 (open).
    * - WC2
      - The ripple is 0.096 V, not 0.08 V, and the knee must be placed at
        the subtractor's 50 ppm, so VREF must reach 2.40 V cold and 2.50 V

@@ -666,11 +666,14 @@ between them (``-D form=full`` on the command line).
      - the release run, ``signoff run --release -D form=full``
      - a whole frame
 
-Until the calibration moved to a converged setting, the short form ran a
-whole frame at 100 nA. At the converged setting such a frame costs 12 to 18
-CPU-minutes a corner, which two cores cannot carry besides the other benches,
-so the short form now holds V_INT at 100 nA as well, and only the full form
-simulates whole frames. Both run at the calibration's setting.
+Until commit d24a0b8 the short form ran a whole frame at 100 nA. A frame at
+a tighter setting costs 12 to 24 CPU-minutes a corner (section Convergence),
+which two cores cannot carry beside the other benches, so the short form now
+holds V_INT at 100 nA as well, and only the full form simulates whole frames.
+In the clean two-core CI run of commit 53c49f4 it read the same worst figure
+at 100 nA as the whole frame had, -1.88 mV at ff_cold, and its held charges
+moved by at most 8.2 ppm from the calibration's. Both forms run at the
+settings that the calibration file names.
 
 The short form turns the held charge into the same figure. A pulse that takes
 dQ more than the calibration's held charge pulls V_INT down by dQ / C_INT, so

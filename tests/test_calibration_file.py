@@ -195,3 +195,23 @@ def test_the_timing_command_refuses_a_background_just_outside(capsys, monkeypatc
     monkeypatch.chdir(ROOT)
     assert cli.main(["timing", "--kit", KIT, "--iback", iback, "--corner", "tt_hot"]) == 2
     assert "outside" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("form", ["short", "full"])
+def test_both_forms_run_at_the_settings_that_the_file_names(project, monkeypatch, form):
+    # the committed file was made at reltol 1e-4 with its held charges at 1e-5, which the tool's own setting is not
+    root, _ = project
+    seen = {}
+    entry = committed()["corner"]["tt_cold"]["iback_100na"]
+    levels = {level: entry[f"pulse_charge_{level}_fc"] * 1e-15 for level in calibrate.LEVELS}
+    monkeypatch.setattr(calibrate, "run_frame", lambda *arguments, **options: seen.update(
+        frame=(arguments[5], options["solver"])) or calibrate.Frame(0.7, 0.66, 0.74))
+    monkeypatch.setattr(calibrate, "pulse_charge", lambda *arguments, **options: seen.update(
+        held=(options["reltol"], options["solver"])) or levels)
+    benches.frame(KIT, root, form)
+    print(seen)
+    file = committed()
+    if form == "full":
+        assert seen["frame"] == (file["reltol"], file["solver"]) and file["reltol"] != calibrate.RELTOL
+    else:
+        assert seen["held"] == (file["check_reltol"], file["solver"])

@@ -128,12 +128,12 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 | isub_prediction | within 25 % | +12.9 % at ss_cold |
 | isub_vint | at most 1.0 % | 0.60 % at ss_cold |
 | isub_replica (project row) | 3.2 uA to 3.36 uA | 3.270 uA at ss_cold |
-| subtractor_residual (project row), 100 nA | within 10 mV | -1.88 mV at ff_cold |
-| subtractor_residual_range (project row), 50 nA and 150 nA, short form | within 10 mV | +1.74 mV at ss_hot, 50 nA, at 11 of the 12 points; ff_cold at 150 nA is refused because its calibration failed (open) |
+| subtractor_residual (project row), 100 nA, short form | within 10 mV | -1.88 mV at ff_cold, at reltol 1e-4 (not converged) |
+| subtractor_residual_range (project row), 50 nA and 150 nA, short form | within 10 mV | +1.74 mV at ss_hot, 50 nA, at 11 of the 12 points, at reltol 1e-4 (not converged); ff_cold at 150 nA is refused because its calibration failed (open) |
 | subtractor_linearity (project row), 100 nA | at most 0.5 % | 28.8 % at ss_hot, 1.39 % at best (open) |
 | subtractor_gain (project row), 100 nA | at least 0.8 | 0.170 at ss_hot, met only at ff_cold with 0.801 (open) |
 
-These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The timing is calibrated at 50, 100 and 150 nA, the least, middle and greatest background of the specification. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI runs of commits e639c7a and 9b51861, and equal those of Pulse charge and linearity, section Drawn cells.
+These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The two residual rows read the same in the clean two-core CI run of commit 53c49f4, whose short form holds V_INT at 100 nA too instead of running a whole frame there; its held charges moved by at most 8.2 ppm from the calibration's (ss_cold at 100 nA). These residuals are the calibration's at reltol 1e-4, and Pulse timing and calibration, section Convergence, shows that reltol 1e-7 ends the frames of its two points, tt_cold at 100 nA and ff_cold at 150 nA, 7.2 mV and 9.7 mV higher: no setting was found at which the frame converges and ngspice finishes, so the residual rows stand on an unconverged figure. The timing is calibrated at 50, 100 and 150 nA, the least, middle and greatest background of the specification. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI runs of commits e639c7a and 9b51861, and equal those of Pulse charge and linearity, section Drawn cells.
 
 The BDI stage is held to three project rows on its extracted cell. The offset row samples both typical corners, tt -40 C and tt 85 C, and judges the farther end of the mean plus or minus 3 sigma.
 
@@ -163,33 +163,34 @@ These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree
 
 ## CI run time
 
-CI must end within 60 minutes on a machine with two cores. A clean clone of commit 9b51861, run on 2026-12-23 as `taskset -c 0,1 env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME=/tmp/cihome3 CI=true bash .ci/run` (so on two of the machine's cores, from the system's PATH and an empty HOME, with the system's externally managed python3), took the times below, as `.ci/run` prints them. The machine's other six cores were busy with simulations of the convergence study during that run, which makes its CPU times longer than on an idle machine.
+CI must end within 60 minutes on a machine with two cores. A clean clone of commit 53c49f4, run on 2026-12-24 as `taskset -c 0,1 env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME=/work/cihome5 CI=true bash .ci/run` (so on two of the machine's cores, from the system's PATH and an empty HOME, with the system's externally managed python3), took the times below, as `.ci/run` prints them. The machine's other six cores were idle.
 
 | step | minutes on two cores |
 |---|---|
-| install into `.venv` | 0.4 |
+| install into `.venv` | 0.3 |
 | build of schematics, layouts, biases and timing on both kits | 0.1 |
 | `make extract` | under 0.1 |
 | guard-ring check, both kits | under 0.1 |
-| tests (569 passed, 7 listed misses) | 4.2 |
+| tests (680 passed, 9 listed misses) | 3.3 |
 | `signoff lock` | under 0.1 |
-| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, seven benches at six corners, 160 offset samples, four faults) | 28.4 |
-| `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, three benches at six corners, three faults) | 3.0 |
-| `.ci/run` in all | 36.1 |
+| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, seven benches at six corners, 160 offset samples, four faults) | 14.9 |
+| `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, three benches at six corners, three faults) | 2.7 |
+| `.ci/run` in all | 21.4 |
 
 The benches' ngspice CPU time in that run, from the time that each run records in its folder:
 
 | bench | ngspice runs | CPU-minutes |
 |---|---|---|
-| `subtractor_frame`: a whole frame at 100 nA and the held bench at 50 nA and 150 nA at each corner | 39 | 23.0 |
-| `bdi_headroom` | 12 | 15.5 |
-| `bdi_offset` | 160 | 8.7 |
-| `pulse_charge`, SKY130 (16 levels at three backgrounds a corner, ff_cold at 150 nA refused) | 17 | 6.5 |
-| `pulse_charge`, SG13G2 (the same, with two balancing holds at each background) | 54 | 4.6 |
-| `bdi_loop` | 12 | 0.4 |
-| `isub_gate` and `isub_vint`, both kits | 48 | 0.3 |
-| in all | 342 | 59.0 |
+| `bdi_headroom` | 12 | 12.6 |
+| `bdi_offset` | 160 | 7.5 |
+| `pulse_charge`, SKY130 (16 levels at three backgrounds a corner, ff_cold at 150 nA refused) | 17 | 5.4 |
+| `pulse_charge`, SG13G2 (the same, with two balancing holds at each background) | 54 | 4.1 |
+| `subtractor_frame`: the held bench at 50, 100 and 150 nA at each corner | 51 | 1.4 |
+| `bdi_loop` | 12 | 0.3 |
+| `isub_gate` and `isub_vint`, both kits | 48 | 0.2 |
+| in all | 354 | 31.5 |
 
+The clean two-core run of commit 9b51861, whose short form still ran a whole frame at 100 nA (23.0 CPU-minutes for `subtractor_frame`), took 36.1 minutes with the machine's other cores busy.
 The same run of commit e639c7a, before the two subtractor generators were folded into one, took 39.5 minutes with the other cores busier.
 The clean two-core run of commit a177861, before the pulse-charge bench, was run as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` from the session's PATH and took 24.7 minutes, with 40.9 CPU-minutes of benches.
 
@@ -206,4 +207,4 @@ Earlier runs, on 8 cores and with the calibration still in CI, are in Run time o
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 100 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports (Pulse timing and calibration, section Simulator settings). The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 100 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range, at reltol 1e-4. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports. The convergence study found no ngspice setting at which the frame comes to rest and whose next tighter setting ngspice finishes, and a calibration attempted at the nearest setting failed its convergence test at every point that ended, so the calibration stays at reltol 1e-4 (Pulse timing and calibration, section Convergence). Between the calibrated backgrounds the release run's whole frames end within 10 mV at 11 of the 12 midpoints; tt_cold at 75 nA ends +10.51 mV (section Midpoint frames). The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
