@@ -622,11 +622,22 @@ passes in CI on that unconverged figure, and
 the range's misses and this study.
 
 Three ways remain open. A bench whose VB and hold sources do not stop ngspice
-at tight tolerances, for example each source behind the resistance of its
-line, could let reltol 1e-8 finish. A held bench that sweeps V_INT as the frame
-does could test the held charge without the flat hold's extra sensitivity. And
-a simulator run in higher precision could show where the frame comes to rest.
-None of them has been tried.
+at tight tolerances could let reltol 1e-8 finish. A held bench that sweeps
+V_INT as the frame does could test the held charge without the flat hold's
+extra sensitivity. And a simulator run in higher precision could show where
+the frame comes to rest.
+
+Only the first was probed, on 2026-12-24 outside CI and outside the project's
+tools. The study's frame decks at reltol 1e-8 were run by hand with the VB
+source moved behind 1 kOhm and 10 pF from the gate line to ground, and nothing
+else changed. Both frames still stopped with a time step too small, now at a
+transistor's body node, at 4.4 us (ff -40 C, 150 nA) and 0.93 us
+(tt -40 C, 100 nA). The same deck of ff -40 C at reltol 1e-6 and 1e-7 finished
+and ended 0.24 mV apart, against 0.86 mV with the ideal source. Both ended
+300 mV above V_R, because the calibrated timing does not fit a bench with that
+line, so the figures show only that the ideal VB source takes part in the slow
+convergence. The decks and logs are not committed, and the probe is not a
+check.
 
 
 Calibration file
