@@ -18,7 +18,7 @@ FRAMES = 4
 
 # ngspice tolerances of a new calibration's frames and held benches: the setting that the convergence study of
 # Pulse timing and calibration, section Convergence, chose. Every calibrated point runs again at the next tighter
-# reltol. At reltol 1e-8 ngspice stopped within the first pulse at both points of the study, so a calibration at
+# reltol. At reltol 1e-8 ngspice stopped within the first pulses at both points of the study, so a calibration at
 # this setting fails its convergence test; the benches on a calibration take the settings that its file names.
 RELTOL = 1e-7
 CHECK_RELTOL = RELTOL / 10
