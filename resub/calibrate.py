@@ -338,7 +338,7 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
         # so that the corner's other backgrounds are kept, and the frame bench refuses it.
         failure = f"ngspice did not finish a frame at reltol {RELTOL:g}: {str(error).split(': ', 1)[-1]}"
         report(f"{name}: FAILED, {failure}")
-        cpu = sum(spice.cpu_seconds(path.parent) for path in folder.rglob("cpu_seconds"))
+        cpu = spice.cpu_seconds_under(folder)
         return CornerCalibration(corner.name, iback, vb, levels, start, start, [math.nan], math.nan,
                                  Frame(math.nan, math.nan, math.nan), nominal.n, cpu, nominal.t2, held, failure,
                                  math.nan)
@@ -376,7 +376,7 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
         failures.append(str(error).removeprefix(f"{name}: "))
     for failure in failures:
         report(f"{name}: FAILED, {failure}")
-    cpu = sum(spice.cpu_seconds(path.parent) for path in folder.rglob("cpu_seconds"))
+    cpu = spice.cpu_seconds_under(folder)
     return CornerCalibration(corner.name, iback, vb, settled, start, charge, residuals,
                              math.nan if check_residual is None else check_residual, result, schedule.n, cpu,
                              schedule.t2, held, "; ".join(failures), held_moved)

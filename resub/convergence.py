@@ -55,23 +55,6 @@ class ConvergenceError(RuntimeError):
     pass
 
 
-def finished_frame(folder):
-    """A frame of this study that ran to its end before, read again instead of simulated; one that ngspice aborted
-    fails again as it did"""
-    try:
-        log = (folder / "ngspice.log").read_text()
-    except FileNotFoundError:
-        return None
-    if "simulation(s) aborted" in log and (folder / "cpu_seconds").exists():
-        reason = next((line.strip() for line in log.splitlines() if "Timestep too small" in line), "no reason given")
-        raise spice.SimulationError(f"{folder}: ngspice aborted the frame ({reason})")
-    try:
-        values = spice.values(log, wanted=["vend", "vleast", "vgreatest"])
-        return calibrate.Frame(values["vend"], values["vleast"], values["vgreatest"], cpu=spice.cpu_seconds(folder))
-    except spice.SimulationError:
-        return None
-
-
 def point(kit, pixel, name, iback, setting, folder, netlist, timing_path, calibration_path):
     reltol, step, limit, *_ = SETTINGS[setting]
     solver = solver_of(setting)
@@ -81,11 +64,11 @@ def point(kit, pixel, name, iback, setting, folder, netlist, timing_path, calibr
     schedule = timing.schedule(pixel, iback, isub, t2_ticks, charge=found.charge(iback, t2_ticks * timing.TICK))
 
     # A frame that ngspice cannot finish is a result of the study, recorded with its message, and its setting is not
-    # taken further: the held bench at reltol 1e-7 with trtol 0.01 ran for 24 minutes without an end.
+    # taken further: the held bench at reltol 1e-7 with trtol 0.01 ran for 24 minutes without an end. A frame that
+    # the same deck finished or stopped before is read again.
     try:
-        frame = finished_frame(Path(folder) / "frame") or calibrate.run_frame(
-            kit, corner, netlist, found.vb, schedule, reltol, Path(folder) / "frame", pulses=(), step=step,
-            limit=limit, solver=solver)
+        frame = calibrate.run_frame(kit, corner, netlist, found.vb, schedule, reltol, Path(folder) / "frame",
+                                    pulses=(), step=step, limit=limit, solver=solver, resume=True)
     except spice.SimulationError as error:
         return {"failed": str(error).split(": ", 1)[-1]}
     figures = {"residual_mv": (frame.end - pixel.v_r) * 1e3, "frame_cpu_minutes": frame.cpu / 60}

@@ -6,7 +6,6 @@ not fitted on, at every corner and at the settings that the calibration file nam
 file's check setting.
 """
 
-import argparse
 import concurrent.futures
 import math
 import sys
@@ -105,14 +104,8 @@ def write(path, results, command, netlist, timing_path, calibration_path, v_r):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m resub.midpoints")
-    parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--netlist", default="build/extracted/resub_subtractor.spice")
-    parser.add_argument("--spec", default="specs/default.toml")
-    parser.add_argument("--out", default="tests/cases/midpoint_frames.toml")
-    parser.add_argument("--work", default="build/sky130A/midpoint_frames")
-    parser.add_argument("--jobs", type=int, default=6)
-    arguments = parser.parse_args(argv)
+    arguments = signal_frames.fixture_arguments("resub.midpoints", "tests/cases/midpoint_frames.toml",
+                                                "build/sky130A/midpoint_frames", argv)
     timing_path = f"build/{arguments.kit}/timing.toml"
     calibration_path = f"design/{arguments.kit}/calibration.toml"
     try:

@@ -66,15 +66,21 @@ def write(path, results, command, netlist, timing_path, calibration_path):
     Path(path).write_text("\n".join(lines))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m resub.signal_frames")
+def fixture_arguments(module, out, work, argv=None):
+    """The options of a run of whole frames recorded as a test fixture outside CI"""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--netlist", default="build/extracted/resub_subtractor.spice")
     parser.add_argument("--spec", default="specs/default.toml")
-    parser.add_argument("--out", default="tests/cases/signal_frames.toml")
-    parser.add_argument("--work", default="build/sky130A/signal_frames")
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--work", default=work)
     parser.add_argument("--jobs", type=int, default=6)
-    arguments = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = fixture_arguments("resub.signal_frames", "tests/cases/signal_frames.toml",
+                                  "build/sky130A/signal_frames", argv)
     timing_path = f"build/{arguments.kit}/timing.toml"
     calibration_path = f"design/{arguments.kit}/calibration.toml"
     try:

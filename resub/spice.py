@@ -94,6 +94,11 @@ def finished(deck, folder, wanted=()):
         return None
 
 
+def cpu_seconds_under(folder):
+    """CPU time of every ngspice run in a folder and the folders below it"""
+    return sum(cpu_seconds(path.parent) for path in Path(folder).rglob("cpu_seconds"))
+
+
 def cpu_seconds(folder):
     """CPU time of the last ngspice run in a folder"""
     try:

@@ -1,34 +1,63 @@
 """Convergence study helpers"""
 
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
-from resub import convergence, spice
+from resub import calibrate, convergence, kits, spice
 
 
-def test_a_finished_frame_is_read_again(tmp_path):
-    (tmp_path / "ngspice.log").write_text("vend = 0.7021\nvleast = 0.66\nvgreatest = 0.75\n")
-    (tmp_path / "cpu_seconds").write_text("120.5\n")
-    frame = convergence.finished_frame(tmp_path)
-    print(f"read back: end {frame.end} V, {frame.cpu} CPU-s")
-    assert (frame.end, frame.least, frame.greatest, frame.cpu) == (0.7021, 0.66, 0.75, 120.5)
+DECK = "* a frame of the study\n.end\n"
 
 
-def test_an_unfinished_frame_is_run_again(tmp_path):
-    print("a log without vend, and a folder without a log")
-    (tmp_path / "cut").mkdir()
-    (tmp_path / "cut" / "ngspice.log").write_text("vleast = 0.66\n")
-    (tmp_path / "cut" / "cpu_seconds").write_text("12\n")
-    assert convergence.finished_frame(tmp_path / "cut") is None
-    assert convergence.finished_frame(tmp_path / "none") is None
+@pytest.fixture
+def resumed(monkeypatch):
+    """calibrate.run_frame with resume, on a fixed deck, noting whether ngspice would have run"""
+    ran = []
+    monkeypatch.setattr(calibrate, "frame_deck", lambda *arguments: DECK)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, *arguments, **options: ran.append(folder) or {
+        "vend": 0.7, "vleast": 0.66, "vgreatest": 0.74})
+    monkeypatch.setattr(spice, "cpu_seconds", lambda folder: 1.0 if ran else float(
+        (Path(folder) / "cpu_seconds").read_text()))
+
+    def frame(folder):
+        return calibrate.run_frame(kits.get("sky130A"), None, "n.spice", 1.4, SimpleNamespace(period=1.2e-6), 1e-6,
+                                   folder, pulses=(), resume=True)
+    return frame, ran
 
 
-def test_an_aborted_frame_fails_again(tmp_path):
-    (tmp_path / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 0.00075\n"
-                                          "tran simulation(s) aborted\n")
-    (tmp_path / "cpu_seconds").write_text("437\n")
+def frame_folder(folder, log, deck=DECK):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / "ngspice.log").write_text(log)
+    (folder / "cpu_seconds").write_text("120.5\n")
+    return folder
+
+
+def test_a_finished_frame_is_read_again(tmp_path, resumed):
+    frame, ran = resumed
+    found = frame(frame_folder(tmp_path, "vend = 0.7021\nvleast = 0.66\nvgreatest = 0.75\n"))
+    print(f"read back: end {found.end} V, {found.cpu} CPU-s")
+    assert (found.end, found.least, found.greatest, found.cpu) == (0.7021, 0.66, 0.75, 120.5) and not ran
+
+
+def test_an_unfinished_frame_is_run_again(tmp_path, resumed):
+    print("a log without vend, a frame of another deck, and a folder without a log")
+    frame, ran = resumed
+    frame(frame_folder(tmp_path / "cut", "vleast = 0.66\n"))
+    frame(frame_folder(tmp_path / "other", "vend = 0.7021\nvleast = 0.66\nvgreatest = 0.75\n", deck="* other\n"))
+    frame(tmp_path / "none")
+    assert ran == [tmp_path / "cut", tmp_path / "other", tmp_path / "none"]
+
+
+def test_an_aborted_frame_fails_again(tmp_path, resumed):
+    frame, ran = resumed
     print("a frame that ngspice aborted")
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
-        convergence.finished_frame(tmp_path)
+        frame(frame_folder(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 0.00075\n"
+                                     "tran simulation(s) aborted\n"))
+    assert not ran
 
 
 def test_the_table_keeps_the_settings_order(tmp_path):

@@ -97,3 +97,12 @@ def test_an_aborted_run_of_the_same_deck_fails_again(tmp_path):
                                                    "tran simulation(s) aborted\n")
     with pytest.raises(spice.SimulationError, match="Timestep too small; time = 0.0011"):
         spice.finished("* deck\n.end\n", folder, ["vend"])
+
+
+def test_the_cpu_time_under_a_folder_adds_every_run(tmp_path):
+    finished_run(tmp_path / "frame1", cpu="12.5\n")
+    finished_run(tmp_path / "held" / "low", cpu="3\n")
+    assert spice.cpu_seconds_under(tmp_path) == pytest.approx(15.5)
+    (tmp_path / "held" / "low" / "cpu_seconds").write_text("fast\n")
+    with pytest.raises(spice.SimulationError, match="no CPU time"):
+        spice.cpu_seconds_under(tmp_path)
