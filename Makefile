@@ -55,9 +55,10 @@ $(extracted): build/sky130A/spice/resub_subtractor.spice build/sky130A/gds/resub
 # The calibration is a design result like the sizes: it runs outside CI and design/KIT/calibration.toml is
 # committed; the frame benches refuse it when the extracted netlist or the timing has changed since.
 # EARLIER=1 starts each point's trim from the committed file's charge and residual instead of a short sawtooth.
+# EXTEND=1 adds to the committed file the backgrounds that it lacks, at the file's own settings.
 calibrate: $(extracted) $(foreach kit,$(CALIBRATED_KITS),build/$(kit)/timing.toml)
 	$(foreach kit,$(CALIBRATED_KITS),$(PYTHON) -m resub calibrate --kit $(kit) --netlist $(extracted) \
-		--out design/$(kit)/calibration.toml --work build/$(kit)/calibration_runs \
+		$(if $(EXTEND),--extend,--out) design/$(kit)/calibration.toml --work build/$(kit)/calibration_runs \
 		$(if $(EARLIER),--earlier design/$(kit)/calibration.toml) --jobs $(or $(JOBS),6) &&) true
 
 # the tables and the sizes are committed; a test rebuilds one table

@@ -321,13 +321,15 @@ the finding says so and its item stays in ``signoff/pending``.
      - The convergence table of Pulse timing and calibration, section
        Convergence, from ``python3 -m resub.convergence``, and its choice by
        ``convergence.choose``. No step control was cheaper. Tighter abstol
-       and vntol moved the frames as much as a decade of reltol, and every
-       setting tighter than reltol 1e-6 with abstol 1e-14 and vntol 1e-8, or
-       than reltol 1e-7 alone, stopped ngspice with a time step too small.
-       The rule chose reltol 1e-7, whose test at 1e-8 ngspice cannot finish,
-       and a calibration attempted at the nearest cheaper setting stopped or
-       failed its test at every point that ended, so the committed
-       calibration is still the one at reltol 1e-4 (open).
+       and vntol moved the frames as much as a decade of reltol. Every
+       trapezoidal setting tighter than reltol 1e-6 with abstol 1e-14 and
+       vntol 1e-8, or than reltol 1e-7 alone, stopped ngspice with a time
+       step too small. Gear finished reltol 1e-8 at both points, within
+       0.19 mV of the trapezoidal rule at 1e-7. The rule now chooses Gear at
+       1e-8, whose test at 1e-9 is not run. A frame at that setting costs
+       52 to 78 CPU-minutes. A calibration attempted at a cheaper setting
+       stopped or failed its test at every point that ended, so the
+       committed calibration is still the one at reltol 1e-4 (open).
    * - WC2
      - The ripple is 0.096 V, not 0.08 V, and the knee must be placed at
        the subtractor's 50 ppm, so VREF must reach 2.40 V cold and 2.50 V
@@ -360,11 +362,14 @@ the finding says so and its item stays in ``signoff/pending``.
      - The locked row stays at 100 nA, and the release run adds the
        project's own check of a whole frame at the midpoint of every
        calibrated interval at every corner, held to 10 mV.
-     - ``python3 -m resub.midpoints`` runs a whole frame at 75 nA and
-       125 nA, the midpoints of the calibrated backgrounds, at every corner
-       at the calibration's settings, outside CI, and
-       ``tests/test_midpoint_frames.py`` holds the recorded frames
-       (``tests/cases/midpoint_frames.toml``) to 10 mV.
+     - ``python3 -m resub.midpoints`` runs a whole frame at the midpoint of
+       every calibrated interval at every corner at the calibration's
+       settings, outside CI, and ``tests/test_midpoint_frames.py`` holds the
+       recorded frames (``tests/cases/midpoint_frames.toml``) to 10 mV. With
+       three backgrounds tt_cold ended +10.51 mV at 75 nA. The calibration
+       now takes 75 nA and 125 nA as well, and all 24 frames at 62.5, 87.5,
+       112.5 and 137.5 nA end within 2.7 mV at reltol 1e-4 (Pulse timing and
+       calibration, section Midpoint frames).
    * - WC6
      - At ff -40 C and 150 nA the residual shifts by -8.87 mV from reltol
        1e-6 to 1e-4, so a converged calibration can fail a check at 1e-4.
@@ -374,7 +379,9 @@ the finding says so and its item stays in ``signoff/pending``.
        (``calibrate.convergence``, tested in ``tests/test_calibrate.py``).
        The committed calibration was made before it, with the check at
        reltol 1e-5 against 8 mV, and no calibration that passes the new test
-       has been made (open).
+       has been made (open). The 75 nA and 125 nA entries added to it at
+       reltol 1e-4 fail the new test at reltol 1e-5 and are recorded as
+       failed.
    * - WC7
      - Between 1e-4 and 1e-6 the frame moved 44 ppm per pulse, the size of
        what the held bench decides.

@@ -97,7 +97,11 @@ The sum is held against whole frames of the extracted cell with a signal
 current, run outside CI by ``python3 -m resub.signal_frames`` (reltol 1e-4,
 the calibration's setting) and committed as ``tests/cases/signal_frames.toml``
 with the commit that made them. ``tests/test_frame_sum.py`` holds the sum
-within 5 % of each frame's swing from V_R.
+within 5 % of each frame's swing from V_R. They were first run on the tree of
+commit e639c7a. They were run again on 2026-12-24, on the working tree that
+added the calibration's 75 nA and 125 nA backgrounds, whose 100 nA entries are
+unchanged. Every end, least and greatest V_INT came out the same to the
+digits recorded.
 
 .. list-table::
    :header-rows: 1

@@ -41,22 +41,43 @@ Calibrated timing over the background range
 The charge of a pulse depends on the off-time before it, because the inner
 nodes go on charging from V_INT through the whole of t1. One charge calibrated
 at 100 nA would therefore leave a frame at 150 nA far off V_R. The calibration
-measures Q at 50, 100 and 150 nA, each at the t1 of its own background, and the
-timing for any I_back solves one period's balance
+measures Q at several backgrounds, each at the t1 of its own background, and
+the timing for any I_back solves one period's balance
 
     I_back (t1 + t2) = Q(t1)
 
-with Q on the curve Q(t1) = Q_inf - A exp(-t1 / tau) through the three
-calibrated points. The inner nodes charge toward V_INT during the off-time, so
-Q rises with t1 and levels off, and the calibrated charges do so at all six
-corners. A straight line between the points read the held charge at 75 nA
-0.09 fC low at tt 85 C, while a frame at 75 nA allows 0.02 fC, so the tool fits
-the curve and refuses charges that do not level off. Each calibrated point lies
-at t1 = Q / I_back - t2, so the solution reproduces the calibrated charge at
-50, 100 and 150 nA. I_sub and t2 stay fixed, and only t1, t3 and N follow
-I_back. A background outside the calibrated ones is refused, because Q is not
-extrapolated. ``resub timing --kit sky130A --iback 75n`` prints this timing for
-every corner, and the frame bench builds its pulse train the same way.
+with Q on a curve through the calibrated points. Through three points it is the
+curve Q(t1) = Q_inf - A exp(-t1 / tau). The inner nodes charge toward V_INT
+during the off-time, so Q rises with t1 and levels off, and the calibrated
+charges do so at all six corners. A straight line between the points read the
+held charge at 75 nA 0.09 fC low at tt 85 C, while a frame at 75 nA allows
+0.02 fC, so the tool fits the curve and refuses charges that do not level off.
+
+One such curve through 50, 100 and 150 nA still missed the charge that whole
+frames ask for between them. At the cold corners, the release run's midpoint
+frames (section Midpoint frames), each corrected by the calibration's
+sensitivity model, ask for 0.025 fC to 0.032 fC less than the curve gives at
+75 nA and 0.012 fC to 0.014 fC more at 125 nA. The calibration now takes five backgrounds, 50, 75, 100, 125
+and 150 nA, evenly spaced over the specification's range so that they include
+its least, middle and greatest. Through four or more points the curve is a
+blend. On each interval between two adjacent points, the saturating curves
+through the three points around each end of the interval are weighted linearly
+across it, the curve centred on the nearer end counting more. Both curves pass
+through the interval's two points, so the blend passes through every
+calibrated point and is continuous. On the first and last interval one curve
+stands alone. Each triple must rise and level off, or the timing is refused.
+The fit measures its times from the triple's first point, because three points
+within 700 ns of each other near t1 = 1.3 us made the exponentials underflow
+when measured from t1 = 0.
+
+Each calibrated point lies at t1 = Q / I_back - t2, so the solution reproduces
+the calibrated charge at each calibrated background. I_sub and t2 stay fixed,
+and only t1, t3 and N follow I_back. A background outside the calibrated ones
+is refused, because Q is not extrapolated, and so is one where the curve rises
+faster than I_back brings charge in, which the tool looks for on a grid of 400
+steps over the calibrated span of t1. ``resub timing --kit sky130A --iback
+87.5n`` prints this timing for every corner, and the frame bench builds its
+pulse train the same way.
 
 ``tests/test_timing.py`` solves the one-period balance on the curve with
 sympy and holds the tool's t1 to it at 75 nA, and recovers a curve made by
@@ -65,11 +86,21 @@ calibrated backgrounds give back their own charge, that the points may be
 given in either order, that 50 nA less 1 ppm and 150 nA plus 1 ppm are refused,
 that a frame built on the interpolated charge still closes the summed balance
 within half a tick, and that garbled points and charges that do not level off
-are refused. ``tests/test_residual_forms.py`` holds V_INT at the sawtooth's
-three levels with the calibrated t1 of 75 nA at tt 85 C on the extracted cell.
-The held charge lay 0.0045 fC from the curve through the held charges of the
-three backgrounds, against the 0.02 fC that keeps a frame at 75 nA within
-10 mV. The straight line, 0.09 fC off, stays in that file as a listed miss.
+are refused. For the blend it fits the two curves of four points with sympy
+and holds the blend to their mean halfway along the middle interval and to
+three quarters and one quarter a quarter of the way along. It recovers one
+curve from five points on it, holds the blend's slope to a central difference,
+checks that five points give back their own charges in either order, that the
+blend passes through every point, and that one triple that does not level off
+refuses all five. ``tests/test_residual_forms.py`` holds V_INT at the sawtooth's
+three levels with the calibrated t1 of 75 nA at tt 85 C on the extracted cell,
+and compares the held charge with the saturating curve through the held
+charges of 50, 100 and 150 nA. In its run of 2026-12-24 on the working tree
+that added the 75 nA and 125 nA backgrounds, the held charge lay 0.0180 fC
+below the curve, against the 0.0196 fC that keeps a frame at 75 nA within
+10 mV. This document gave 0.0045 fC before, a figure that this run did not
+reproduce. The straight line, 0.078 fC off in the same run, stays in that file
+as a listed miss.
 
 Calibration
 -----------
@@ -91,9 +122,10 @@ committed calibration. When a change moves the extracted netlist or the timing
 file, you must run ``make calibrate`` again and commit its file, because the
 frame bench refuses a stale calibration.
 
-Every corner is calibrated at 50, 100 and 150 nA, the least, middle and
-greatest background of the specification. At each corner and background the
-calibration takes these steps:
+Every corner is calibrated at five backgrounds, 50, 75, 100, 125 and 150 nA,
+evenly spaced over the specification's range (section Calibrated timing over
+the background range). At each corner and background the calibration takes
+these steps:
 
 1. It holds V_INT with a source at the bottom, middle and top of the sawtooth
    for six periods, and integrates the source's current over the last three.
@@ -130,6 +162,20 @@ backgrounds are kept. So is a background where ngspice stopped a frame of step
 background in either form. A stopped calibration goes on where it stopped: a
 frame whose deck is the same as one that finished in its run folder is read
 again, and one that ngspice aborted there fails again with its reason.
+
+``resub calibrate --extend FILE`` (``make calibrate EXTEND=1`` passes the
+committed file) adds to a calibration file the backgrounds that it lacks. It
+refuses a file made on another netlist or timing. The added points run at the
+ngspice settings and with the VB that the file names, through the same five
+steps, with the convergence test at the file's check reltol. The command then
+rewrites the file: its header and every earlier entry stay as they were, the
+list of backgrounds takes in the added ones, and ``added_backgrounds``,
+``added_converged_mv`` and ``added_converged_ppm`` record what was added and
+the test it met or failed. A file that already holds every background is
+refused. ``tests/test_calibrate.py`` extends a copy of the committed file and
+checks that every earlier entry is kept as it was written. With mocked
+calibrations it checks that only the missing backgrounds run, at the file's
+settings and VB, and that a stale or garbled file is refused.
 
 Simulator settings
 ------------------
@@ -202,9 +248,13 @@ so that only the breakpoints at the pulse edges and the truncation error set
 the steps. A setting where ngspice stopped the frame with a time step too
 small gives the time at which it stopped, and its held bench was not run. The
 table comes from the runs of 2026-12-23 and 2026-12-24, on the trees of
-commits 52a0839 to d24a0b8, whose frame and held decks are the same; the
-CPU-minutes were taken with four to nine runs in parallel on eight cores, so
-they compare settings rather than price a run.
+commits 52a0839 to d24a0b8, whose frame and held decks are the same. Gear at
+reltol 1e-6, 1e-7 and 1e-8 ran on 2026-12-24 from 05:31 UTC on the working
+tree of commit 1403aee with only these settings added. The file was then
+written again from all 23 settings with ``--jobs 4``, which read the stored
+frames back and ran the held benches again; they gave the same held figures
+as before. The CPU-minutes were taken with four to nine runs in parallel on
+eight cores, so they compare settings rather than price a run.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +274,7 @@ they compare settings rather than price a run.
      - 189.4325
      - -650.3
      - 2889.0
-     - 0.19
+     - 0.16
    * - ff_cold 150 nA
      - reltol 1e-5
      - +8.62
@@ -232,7 +282,7 @@ they compare settings rather than price a run.
      - 189.4228
      - -624.7
      - 2895.6
-     - 0.33
+     - 0.31
    * - ff_cold 150 nA
      - reltol 1e-6
      - +9.73
@@ -240,7 +290,7 @@ they compare settings rather than price a run.
      - 189.4218
      - -624.4
      - 2896.2
-     - 0.62
+     - 0.54
    * - ff_cold 150 nA
      - reltol 1e-6, half step
      - +9.73
@@ -248,7 +298,7 @@ they compare settings rather than price a run.
      - 189.4218
      - -624.4
      - 2896.2
-     - 0.60
+     - 0.54
    * - ff_cold 150 nA
      - reltol 1e-5, edges only
      - +8.62
@@ -256,7 +306,7 @@ they compare settings rather than price a run.
      - 189.4228
      - -624.7
      - 2895.6
-     - 0.33
+     - 0.31
    * - ff_cold 150 nA
      - reltol 1e-6, edges only
      - +9.74
@@ -264,7 +314,7 @@ they compare settings rather than price a run.
      - 189.4218
      - -624.4
      - 2896.2
-     - 0.58
+     - 0.54
    * - ff_cold 150 nA
      - reltol 1e-7
      - +10.59
@@ -272,7 +322,7 @@ they compare settings rather than price a run.
      - 189.4205
      - -623.5
      - 2896.2
-     - 1.00
+     - 0.96
    * - ff_cold 150 nA
      - reltol 1e-5, chgtol 1e-18
      - +8.64
@@ -280,7 +330,7 @@ they compare settings rather than price a run.
      - 189.4229
      - -623.9
      - 2895.4
-     - 0.46
+     - 0.44
    * - ff_cold 150 nA
      - reltol 1e-6, chgtol 1e-18
      - stopped at 0.752 ms, time step too small
@@ -296,7 +346,7 @@ they compare settings rather than price a run.
      - 189.4330
      - -604.9
      - 2915.3
-     - 0.18
+     - 0.17
    * - ff_cold 150 nA
      - reltol 1e-5, abstol 1e-15, vntol 1e-9
      - +10.32
@@ -304,7 +354,7 @@ they compare settings rather than price a run.
      - 189.4217
      - -629.1
      - 2897.5
-     - 0.35
+     - 0.31
    * - ff_cold 150 nA
      - reltol 1e-6, abstol 1e-15, vntol 1e-9
      - stopped at 0.996 ms, time step too small
@@ -336,7 +386,7 @@ they compare settings rather than price a run.
      - 189.4218
      - -629.6
      - 2897.3
-     - 0.34
+     - 0.33
    * - ff_cold 150 nA
      - reltol 1e-6, abstol 1e-14, vntol 1e-8
      - +11.30
@@ -344,7 +394,7 @@ they compare settings rather than price a run.
      - 189.4196
      - -623.9
      - 2896.4
-     - 0.63
+     - 0.59
    * - ff_cold 150 nA
      - reltol 1e-7, abstol 1e-15, vntol 1e-9
      - stopped at 0.00313 ms, time step too small
@@ -377,6 +427,30 @@ they compare settings rather than price a run.
      - 
      - 
      - 
+   * - ff_cold 150 nA
+     - reltol 1e-6, gear
+     - +8.09
+     - 23.4
+     - 189.4250
+     - -625.0
+     - 2897.4
+     - 0.71
+   * - ff_cold 150 nA
+     - reltol 1e-7, gear
+     - +9.32
+     - 44.1
+     - 189.4225
+     - -622.8
+     - 2895.9
+     - 1.25
+   * - ff_cold 150 nA
+     - reltol 1e-8, gear
+     - +10.78
+     - 78.2
+     - 189.4204
+     - -616.5
+     - 2893.9
+     - 2.23
    * - tt_cold 100 nA
      - reltol 1e-4
      - +0.17
@@ -384,7 +458,7 @@ they compare settings rather than price a run.
      - 190.5112
      - -738.1
      - 3359.8
-     - 0.18
+     - 0.16
    * - tt_cold 100 nA
      - reltol 1e-5
      - +5.41
@@ -392,7 +466,7 @@ they compare settings rather than price a run.
      - 190.5006
      - -748.4
      - 3356.2
-     - 0.34
+     - 0.32
    * - tt_cold 100 nA
      - reltol 1e-6
      - +6.30
@@ -400,7 +474,7 @@ they compare settings rather than price a run.
      - 190.4999
      - -748.9
      - 3357.0
-     - 0.58
+     - 0.55
    * - tt_cold 100 nA
      - reltol 1e-6, half step
      - +6.30
@@ -408,7 +482,7 @@ they compare settings rather than price a run.
      - 190.4999
      - -748.9
      - 3357.0
-     - 0.59
+     - 0.55
    * - tt_cold 100 nA
      - reltol 1e-5, edges only
      - +5.41
@@ -416,7 +490,7 @@ they compare settings rather than price a run.
      - 190.5006
      - -748.4
      - 3356.2
-     - 0.34
+     - 0.32
    * - tt_cold 100 nA
      - reltol 1e-6, edges only
      - +6.27
@@ -424,7 +498,7 @@ they compare settings rather than price a run.
      - 190.4999
      - -748.9
      - 3357.0
-     - 0.59
+     - 0.55
    * - tt_cold 100 nA
      - reltol 1e-7
      - +7.32
@@ -432,7 +506,7 @@ they compare settings rather than price a run.
      - 190.4979
      - -747.2
      - 3356.5
-     - 1.00
+     - 0.95
    * - tt_cold 100 nA
      - reltol 1e-5, chgtol 1e-18
      - +5.43
@@ -440,7 +514,7 @@ they compare settings rather than price a run.
      - 190.5007
      - -748.4
      - 3357.0
-     - 0.49
+     - 0.43
    * - tt_cold 100 nA
      - reltol 1e-6, chgtol 1e-18
      - stopped at 2.26 ms, time step too small
@@ -456,7 +530,7 @@ they compare settings rather than price a run.
      - 190.5084
      - -748.6
      - 3370.4
-     - 0.18
+     - 0.17
    * - tt_cold 100 nA
      - reltol 1e-5, abstol 1e-15, vntol 1e-9
      - +7.17
@@ -464,7 +538,7 @@ they compare settings rather than price a run.
      - 190.4990
      - -750.8
      - 3356.9
-     - 0.36
+     - 0.32
    * - tt_cold 100 nA
      - reltol 1e-6, abstol 1e-15, vntol 1e-9
      - +7.98
@@ -472,7 +546,7 @@ they compare settings rather than price a run.
      - 190.4969
      - -748.5
      - 3357.4
-     - 0.65
+     - 0.63
    * - tt_cold 100 nA
      - reltol 1e-5, gear
      - +3.22
@@ -480,7 +554,7 @@ they compare settings rather than price a run.
      - 190.5067
      - -748.7
      - 3356.2
-     - 0.44
+     - 0.39
    * - tt_cold 100 nA
      - reltol 1e-8
      - stopped at 0.00473 ms, time step too small
@@ -496,7 +570,7 @@ they compare settings rather than price a run.
      - 190.4991
      - -753.4
      - 3357.8
-     - 0.37
+     - 0.31
    * - tt_cold 100 nA
      - reltol 1e-6, abstol 1e-14, vntol 1e-8
      - +7.86
@@ -504,7 +578,7 @@ they compare settings rather than price a run.
      - 190.4969
      - -747.7
      - 3357.2
-     - 0.65
+     - 0.60
    * - tt_cold 100 nA
      - reltol 1e-7, abstol 1e-15, vntol 1e-9
      - stopped at 0.13 ms, time step too small
@@ -537,7 +611,30 @@ they compare settings rather than price a run.
      - 
      - 
      - 
-
+   * - tt_cold 100 nA
+     - reltol 1e-6, gear
+     - +4.47
+     - 16.0
+     - 190.5051
+     - -750.8
+     - 3357.9
+     - 0.72
+   * - tt_cold 100 nA
+     - reltol 1e-7, gear
+     - +6.27
+     - 29.1
+     - 190.4999
+     - -746.7
+     - 3356.8
+     - 1.27
+   * - tt_cold 100 nA
+     - reltol 1e-8, gear
+     - +7.22
+     - 52.3
+     - 190.4983
+     - -742.8
+     - 3355.4
+     - 2.25
 
 The step limit is not what sets the error. Half the step and no global limit
 moved the frames by at most 0.04 mV and the held figures by nothing, because
@@ -567,24 +664,49 @@ ngspice stopped:
   with trtol 0.01 at ff -40 C and reltol 1e-6 with trtol 0.1 at both points,
   were stopped unfinished to free the cores, and are not in the table.
 - Gear integration of order 2 at reltol 1e-5 ended 2.3 mV and 2.2 mV below
-  the trapezoidal rule, further from the tighter settings.
+  the trapezoidal rule. Gear is the only method that finished reltol 1e-8, at
+  both points, in 78.2 and 52.3 CPU-minutes. Its frames rose from 1e-5 to
+  1e-8 by +1.81, +1.23 and +1.46 mV a decade at ff -40 C, and by +1.25, +1.80
+  and +0.95 mV at tt -40 C. At 1e-8 they ended +10.78 mV and +7.22 mV, within
+  0.19 mV and 0.10 mV of the trapezoidal rule at 1e-7. The two methods come
+  together from below and above. Neither sequence shows the frame at rest.
+- The held mean agrees between the methods at their tightest settings, within
+  0.3 ppm at ff -40 C and 2.2 ppm at tt -40 C. The deviation from a straight
+  line does not: Gear moved it by +2.1 and +6.4 ppm in its last two decades at
+  ff -40 C. At 1e-8 it lay 7.1 ppm from the trapezoidal rule at 1e-7.
 
 ``convergence.choose`` applies the rule of this study: the cheapest setting
 whose frame ends within 1 mV of each tightest setting at both points and whose
 held mean, deviation and slope lie within 5 ppm (ppm/V for the slope) of it.
 The tightest settings are those at the least reltol whose frames finished, and
-among them the ones that no other one is tighter than in every tolerance; that
-is reltol 1e-7 at both points. It chose reltol 1e-7 itself (``chosen`` in the
-file). No cheaper setting passed. The nearest were reltol 1e-6 with abstol
-1e-14 and vntol 1e-8, whose frames lay 0.71 mV and 0.54 mV from reltol 1e-7
-but whose held mean lay 4.8 ppm and 5.3 ppm below it, and reltol 1e-6 alone,
-1.02 mV off at tt -40 C with its held mean 6.7 ppm and 10.5 ppm off.
+among them the ones that no other one is tighter than in every tolerance. The
+rule takes settings of either integration method. Before the Gear runs it took
+only the trapezoidal rule, and then the tightest setting was reltol 1e-7 at
+both points, and the rule chose it. No cheaper setting passed. The nearest
+were:
 
-The chosen setting cannot pass its own test. The test runs every calibrated
-point again at the next tighter reltol, 1e-8, where ngspice stops within the
-first pulses. ``resub calibrate`` now runs at reltol 1e-7 with the test at
-1e-8, so a calibration that it writes fails the test at every point, and none
-has been made at it.
+- reltol 1e-6 with abstol 1e-14 and vntol 1e-8: its frames lay 0.71 mV and
+  0.54 mV from reltol 1e-7, but its held mean lay 4.8 ppm and 5.3 ppm below
+  it;
+- reltol 1e-6 alone: 1.02 mV off at tt -40 C, with its held mean 6.7 ppm and
+  10.5 ppm off.
+
+With Gear's runs the tightest setting at both points is reltol 1e-8 with Gear,
+and the rule chooses it (``chosen`` in the file). The trapezoidal rule at 1e-7
+comes nearest and costs less than half as much. Its frames lie within 0.19 mV
+and 0.10 mV, and its held mean within 2.2 ppm, but its deviation lies 7.1 ppm
+off at ff -40 C. Gear at 1e-7 misses by 1.46 mV at ff -40 C and by 11.0 ppm
+in the held mean.
+
+The chosen setting has not been tested. Its test runs every calibrated point
+again at the next tighter setting, Gear at reltol 1e-9. Whether ngspice
+finishes a frame there is not known. ``resub calibrate`` runs at the chosen
+setting, with its test at Gear 1e-9. At the study's costs, a whole frame at
+Gear 1e-8 takes 52 CPU-minutes at 100 nA and 78 at 150 nA. A calibration of
+30 points, with one or two trimming frames and a test frame each, would take
+about ten hours of this machine's eight cores. That estimate prices the test
+frame at one and a half times a frame at 1e-8, a cost that was not measured.
+No such calibration has been made.
 
 A calibration was attempted at the nearest setting, reltol 1e-6 with abstol
 1e-14 and vntol 1e-8, with its test at reltol 1e-7 and ngspice's own abstol
@@ -613,8 +735,9 @@ CI. The committed calibration
 therefore stays the one made at reltol 1e-4, with its check at reltol 1e-5
 against 8 mV, and the frame bench and the other benches on it run at the
 settings that its file names. Its figures are not converged. At the two points
-of the study, reltol 1e-7 ends the committed calibration's frames +10.59 mV
-and +7.32 mV from V_R, where CI's short form reads the calibration's own
+of the study, the trapezoidal rule at reltol 1e-7 ends the committed
+calibration's frames +10.59 mV and +7.32 mV from V_R, and Gear at 1e-8 ends
+them +10.78 mV and +7.22 mV. CI's short form reads the calibration's own
 residuals at reltol 1e-4 (ff -40 C at 150 nA failed its check and is refused;
 tt -40 C at 100 nA reads +0.17 mV). The subtractor_residual row at 100 nA
 passes in CI on that unconverged figure, and
@@ -622,7 +745,8 @@ passes in CI on that unconverged figure, and
 the range's misses and this study.
 
 Three ways remain open. A bench whose VB and hold sources do not stop ngspice
-at tight tolerances could let reltol 1e-8 finish. A held bench that sweeps
+at tight tolerances could let the trapezoidal rule finish reltol 1e-8, where
+only Gear finished. A held bench that sweeps
 V_INT as the frame does could test the held charge without the flat hold's
 extra sensitivity. And a simulator run in higher precision could show where
 the frame comes to rest.
@@ -648,6 +772,38 @@ of every corner, and digests of the extracted netlist and of the timing file.
 The netlist digest maps each of Magic's pieces of a net to its net and sorts
 the elements, because Magic numbers the pieces anew in every extraction. The
 frame bench fails as stale when either digest differs.
+
+The backgrounds 75 nA and 125 nA were added to the committed file by
+``resub calibrate --kit sky130A --extend design/sky130A/calibration.toml
+--jobs 5`` (what ``make calibrate EXTEND=1`` runs), outside CI on
+2026-12-24, on the working tree that became the commit adding them. It first
+ran with three jobs from 05:39 UTC, was stopped at 06:05 and started again
+with five, and read back the frames that the first run had finished. It ran at the file's settings: reltol 1e-4, the held charges at
+reltol 1e-5, and the convergence test at reltol 1e-5. Its 12 points took
+185 CPU-minutes, with two or three frames each. Each point trimmed its
+residual to between -0.22 mV and +1.37 mV. Every point failed its convergence
+test, as every point at reltol 1e-4 would:
+
+* at the cold corners the frame moved +3.9 mV to +4.0 mV at 75 nA and +6.1 mV
+  to +6.5 mV at 125 nA at reltol 1e-5, and the held charge moved 38 ppm to
+  103 ppm;
+* at the hot corners the frame moved at most 0.38 mV, and the held charge
+  moved 8 ppm to 48 ppm.
+
+These 12 entries are therefore written as failed, and the frame bench refuses
+them, although no row runs at 75 nA or 125 nA. The timing still interpolates
+through them, as it did through ff_cold at 150 nA.
+
+The 18 earlier entries are unchanged. They were checked by the rule of their
+own run, a residual within 8 mV (``check_tolerance``) at reltol 1e-5, and on
+that rule ff_cold at 150 nA failed.
+
+The charges that the new frames trimmed agree with the charges that the
+release run's midpoint frames ask for, corrected by the sensitivity model:
+
+* within 0.0035 fC at the six cold points;
+* within 0.062 fC at the hot ones, where the held charge's rise with V_INT
+  makes the model less sure.
 
 Frame bench
 -----------
@@ -722,57 +878,80 @@ its point of the row fails.
 Midpoint frames
 ---------------
 
-The residual rows hold the frame at the three calibrated backgrounds, where
-the calibration was fitted. Between them the timing takes its charge from the
-curve in t1 through the three points. The release run therefore adds the
+The residual rows hold the frame at calibrated backgrounds, where the
+calibration was fitted. Between them the timing takes its charge from the
+curve in t1 through the calibrated points. The release run therefore adds the
 project's own check: ``python3 -m resub.midpoints`` runs a whole frame at the
-midpoint of each calibrated interval, 75 nA and 125 nA as the calibration
-file's backgrounds give them, at every corner, on the calibrated timing and at
-the settings that the file names. It runs tt -40 C at 75 nA again at the
-file's check setting. It ran outside CI on the tree of commit d24a0b8 with the
-committed calibration, in 39.8 CPU-minutes, and its figures are committed as
-``tests/cases/midpoint_frames.toml``. ``tests/test_midpoint_frames.py`` holds
-each frame to the row's 10 mV, checks that the recorded frames ran the timing
-that the committed calibration gives now and that their pulses equal
-I_back T_INT / Q within one, and holds the checked frame to the convergence
-test's 1 mV.
+midpoint of each calibrated interval, as the calibration file's backgrounds
+give them, at every corner, on the calibrated timing and at the settings that
+the file names. It runs tt -40 C at the first midpoint again at the file's
+check setting. ``tests/test_midpoint_frames.py`` holds each recorded frame
+(``tests/cases/midpoint_frames.toml``) to the row's 10 mV. It checks that the
+recorded frames ran the timing that the committed calibration gives now and
+that their pulses equal I_back T_INT / Q within one, and holds the checked
+frame to the convergence test's 1 mV.
+
+The first run, on the tree of commit d24a0b8 with the calibration at 50, 100
+and 150 nA, ran 75 nA and 125 nA in 39.8 CPU-minutes. tt -40 C at 75 nA ended
++10.51 mV off V_R, 0.51 mV past the row, and the other cold corners ended
++8.25 mV and +9.74 mV at 75 nA and -4.83 mV to -5.77 mV at 125 nA. The hot
+corners stayed within 2.7 mV. So at the cold corners the curve through three
+points gave more charge than a frame trims to at 75 nA and less at 125 nA.
+
+With the five backgrounds of section Calibrated timing over the background
+range, the midpoints are 62.5, 87.5, 112.5 and 137.5 nA. The second run,
+``python3 -m resub.midpoints --kit sky130A --jobs 7``, ran outside CI on
+2026-12-24 from 06:35 UTC, on the working tree that became the commit adding
+the backgrounds. It took 85.4 CPU-minutes for its 25 frames, and every frame
+ends within 2.7 mV of V_R:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - V_INT - V_R at 75 nA
-     - V_INT - V_R at 125 nA
+     - 62.5 nA
+     - 87.5 nA
+     - 112.5 nA
+     - 137.5 nA
    * - tt -40 C
-     - +10.51 mV (+14.50 mV at reltol 1e-5)
-     - -5.58 mV
+     - +2.24 mV (+5.55 mV at reltol 1e-5)
+     - +0.36 mV
+     - +0.34 mV
+     - -1.16 mV
    * - tt 85 C
-     - +2.29 mV
-     - +0.09 mV
+     - +1.48 mV
+     - +0.92 mV
+     - +0.65 mV
+     - +0.58 mV
    * - ss -40 C
-     - +9.74 mV
-     - -4.83 mV
+     - +1.80 mV
+     - +0.07 mV
+     - -0.22 mV
+     - -0.14 mV
    * - ss 85 C
-     - +2.68 mV
-     - +0.29 mV
+     - +1.71 mV
+     - +1.24 mV
+     - +1.13 mV
+     - +0.41 mV
    * - ff -40 C
-     - +8.25 mV
-     - -5.77 mV
+     - +2.70 mV
+     - -0.79 mV
+     - -1.11 mV
+     - +0.14 mV
    * - ff 85 C
-     - +2.45 mV
-     - -0.30 mV
+     - +1.34 mV
+     - +0.82 mV
+     - +0.93 mV
+     - +0.68 mV
 
-tt -40 C at 75 nA misses the row by 0.51 mV, and the checked frame moves by
-3.99 mV to reltol 1e-5. Both are listed misses of the test, and the first is
-given in ``signoff/pending``. At the three cold corners the frame ends high at
-75 nA and low at 125 nA, so the charge that the curve gives lies below the
-charge that a frame would trim to at 75 nA and above it at 125 nA. The trim
-that whole frames add to the held charge does not follow a smooth curve in t1
-to the 0.01 fC that the row needs. More calibrated backgrounds, or a model of
-the frame's error as a part per pulse and a part per frame, are the two ways
-left; neither is built, and both need the calibration at a
-converged setting first, because at reltol 1e-4 the frames themselves lie 5 mV
-to 10 mV from the tighter settings.
+The checked frame moves by 3.30 mV from reltol 1e-4 to 1e-5. That is a listed
+miss of the test, because the committed calibration's setting is not
+converged (section Convergence). The frames at the midpoints hold the row at
+the setting that the calibration was made at. Whether they hold it at a
+converged setting is not known: at reltol 1e-4 the frames themselves lie
+about 5 mV to 10 mV from the tighter settings. The model of the frame's error
+as a part per pulse and a part per frame was not built, because the added
+backgrounds were enough.
 
 Figures
 -------

@@ -3,8 +3,10 @@
 import concurrent.futures
 import dataclasses
 import hashlib
+import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -13,20 +15,26 @@ from resub import design, kits, spice, timing
 
 # background of the specification's residual row, and the acceptance of every calibrated background
 IBACK = 100e-9
+
+# Backgrounds calibrated over the specification's range, evenly spaced. Three left the release run's frames halfway
+# between them 10.5 mV off V_R at tt -40 C (Pulse timing and calibration, section Midpoint frames); five put a
+# calibrated point at each of those midpoints.
+BACKGROUNDS = 5
 TOLERANCE = 2e-3
 FRAMES = 4
 
 # ngspice tolerances of a new calibration's frames and held benches: the setting that the convergence study of
-# Pulse timing and calibration, section Convergence, chose. Every calibrated point runs again at the next tighter
-# reltol. At reltol 1e-8 ngspice stopped within the first pulses at both points of the study, so a calibration at
-# this setting fails its convergence test; the benches on a calibration take the settings that its file names.
-RELTOL = 1e-7
+# Pulse timing and calibration, section Convergence, chose, reltol 1e-8 with Gear integration, the only method that
+# finished reltol 1e-8 there. Every calibrated point runs again at the next tighter reltol with the same method.
+# Whether ngspice finishes Gear at 1e-9 is not known; the benches on a calibration take the settings that its file
+# names.
+RELTOL = 1e-8
 CHECK_RELTOL = RELTOL / 10
 MAX_STEP = 1e-6
 
 # The default chgtol of 10 fC and trtol of 7 let each pulse lose about 0.05 fC, which adds up to 30 mV over a
 # frame, so both are tightened; KLU solves the extracted RC network about 2.5 times faster.
-SOLVER = "chgtol=1e-16 trtol=1 klu"
+SOLVER = "chgtol=1e-16 trtol=1 klu method=gear"
 CHECK_SOLVER = SOLVER
 
 # the convergence test of every calibrated point: at the tighter reltol the frame ends within 1 mV of its end at
@@ -52,6 +60,23 @@ SHORT_DRIFT_PULSES = tuple(range(10, 100, 10))
 
 class CalibrationError(RuntimeError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    """The ngspice settings of a calibration: its frames', its held benches' and its check's. A calibration file names
+    them, and every bench on it must use them again. The held benches run at the frames' setting or at the check's."""
+    reltol: float = RELTOL
+    solver: str = SOLVER
+    held_reltol: float = RELTOL
+    held_solver: str = SOLVER
+    check_reltol: float = CHECK_RELTOL
+    check_solver: str = CHECK_SOLVER
+
+    @property
+    def held_at_check(self):
+        """Whether the held charges that the file keeps are those of the check's setting"""
+        return (self.held_reltol, self.held_solver) != (self.reltol, self.solver)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -202,12 +227,12 @@ class CornerCalibration:
                 "failure": self.failure}
 
 
-def convergence(residual, check_residual, held, check_held):
+def convergence(residual, check_residual, held, check_held, settings=Settings()):
     """The convergence test of one calibrated point: its failures, and the held charge's greatest move in ppm.
 
-    residual and check_residual are the frame's end at RELTOL and CHECK_RELTOL, held and check_held the held
-    bench's charge at each level of the sawtooth at the two settings. A check that ngspice did not finish is None,
-    and fails the test.
+    residual and check_residual are the frame's end at the frames' reltol and the check's, held and check_held the
+    held bench's charge at each level of the sawtooth at the two settings. A check that ngspice did not finish is
+    None, and fails the test.
     """
     figures = [residual, *held.values()]
     if check_residual is not None:
@@ -221,19 +246,19 @@ def convergence(residual, check_residual, held, check_held):
         raise CalibrationError("a held charge of the convergence test is not positive")
     failures = []
     if check_residual is None:
-        failures.append(f"at reltol {CHECK_RELTOL:g} ngspice did not finish the frame, so its convergence is not "
-                        "shown")
+        failures.append(f"at reltol {settings.check_reltol:g} ngspice did not finish the frame, so its convergence is "
+                        "not shown")
     elif abs(check_residual - residual) > CONVERGED_V:
-        failures.append(f"at reltol {CHECK_RELTOL:g} the frame ends {(check_residual - residual) * 1e3:+.2f} mV from "
-                        f"its end at {RELTOL:g}, outside {CONVERGED_V * 1e3:g} mV, so the frame depends on the "
-                        "simulator's tolerance")
+        failures.append(f"at reltol {settings.check_reltol:g} the frame ends {(check_residual - residual) * 1e3:+.2f} "
+                        f"mV from its end at {settings.reltol:g}, outside {CONVERGED_V * 1e3:g} mV, so the frame "
+                        "depends on the simulator's tolerance")
     if check_held is None:
-        failures.append(f"at reltol {CHECK_RELTOL:g} ngspice did not finish the held bench")
+        failures.append(f"at reltol {settings.check_reltol:g} ngspice did not finish the held bench")
         return failures, math.nan
     changes = {level: (check_held[level] / held[level] - 1) * 1e6 for level in held}
     level = max(changes, key=lambda name: abs(changes[name]))
     if abs(changes[level]) > CONVERGED_PPM:
-        failures.append(f"at reltol {CHECK_RELTOL:g} the charge held at the {level} level moves "
+        failures.append(f"at reltol {settings.check_reltol:g} the charge held at the {level} level moves "
                         f"{changes[level]:+.1f} ppm, outside {CONVERGED_PPM:g} ppm")
     return failures, changes[level]
 
@@ -293,8 +318,9 @@ def corrected_charge(charge, residual, schedule, slope):
     return charge - residual / sensitivity_model(schedule, slope)
 
 
-def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, report=print, iback=IBACK, earlier=None):
-    """Calibrate one corner at one background.
+def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, report=print, iback=IBACK, earlier=None,
+                     settings=Settings()):
+    """Calibrate one corner at one background at the given ngspice settings.
 
     earlier, an entry of an earlier calibration of this point, gives the first frame's charge from its charge and
     the residual that it measured; without it the held bench and a short free-running sawtooth give it.
@@ -302,7 +328,8 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
     folder = Path(folder)
     name = f"{corner.name} {iback * 1e9:g} nA"
     nominal = timing.schedule(spec, iback, isub, t2_ticks)
-    levels = pulse_charge(kit, corner, netlist, vb, nominal, folder / "pulse_charge")
+    levels = pulse_charge(kit, corner, netlist, vb, nominal, folder / "pulse_charge", settings.reltol,
+                          solver=settings.solver)
     held = sum(levels.values()) / len(levels)
     held_text = ", ".join(f"{key} {value * 1e15:.4f}" for key, value in levels.items())
     report(f"{name}: pulse charge {held * 1e15:.4f} fC held ({held_text} fC), "
@@ -321,14 +348,16 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
         full = timing.schedule(spec, iback, isub, t2_ticks, charge=held)
         short = dataclasses.replace(full, starts=full.starts[:SHORT_PULSES],
                                     frame_ticks=full.starts[SHORT_PULSES - 1] - round(timing.EDGE / full.tick))
-        sawtooth = run_frame(kit, corner, netlist, vb, short, RELTOL, folder / "short", pulses=SHORT_DRIFT_PULSES)
+        sawtooth = run_frame(kit, corner, netlist, vb, short, settings.reltol, folder / "short",
+                             pulses=SHORT_DRIFT_PULSES, solver=settings.solver)
         start = held + sawtooth.charge_error(spec.c_int)
         report(f"{name}: pulse charge {start * 1e15:.4f} fC from {SHORT_PULSES} free-running periods")
 
     counter = iter(range(1, FRAMES + 1))
 
     def frame(schedule):
-        return run_frame(kit, corner, netlist, vb, schedule, RELTOL, folder / f"frame{next(counter)}", resume=True)
+        return run_frame(kit, corner, netlist, vb, schedule, settings.reltol, folder / f"frame{next(counter)}",
+                         solver=settings.solver, resume=True)
 
     try:
         charge, residuals, result, schedule = trim(spec, isub, t2_ticks, start, frame, slope, report=report,
@@ -336,7 +365,7 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
     except spice.SimulationError as error:
         # A frame that ngspice cannot finish leaves the point uncalibrated. It is written with its start charge,
         # so that the corner's other backgrounds are kept, and the frame bench refuses it.
-        failure = f"ngspice did not finish a frame at reltol {RELTOL:g}: {str(error).split(': ', 1)[-1]}"
+        failure = f"ngspice did not finish a frame at reltol {settings.reltol:g}: {str(error).split(': ', 1)[-1]}"
         report(f"{name}: FAILED, {failure}")
         cpu = spice.cpu_seconds_under(folder)
         return CornerCalibration(corner.name, iback, vb, levels, start, start, [math.nan], math.nan,
@@ -345,31 +374,41 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
 
     # the convergence test: the same frame and the held bench at the next tighter reltol
     try:
-        check = run_frame(kit, corner, netlist, vb, schedule, CHECK_RELTOL, folder / "check", solver=CHECK_SOLVER,
-                          resume=True)
+        check = run_frame(kit, corner, netlist, vb, schedule, settings.check_reltol, folder / "check",
+                          solver=settings.check_solver, resume=True)
         check_residual = check.end - spec.v_r
-        report(f"{name}: at reltol {CHECK_RELTOL:g} the residual is {check_residual * 1e3:+.3f} mV, "
+        report(f"{name}: at reltol {settings.check_reltol:g} the residual is {check_residual * 1e3:+.3f} mV, "
                f"{check.cpu:.0f} CPU-s")
     except spice.SimulationError as error:
         check_residual = None
-        report(f"{name}: at reltol {CHECK_RELTOL:g} the frame did not finish: {error}")
+        report(f"{name}: at reltol {settings.check_reltol:g} the frame did not finish: {error}")
     timing.check_ripple(spec, charge, t2_ticks * timing.TICK)
 
     # Hold V_INT again at the calibrated off-time, because the charge grows with t1 and the first held bench ran at
-    # the nominal t1. These are the held charges that the short form of the frame bench measures again.
-    settled = pulse_charge(kit, corner, netlist, vb, schedule, folder / "pulse_charge_calibrated")
+    # the nominal t1. The file keeps the held charges of its held setting, which the short form of the frame bench
+    # measures again.
+    settled = pulse_charge(kit, corner, netlist, vb, schedule, folder / "pulse_charge_calibrated", settings.reltol,
+                           solver=settings.solver)
     try:
-        settled_check = pulse_charge(kit, corner, netlist, vb, schedule, folder / "pulse_charge_check", CHECK_RELTOL,
-                                     solver=CHECK_SOLVER)
+        settled_check = pulse_charge(kit, corner, netlist, vb, schedule, folder / "pulse_charge_check",
+                                     settings.check_reltol, solver=settings.check_solver)
     except (spice.SimulationError, CalibrationError) as error:
         settled_check = None
-        report(f"{name}: at reltol {CHECK_RELTOL:g} the held bench did not finish: {error}")
+        report(f"{name}: at reltol {settings.check_reltol:g} the held bench did not finish: {error}")
     # A failed test is recorded rather than raised, so that the other backgrounds' work is kept; the frame bench
     # refuses the failed entry.
-    failures, held_moved = convergence(residuals[-1], check_residual, settled, settled_check)
-    held_again = sum(settled.values()) / len(settled)
+    failures, held_moved = convergence(residuals[-1], check_residual, settled, settled_check, settings)
+    kept = settled
+    if settings.held_at_check:
+        if settled_check is None:
+            failures.append(f"the file keeps the held charges of reltol {settings.check_reltol:g}, whose bench did "
+                            "not finish")
+        else:
+            kept = settled_check
+    held_again = sum(kept.values()) / len(kept)
     report(f"{name}: pulse charge {held_again * 1e15:.4f} fC held at the calibrated t1 of "
-           f"{(charge / iback - schedule.t2) * 1e9:.1f} ns, {held_moved:+.1f} ppm at reltol {CHECK_RELTOL:g}")
+           f"{(charge / iback - schedule.t2) * 1e9:.1f} ns, {held_moved:+.1f} ppm at reltol "
+           f"{settings.check_reltol:g}")
     try:
         agree(held_again, charge, name)
     except CalibrationError as error:
@@ -377,7 +416,7 @@ def calibrate_corner(kit, spec, corner, netlist, vb, isub, t2_ticks, folder, rep
     for failure in failures:
         report(f"{name}: FAILED, {failure}")
     cpu = spice.cpu_seconds_under(folder)
-    return CornerCalibration(corner.name, iback, vb, settled, start, charge, residuals,
+    return CornerCalibration(corner.name, iback, vb, kept, start, charge, residuals,
                              math.nan if check_residual is None else check_residual, result, schedule.n, cpu,
                              schedule.t2, held, "; ".join(failures), held_moved)
 
@@ -413,19 +452,36 @@ def bias_voltages(bias_path, sizes_path):
         raise CalibrationError(f"{bias_path}: no VB per corner") from None
 
 
-def backgrounds(spec):
-    """The least, middle and greatest I_back of the specification, at which every corner is calibrated"""
-    return timing.table_currents(spec)
+def backgrounds(spec, count=BACKGROUNDS):
+    """The backgrounds at which every corner is calibrated: count evenly spaced over the specification's range, which
+    take in its least, middle and greatest I_back"""
+    table = timing.table_currents(spec)
+    least, greatest = min(table), max(table)
+    if count < 3 or not greatest > least:
+        raise CalibrationError(f"{count} backgrounds over {least * 1e9:g} to {greatest * 1e9:g} nA calibrate no curve")
+    found = [least + (greatest - least) * index / (count - 1) for index in range(count)]
+    missing = [iback for iback in table if not any(abs(iback - value) <= 1e-6 * iback for value in found)]
+    if missing:
+        raise CalibrationError(f"{count} evenly spaced backgrounds leave out the specification's "
+                               f"{', '.join(f'{iback * 1e9:g}' for iback in missing)} nA")
+    return found
 
 
-def earlier_start(path, corner, iback):
-    """The charge and residual of an earlier calibration's entry, as the start of a new one, or None.
+def earlier_start(path, corner, iback, reltol=RELTOL):
+    """The charge and residual of an earlier calibration's entry, as the start of a new one, or None where there is
+    no earlier file or it did not calibrate this background.
 
-    The residual is the one that the earlier file measured at the reltol nearest to RELTOL.
+    The residual is the one that the earlier file measured at the reltol nearest to the new calibration's.
     """
     if path is None:
         return None
     table = load_toml(path, "earlier calibration")
+    try:
+        listed = {background_key(float(value)) for value in table.get("backgrounds", [iback])}
+    except (TypeError, ValueError):
+        raise CalibrationError(f"{path}: a garbled list of backgrounds") from None
+    if background_key(iback) not in listed:
+        return None
     try:
         entry = table["corner"][corner][background_key(iback)]
         figures = {float(table["reltol"]): float(entry["residual_mv"]),
@@ -433,20 +489,34 @@ def earlier_start(path, corner, iback):
         charge = float(entry["charge"])
     except (KeyError, TypeError, ValueError):
         raise CalibrationError(f"{path}: no complete entry for {corner} at {iback * 1e9:g} nA") from None
-    nearest = min(figures, key=lambda reltol: abs(math.log10(reltol / RELTOL)))
+    nearest = min(figures, key=lambda setting: abs(math.log10(setting / reltol)))
     if not (charge > 0 and math.isfinite(figures[nearest])):
         raise CalibrationError(f"{path}: the entry for {corner} at {iback * 1e9:g} nA is garbled")
     return charge, figures[nearest] * 1e-3
 
 
-def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folder, jobs=6, report=print, earlier=None):
-    """Calibrate every corner at every background; returns {(corner, I_back): CornerCalibration}."""
+def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folder, jobs=6, report=print, earlier=None,
+              extend=None):
+    """Calibrate every corner at every background; returns {(corner, I_back): CornerCalibration}.
+
+    With extend, a calibration file of this netlist and timing, only the backgrounds that it lacks run, at the
+    settings and with the VB that it names, so that the file can take them in.
+    """
     kit = kits.get(kit_name)
     isub, t2_ticks = design_timing(timing_path)
     voltages = bias_voltages(bias_path, sizes_path)
     currents = backgrounds(spec)
-    report(f"ngspice: reltol {RELTOL:g}, {SOLVER} (tested against reltol {CHECK_RELTOL:g}, {CHECK_SOLVER}), "
-           f"maximum step {MAX_STEP:g} s; "
+    settings = Settings()
+    if extend is not None:
+        table = extended_table(extend, netlist, timing_path)
+        settings = file_settings(table, extend)
+        voltages = {name: float(section["vb"]) for name, section in table["corner"].items()}
+        present = {background_key(float(value)) for value in table["backgrounds"]}
+        currents = [iback for iback in currents if background_key(iback) not in present]
+        if not currents:
+            raise CalibrationError(f"{extend} holds every background of the calibration already")
+    report(f"ngspice: reltol {settings.reltol:g}, {settings.solver} (tested against reltol {settings.check_reltol:g}, "
+           f"{settings.check_solver}), maximum step {MAX_STEP:g} s; "
            f"trim to {TOLERANCE * 1e3:g} mV in at most {FRAMES} frames at "
            f"{', '.join(f'{iback * 1e9:g}' for iback in currents)} nA")
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
@@ -459,7 +529,7 @@ def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folde
                 runs[corner.name, iback] = pool.submit(
                     calibrate_corner, kit, spec, corner, netlist, voltages[corner.name], isub, t2_ticks,
                     Path(folder) / corner.name / f"{iback * 1e9:g}na", report, iback,
-                    earlier_start(earlier, corner.name, iback))
+                    earlier_start(earlier, corner.name, iback, settings.reltol), settings)
         results, errors = {}, []
         for key, run in runs.items():
             try:
@@ -467,6 +537,71 @@ def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folde
             except (CalibrationError, timing.TimingError, spice.SimulationError) as error:
                 errors.append(f"{key[0]} {key[1] * 1e9:g} nA: {error}")
         return results, errors
+
+
+def extended_table(path, netlist, timing_path):
+    """A calibration file that an extension adds backgrounds to: of this netlist and timing, with its backgrounds
+    listed"""
+    table = load_toml(path, "calibration file to extend")
+    if table.get("netlist_digest") != netlist_digest(netlist) or table.get("timing_digest") != file_digest(timing_path):
+        raise CalibrationError(f"{path} is stale: it was calibrated on another netlist or timing, so it cannot be "
+                               "extended")
+    try:
+        listed = [float(value) for value in table["backgrounds"]]
+        corners = {name: float(section["vb"]) for name, section in table["corner"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError):
+        raise CalibrationError(f"{path}: no list of backgrounds or no VB per corner") from None
+    if not listed or not corners:
+        raise CalibrationError(f"{path}: no background or no corner to extend")
+    return table
+
+
+def table_lines(name, table):
+    """A TOML table of numbers, strings and integers, floats to nine digits as the calibration writes them"""
+    return [f"[{name}]", *(f"{key} = {value:.9g}" if isinstance(value, float) else
+                           f"{key} = {json.dumps(value)}" if isinstance(value, str) else f"{key} = {value}"
+                           for key, value in table.items()), ""]
+
+
+def write_extended(path, results, command, detail):
+    """Add the results of an extension to the calibration file at path, keeping its header and its entries.
+
+    A file extended before keeps the record of its earlier additions, and a background that it holds already is
+    refused.
+    """
+    text = Path(path).read_text()
+    table = tomllib.loads(text)
+    present = [float(value) for value in table["backgrounds"]]
+    added = sorted({iback for _, iback in results})
+    taken = [iback for iback in added if background_key(iback) in {background_key(value) for value in present}]
+    if taken:
+        raise CalibrationError(f"{path} holds {', '.join(f'{iback * 1e9:g}' for iback in taken)} nA already")
+    earlier = [float(value) for value in table.get("added_backgrounds", [])]
+    header = text[:text.index("\n[corner.")].splitlines()
+    lines = []
+    for line in header:
+        if line.startswith(("added_backgrounds =", "added_converged_mv =", "added_converged_ppm =",
+                            "# The backgrounds ")):
+            continue
+        if line.startswith("backgrounds ="):
+            line = f"backgrounds = [{', '.join(f'{iback:g}' for iback in sorted([*present, *added]))}]"
+        lines.append(line)
+    while lines and not lines[-1]:
+        lines.pop()
+    everything = sorted([*earlier, *added])
+    lines += [f"# The backgrounds {', '.join(f'{iback * 1e9:g}' for iback in everything)} nA were added by `{command}` "
+              f"(`{detail}`) at the settings above, each tested by the convergence test at check_reltol.",
+              f"added_backgrounds = [{', '.join(f'{iback:g}' for iback in everything)}]",
+              f"added_converged_mv = {CONVERGED_V * 1e3:g}", f"added_converged_ppm = {CONVERGED_PPM:g}", ""]
+    for name, section in table["corner"].items():
+        lines += [f"[corner.{name}]", f"vb = {section['vb']:.9g}", ""]
+        entries = {float(entry["iback"]): entry for key, entry in section.items() if key != "vb"}
+        for (corner, iback), result in results.items():
+            if corner == name:
+                entries[iback] = {"iback": iback, **result.entry()}
+        for iback in sorted(entries):
+            lines += table_lines(f"corner.{name}.{background_key(iback)}", entries[iback])
+    Path(path).write_text("\n".join(lines))
 
 
 def write(path, kit_name, netlist, timing_path, results, command, detail=None):
@@ -484,11 +619,7 @@ def write(path, kit_name, netlist, timing_path, results, command, detail=None):
         entries = sorted((iback, result) for (corner, iback), result in results.items() if corner == name)
         lines += [f"[corner.{name}]", f"vb = {entries[0][1].vb:.9g}", ""]
         for iback, result in entries:
-            lines.append(f"[corner.{name}.{background_key(iback)}]")
-            lines += [f"{key} = {value:.9g}" if isinstance(value, float) else
-                      f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}"
-                      for key, value in {"iback": iback, **result.entry()}.items()]
-            lines.append("")
+            lines += table_lines(f"corner.{name}.{background_key(iback)}", {"iback": iback, **result.entry()})
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
 
@@ -501,18 +632,8 @@ def file_digest(path):
 
 
 def background_key(iback):
-    return f"iback_{round(iback * 1e9)}na"
-
-
-@dataclasses.dataclass(frozen=True)
-class Settings:
-    """The ngspice settings that a calibration file was made at, which every bench on it must use again"""
-    reltol: float = RELTOL
-    solver: str = SOLVER
-    held_reltol: float = RELTOL
-    held_solver: str = SOLVER
-    check_reltol: float = CHECK_RELTOL
-    check_solver: str = CHECK_SOLVER
+    """The table name of a background: iback_100na, and iback_62p5na where the nanoamperes are not whole"""
+    return f"iback_{round(iback * 1e9, 6):g}na".replace(".", "p")
 
 
 def file_settings(table, path="the calibration file"):
@@ -527,6 +648,9 @@ def file_settings(table, path="the calibration file"):
     if not all(isinstance(text, str) and text for text in (found.solver, found.held_solver, found.check_solver)) or \
             not all(0 < value < 1 for value in (found.reltol, found.held_reltol, found.check_reltol)):
         raise CalibrationError(f"{path}: garbled ngspice settings")
+    if (found.held_reltol, found.held_solver) not in ((found.reltol, found.solver),
+                                                      (found.check_reltol, found.check_solver)):
+        raise CalibrationError(f"{path}: the held setting is neither the frames' nor the check's")
     return found
 
 
@@ -603,6 +727,15 @@ def load(path, netlist, timing_path, corner):
             failures[values["iback"]] = entry.get("failure", "")
     except (KeyError, TypeError, ValueError, AttributeError):
         raise CalibrationError(f"{path}: no complete entry for corner {corner}") from None
-    if len(entries) != 3:
-        raise CalibrationError(f"{path}: corner {corner} holds {len(entries)} calibrated backgrounds, not three")
+    try:
+        listed = sorted(float(value) for value in table["backgrounds"])
+    except (KeyError, TypeError, ValueError):
+        raise CalibrationError(f"{path}: no list of backgrounds") from None
+    if len(entries) < 3:
+        raise CalibrationError(f"{path}: corner {corner} holds {len(entries)} calibrated backgrounds, "
+                               "not three or more")
+    if [background_key(iback) for iback in listed] != [background_key(iback) for iback in sorted(entries)]:
+        raise CalibrationError(f"{path}: corner {corner} holds the backgrounds "
+                               f"{', '.join(f'{iback * 1e9:g}' for iback in sorted(entries))} nA, not the file's "
+                               f"{', '.join(f'{iback * 1e9:g}' for iback in listed)} nA")
     return Calibration(corner, vb, entries, failures, file_settings(table, path))

@@ -64,6 +64,8 @@ def main(argv=None):
     trims.add_argument("--work", help="run folders (default build/KIT/calibration_runs)")
     trims.add_argument("--jobs", type=int, default=6)
     trims.add_argument("--earlier", help="an earlier calibration file whose charges start the trim")
+    trims.add_argument("--extend", help="a calibration file to add the backgrounds that it lacks to, at its own "
+                                        "settings; it is rewritten in place")
 
     paper = commands.add_parser("published", help="simulate the suppression paper's operating point as a comparison")
     paper.add_argument("--kit", required=True)
@@ -205,15 +207,21 @@ def _calibrate(arguments):
     out = arguments.out or f"design/{kit.name}/calibration.toml"
     work = arguments.work or f"build/{kit.name}/calibration_runs"
     timing_path, bias_path = f"build/{kit.name}/timing.toml", f"build/{kit.name}/bias.toml"
+    if arguments.extend and arguments.out:
+        raise calibrate.CalibrationError("an extension rewrites the file that it extends, so it takes no --out")
     results, errors = calibrate.calibrate(kit.name, pixel, netlist, timing_path, bias_path,
                                           f"design/{kit.name}/subtractor.toml", work, arguments.jobs,
-                                          earlier=arguments.earlier)
+                                          earlier=arguments.earlier, extend=arguments.extend)
     detail = f"resub calibrate --kit {kit.name}" + (f" --earlier {arguments.earlier}" if arguments.earlier else "")
-    calibrate.write(out, kit.name, netlist, timing_path, results, "make calibrate", detail)
+    if arguments.extend:
+        out = arguments.extend
+        calibrate.write_extended(out, results, "make calibrate EXTEND=1", f"{detail} --extend {arguments.extend}")
+    else:
+        calibrate.write(out, kit.name, netlist, timing_path, results, "make calibrate", detail)
     for (name, iback), result in results.items():
         print(f"{name} at {iback * 1e9:g} nA: pulse charge {result.charge * 1e15:.4f} fC after "
               f"{len(result.residuals)} frames, residual {result.residuals[-1] * 1e3:+.3f} mV, "
-              f"at reltol {calibrate.CHECK_RELTOL:g} {result.check_residual * 1e3:+.3f} mV")
+              f"at the check's reltol {result.check_residual * 1e3:+.3f} mV")
     print(f"wrote {out}")
     failed = errors + [f"{name} {iback * 1e9:g} nA: {result.failure}" for (name, iback), result in results.items()
                        if result.failure]

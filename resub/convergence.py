@@ -37,6 +37,10 @@ SETTINGS = {
     "reltol 1e-7, abstol 1e-14, vntol 1e-8": (1e-7, 1e-6, None, "abstol=1e-14 vntol=1e-8 chgtol=1e-16 trtol=1 klu"),
     "reltol 1e-6, trtol 0.01": (1e-6, 1e-6, None, "chgtol=1e-16 trtol=0.01 klu"),
     "reltol 1e-7, trtol 0.01": (1e-7, 1e-6, None, "chgtol=1e-16 trtol=0.01 klu"),
+    "reltol 1e-6, gear": (1e-6, 1e-6, None, "chgtol=1e-16 trtol=1 klu method=gear"),
+    "reltol 1e-7, gear": (1e-7, 1e-6, None, "chgtol=1e-16 trtol=1 klu method=gear"),
+    "reltol 1e-8, gear": (1e-8, 1e-6, None, "chgtol=1e-16 trtol=1 klu method=gear"),
+    "reltol 1e-9, gear": (1e-9, 1e-6, None, "chgtol=1e-16 trtol=1 klu method=gear"),
 }
 
 # the settings of the first run; the others were added once it showed the residual still moving at reltol 1e-7
@@ -101,10 +105,6 @@ def tolerances(setting):
     return (reltol, found["abstol"], found["vntol"], found["chgtol"], found["trtol"])
 
 
-def trapezoidal(setting):
-    return "method=gear" not in solver_of(setting)
-
-
 def tighter(first, second):
     """Whether the first setting is tighter than the second: no tolerance looser and one tighter.
 
@@ -115,12 +115,13 @@ def tighter(first, second):
 
 
 def tightest(names):
-    """The trapezoidal settings among names at their least reltol that no other one of them is tighter than.
+    """The settings among names at their least reltol that no other one of them is tighter than, of either
+    integration method.
 
     The least reltol comes first: a looser reltol with one other tolerance tightened, such as chgtol 1e-18 at reltol
-    1e-5, is no reference for a frame that moves by a millivolt a decade of reltol.
+    1e-5, is no reference for a frame that moves by a millivolt a decade of reltol. Gear and the trapezoidal rule at
+    the same tolerances are both references, because neither is tighter than the other.
     """
-    names = [name for name in names if trapezoidal(name)]
     if not names:
         return []
     least = min(SETTINGS[name][0] for name in names)
@@ -164,9 +165,6 @@ def choose(results):
                 raise ConvergenceError(f"{point_name}, {setting}: not a setting of the study, or figures missing")
     reasons, costs = {}, {}
     for setting in SETTINGS:
-        if not trapezoidal(setting):
-            reasons[setting] = "another integration method"
-            continue
         ran = [results[point_name].get(setting) for point_name in points]
         if any(figures is None for figures in ran):
             reasons[setting] = "not run at every point"

@@ -1,6 +1,6 @@
 """Whole frames at the midpoints of the calibrated backgrounds, a release-run check recorded as a test fixture
 
-The calibration trims the pulse charge with whole frames at three backgrounds and the timing interpolates between
+The calibration trims the pulse charge with whole frames at its backgrounds and the timing interpolates between
 them. The frames here run at the background halfway along each calibrated interval, points that the calibration was
 not fitted on, at every corner and at the settings that the calibration file names. One of them runs again at the
 file's check setting.
@@ -95,7 +95,7 @@ def write(path, results, command, netlist, timing_path, calibration_path, v_r):
              f"max_step = {calibrate.MAX_STEP:g}", f"limit_mv = {LIMIT * 1e3:g}",
              f"cpu_minutes = {sum(result.cpu for *_, result in results) / 60:.2f}", ""]
     for name, iback, checked, pulses, t1, result in sorted(results, key=lambda item: item[:3]):
-        lines += [f"[{name}.iback_{iback * 1e9:g}na{'_check' if checked else ''}]", f"iback = {iback:g}",
+        lines += [f"[{name}.{calibrate.background_key(iback)}{'_check' if checked else ''}]", f"iback = {iback:g}",
                   f"reltol = {settings.check_reltol if checked else settings.reltol:g}",
                   f"vint_error_mv = {(result.end - v_r) * 1e3:.4f}", f"vint_least_v = {result.least:.6f}",
                   f"vint_greatest_v = {result.greatest:.6f}", f"pulses = {pulses}", f"t1_ns = {t1 * 1e9:.4f}",

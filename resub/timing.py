@@ -1,5 +1,6 @@
 """Subtractor pulse timing"""
 
+import bisect
 import dataclasses
 import math
 from fractions import Fraction
@@ -15,6 +16,9 @@ SWITCHING_ALLOWANCE = 0.005
 
 # edges of the switch pulse, centred on the grid instants
 EDGE = 2e-9
+
+# grid over the calibrated span of t1 on which the curve's steepest rise is sought
+STEEPEST_SAMPLES = 400
 
 
 class TimingError(ValueError):
@@ -218,7 +222,7 @@ class ChargePoint:
 
 
 def charge_points(entries, t2, tolerance=1e-6):
-    """Calibrated (I_back, Q) pairs as points of Q against t1, ordered by t1; exactly three, each t1 positive."""
+    """Calibrated (I_back, Q) pairs as points of Q against t1, ordered by t1; three or more, each t1 positive."""
     points = []
     for iback, charge in entries:
         if not (iback > 0 and charge > 0):
@@ -227,8 +231,9 @@ def charge_points(entries, t2, tolerance=1e-6):
         if t1 <= 0:
             raise TimingError(f"the charge of {charge * 1e15:g} fC at {iback * 1e9:g} nA leaves no off-time")
         points.append(ChargePoint(iback, charge, t1))
-    if len(points) != 3:
-        raise TimingError(f"the pulse charge needs three calibrated backgrounds to interpolate, not {len(points)}")
+    if len(points) < 3:
+        raise TimingError(f"the pulse charge needs three or more calibrated backgrounds to interpolate, not "
+                          f"{len(points)}")
     backgrounds = sorted(point.iback for point in points)
     if any(high - low <= tolerance * high for low, high in zip(backgrounds, backgrounds[1:])):
         raise TimingError("two calibrated points share one background")
@@ -262,10 +267,12 @@ def charge_curve(points):
     if not rise_low > rise_high * (1 + 1e-6) > 0:
         raise TimingError("the calibrated charges do not rise and level off with t1, so no saturating curve fits")
 
-    # the ratio of the two rises fixes tau; it falls from its straight-line value as tau shrinks
+    # The ratio of the two rises fixes tau; it falls from its straight-line value as tau shrinks. The times count
+    # from the first point, so that exp does not underflow to zero at short tau: measured from zero, three points
+    # within 700 ns of each other at t1 near 1.3 us made every tau below 1 ns look like a root.
     def mismatch(tau):
-        return (q_b - q_a) * (math.exp(-t_b / tau) - math.exp(-t_c / tau)) - (q_c - q_b) * (
-            math.exp(-t_a / tau) - math.exp(-t_b / tau))
+        return (q_b - q_a) * (math.exp(-(t_b - t_a) / tau) - math.exp(-(t_c - t_a) / tau)) - (q_c - q_b) * (
+            1 - math.exp(-(t_b - t_a) / tau))
 
     low, high = (t_c - t_a) / 1000, (t_c - t_a) * 1000
     if mismatch(low) * mismatch(high) > 0:
@@ -277,13 +284,72 @@ def charge_curve(points):
         else:
             low = middle
     tau = math.sqrt(low * high)
-    amplitude = (q_b - q_a) / (math.exp(-t_a / tau) - math.exp(-t_b / tau))
-    return ChargeCurve(q_a + amplitude * math.exp(-t_a / tau), amplitude, tau, t_a, t_c)
+    # the amplitude at the first point, A exp(-t_a / tau)
+    shifted = (q_b - q_a) / -math.expm1(-(t_b - t_a) / tau)
+    return ChargeCurve(q_a + shifted, shifted * math.exp(t_a / tau), tau, t_a, t_c)
+
+
+@dataclasses.dataclass(frozen=True)
+class BlendedCurve:
+    """Q(t1) through four or more calibrated points: on each interval between adjacent points, the saturating curves
+    through the three points around each of its ends, weighted linearly across the interval.
+
+    Both curves of an interval pass through its two points, so the blend passes through every point and is
+    continuous; on the first and last interval one curve stands alone. A single curve through three backgrounds
+    spread over 50 to 150 nA missed the frame's balance by about 0.02 fC halfway between them.
+    """
+    knots: tuple
+    curves: tuple
+
+    @property
+    def least(self):
+        return self.knots[0]
+
+    @property
+    def greatest(self):
+        return self.knots[-1]
+
+    def _pieces(self, t1):
+        index = max(0, min(len(self.knots) - 2, bisect.bisect_right(self.knots, t1) - 1))
+        left, right = self.knots[index], self.knots[index + 1]
+        weight = (t1 - left) / (right - left)
+        # curve j runs through knots j, j + 1 and j + 2, so the curves around the ends of interval i are i - 1 and i
+        before = self.curves[index - 1] if index > 0 else None
+        after = self.curves[index] if index < len(self.curves) else None
+        return before, after, weight, right - left
+
+    def __call__(self, t1):
+        before, after, weight, _ = self._pieces(t1)
+        if before is None or after is None:
+            return (before or after)(t1)
+        return (1 - weight) * before(t1) + weight * after(t1)
+
+    def slope(self, t1):
+        before, after, weight, span = self._pieces(t1)
+        if before is None or after is None:
+            return (before or after).slope(t1)
+        return (1 - weight) * before.slope(t1) + weight * after.slope(t1) + (after(t1) - before(t1)) / span
+
+
+def charge_model(points):
+    """The curve of Q against t1 through the calibrated points: the saturating curve through three, the blend of
+    the curves through each three adjacent ones through more."""
+    points = sorted(points, key=lambda point: point.t1)
+    if len(points) == 3:
+        return charge_curve(points)
+    curves = tuple(charge_curve(points[index:index + 3]) for index in range(len(points) - 2))
+    return BlendedCurve(tuple(point.t1 for point in points), curves)
+
+
+def steepest_rise(curve, samples=STEEPEST_SAMPLES):
+    """The greatest slope of the curve on an even grid over its span, ends included"""
+    span = curve.greatest - curve.least
+    return max(curve.slope(curve.least + span * index / samples) for index in range(samples + 1))
 
 
 def solve_t1(iback, points, t2, tolerance=1e-9):
-    """Off-time that balances one period, I_back (t1 + t2) = Q(t1), with Q on the saturating curve through the
-    calibrated points.
+    """Off-time that balances one period, I_back (t1 + t2) = Q(t1), with Q on the curve through the calibrated
+    points.
 
     An I_back outside the calibrated backgrounds is refused, because Q is not extrapolated.
     """
@@ -295,8 +361,8 @@ def solve_t1(iback, points, t2, tolerance=1e-9):
     for point in points:
         if abs(point.iback - iback) <= tolerance * point.iback:
             return point.t1
-    curve = charge_curve(points)
-    steepest = curve.slope(curve.least)
+    curve = charge_model(points)
+    steepest = steepest_rise(curve)
     if not iback > steepest:
         raise TimingError(f"the pulse charge rises by {steepest * 1e9:g} fC/us with t1, faster than I_back of "
                           f"{iback * 1e9:g} nA brings charge in, so no off-time balances")

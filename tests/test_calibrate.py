@@ -135,7 +135,9 @@ def calibration_file(folder, netlist, timing_path, corner="tt_cold", backgrounds
     path = folder / "calibration.toml"
     lines = [f'netlist_digest = "{calibrate.netlist_digest(netlist)}"',
              f'timing_digest = "{calibrate.file_digest(timing_path)}"', "reltol = 1e-4", "check_reltol = 1e-5",
-             'solver = "chgtol=1e-16 trtol=1 klu"', f"[corner.{corner}]", "vb = 1.45"]
+             'solver = "chgtol=1e-16 trtol=1 klu"',
+             f"backgrounds = [{', '.join(f'{nanoamps}e-9' for nanoamps in backgrounds)}]", f"[corner.{corner}]",
+             "vb = 1.45"]
     for nanoamps in backgrounds:
         charge = 190 - 0.01 * nanoamps
         lines += [f"[corner.{corner}.iback_{nanoamps}na]", f"iback = {nanoamps}e-9", f"charge = {charge}e-15",
@@ -190,7 +192,7 @@ def test_missing_corner_or_file_fails(files, tmp_path):
 def test_one_background_alone_fails(files, tmp_path):
     netlist, timing_path, _ = files
     path = calibration_file(tmp_path, netlist, timing_path, backgrounds=(100,))
-    with pytest.raises(calibrate.CalibrationError, match="not three"):
+    with pytest.raises(calibrate.CalibrationError, match="not three or more"):
         calibrate.load(path, netlist, timing_path, "tt_cold")
 
 
@@ -380,15 +382,31 @@ def earlier_file(folder, reltol, check_reltol, residual="1.5", check="6.5"):
     return path
 
 
-def test_the_earlier_start_takes_the_residual_nearest_the_present_reltol(tmp_path, monkeypatch):
-    monkeypatch.setattr(calibrate, "RELTOL", 1e-6)
+def test_the_earlier_start_takes_the_residual_nearest_the_present_reltol(tmp_path):
     # the earlier file ran at 1e-4 and checked at 1e-5, so its check residual lies nearer to 1e-6
-    assert calibrate.earlier_start(earlier_file(tmp_path, 1e-4, 1e-5), "tt_cold", 100e-9) == pytest.approx(
+    assert calibrate.earlier_start(earlier_file(tmp_path, 1e-4, 1e-5), "tt_cold", 100e-9, 1e-6) == pytest.approx(
         (1.9e-13, 6.5e-3))
     # a file made at the present reltol gives its own residual
-    assert calibrate.earlier_start(earlier_file(tmp_path, 1e-6, 1e-7), "tt_cold", 100e-9) == pytest.approx(
+    assert calibrate.earlier_start(earlier_file(tmp_path, 1e-6, 1e-7), "tt_cold", 100e-9, 1e-6) == pytest.approx(
+        (1.9e-13, 1.5e-3))
+    # and an extension at the earlier file's own reltol its frames' residual
+    assert calibrate.earlier_start(earlier_file(tmp_path, 1e-4, 1e-5), "tt_cold", 100e-9, 1e-4) == pytest.approx(
         (1.9e-13, 1.5e-3))
     assert calibrate.earlier_start(None, "tt_cold", 100e-9) is None
+
+
+def test_a_background_that_the_earlier_file_did_not_calibrate_starts_afresh(tmp_path):
+    path = earlier_file(tmp_path, 1e-4, 1e-5)
+    path.write_text("backgrounds = [1e-07]\n" + path.read_text())
+    assert calibrate.earlier_start(path, "tt_cold", 75e-9) is None
+    assert calibrate.earlier_start(path, "tt_cold", 100e-9) == pytest.approx((1.9e-13, 6.5e-3))
+    # a background that the list names but the corner lacks is an incomplete file
+    path.write_text(path.read_text().replace("backgrounds = [1e-07]", "backgrounds = [7.5e-08, 1e-07]"))
+    with pytest.raises(calibrate.CalibrationError, match="no complete entry for tt_cold at 75 nA"):
+        calibrate.earlier_start(path, "tt_cold", 75e-9)
+    path.write_text(path.read_text().replace("backgrounds = [7.5e-08, 1e-07]", 'backgrounds = ["x"]'))
+    with pytest.raises(calibrate.CalibrationError, match="garbled list"):
+        calibrate.earlier_start(path, "tt_cold", 75e-9)
 
 
 @pytest.mark.parametrize("residual", [5e-3, -5e-3])
@@ -440,10 +458,21 @@ def test_an_older_file_held_its_charges_at_the_check_reltol(files):
 def test_a_file_names_its_own_held_and_check_settings(files):
     netlist, timing_path, path = files
     path.write_text(path.read_text().replace('solver = "chgtol=1e-16 trtol=1 klu"\n',
-                                             'solver = "abstol=1e-14 klu"\nheld_reltol = 1e-6\n'
-                                             'held_solver = "abstol=1e-14 klu"\ncheck_solver = "klu"\n'))
+                                             'solver = "abstol=1e-14 klu"\nheld_reltol = 1e-5\n'
+                                             'held_solver = "klu"\ncheck_solver = "klu"\n'))
     found = calibrate.load(path, netlist, timing_path, "tt_cold").settings
-    assert (found.held_reltol, found.held_solver, found.check_solver) == (1e-6, "abstol=1e-14 klu", "klu")
+    assert (found.held_reltol, found.held_solver, found.check_solver) == (1e-5, "klu", "klu")
+    assert found.held_at_check
+
+
+@pytest.mark.parametrize("held", ['held_reltol = 1e-6\nheld_solver = "klu"\n',
+                                  'held_reltol = 1e-4\nheld_solver = "klu"\n'])
+def test_a_held_setting_of_neither_the_frames_nor_the_check_fails(files, held):
+    netlist, timing_path, path = files
+    path.write_text(path.read_text().replace('solver = "chgtol=1e-16 trtol=1 klu"\n',
+                                             'solver = "abstol=1e-14 klu"\n' + held + 'check_solver = "abstol=1e-14"\n'))
+    with pytest.raises(calibrate.CalibrationError, match="neither the frames' nor the check's"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
 
 
 @pytest.mark.parametrize("change", [("reltol = 1e-4\n", ""), ("reltol = 1e-4\n", 'reltol = "fast"\n'),
@@ -454,3 +483,140 @@ def test_missing_or_garbled_settings_fail(files, change):
     path.write_text(path.read_text().replace(*change))
     with pytest.raises(calibrate.CalibrationError, match="ngspice settings"):
         calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+def test_five_backgrounds_take_in_the_specification_s_three():
+    found = calibrate.backgrounds(SPEC)
+    assert found == pytest.approx([50e-9, 75e-9, 100e-9, 125e-9, 150e-9], rel=1e-12)
+    assert calibrate.backgrounds(SPEC, 3) == pytest.approx([50e-9, 100e-9, 150e-9], rel=1e-12)
+
+
+@pytest.mark.parametrize("count, complaint", [(4, "leave out the specification's 100 nA"), (2, "calibrate no curve")])
+def test_backgrounds_that_miss_the_rows_or_make_no_curve_fail(count, complaint):
+    with pytest.raises(calibrate.CalibrationError, match=complaint):
+        calibrate.backgrounds(SPEC, count)
+
+
+@pytest.mark.parametrize("iback, key", [(100e-9, "iback_100na"), (75e-9, "iback_75na"), (62.5e-9, "iback_62p5na"),
+                                        (1.0000000001e-07, "iback_100na")])
+def test_background_keys(iback, key):
+    assert calibrate.background_key(iback) == key
+
+
+def test_five_calibrated_backgrounds_are_read(tmp_path):
+    netlist = write_netlist(tmp_path / "resub_subtractor.spice")
+    timing_path = tmp_path / "timing.toml"
+    timing_path.write_text("isub = 3.28e-06\nt2_ticks = 5\n")
+    path = calibration_file(tmp_path, netlist, timing_path, backgrounds=(50, 75, 100, 125, 150))
+    found = calibrate.load(path, netlist, timing_path, "tt_cold")
+    assert sorted(found.entries) == pytest.approx([50e-9, 75e-9, 100e-9, 125e-9, 150e-9])
+    assert found.charge(75e-9, 50e-9) == pytest.approx(189.25e-15)
+
+
+def test_a_corner_that_lacks_a_listed_background_fails(tmp_path):
+    netlist = write_netlist(tmp_path / "resub_subtractor.spice")
+    timing_path = tmp_path / "timing.toml"
+    timing_path.write_text("isub = 3.28e-06\nt2_ticks = 5\n")
+    path = calibration_file(tmp_path, netlist, timing_path, backgrounds=(50, 100, 150))
+    path.write_text(path.read_text().replace("backgrounds = [50e-9, 100e-9, 150e-9]",
+                                             "backgrounds = [50e-9, 75e-9, 100e-9, 150e-9]"))
+    with pytest.raises(calibrate.CalibrationError, match="not the file's 50, 75, 100, 150 nA"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+    path.write_text(path.read_text().replace("backgrounds = [50e-9, 75e-9, 100e-9, 150e-9]\n", ""))
+    with pytest.raises(calibrate.CalibrationError, match="no list of backgrounds"):
+        calibrate.load(path, netlist, timing_path, "tt_cold")
+
+
+COMMITTED = Path(__file__).parents[1] / "design" / "sky130A" / "calibration.toml"
+
+
+def added_point(corner, iback, failure=""):
+    levels = {"low": 190.0e-15, "middle": 190.1e-15, "high": 190.2e-15}
+    return calibrate.CornerCalibration(corner, iback, 1.42, levels, 190.3e-15, 190.35e-15, [1.2e-3, 0.4e-3], 0.9e-3,
+                                       calibrate.Frame(0.7504, 0.66, 0.75, cpu=120.0), 1065, 900.0, 50e-9, 190.05e-15,
+                                       failure, 3.5)
+
+
+def test_an_extension_keeps_every_entry_and_adds_its_own(tmp_path):
+    import tomllib
+
+    path = tmp_path / "calibration.toml"
+    path.write_text(COMMITTED.read_text())
+    before = tomllib.loads(path.read_text())
+    failure = 'ngspice stopped at node "vb#branch"'
+    calibrate.write_extended(path, {("tt_cold", 62.5e-9): added_point("tt_cold", 62.5e-9),
+                                    ("ff_cold", 137.5e-9): added_point("ff_cold", 137.5e-9, failure)},
+                             "make calibrate EXTEND=1", "resub calibrate --kit sky130A --extend x")
+    text = path.read_text()
+    after = tomllib.loads(text)
+    assert after["backgrounds"] == pytest.approx(sorted([*before["backgrounds"], 6.25e-08, 1.375e-07]))
+    assert after["added_backgrounds"] == pytest.approx(sorted([*before.get("added_backgrounds", []), 6.25e-08,
+                                                               1.375e-07]))
+    assert text.count("added_backgrounds =") == 1 and text.count("# The backgrounds ") == 1
+    for key in ("reltol", "check_reltol", "solver", "netlist_digest", "timing_digest"):
+        assert after[key] == before[key]
+    for name, section in before["corner"].items():
+        for key, entry in section.items():
+            assert after["corner"][name][key] == entry, (name, key)
+    # each earlier entry stands in the new file as it was written
+    for block in COMMITTED.read_text().split("\n[corner.")[1:]:
+        assert "\n[corner." + block.rstrip("\n") in text
+    assert after["corner"]["tt_cold"]["iback_62p5na"]["charge"] == pytest.approx(190.35e-15)
+    assert after["corner"]["ff_cold"]["iback_137p5na"]["failure"] == failure
+    assert list(after["corner"]["tt_cold"])[:3] == ["vb", "iback_50na", "iback_62p5na"]
+    # a background that the file holds already is refused
+    with pytest.raises(calibrate.CalibrationError, match="holds 62.5 nA already"):
+        calibrate.write_extended(path, {("tt_cold", 62.5e-9): added_point("tt_cold", 62.5e-9)}, "make", "resub")
+
+
+def test_a_stale_or_garbled_file_is_not_extended(files):
+    netlist, timing_path, path = files
+    assert calibrate.extended_table(path, netlist, timing_path)["backgrounds"] == [50e-9, 100e-9, 150e-9]
+    text = path.read_text()
+    path.write_text(text.replace("backgrounds = [50e-9, 100e-9, 150e-9]\n", ""))
+    with pytest.raises(calibrate.CalibrationError, match="no list of backgrounds"):
+        calibrate.extended_table(path, netlist, timing_path)
+    path.write_text(text)
+    timing_path.write_text("isub = 3.28e-06\nt2_ticks = 6\n")
+    with pytest.raises(calibrate.CalibrationError, match="stale"):
+        calibrate.extended_table(path, netlist, timing_path)
+
+
+def extension_file(tmp_path, backgrounds):
+    netlist = write_netlist(tmp_path / "resub_subtractor.spice")
+    timing_path = tmp_path / "timing.toml"
+    timing_path.write_text("isub = 3.28e-06\nt2_ticks = 5\n")
+    lines = [f'netlist_digest = "{calibrate.netlist_digest(netlist)}"',
+             f'timing_digest = "{calibrate.file_digest(timing_path)}"', "reltol = 1e-4", "check_reltol = 1e-5",
+             'solver = "chgtol=1e-16 trtol=1 klu"', f"backgrounds = [{', '.join(f'{n}e-9' for n in backgrounds)}]"]
+    for corner in kits.get("sky130A").corners():
+        lines += [f"[corner.{corner.name}]", f"vb = 1.4{len(corner.name)}"]
+        for nanoamps in backgrounds:
+            lines += [f"[corner.{corner.name}.iback_{nanoamps}na]", f"iback = {nanoamps}e-9", "charge = 190e-15"]
+    path = tmp_path / "calibration.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return netlist, timing_path, path
+
+
+def test_an_extension_runs_only_the_missing_backgrounds_at_the_file_s_settings(tmp_path, monkeypatch):
+    netlist, timing_path, path = extension_file(tmp_path, (50, 100, 150))
+    ran = []
+    monkeypatch.setattr(calibrate, "bias_voltages", lambda *arguments: {})
+    monkeypatch.setattr(calibrate, "calibrate_corner", lambda kit, spec, corner, netlist, vb, isub, t2_ticks, folder,
+                        report, iback, earlier, settings: ran.append((corner.name, iback, vb, settings)) or iback)
+    results, errors = calibrate.calibrate("sky130A", SPEC, netlist, timing_path, None, None, tmp_path / "runs", jobs=1,
+                                          report=lambda line: None, extend=path)
+    assert not errors
+    assert sorted({iback for _, iback, _, _ in ran}) == pytest.approx([75e-9, 125e-9])
+    assert len(ran) == 12
+    assert {(settings.reltol, settings.check_reltol, settings.held_reltol) for *_, settings in ran} == {
+        (1e-4, 1e-5, 1e-5)}
+    assert {name: vb for name, _, vb, _ in ran}["tt_cold"] == pytest.approx(1.47)
+
+
+def test_a_file_that_holds_every_background_has_nothing_to_extend(tmp_path, monkeypatch):
+    netlist, timing_path, path = extension_file(tmp_path, (50, 75, 100, 125, 150))
+    monkeypatch.setattr(calibrate, "bias_voltages", lambda *arguments: {})
+    with pytest.raises(calibrate.CalibrationError, match="every background"):
+        calibrate.calibrate("sky130A", SPEC, netlist, timing_path, None, None, tmp_path / "runs", jobs=1,
+                            report=lambda line: None, extend=path)

@@ -57,7 +57,8 @@ def test_committed_calibration_says_how_it_was_made():
     corners = committed()["corner"]
     assert set(corners) == {"tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
     for name, section in corners.items():
-        assert {key for key in section if key != "vb"} == {"iback_50na", "iback_100na", "iback_150na"}, name
+        assert {key for key in section if key != "vb"} == {"iback_50na", "iback_75na", "iback_100na", "iback_125na",
+                                                          "iback_150na"}, name
 
 
 def test_committed_calibration_matches_the_extracted_netlist():
@@ -136,10 +137,20 @@ def test_the_short_form_against_a_hand_calculation(project, monkeypatch, change)
 
 def test_the_short_form_refuses_an_uncalibrated_background(project, monkeypatch):
     root, _ = project
+    monkeypatch.setenv("SIGNOFF_IBACK", "87.5n")
+    monkeypatch.setattr(calibrate, "pulse_charge", lambda *arguments, **options: {})
+    with pytest.raises(calibrate.CalibrationError, match="not calibrated at 87.5 nA"):
+        benches.frame(KIT, root, "short")
+
+
+@pytest.mark.parametrize("form", ["short", "full"])
+def test_a_background_that_failed_its_convergence_test_is_refused(project, monkeypatch, form):
+    # the backgrounds added at reltol 1e-4 fail the convergence test, so neither form runs on them
+    root, _ = project
     monkeypatch.setenv("SIGNOFF_IBACK", "75n")
     monkeypatch.setattr(calibrate, "pulse_charge", lambda *arguments, **options: {})
-    with pytest.raises(calibrate.CalibrationError, match="not calibrated at 75 nA"):
-        benches.frame(KIT, root, "short")
+    with pytest.raises(calibrate.CalibrationError, match="calibration of tt_cold at 75 nA failed: at reltol 1e-05"):
+        benches.frame(KIT, root, form)
 
 
 def test_a_garbled_form_or_a_missing_background_fails(project, monkeypatch):
@@ -182,12 +193,12 @@ def test_a_missing_calibration_fails(project):
 
 def test_the_timing_command_gives_a_calibrated_t1_between_the_backgrounds(capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert cli.main(["timing", "--kit", KIT, "--iback", "75n", "--corner", "tt_hot"]) == 0
+    assert cli.main(["timing", "--kit", KIT, "--iback", "87.5n", "--corner", "tt_hot"]) == 0
     row = next(line.split() for line in capsys.readouterr().out.splitlines() if line.split()[:1] == ["tt_hot"])
     print(row)
     t1_100 = committed()["corner"]["tt_hot"]["iback_100na"]["t1_ns"]
-    t1_50 = committed()["corner"]["tt_hot"]["iback_50na"]["t1_ns"]
-    assert t1_100 < float(row[2]) < t1_50
+    t1_75 = committed()["corner"]["tt_hot"]["iback_75na"]["t1_ns"]
+    assert t1_100 < float(row[2]) < t1_75
 
 
 @pytest.mark.parametrize("iback", ["49.999n", "150.001n"])

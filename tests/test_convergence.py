@@ -106,7 +106,12 @@ def test_the_tightest_are_those_no_other_is_tighter_than():
     # at one reltol, the settings that no other one there is tighter than
     same = ["reltol 1e-6", "reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-6, chgtol 1e-18", "reltol 1e-5"]
     assert sorted(convergence.tightest(same)) == ["reltol 1e-6, abstol 1e-15, vntol 1e-9", "reltol 1e-6, chgtol 1e-18"]
-    assert convergence.tightest(["reltol 1e-5, gear"]) == []
+    assert convergence.tightest(["reltol 1e-5, gear"]) == ["reltol 1e-5, gear"]
+    # both integration methods at the least reltol are references, in either order
+    both = ["reltol 1e-7", "reltol 1e-7, gear", "reltol 1e-6, gear"]
+    assert sorted(convergence.tightest(both)) == sorted(convergence.tightest(both[::-1])) == ["reltol 1e-7",
+                                                                                          "reltol 1e-7, gear"]
+    assert convergence.tightest(["reltol 1e-7", "reltol 1e-8, gear"]) == ["reltol 1e-8, gear"]
 
 
 def study(**settings):
@@ -170,10 +175,32 @@ def test_a_failed_frame_is_neither_chosen_nor_a_reference():
     assert reasons["reltol 1e-8"] in ("not run at every point", "ngspice did not finish a frame or a held bench")
 
 
-def test_another_integration_method_is_not_chosen():
+def test_another_integration_method_is_chosen_when_it_is_cheaper_and_within_the_test():
     results = study(**{"reltol 1e-5, gear": figures(10.0, cpu=5), "reltol 1e-7": figures(10.0, cpu=33)})
+    assert convergence.choose(results)[0] == "reltol 1e-5, gear"
+
+
+def test_gear_at_the_least_reltol_is_the_reference():
+    # gear finished at reltol 1e-8, where the trapezoidal rule stopped; both settings at 1e-7 lie within 1 mV of it,
+    # and the cheaper is chosen
+    results = study(**{"reltol 1e-7": figures(10.6, cpu=33), "reltol 1e-7, gear": figures(9.3, cpu=40),
+                       "reltol 1e-8, gear": figures(10.2, cpu=70)})
     chosen, reasons = convergence.choose(results)
-    assert chosen == "reltol 1e-7" and reasons["reltol 1e-5, gear"] == "another integration method"
+    assert chosen == "reltol 1e-7" and "reltol 1e-7, gear" not in reasons
+    results = study(**{"reltol 1e-7": figures(11.3, cpu=33), "reltol 1e-7, gear": figures(9.1, cpu=40),
+                       "reltol 1e-8, gear": figures(10.2, cpu=70)})
+    chosen, reasons = convergence.choose(results)
+    print(reasons)
+    assert chosen == "reltol 1e-8, gear"
+    assert "ff_cold 150 nA against reltol 1e-8, gear: frame -1.10 mV" in reasons["reltol 1e-7, gear"]
+    assert "ff_cold 150 nA against reltol 1e-8, gear: frame +1.10 mV" in reasons["reltol 1e-7"]
+
+
+def test_two_methods_at_the_least_reltol_must_agree():
+    # both are references, 1.27 mV apart, so neither lies within 1 mV of the other
+    results = study(**{"reltol 1e-7": figures(10.59, cpu=33), "reltol 1e-7, gear": figures(9.32, cpu=40)})
+    with pytest.raises(convergence.ConvergenceError, match="no setting"):
+        convergence.choose(results)
 
 
 @pytest.mark.parametrize("results", [{}, study(**{"reltol 1e-6": {"residual_mv": 1.0}}),

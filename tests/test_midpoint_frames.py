@@ -42,9 +42,9 @@ EXTRACTED = ROOT / "build" / "extracted" / "resub_subtractor.spice"
 TIMING = ROOT / "build" / "sky130A" / "timing.toml"
 SPEC = spec.load(ROOT / "specs" / "default.toml")
 CORNERS = ("tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-MISSES = {("tt_cold", 0): "listed miss: at 75 nA the frame of tt -40 C ends +10.51 mV from V_R at reltol 1e-4, "
-                          "0.51 mV outside the row; the cold corners end +8.2 mV to +10.5 mV at 75 nA and -4.8 mV to "
-                          "-5.8 mV at 125 nA, so the curve through the three calibrated charges misses between them"}
+# Listed misses, by corner and midpoint index. The release run of three calibrated backgrounds ended tt -40 C at 75 nA
+# +10.51 mV off V_R; with five backgrounds every midpoint frame ends within 2.7 mV, so none is listed.
+MISSES = {}
 
 
 def recorded():
@@ -91,7 +91,7 @@ def test_the_recorded_frames_ran_the_calibrated_timing(name):
 
 @pytest.mark.parametrize("name, index", [
     pytest.param(name, index, marks=[pytest.mark.xfail(strict=True, reason=MISSES[name, index])]
-                 if (name, index) in MISSES else []) for name in CORNERS for index in range(2)])
+                 if (name, index) in MISSES else []) for name in CORNERS for index in range(len(points()))])
 def test_the_midpoint_frame_holds_the_residual_row(name, index):
     iback = points()[index]
     entry = recorded()[name][calibrate.background_key(iback)]
@@ -99,8 +99,8 @@ def test_the_midpoint_frame_holds_the_residual_row(name, index):
     assert abs(entry["vint_error_mv"]) <= midpoints.LIMIT * 1e3
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at reltol 1e-5 the frame of tt -40 C at 75 nA ends +14.50 mV, "
-                                       "3.99 mV from its end at 1e-4, so the committed calibration's setting is not "
+@pytest.mark.xfail(strict=True, reason="listed miss: at reltol 1e-5 the frame of tt -40 C at 62.5 nA ends +5.55 mV, "
+                                       "3.30 mV from its end at 1e-4, so the committed calibration's setting is not "
                                        "converged (Pulse timing and calibration, section Convergence)")
 def test_the_checked_midpoint_passes_the_convergence_test():
     name, index = midpoints.CHECKED

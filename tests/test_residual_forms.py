@@ -78,12 +78,13 @@ def test_the_short_form_against_the_recorded_whole_frame(tmp_path, iback):
 
 
 def held_at_75_na(folder):
-    """The held charge at 75 nA's calibrated off-time, and the held charges of the three backgrounds by t1"""
+    """The held charge at 75 nA's calibrated off-time, and the held charges of the specification's three backgrounds,
+    50, 100 and 150 nA, by t1"""
     found = corner_calibration()
     t2 = calibrate.design_timing(TIMING)[1] * timing.TICK
     schedule, levels = held_now(found, 75e-9, folder)
-    held = [timing.ChargePoint(iback, found.held(iback), entry["charge"] / iback - t2)
-            for iback, entry in found.entries.items()]
+    three = [found.background(iback) for iback in timing.table_currents(SPEC)]
+    held = [timing.ChargePoint(iback, found.held(iback), found.entry(iback)["charge"] / iback - t2) for iback in three]
     t1 = schedule.charge / schedule.iback - t2
 
     # the error that a frame at 75 nA may carry, 10 mV on C_INT over its pulses
@@ -104,7 +105,7 @@ def test_a_straight_line_against_a_held_run_at_75_na(tmp_path):
 
 
 def test_the_interpolated_charge_against_a_held_run_at_75_na(tmp_path):
-    # the tool's saturating curve through the held charges of the three backgrounds, against a held run between them
+    # the saturating curve through the held charges of 50, 100 and 150 nA, against a held run between them
     measured, held, t1, allowed = held_at_75_na(tmp_path)
     expected = timing.charge_curve(held)(t1)
     print(f"{CORNER} 75 nA at t1 {t1 * 1e9:.1f} ns: held {measured * 1e15:.4f} fC, curve {expected * 1e15:.4f} fC, "

@@ -1,6 +1,7 @@
 """Pulse timing"""
 
 import dataclasses
+import math
 from pathlib import Path
 
 import pytest
@@ -289,16 +290,26 @@ def test_the_curve_by_hand():
     assert curve.final == pytest.approx(final, rel=1e-9) and curve.amplitude == pytest.approx(amplitude, rel=1e-6)
 
 
-@pytest.mark.parametrize("iback, charge", HOT_POINTS)
-def test_calibrated_backgrounds_give_back_their_own_charge(iback, charge):
-    points = timing.charge_points(HOT_POINTS, T2)
+def all_points():
+    return {"three": HOT_POINTS, "five": COLD_POINTS}
+
+
+@pytest.mark.parametrize("name, index", [("three", index) for index in range(3)] +
+                         [("five", index) for index in range(5)])
+def test_calibrated_backgrounds_give_back_their_own_charge(name, index):
+    entries = all_points()[name]
+    iback, charge = entries[index]
+    points = timing.charge_points(entries, T2)
     assert timing.charge_for(iback, points, T2) == pytest.approx(charge, rel=1e-12)
 
 
-def test_the_points_may_come_in_either_order():
-    forward = timing.charge_points(HOT_POINTS, T2)
-    backward = timing.charge_points(HOT_POINTS[::-1], T2)
-    for iback in (60e-9, 125e-9):
+@pytest.mark.parametrize("name, ibacks", [("three", (60e-9, 125e-9)),
+                                          ("five", (62.5e-9, 87.5e-9, 112.5e-9, 137.5e-9))])
+def test_the_points_may_come_in_either_order(name, ibacks):
+    entries = all_points()[name]
+    forward = timing.charge_points(entries, T2)
+    backward = timing.charge_points(entries[::-1], T2)
+    for iback in ibacks:
         assert timing.solve_t1(iback, forward, T2) == timing.solve_t1(iback, backward, T2)
 
 
@@ -322,7 +333,7 @@ def test_the_solved_charge_keeps_the_summed_balance():
 
 
 @pytest.mark.parametrize("entries, complaint", [
-    ([(50e-9, 197.7e-15), (100e-9, 197e-15)], "three calibrated backgrounds"),
+    ([(50e-9, 197.7e-15), (100e-9, 197e-15)], "three or more calibrated backgrounds"),
     ([(50e-9, 197.7e-15), (100e-9, 197e-15), (100e-9, 196e-15)], "share one background"),
     ([(50e-9, 197.7e-15), (100e-9, 197e-15), (150e-9, -1e-15)], "not positive"),
     ([(50e-9, 197.7e-15), (100e-9, 197e-15), (150e-9, 150e-9 * T2 * 0.9)], "no off-time"),
@@ -347,3 +358,86 @@ def test_charges_that_do_not_level_off_are_refused(charges):
               for iback, charge, t1 in zip((150e-9, 100e-9, 50e-9), charges, (1, 2, 3))]
     with pytest.raises(timing.TimingError, match="do not rise and level off"):
         timing.charge_curve(points)
+
+
+# five calibrated charges of tt -40 C: those of the calibration at 50, 100 and 150 nA, and at 75 and 125 nA the charges
+# that the release run's midpoint frames asked for
+COLD_POINTS = [(50e-9, 191.2791e-15), (75e-9, 190.5493e-15), (100e-9, 190.0411e-15), (125e-9, 189.6447e-15),
+               (150e-9, 189.3147e-15)]
+
+
+def on_curve(final, amplitude, tau, ibacks):
+    """Calibrated points on Q = final - amplitude exp(-t1 / tau), solved with sympy"""
+    entries = []
+    for iback in ibacks:
+        t = sympy.Symbol("t")
+        t1 = float(sympy.nsolve(iback * (t + T2) - final + amplitude * sympy.exp(-t / tau), t, 2e-6))
+        entries.append((iback, iback * (t1 + T2)))
+    return entries
+
+
+def test_five_points_on_one_curve_give_back_that_curve():
+    entries = on_curve(200e-15, 4e-15, 1.5e-6, (50e-9, 75e-9, 100e-9, 125e-9, 150e-9))
+    model = timing.charge_model(timing.charge_points(entries, T2))
+    assert isinstance(model, timing.BlendedCurve) and len(model.curves) == 3
+    for t1 in (1.3e-6, 1.7e-6, 2.2e-6, 3.0e-6, 3.6e-6):
+        assert model(t1) == pytest.approx(200e-15 - 4e-15 * math.exp(-t1 / 1.5e-6), rel=1e-9)
+
+
+def test_the_blend_of_two_curves_by_hand():
+    # four points: the first three on one curve, the last three on a second; halfway along the middle interval the
+    # blend is the mean of the two curves, each fitted here with sympy
+    points = timing.charge_points(COLD_POINTS[:4], T2)
+    model = timing.charge_model(points)
+    fitted = []
+    for triple in (points[:3], points[1:]):
+        final, amplitude, tau = sympy.symbols("final amplitude tau")
+        equations = [final - amplitude * sympy.exp(-exact(point.t1) / tau) - exact(point.charge) for point in triple]
+        solved = sympy.nsolve(equations, (final, amplitude, tau), (191.5e-15, 3e-15, 1.5e-6), prec=40)
+        fitted.append(lambda t1, found=solved: float(found[0] - found[1] * sympy.exp(-exact(t1) / found[2])))
+    middle = (points[1].t1 + points[2].t1) / 2
+    expected = (fitted[0](middle) + fitted[1](middle)) / 2
+    print(f"middle t1 {middle * 1e9:.1f} ns: blend {model(middle) * 1e15:.5f} fC, by hand {expected * 1e15:.5f} fC, "
+          f"curves {fitted[0](middle) * 1e15:.5f} and {fitted[1](middle) * 1e15:.5f} fC")
+    assert abs(fitted[0](middle) - fitted[1](middle)) > 1e-18
+    assert model(middle) == pytest.approx(expected, rel=1e-9)
+    # a quarter of the way along, the curve through the interval's earlier point weighs three quarters
+    quarter = points[1].t1 + (points[2].t1 - points[1].t1) / 4
+    assert model(quarter) == pytest.approx(0.75 * fitted[0](quarter) + 0.25 * fitted[1](quarter), rel=1e-9)
+
+
+def test_the_blend_passes_through_every_point_and_joins_at_them():
+    points = timing.charge_points(COLD_POINTS, T2)
+    model = timing.charge_model(points)
+    for point in points:
+        assert model(point.t1) == pytest.approx(point.charge, rel=1e-12)
+        assert model(point.t1 * (1 - 1e-9)) == pytest.approx(model(point.t1 * (1 + 1e-9)), rel=1e-9)
+
+
+@pytest.mark.parametrize("t1", [1.3e-6, 1.65e-6, 2.2e-6, 3.1e-6])
+def test_the_blend_slope_against_a_difference(t1):
+    model = timing.charge_model(timing.charge_points(COLD_POINTS, T2))
+    step = 1e-10
+    assert model.slope(t1) == pytest.approx((model(t1 + step) - model(t1 - step)) / (2 * step), rel=1e-5)
+
+
+def test_the_midpoints_of_five_lie_between_their_neighbours():
+    points = timing.charge_points(COLD_POINTS, T2)
+    ordered = sorted(COLD_POINTS)
+    for (low, q_low), (high, q_high) in zip(ordered, ordered[1:]):
+        charge = timing.charge_for((low + high) / 2, points, T2)
+        assert q_high < charge < q_low
+
+
+def test_one_triple_that_does_not_level_off_refuses_the_five():
+    # the charge at 125 nA raised so far that 100, 125 and 150 nA no longer level off
+    entries = [*COLD_POINTS[:3], (125e-9, 190.2e-15), COLD_POINTS[4]]
+    with pytest.raises(timing.TimingError, match="do not rise and level off"):
+        timing.solve_t1(87.5e-9, timing.charge_points(entries, T2), T2)
+
+
+def test_a_narrow_triple_at_short_t1_fits_its_curve():
+    # 100, 125 and 150 nA span 670 ns of t1 near 1.3 us; measured from t1 = 0 the fit's exponentials underflowed
+    entries = on_curve(200e-15, 4e-15, 1.5e-6, (100e-9, 125e-9, 150e-9))
+    curve = timing.charge_curve(timing.charge_points(entries, T2))
+    assert curve.tau == pytest.approx(1.5e-6, rel=1e-6) and curve.amplitude == pytest.approx(4e-15, rel=1e-6)

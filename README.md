@@ -26,15 +26,15 @@ Both install into a virtual environment, because a system python3 that is extern
 | replica bias per corner | `make bias` | `build/KIT/bias.toml` |
 | pulse timing | `make timing` | `build/sky130A/timing.toml`, `build/sky130A/pulses_NNna.spice` |
 | extraction by signoff | `make extract` | `build/extracted/resub_subtractor.spice` |
-| pulse-charge calibration per corner at 50, 100 and 150 nA (outside CI, result committed) | `make calibrate` | `design/sky130A/calibration.toml` |
-| calibrated timing for any background from 50 nA to 150 nA | `resub timing --kit sky130A --iback 75n` | printed |
+| pulse-charge calibration per corner at 50, 75, 100, 125 and 150 nA (outside CI, result committed) | `make calibrate` | `design/sky130A/calibration.toml` |
+| calibrated timing for any background from 50 nA to 150 nA | `resub timing --kit sky130A --iback 87.5n` | printed |
 | published operating point (a comparison) | `resub published --kit sky130A` | printed |
 | guard-ring check | `make check-guard-ring` | pass or fail |
 | pulse charge over the V_INT window and the frame sum, both kits | `signoff sim signoff/pixel_sky130.toml pulse_charge` | printed |
 | linearity remedies on schematic cells (outside CI, result committed) | `python3 -m resub.study --kit sky130A` | `design/KIT/linearity_study.toml` |
 | whole frames with a signal current (outside CI, result committed) | `python3 -m resub.signal_frames` | `tests/cases/signal_frames.toml` |
 | convergence of the calibrated frame and the held bench against ngspice's settings, and the setting it chooses (outside CI, result committed) | `python3 -m resub.convergence` | `design/sky130A/convergence.toml` |
-| whole frames at 75 nA and 125 nA, the midpoints of the calibrated backgrounds, at every corner (release run, outside CI, result committed) | `python3 -m resub.midpoints` | `tests/cases/midpoint_frames.toml` |
+| whole frames at 62.5, 87.5, 112.5 and 137.5 nA, the midpoints of the calibrated backgrounds, at every corner (release run, outside CI, result committed) | `python3 -m resub.midpoints` | `tests/cases/midpoint_frames.toml` |
 
 The steps whose result is committed run outside CI. The pulse-charge calibration is a design result like the sizes. `make calibrate` extracts the subtractor first and writes `design/sky130A/calibration.toml`, which records digests of the extracted netlist and of the timing file, and the ngspice settings it was made at. Every frame and held bench on the calibration runs at the settings that the file names. The frame bench fails as stale when either differs, so after a change to the subtractor's layout or to the timing you must run `make calibrate` again and commit its file. CI does not run `make calibrate`, and `make signoff` builds, extracts and signs off on the committed calibration.
 
@@ -60,11 +60,11 @@ The design behind each step is described in its own document: Device characteris
 
     resub timing --kit sky130A
 
-With `--iback` it prints the calibrated timing of every corner (or of `--corner`) for that background instead. The pulse charge depends on the off-time t1, so the command solves I_back (t1 + t2) = Q(t1), with Q on a saturating curve in t1 through the charges calibrated at 50, 100 and 150 nA, and refuses a background outside them. I_sub and t2 stay as they are, and only t1, t3 and N follow I_back. It reads `design/KIT/calibration.toml` (`--calibration`), which must match `build/extracted/resub_subtractor.spice` (`--netlist`) and the timing file.
+With `--iback` it prints the calibrated timing of every corner (or of `--corner`) for that background instead. The pulse charge depends on the off-time t1, so the command solves I_back (t1 + t2) = Q(t1), with Q on a curve in t1 through the charges calibrated at 50, 75, 100, 125 and 150 nA, and refuses a background outside them. The curve blends, on each interval, the saturating curves through the three calibrated points around each of its ends (Pulse timing and calibration, section Calibrated timing over the background range). I_sub and t2 stay as they are, and only t1, t3 and N follow I_back. It reads `design/KIT/calibration.toml` (`--calibration`), which must match `build/extracted/resub_subtractor.spice` (`--netlist`) and the timing file.
 
-    resub timing --kit sky130A --iback 75n --corner tt_hot
+    resub timing --kit sky130A --iback 87.5n --corner tt_hot
 
-`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 100 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. It runs at reltol 1e-7, the setting that the convergence study chose, and runs every point's last frame and held bench again at reltol 1e-8 as its convergence test, where ngspice stops within the first pulses, so a file that it writes now fails that test at every point (Pulse timing and calibration, sections Calibration and Convergence). With `--earlier FILE` (`make calibrate EARLIER=1` passes the committed file) each point's trim starts from that file's charge instead of a short sawtooth, and a stopped run started again reads the frames that it finished. A background whose calibration fails one of its checks, or where ngspice stops a frame, is written with its failure, and the command then exits with status 1. The committed calibration was made at reltol 1e-4 with a check at reltol 1e-5 against 8 mV, before the convergence test, and a calibration attempted at the nearest cheaper setting stopped or failed its test at every point it reached (Pulse timing and calibration, section Convergence).
+`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 75, 100, 125 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. It runs at reltol 1e-8 with Gear integration, the setting that the convergence study chose. As its convergence test it runs every point's last frame and held bench again with Gear at reltol 1e-9, and it is not known whether ngspice finishes there. By the study's costs a run would take about ten hours of eight cores, and none has been made (Pulse timing and calibration, sections Calibration and Convergence). With `--earlier FILE` (`make calibrate EARLIER=1` passes the committed file) each point's trim starts from that file's charge instead of a short sawtooth, and a stopped run started again reads the frames that it finished. With `--extend FILE` (`make calibrate EXTEND=1` passes the committed file) it calibrates only the backgrounds that the file lacks, at the settings and with the VB that the file names, and rewrites the file with its earlier entries unchanged; that is how 75 nA and 125 nA were added to the committed calibration. A background whose calibration fails one of its checks, or where ngspice stops a frame, is written with its failure, and the command then exits with status 1. The committed calibration was made at reltol 1e-4 with a check at reltol 1e-5 against 8 mV, before the convergence test, and a calibration attempted at the nearest cheaper setting stopped or failed its test at every point it reached (Pulse timing and calibration, section Convergence).
 
     resub calibrate --kit sky130A
 
@@ -133,7 +133,7 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 | subtractor_linearity (project row), 100 nA | at most 0.5 % | 28.8 % at ss_hot, 1.39 % at best (open) |
 | subtractor_gain (project row), 100 nA | at least 0.8 | 0.170 at ss_hot, met only at ff_cold with 0.801 (open) |
 
-These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The two residual rows read the same in the clean two-core CI run of commit 53c49f4, whose short form holds V_INT at 100 nA too instead of running a whole frame there; its held charges moved by at most 8.2 ppm from the calibration's (ss_cold at 100 nA). These residuals are the calibration's at reltol 1e-4, and Pulse timing and calibration, section Convergence, shows that reltol 1e-7 ends the frames of its two points, tt_cold at 100 nA and ff_cold at 150 nA, 7.2 mV and 9.7 mV higher: no setting was found at which the frame converges and ngspice finishes, so the residual rows stand on an unconverged figure. The timing is calibrated at 50, 100 and 150 nA, the least, middle and greatest background of the specification. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI runs of commits e639c7a and 9b51861, and equal those of Pulse charge and linearity, section Drawn cells.
+These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The two residual rows read the same in the clean two-core CI run of commit 53c49f4, whose short form holds V_INT at 100 nA too instead of running a whole frame there; its held charges moved by at most 8.2 ppm from the calibration's (ss_cold at 100 nA). These residuals are the calibration's at reltol 1e-4, and Pulse timing and calibration, section Convergence, shows that the trapezoidal rule at reltol 1e-7 and Gear at 1e-8 end the frames of its two points, tt_cold at 100 nA and ff_cold at 150 nA, about 7.1 mV and 9.8 mV higher. Gear at 1e-8 ends ff_cold at 150 nA +10.78 mV off V_R. No calibration has been made at a setting where the frame converges, so the residual rows stand on an unconverged figure. The timing is calibrated at 50, 75, 100, 125 and 150 nA, and the rows run at 50, 100 and 150 nA, the least, middle and greatest background of the specification; the calibration's 75 nA and 125 nA entries fail their convergence test and are refused by the frame bench, which no row runs there. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI runs of commits e639c7a and 9b51861, and equal those of Pulse charge and linearity, section Drawn cells.
 
 The BDI stage is held to three project rows on its extracted cell. The offset row samples both typical corners, tt -40 C and tt 85 C, and judges the farther end of the mean plus or minus 3 sigma.
 
@@ -207,4 +207,4 @@ Earlier runs, on 8 cores and with the calibration still in CI, are in Run time o
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 100 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range, at reltol 1e-4. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports. The convergence study found no ngspice setting at which the frame comes to rest and whose next tighter setting ngspice finishes, and a calibration attempted at the nearest setting failed its convergence test at every point that ended, so the calibration stays at reltol 1e-4 (Pulse timing and calibration, section Convergence). Between the calibrated backgrounds the release run's whole frames end within 10 mV at 11 of the 12 midpoints; tt_cold at 75 nA ends +10.51 mV (section Midpoint frames). The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 75, 100, 125 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range, at reltol 1e-4. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports. The convergence study chose Gear integration at reltol 1e-8, the only setting at which ngspice finished reltol 1e-8. Its test at 1e-9 and a calibration at it have not been run. A calibration attempted at reltol 1e-6 with a tight abstol and vntol failed its convergence test at every point that ended, so the calibration stays at reltol 1e-4 (Pulse timing and calibration, section Convergence). Between the calibrated backgrounds the release run's whole frames at the 24 midpoints end within 2.7 mV of V_R at reltol 1e-4 (section Midpoint frames); with three backgrounds, tt_cold at 75 nA had ended +10.51 mV. The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
