@@ -326,7 +326,7 @@ the finding says so and its item stays in ``signoff/pending``.
        vntol 1e-8, or than reltol 1e-7 alone, stopped ngspice with a time
        step too small. Gear finished reltol 1e-8 at both points, within
        0.19 mV of the trapezoidal rule at 1e-7. The rule now chooses Gear at
-       1e-8, whose test at 1e-9 is not run. A frame at that setting costs
+       1e-8, whose test at Gear 1e-9 ngspice stops within 30 us. A frame at that setting costs
        52 to 78 CPU-minutes. A calibration attempted at a cheaper setting
        stopped or failed its test at every point that ended, so the
        committed calibration is still the one at reltol 1e-4 (open).

@@ -250,8 +250,9 @@ small gives the time at which it stopped, and its held bench was not run. The
 table comes from the runs of 2026-12-23 and 2026-12-24, on the trees of
 commits 52a0839 to d24a0b8, whose frame and held decks are the same. Gear at
 reltol 1e-6, 1e-7 and 1e-8 ran on 2026-12-24 from 05:31 UTC on the working
-tree of commit 1403aee with only these settings added. The file was then
-written again from all 23 settings with ``--jobs 4``, which read the stored
+tree of commit 1403aee with only these settings added, and Gear at 1e-9 from
+07:01 UTC on the same tree. The file was then written again from all 24
+settings with ``--jobs 4``, which read the stored
 frames back and ran the held benches again; they gave the same held figures
 as before. The CPU-minutes were taken with four to nine runs in parallel on
 eight cores, so they compare settings rather than price a run.
@@ -274,7 +275,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4325
      - -650.3
      - 2889.0
-     - 0.16
+     - 0.19
    * - ff_cold 150 nA
      - reltol 1e-5
      - +8.62
@@ -282,7 +283,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4228
      - -624.7
      - 2895.6
-     - 0.31
+     - 0.36
    * - ff_cold 150 nA
      - reltol 1e-6
      - +9.73
@@ -290,7 +291,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4218
      - -624.4
      - 2896.2
-     - 0.54
+     - 0.66
    * - ff_cold 150 nA
      - reltol 1e-6, half step
      - +9.73
@@ -298,7 +299,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4218
      - -624.4
      - 2896.2
-     - 0.54
+     - 0.70
    * - ff_cold 150 nA
      - reltol 1e-5, edges only
      - +8.62
@@ -306,7 +307,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4228
      - -624.7
      - 2895.6
-     - 0.31
+     - 0.36
    * - ff_cold 150 nA
      - reltol 1e-6, edges only
      - +9.74
@@ -314,7 +315,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4218
      - -624.4
      - 2896.2
-     - 0.54
+     - 0.66
    * - ff_cold 150 nA
      - reltol 1e-7
      - +10.59
@@ -322,7 +323,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4205
      - -623.5
      - 2896.2
-     - 0.96
+     - 1.12
    * - ff_cold 150 nA
      - reltol 1e-5, chgtol 1e-18
      - +8.64
@@ -330,7 +331,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4229
      - -623.9
      - 2895.4
-     - 0.44
+     - 0.49
    * - ff_cold 150 nA
      - reltol 1e-6, chgtol 1e-18
      - stopped at 0.752 ms, time step too small
@@ -346,7 +347,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4330
      - -604.9
      - 2915.3
-     - 0.17
+     - 0.19
    * - ff_cold 150 nA
      - reltol 1e-5, abstol 1e-15, vntol 1e-9
      - +10.32
@@ -354,7 +355,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4217
      - -629.1
      - 2897.5
-     - 0.31
+     - 0.38
    * - ff_cold 150 nA
      - reltol 1e-6, abstol 1e-15, vntol 1e-9
      - stopped at 0.996 ms, time step too small
@@ -370,7 +371,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4274
      - -625.5
      - 2895.6
-     - 0.42
+     - 0.44
    * - ff_cold 150 nA
      - reltol 1e-8
      - stopped at 0.000609 ms, time step too small
@@ -386,7 +387,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4218
      - -629.6
      - 2897.3
-     - 0.33
+     - 0.36
    * - ff_cold 150 nA
      - reltol 1e-6, abstol 1e-14, vntol 1e-8
      - +11.30
@@ -394,7 +395,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4196
      - -623.9
      - 2896.4
-     - 0.59
+     - 0.70
    * - ff_cold 150 nA
      - reltol 1e-7, abstol 1e-15, vntol 1e-9
      - stopped at 0.00313 ms, time step too small
@@ -434,7 +435,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4250
      - -625.0
      - 2897.4
-     - 0.71
+     - 0.85
    * - ff_cold 150 nA
      - reltol 1e-7, gear
      - +9.32
@@ -442,7 +443,7 @@ eight cores, so they compare settings rather than price a run.
      - 189.4225
      - -622.8
      - 2895.9
-     - 1.25
+     - 1.44
    * - ff_cold 150 nA
      - reltol 1e-8, gear
      - +10.78
@@ -450,7 +451,15 @@ eight cores, so they compare settings rather than price a run.
      - 189.4204
      - -616.5
      - 2893.9
-     - 2.23
+     - 2.52
+   * - ff_cold 150 nA
+     - reltol 1e-9, gear
+     - stopped at 0.00313 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
    * - tt_cold 100 nA
      - reltol 1e-4
      - +0.17
@@ -458,7 +467,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.5112
      - -738.1
      - 3359.8
-     - 0.16
+     - 0.18
    * - tt_cold 100 nA
      - reltol 1e-5
      - +5.41
@@ -466,7 +475,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.5006
      - -748.4
      - 3356.2
-     - 0.32
+     - 0.37
    * - tt_cold 100 nA
      - reltol 1e-6
      - +6.30
@@ -474,7 +483,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4999
      - -748.9
      - 3357.0
-     - 0.55
+     - 0.59
    * - tt_cold 100 nA
      - reltol 1e-6, half step
      - +6.30
@@ -482,7 +491,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4999
      - -748.9
      - 3357.0
-     - 0.55
+     - 0.62
    * - tt_cold 100 nA
      - reltol 1e-5, edges only
      - +5.41
@@ -490,7 +499,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.5006
      - -748.4
      - 3356.2
-     - 0.32
+     - 0.34
    * - tt_cold 100 nA
      - reltol 1e-6, edges only
      - +6.27
@@ -498,7 +507,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4999
      - -748.9
      - 3357.0
-     - 0.55
+     - 0.63
    * - tt_cold 100 nA
      - reltol 1e-7
      - +7.32
@@ -506,7 +515,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4979
      - -747.2
      - 3356.5
-     - 0.95
+     - 1.07
    * - tt_cold 100 nA
      - reltol 1e-5, chgtol 1e-18
      - +5.43
@@ -514,7 +523,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.5007
      - -748.4
      - 3357.0
-     - 0.43
+     - 0.47
    * - tt_cold 100 nA
      - reltol 1e-6, chgtol 1e-18
      - stopped at 2.26 ms, time step too small
@@ -530,7 +539,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.5084
      - -748.6
      - 3370.4
-     - 0.17
+     - 0.18
    * - tt_cold 100 nA
      - reltol 1e-5, abstol 1e-15, vntol 1e-9
      - +7.17
@@ -538,7 +547,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4990
      - -750.8
      - 3356.9
-     - 0.32
+     - 0.40
    * - tt_cold 100 nA
      - reltol 1e-6, abstol 1e-15, vntol 1e-9
      - +7.98
@@ -546,7 +555,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4969
      - -748.5
      - 3357.4
-     - 0.63
+     - 0.77
    * - tt_cold 100 nA
      - reltol 1e-5, gear
      - +3.22
@@ -554,7 +563,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.5067
      - -748.7
      - 3356.2
-     - 0.39
+     - 0.44
    * - tt_cold 100 nA
      - reltol 1e-8
      - stopped at 0.00473 ms, time step too small
@@ -570,7 +579,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4991
      - -753.4
      - 3357.8
-     - 0.31
+     - 0.37
    * - tt_cold 100 nA
      - reltol 1e-6, abstol 1e-14, vntol 1e-8
      - +7.86
@@ -578,7 +587,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4969
      - -747.7
      - 3357.2
-     - 0.60
+     - 0.77
    * - tt_cold 100 nA
      - reltol 1e-7, abstol 1e-15, vntol 1e-9
      - stopped at 0.13 ms, time step too small
@@ -618,7 +627,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.5051
      - -750.8
      - 3357.9
-     - 0.72
+     - 0.94
    * - tt_cold 100 nA
      - reltol 1e-7, gear
      - +6.27
@@ -626,7 +635,7 @@ eight cores, so they compare settings rather than price a run.
      - 190.4999
      - -746.7
      - 3356.8
-     - 1.27
+     - 1.46
    * - tt_cold 100 nA
      - reltol 1e-8, gear
      - +7.22
@@ -634,7 +643,15 @@ eight cores, so they compare settings rather than price a run.
      - 190.4983
      - -742.8
      - 3355.4
-     - 2.25
+     - 2.56
+   * - tt_cold 100 nA
+     - reltol 1e-9, gear
+     - stopped at 0.0275 ms, time step too small
+     - 
+     - 
+     - 
+     - 
+     - 
 
 The step limit is not what sets the error. Half the step and no global limit
 moved the frames by at most 0.04 mV and the held figures by nothing, because
@@ -657,7 +674,7 @@ ngspice stopped:
   33.1 and 23.6. One decade of reltol further they moved again, by +1.04 mV
   and +0.73 mV. Every such setting at reltol 1e-7, and abstol 1e-15 with vntol
   1e-9 at reltol 1e-6 at ff -40 C, stopped with a time step too small. Eight
-  of the table's thirteen stops name the branch of the VB source.
+  of the table's thirteen trapezoidal stops name the branch of the VB source.
 - A chgtol of 1e-18 moved the frames at reltol 1e-5 by 0.02 mV and stopped
   both at reltol 1e-6. A trtol of 0.01, which tightens only the truncation
   error, stopped all four of its frames within 2 us. Two more runs, reltol 1e-5
@@ -665,7 +682,8 @@ ngspice stopped:
   were stopped unfinished to free the cores, and are not in the table.
 - Gear integration of order 2 at reltol 1e-5 ended 2.3 mV and 2.2 mV below
   the trapezoidal rule. Gear is the only method that finished reltol 1e-8, at
-  both points, in 78.2 and 52.3 CPU-minutes. Its frames rose from 1e-5 to
+  both points, in 78.2 and 52.3 CPU-minutes. At 1e-9 ngspice stopped it too,
+  at the VB source, at 3.1 us and 27.5 us. Its frames rose from 1e-5 to
   1e-8 by +1.81, +1.23 and +1.46 mV a decade at ff -40 C, and by +1.25, +1.80
   and +0.95 mV at tt -40 C. At 1e-8 they ended +10.78 mV and +7.22 mV, within
   0.19 mV and 0.10 mV of the trapezoidal rule at 1e-7. The two methods come
@@ -698,10 +716,11 @@ and 0.10 mV, and its held mean within 2.2 ppm, but its deviation lies 7.1 ppm
 off at ff -40 C. Gear at 1e-7 misses by 1.46 mV at ff -40 C and by 11.0 ppm
 in the held mean.
 
-The chosen setting has not been tested. Its test runs every calibrated point
-again at the next tighter setting, Gear at reltol 1e-9. Whether ngspice
-finishes a frame there is not known. ``resub calibrate`` runs at the chosen
-setting, with its test at Gear 1e-9. At the study's costs, a whole frame at
+The chosen setting cannot pass its own test. The test runs every calibrated
+point again at the next tighter setting, Gear at reltol 1e-9, where ngspice
+stopped both frames of the study within the first 30 us. ``resub calibrate``
+runs at the chosen setting with its test at Gear 1e-9, so a calibration that
+it writes fails the test at every point. At the study's costs, a whole frame at
 Gear 1e-8 takes 52 CPU-minutes at 100 nA and 78 at 150 nA. A calibration of
 30 points, with one or two trimming frames and a test frame each, would take
 about ten hours of this machine's eight cores. That estimate prices the test

@@ -26,8 +26,8 @@ FRAMES = 4
 # ngspice tolerances of a new calibration's frames and held benches: the setting that the convergence study of
 # Pulse timing and calibration, section Convergence, chose, reltol 1e-8 with Gear integration, the only method that
 # finished reltol 1e-8 there. Every calibrated point runs again at the next tighter reltol with the same method.
-# Whether ngspice finishes Gear at 1e-9 is not known; the benches on a calibration take the settings that its file
-# names.
+# At Gear 1e-9 ngspice stopped both frames of the study within 30 us, so a calibration at this setting fails its
+# convergence test; the benches on a calibration take the settings that its file names.
 RELTOL = 1e-8
 CHECK_RELTOL = RELTOL / 10
 MAX_STEP = 1e-6

@@ -64,7 +64,7 @@ With `--iback` it prints the calibrated timing of every corner (or of `--corner`
 
     resub timing --kit sky130A --iback 87.5n --corner tt_hot
 
-`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 75, 100, 125 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. It runs at reltol 1e-8 with Gear integration, the setting that the convergence study chose. As its convergence test it runs every point's last frame and held bench again with Gear at reltol 1e-9, and it is not known whether ngspice finishes there. By the study's costs a run would take about ten hours of eight cores, and none has been made (Pulse timing and calibration, sections Calibration and Convergence). With `--earlier FILE` (`make calibrate EARLIER=1` passes the committed file) each point's trim starts from that file's charge instead of a short sawtooth, and a stopped run started again reads the frames that it finished. With `--extend FILE` (`make calibrate EXTEND=1` passes the committed file) it calibrates only the backgrounds that the file lacks, at the settings and with the VB that the file names, and rewrites the file with its earlier entries unchanged; that is how 75 nA and 125 nA were added to the committed calibration. A background whose calibration fails one of its checks, or where ngspice stops a frame, is written with its failure, and the command then exits with status 1. The committed calibration was made at reltol 1e-4 with a check at reltol 1e-5 against 8 mV, before the convergence test, and a calibration attempted at the nearest cheaper setting stopped or failed its test at every point it reached (Pulse timing and calibration, section Convergence).
+`resub calibrate` measures the pulse charge on the extracted subtractor and trims it with whole frames at every corner and at 50, 75, 100, 125 and 150 nA. It reads `build/extracted/resub_subtractor.spice` (`--netlist`) and the kit's timing and bias files under `build/KIT/`, runs in `build/KIT/calibration_runs` (`--work`) with six jobs (`--jobs`), and writes `design/KIT/calibration.toml` (`--out`). Run `make extract` first. It runs at reltol 1e-8 with Gear integration, the setting that the convergence study chose. As its convergence test it runs every point's last frame and held bench again with Gear at reltol 1e-9, where ngspice stopped both frames of the study within 30 us, so a file that it writes fails that test at every point. By the study's costs a run would take about ten hours of eight cores, and none has been made (Pulse timing and calibration, sections Calibration and Convergence). With `--earlier FILE` (`make calibrate EARLIER=1` passes the committed file) each point's trim starts from that file's charge instead of a short sawtooth, and a stopped run started again reads the frames that it finished. With `--extend FILE` (`make calibrate EXTEND=1` passes the committed file) it calibrates only the backgrounds that the file lacks, at the settings and with the VB that the file names, and rewrites the file with its earlier entries unchanged; that is how 75 nA and 125 nA were added to the committed calibration. A background whose calibration fails one of its checks, or where ngspice stops a frame, is written with its failure, and the command then exits with status 1. The committed calibration was made at reltol 1e-4 with a check at reltol 1e-5 against 8 mV, before the convergence test, and a calibration attempted at the nearest cheaper setting stopped or failed its test at every point it reached (Pulse timing and calibration, section Convergence).
 
     resub calibrate --kit sky130A
 
@@ -207,4 +207,4 @@ Earlier runs, on 8 cores and with the calibration still in CI, are in Run time o
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 75, 100, 125 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range, at reltol 1e-4. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports. The convergence study chose Gear integration at reltol 1e-8, the only setting at which ngspice finished reltol 1e-8. Its test at 1e-9 and a calibration at it have not been run. A calibration attempted at reltol 1e-6 with a tight abstol and vntol failed its convergence test at every point that ended, so the calibration stays at reltol 1e-4 (Pulse timing and calibration, section Convergence). Between the calibrated backgrounds the release run's whole frames at the 24 midpoints end within 2.7 mV of V_R at reltol 1e-4 (section Midpoint frames); with three backgrounds, tt_cold at 75 nA had ended +10.51 mV. The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 75, 100, 125 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range, at reltol 1e-4. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports. The convergence study chose Gear integration at reltol 1e-8, the only setting at which ngspice finished reltol 1e-8. Its test at Gear 1e-9 stops ngspice within the first 30 us, and no calibration has been made at it. A calibration attempted at reltol 1e-6 with a tight abstol and vntol failed its convergence test at every point that ended, so the calibration stays at reltol 1e-4 (Pulse timing and calibration, section Convergence). Between the calibrated backgrounds the release run's whole frames at the 24 midpoints end within 2.7 mV of V_R at reltol 1e-4 (section Midpoint frames); with three backgrounds, tt_cold at 75 nA had ended +10.51 mV. The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
