@@ -296,7 +296,8 @@ class BlendedCurve:
 
     Both curves of an interval pass through its two points, so the blend passes through every point and is
     continuous; on the first and last interval one curve stands alone. A single curve through three backgrounds
-    spread over 50 to 150 nA missed the frame's balance by about 0.02 fC halfway between them.
+    spread over 50 to 150 nA missed the charge of a balanced frame by 0.012 to 0.032 fC halfway between them at the
+    cold corners.
     """
     knots: tuple
     curves: tuple

@@ -133,7 +133,7 @@ The project's sign-off is the `signoff` command, which is installed on the machi
 | subtractor_linearity (project row), 100 nA | at most 0.5 % | 28.8 % at ss_hot, 1.39 % at best (open) |
 | subtractor_gain (project row), 100 nA | at least 0.8 | 0.170 at ss_hot, met only at ff_cold with 0.801 (open) |
 
-These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The two residual rows read the same in the clean two-core CI run of commit 53c49f4, whose short form holds V_INT at 100 nA too instead of running a whole frame there; its held charges moved by at most 8.2 ppm from the calibration's (ss_cold at 100 nA). These residuals are the calibration's at reltol 1e-4, and Pulse timing and calibration, section Convergence, shows that the trapezoidal rule at reltol 1e-7 and Gear at 1e-8 end the frames of its two points, tt_cold at 100 nA and ff_cold at 150 nA, about 7.1 mV and 9.8 mV higher. Gear at 1e-8 ends ff_cold at 150 nA +10.78 mV off V_R. No calibration has been made at a setting where the frame converges, so the residual rows stand on an unconverged figure. The timing is calibrated at 50, 75, 100, 125 and 150 nA, and the rows run at 50, 100 and 150 nA, the least, middle and greatest background of the specification; the calibration's 75 nA and 125 nA entries fail their convergence test and are refused by the frame bench, which no row runs there. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI runs of commits e639c7a and 9b51861, and equal those of Pulse charge and linearity, section Drawn cells.
+These figures come from `signoff run signoff/pixel_sky130.toml` in the clean two-core CI run of commit a177861, on the sizes of the last `make size`. The first five rows read the same as in the CI run of commit de1a30f, whose extraction held 46.8 fF and 1,284 resistors of wiring. The two residual rows read the same in the clean two-core CI runs of commits 53c49f4 and 626adbe, whose short form holds V_INT at 100 nA too instead of running a whole frame there; its held charges moved by at most 8.2 ppm from the calibration's (ss_cold at 100 nA). These residuals are the calibration's at reltol 1e-4, and Pulse timing and calibration, section Convergence, shows that the trapezoidal rule at reltol 1e-7 and Gear at 1e-8 end the frames of its two points, tt_cold at 100 nA and ff_cold at 150 nA, about 7.1 mV and 9.8 mV higher. Gear at 1e-8 ends ff_cold at 150 nA +10.78 mV off V_R. No calibration has been made at a setting where the frame converges, so the residual rows stand on an unconverged figure. The timing is calibrated at 50, 75, 100, 125 and 150 nA, and the rows run at 50, 100 and 150 nA, the least, middle and greatest background of the specification; the calibration's 75 nA and 125 nA entries fail their convergence test and are refused by the frame bench, which no row runs there. The planted faults are caught: the M3 short by LVS, the deleted guard ring by the guard-ring check, and the fourfold M2 by `isub_gate_m2` at all 12 points (5.0 % to 7.4 %). The specification's own `residual` row waits for the pixel. The figures of `subtractor_linearity` and `subtractor_gain` come from the clean two-core CI runs of commits e639c7a and 9b51861, and equal those of Pulse charge and linearity, section Drawn cells.
 
 The BDI stage is held to three project rows on its extracted cell. The offset row samples both typical corners, tt -40 C and tt 85 C, and judges the farther end of the mean plus or minus 3 sigma.
 
@@ -163,33 +163,34 @@ These figures come from `signoff run signoff/pixel_ihp.toml` on the working tree
 
 ## CI run time
 
-CI must end within 60 minutes on a machine with two cores. A clean clone of commit 53c49f4, run on 2026-12-24 as `taskset -c 0,1 env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME=/work/cihome5 CI=true bash .ci/run` (so on two of the machine's cores, from the system's PATH and an empty HOME, with the system's externally managed python3), took the times below, as `.ci/run` prints them. The machine's other six cores were idle.
+CI must end within 60 minutes on a machine with two cores. A clean clone of commit 626adbe, run on 2026-12-24 from 07:34 UTC as `taskset -c 0,1 env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME=/tmp/cihome31 CI=true bash .ci/run` (so on two of the machine's cores, from the system's PATH and an empty HOME, with the system's externally managed python3), took the times below, as `.ci/run` prints them. The machine's other six cores were idle.
 
 | step | minutes on two cores |
 |---|---|
 | install into `.venv` | 0.3 |
-| build of schematics, layouts, biases and timing on both kits | 0.1 |
+| build of schematics, layouts, biases and timing on both kits | 0.2 |
 | `make extract` | under 0.1 |
 | guard-ring check, both kits | under 0.1 |
-| tests (680 passed, 9 listed misses) | 3.3 |
+| tests (732 passed, 8 listed misses) | 3.5 |
 | `signoff lock` | under 0.1 |
-| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, seven benches at six corners, 160 offset samples, four faults) | 14.9 |
+| `signoff run signoff/pixel_sky130.toml` (DRC, LVS, R/C extraction of the subtractor and the BDI stage, seven benches at six corners, 160 offset samples, four faults) | 16.6 |
 | `signoff run signoff/pixel_ihp.toml` (DRC, LVS, R/C extraction, three benches at six corners, three faults) | 2.7 |
-| `.ci/run` in all | 21.4 |
+| `.ci/run` in all | 23.4 |
 
 The benches' ngspice CPU time in that run, from the time that each run records in its folder:
 
 | bench | ngspice runs | CPU-minutes |
 |---|---|---|
-| `bdi_headroom` | 12 | 12.6 |
-| `bdi_offset` | 160 | 7.5 |
-| `pulse_charge`, SKY130 (16 levels at three backgrounds a corner, ff_cold at 150 nA refused) | 17 | 5.4 |
-| `pulse_charge`, SG13G2 (the same, with two balancing holds at each background) | 54 | 4.1 |
-| `subtractor_frame`: the held bench at 50, 100 and 150 nA at each corner | 51 | 1.4 |
-| `bdi_loop` | 12 | 0.3 |
+| `bdi_headroom` | 12 | 14.0 |
+| `bdi_offset` | 160 | 8.7 |
+| `pulse_charge`, SKY130 (16 levels at three backgrounds a corner, ff_cold at 150 nA refused) | 17 | 5.8 |
+| `pulse_charge`, SG13G2 (the same, with two balancing holds at each background) | 54 | 4.2 |
+| `subtractor_frame`: the held bench at 50, 100 and 150 nA at each corner | 51 | 1.6 |
+| `bdi_loop` | 12 | 0.4 |
 | `isub_gate` and `isub_vint`, both kits | 48 | 0.2 |
-| in all | 354 | 31.5 |
+| in all | 354 | 34.9 |
 
+The clean two-core run of commit 53c49f4, before the calibration took 75 nA and 125 nA, took 21.4 minutes with the same benches and the other cores idle.
 The clean two-core run of commit 9b51861, whose short form still ran a whole frame at 100 nA (23.0 CPU-minutes for `subtractor_frame`), took 36.1 minutes with the machine's other cores busy.
 The same run of commit e639c7a, before the two subtractor generators were folded into one, took 39.5 minutes with the other cores busier.
 The clean two-core run of commit a177861, before the pulse-charge bench, was run as `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` from the session's PATH and took 24.7 minutes, with 40.9 CPU-minutes of benches.
