@@ -467,6 +467,16 @@ def backgrounds(spec, count=BACKGROUNDS):
     return found
 
 
+def listed_backgrounds(table, path):
+    """The backgrounds that a calibration file lists, in amperes"""
+    if "backgrounds" not in table:
+        raise CalibrationError(f"{path}: no list of backgrounds")
+    try:
+        return [float(value) for value in table["backgrounds"]]
+    except (TypeError, ValueError):
+        raise CalibrationError(f"{path}: a garbled list of backgrounds") from None
+
+
 def earlier_start(path, corner, iback, reltol=RELTOL):
     """The charge and residual of an earlier calibration's entry, as the start of a new one, or None where there is
     no earlier file or it did not calibrate this background.
@@ -476,11 +486,8 @@ def earlier_start(path, corner, iback, reltol=RELTOL):
     if path is None:
         return None
     table = load_toml(path, "earlier calibration")
-    try:
-        listed = {background_key(float(value)) for value in table.get("backgrounds", [iback])}
-    except (TypeError, ValueError):
-        raise CalibrationError(f"{path}: a garbled list of backgrounds") from None
-    if background_key(iback) not in listed:
+    listed = listed_backgrounds(table, path) if "backgrounds" in table else [iback]
+    if background_key(iback) not in {background_key(value) for value in listed}:
         return None
     try:
         entry = table["corner"][corner][background_key(iback)]
@@ -508,10 +515,9 @@ def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folde
     currents = backgrounds(spec)
     settings = Settings()
     if extend is not None:
-        table = extended_table(extend, netlist, timing_path)
+        table, voltages, listed = extended_table(extend, netlist, timing_path)
         settings = file_settings(table, extend)
-        voltages = {name: float(section["vb"]) for name, section in table["corner"].items()}
-        present = {background_key(float(value)) for value in table["backgrounds"]}
+        present = {background_key(value) for value in listed}
         currents = [iback for iback in currents if background_key(iback) not in present]
         if not currents:
             raise CalibrationError(f"{extend} holds every background of the calibration already")
@@ -540,20 +546,20 @@ def calibrate(kit_name, spec, netlist, timing_path, bias_path, sizes_path, folde
 
 
 def extended_table(path, netlist, timing_path):
-    """A calibration file that an extension adds backgrounds to: of this netlist and timing, with its backgrounds
-    listed"""
+    """A calibration file that an extension adds backgrounds to, of this netlist and timing: its table, its VB per
+    corner and the backgrounds that it lists"""
     table = load_toml(path, "calibration file to extend")
     if table.get("netlist_digest") != netlist_digest(netlist) or table.get("timing_digest") != file_digest(timing_path):
         raise CalibrationError(f"{path} is stale: it was calibrated on another netlist or timing, so it cannot be "
                                "extended")
+    listed = listed_backgrounds(table, path)
     try:
-        listed = [float(value) for value in table["backgrounds"]]
         corners = {name: float(section["vb"]) for name, section in table["corner"].items()}
     except (KeyError, TypeError, ValueError, AttributeError):
-        raise CalibrationError(f"{path}: no list of backgrounds or no VB per corner") from None
+        raise CalibrationError(f"{path}: no VB per corner") from None
     if not listed or not corners:
         raise CalibrationError(f"{path}: no background or no corner to extend")
-    return table
+    return table, corners, listed
 
 
 def table_lines(name, table):
@@ -571,7 +577,7 @@ def write_extended(path, results, command, detail):
     """
     text = Path(path).read_text()
     table = tomllib.loads(text)
-    present = [float(value) for value in table["backgrounds"]]
+    present = listed_backgrounds(table, path)
     added = sorted({iback for _, iback in results})
     taken = [iback for iback in added if background_key(iback) in {background_key(value) for value in present}]
     if taken:
@@ -727,10 +733,7 @@ def load(path, netlist, timing_path, corner):
             failures[values["iback"]] = entry.get("failure", "")
     except (KeyError, TypeError, ValueError, AttributeError):
         raise CalibrationError(f"{path}: no complete entry for corner {corner}") from None
-    try:
-        listed = sorted(float(value) for value in table["backgrounds"])
-    except (KeyError, TypeError, ValueError):
-        raise CalibrationError(f"{path}: no list of backgrounds") from None
+    listed = sorted(listed_backgrounds(table, path))
     if len(entries) < 3:
         raise CalibrationError(f"{path}: corner {corner} holds {len(entries)} calibrated backgrounds, "
                                "not three or more")

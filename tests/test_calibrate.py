@@ -571,7 +571,7 @@ def test_an_extension_keeps_every_entry_and_adds_its_own(tmp_path):
 
 def test_a_stale_or_garbled_file_is_not_extended(files):
     netlist, timing_path, path = files
-    assert calibrate.extended_table(path, netlist, timing_path)["backgrounds"] == [50e-9, 100e-9, 150e-9]
+    assert calibrate.extended_table(path, netlist, timing_path)[2] == [50e-9, 100e-9, 150e-9]
     text = path.read_text()
     path.write_text(text.replace("backgrounds = [50e-9, 100e-9, 150e-9]\n", ""))
     with pytest.raises(calibrate.CalibrationError, match="no list of backgrounds"):
