@@ -5,7 +5,7 @@ The architecture was reviewed before design work by reviewers who read only
 the requirements and the architecture. A second review added three cases
 later, and a third (RA1 to RA5) reviewed the replica bias, the longer M1 and
 the auto-zero input. A fourth review of the pulse-charge change gave PC1 to
-PC5, and the pulse-charge finding (Q1) before them. PC1 to PC4 are fixed, PC5 needs no fix while no thin-oxide M2 is taken, and Q1 has its decision but not its fix. A fifth review of the window's budget and of the converged calibration gave WC1 to WC7. Each finding below gives the failing case, its severity, the fix, and
+PC5, and the pulse-charge finding (Q1) before them. PC1 to PC4 are fixed, PC5 needs no fix while no thin-oxide M2 is taken, and Q1 has its decision but not its fix. A fifth review of the window's budget and of the converged calibration gave WC1 to WC7. CB1 is a later finding on the calibration's bench. Each finding below gives the failing case, its severity, the fix, and
 the test or run that covers it. Where the covering bench is not built yet,
 the finding says so and its item stays in ``signoff/pending``.
 
@@ -392,3 +392,10 @@ the finding says so and its item stays in ``signoff/pending``.
        ``tests/test_frame_sum.py`` (reltol 1e-6 and half the step against
        1e-5, a listed miss by 1.2 ppm at the bottom of the sawtooth), and
        the held columns of the convergence table.
+   * - CB1
+     - The committed timing misses the residual row with the pixel's
+       replica, gate driver or BDI stage.
+     - high
+     - Calibrate on the pixel with its replica, bias line, gate driver and
+       BDI stage.
+     - Not built, so ``residual`` stays in ``signoff/pending``.

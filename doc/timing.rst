@@ -111,8 +111,15 @@ every pulse. No hand model reaches the 74 ppm of the background charge that the
 residual row allows. ``resub calibrate`` therefore measures the pulse charge at
 each locked corner on the netlist that ``signoff`` extracts, with the corner's
 nominal models and its res and cap sections. VB is held by a source at the
-corner's replica voltage from the bias file, as the decoupled bias line of the
-array gives it.
+schematic replica's voltage for the corner from the bias file.
+
+The committed calibration holds only on its own bench. That bench holds VB on
+a source at exactly that voltage, drives P with the pulse trains' ideal 2 ns
+edges between 0 V and 3.3 V, and brings in the background as an ideal current
+into V_INT. The frame misses the residual row with VB from a replica drawn as
+the extracted cell, with P through logic inverters, or with the BDI stage and
+the detector in front. The pixel must therefore be calibrated again with its
+own replica, bias line, gate driver and BDI stage.
 
 The calibration is a design result like the sizes. ``make calibrate`` runs
 outside CI after ``make extract`` (``signoff extract``), and writes

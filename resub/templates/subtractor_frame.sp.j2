@@ -4,7 +4,7 @@
 .include {{ netlist }}
 .options {{ options }}
 
-* VB held by a source at the replica's voltage, as the decoupled bias line of the array gives it
+* VB held by a source at the schematic replica's voltage from the bias file
 vb b 0 {{ vb }}
 xdut vint b b p 0 resub_subtractor
 vdd vdd 0 {{ vdd }}

@@ -208,4 +208,4 @@ Earlier runs, on 8 cores and with the calibration still in CI, are in Run time o
 
 ## Status
 
-What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 75, 100, 125 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range, at reltol 1e-4. At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports. The convergence study chose Gear integration at reltol 1e-8, the only setting at which ngspice finished reltol 1e-8. Its test at Gear 1e-9 stops ngspice within the first 30 us, and no calibration has been made at it. A calibration attempted at reltol 1e-6 with a tight abstol and vntol failed its convergence test at every point that ended, so the calibration stays at reltol 1e-4 (Pulse timing and calibration, section Convergence). Between the calibrated backgrounds the release run's whole frames at the 24 midpoints end within 2.7 mV of V_R at reltol 1e-4 (section Midpoint frames); with three backgrounds, tt_cold at 75 nA had ended +10.51 mV. The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
+What is not met or not built yet is listed in `signoff/pending`. The SG13G2 subtractor is sized, drawn and signed off on its rows. The SKY130 subtractor's timing is calibrated at 50, 75, 100, 125 and 150 nA, and its frame balances within 10 mV at all six corners at 100 nA and at 17 of the 18 points of the range, at reltol 1e-4 on the calibration's own bench (VB on a source at the bias file's voltage, ideal gate pulses). With the pixel's replica, gate driver or BDI stage the frame misses the row (Pulse timing and calibration, section Calibration). At ff_cold and 150 nA the calibration fails its own check of the simulator's tolerance, which `subtractor_residual_range` reports. The convergence study chose Gear integration at reltol 1e-8, the only setting at which ngspice finished reltol 1e-8. Its test at Gear 1e-9 stops ngspice within the first 30 us, and no calibration has been made at it. A calibration attempted at reltol 1e-6 with a tight abstol and vntol failed its convergence test at every point that ended, so the calibration stays at reltol 1e-4 (Pulse timing and calibration, section Convergence). Between the calibrated backgrounds the release run's whole frames at the 24 midpoints end within 2.7 mV of V_R at reltol 1e-4 (section Midpoint frames); with three backgrounds, tt_cold at 75 nA had ended +10.51 mV. The whole pixel, on either kit, and the SG13G2 BDI stage are not built yet. The SKY130 BDI stage is drawn, clean in DRC and LVS, and meets its three rows on the extracted cell, and with the subtractor it leaves 410 um2 of the pitch for the switches and the routing. The pulse-charge bench runs on both kits' extracted subtractors, and the cells as drawn miss `subtractor_linearity` at every corner and `subtractor_gain` at most, because of the subtractor's knee at the bottom of the window. The study in Pulse charge and linearity decides on a raised sawtooth per corner on a longer M1, whose figures on schematic cells meet both rows at six corners on both kits. It needs a BDI input stage that raises VREF at the cold corners and the raise in the timing, so it is not carried out yet.
