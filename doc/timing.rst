@@ -110,8 +110,8 @@ inner nodes X and Y float up while M3 is off and recharge from V_INT after
 every pulse. No hand model reaches the 74 ppm of the background charge that the
 residual row allows. ``resub calibrate`` therefore measures the pulse charge at
 each locked corner on the netlist that ``signoff`` extracts, with the corner's
-nominal models and its res and cap sections. VB is held by a source at the
-schematic replica's voltage for the corner from the bias file.
+nominal models and its res and cap sections. VB is the schematic replica's
+voltage for the corner from the bias file.
 
 The committed calibration holds only on its own bench. That bench holds VB on
 a source at exactly that voltage, drives P with the pulse trains' ideal 2 ns
